@@ -1,0 +1,70 @@
+* harness.inc: the alacrity macro with its controller co-simulated (alacrity_ctrl in Icarus
+* through d_cosim), for the whole-circuit decks. The deck defines the model ctrl_cosim (its
+* compiled file is built from rtl/ by the Makefile), the sources vdd/vddd, and the nodes
+* clk_s, rstn_s, frz_s, frc_s (bench-side controls), inp, inn, out, vcm, ibias.
+*
+* Bench-side signals enter the logic through a real source impedance; the logic's outputs
+* leave through dac bridges with explicit edges, then through kit stdcell buffers on VDDD
+* (the controller's real output drivers) into the macro's level shifters. The comparator
+* output is loaded by a kit stdcell input, as the controller's input pin would load it.
+
+* the macro; signoff supplies its leaf cells
+.include ip/alacrity.spice
+
+* --- bench-side controls into the logic, through a source impedance ------------------------
+R_clk clk_s clk_p 50
+C_clk clk_p 0 20f
+R_rstn rstn_s rstn_p 50
+C_rstn rstn_p 0 20f
+R_frz frz_s frz_p 50
+C_frz frz_p 0 20f
+R_frc frc_s frc_p 50
+C_frc frc_p 0 20f
+* code_in: tied low through the same impedance (force is not exercised in these decks)
+R_cin cin_s 0 50
+
+* --- comparator output: loaded by a stdcell input as the logic's pin --------------------
+X_cmpbuf cmp_d CMP vddd 0 sg13g2_buf_1
+
+* --- the logic -------------------------------------------------------------------------
+.model adc_vddd adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1n fall_delay=1n
+.model dac_vddd dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
+* din = {cmp, code_in[7:0], force, freeze, rst_n, clk}: the first node is the highest bit
+A_in [cmp_d cin_s cin_s cin_s cin_s cin_s cin_s cin_s cin_s frc_p frz_p rstn_p clk_p]
++ [dcmp dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dfrc dfrz drstn dclk] adc_vddd
+* dout = {code2[8:0], code1[8:0], rst2, sig2, rst1, sig1}
+A_ctrl [dcmp dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dfrc dfrz drstn dclk]
++ [dc2_8 dc2_7 dc2_6 dc2_5 dc2_4 dc2_3 dc2_2 dc2_1 dc2_0 dc1_8 dc1_7
++ dc1_6 dc1_5 dc1_4 dc1_3 dc1_2 dc1_1 dc1_0 drst2 dsig2 drst1 dsig1] ctrl_cosim
+A_out [dsig1 drst1 dsig2 drst2 dc1_0 dc1_1 dc1_2 dc1_3 dc1_4 dc1_5 dc1_6
++ dc1_7 dc1_8 dc2_0 dc2_1 dc2_2 dc2_3 dc2_4 dc2_5 dc2_6 dc2_7 dc2_8]
++ [b_sig1 b_rst1 b_sig2 b_rst2 b_c1_0 b_c1_1 b_c1_2 b_c1_3 b_c1_4 b_c1_5 b_c1_6
++ b_c1_7 b_c1_8 b_c2_0 b_c2_1 b_c2_2 b_c2_3 b_c2_4 b_c2_5 b_c2_6 b_c2_7 b_c2_8] dac_vddd
+* the controller's output drivers
+X_buf_sig1 sig1 b_sig1 vddd 0 sg13g2_buf_1
+X_buf_rst1 rst1 b_rst1 vddd 0 sg13g2_buf_1
+X_buf_sig2 sig2 b_sig2 vddd 0 sg13g2_buf_1
+X_buf_rst2 rst2 b_rst2 vddd 0 sg13g2_buf_1
+X_buf_c1_0 c1_0 b_c1_0 vddd 0 sg13g2_buf_1
+X_buf_c1_1 c1_1 b_c1_1 vddd 0 sg13g2_buf_1
+X_buf_c1_2 c1_2 b_c1_2 vddd 0 sg13g2_buf_1
+X_buf_c1_3 c1_3 b_c1_3 vddd 0 sg13g2_buf_1
+X_buf_c1_4 c1_4 b_c1_4 vddd 0 sg13g2_buf_1
+X_buf_c1_5 c1_5 b_c1_5 vddd 0 sg13g2_buf_1
+X_buf_c1_6 c1_6 b_c1_6 vddd 0 sg13g2_buf_1
+X_buf_c1_7 c1_7 b_c1_7 vddd 0 sg13g2_buf_1
+X_buf_c1_8 c1_8 b_c1_8 vddd 0 sg13g2_buf_1
+X_buf_c2_0 c2_0 b_c2_0 vddd 0 sg13g2_buf_1
+X_buf_c2_1 c2_1 b_c2_1 vddd 0 sg13g2_buf_1
+X_buf_c2_2 c2_2 b_c2_2 vddd 0 sg13g2_buf_1
+X_buf_c2_3 c2_3 b_c2_3 vddd 0 sg13g2_buf_1
+X_buf_c2_4 c2_4 b_c2_4 vddd 0 sg13g2_buf_1
+X_buf_c2_5 c2_5 b_c2_5 vddd 0 sg13g2_buf_1
+X_buf_c2_6 c2_6 b_c2_6 vddd 0 sg13g2_buf_1
+X_buf_c2_7 c2_7 b_c2_7 vddd 0 sg13g2_buf_1
+X_buf_c2_8 c2_8 b_c2_8 vddd 0 sg13g2_buf_1
+
+* --- the macro -------------------------------------------------------------------------
+X1 vdd 0 vddd inp inn out vcm ibias sig1 rst1 sig2 rst2
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c1_7 c1_8
++ c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 c2_6 c2_7 c2_8 CMP alacrity

@@ -1,0 +1,1 @@
+"""Measurement code of alacrity-null: waveform reading, offset, exchange step and THD."""

@@ -1,0 +1,48 @@
+"""Post-processing of the exchange bench: output step and switch gap at the role exchanges.
+
+Reads exchange_waves.txt in $SIGNOFF_DIR and prints, as 'name = number':
+  step3_mv, step4_mv  V(OUT) 5 us after the third and fourth exchanges, less its mean over the
+                      clock before the edge (the exchanges after calibration)
+  step_mv             the larger magnitude of the two
+  gap3_ns, gap4_ns    at each exchange: the time from the outgoing output gate passing
+                      mid-supply to the incoming one passing it (positive: a gap, negative: an
+                      overlap)
+  gap_ns              the larger magnitude of the two
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure import offset, phases, waves  # noqa: E402
+
+CLOCK = 5e-6
+AFTER = 5e-6
+
+
+def main(folder):
+    w = waves.read(os.path.join(folder, "exchange_waves.txt"),
+                   need=["v(out)", "v(sig1)", "v(x1.xs1.og)", "v(x1.xs2.og)"])
+    t = w["time"]
+    vddd = float(os.environ["SIGNOFF_VDDD"])  # the corner's logic supply, set by signoff
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    edges = phases.exchanges(t, w["v(sig1)"], vddd / 2, 4)
+    gate1 = phases.crossings(t, w["v(x1.xs1.og)"], vdd / 2)
+    gate2 = phases.crossings(t, w["v(x1.xs2.og)"], vdd / 2)
+    figures = {}
+    for k, edge in ((3, edges[2]), (4, edges[3])):
+        figures[f"step{k}_mv"] = offset.step(t, w["v(out)"], edge, CLOCK, AFTER) * 1e3
+        near1 = [x for x in gate1 if abs(x - edge) < 1e-6]
+        near2 = [x for x in gate2 if abs(x - edge) < 1e-6]
+        if len(near1) != 1 or len(near2) != 1:
+            raise ValueError(f"exchange at {edge}: output gates crossed {len(near1)} and {len(near2)} times")
+        # the third exchange hands OUT from amp 1 to amp 2, the fourth back to amp 1
+        off, on = (near1[0], near2[0]) if k == 3 else (near2[0], near1[0])
+        figures[f"gap{k}_ns"] = (on - off) * 1e9
+    figures["step_mv"] = offset.worst_magnitude([figures["step3_mv"], figures["step4_mv"]])
+    figures["gap_ns"] = offset.worst_magnitude([figures["gap3_ns"], figures["gap4_ns"]])
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(os.environ["SIGNOFF_DIR"])

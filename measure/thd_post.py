@@ -1,0 +1,30 @@
+"""Post-processing of the thd bench: THD by FFT of V(OUT) - V(VCM).
+
+Reads thd_waves.txt in $SIGNOFF_DIR and prints, as 'name = number':
+  thd_dbc    harmonics 2 to 9 over the fundamental, five whole periods of 10 kHz from 100 us
+  floor_dbc  the same path applied to a pure sine at the simulator's own time points
+  vout_pp    the output's peak-to-peak swing over the window (2 V expected)
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure import thd, waves  # noqa: E402
+
+F0 = 10e3
+START = 100e-6
+PERIODS = 5
+
+
+def main(folder):
+    w = waves.read(os.path.join(folder, "thd_waves.txt"), need=["v(out)", "v(vcm)"])
+    t = w["time"]
+    signal = [o - c for o, c in zip(w["v(out)"], w["v(vcm)"])]
+    samples = thd.coherent(t, signal, F0, START, PERIODS)
+    print(f"thd_dbc = {thd.thd_dbc(t, signal, F0, START, PERIODS):.6g}")
+    print(f"floor_dbc = {thd.numerical_floor_dbc(t, F0, START, PERIODS):.6g}")
+    print(f"vout_pp = {max(samples) - min(samples):.6g}")
+
+
+if __name__ == "__main__":
+    main(os.environ["SIGNOFF_DIR"])
