@@ -8,7 +8,6 @@
 * around INN), hyst_mv (up switching point minus down switching point), delay_ns (INP steps
 * from INN - 100 mV to INN + 10 mV and, mirrored, from INN + 100 mV to INN - 10 mV; 1 ns
 * edges; step time to OUT crossing vddd/2; the larger of the two cases).
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vcm={vdd/2}
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}

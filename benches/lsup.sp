@@ -3,12 +3,11 @@
 * (its input a 1 ns edge through 1 kOhm). Y drives one HV inverter input (as the consumer's
 * switch driver) plus 10 fF of estimated wire load. The shifter has its own supply sources
 * so that its idle current is measured alone.
-* Two more instances, rest = 0 and rest = 1, sit on a VDDD that is 0 V (absent) while VDD
+* Two more instances, lsup (rests at 0) and lsup1 (rests at 1), sit on a VDDD that is 0 V (absent) while VDD
 * is up; their A is driven by a kit buffer on that dead supply.
 * Figures: delay_rise_ns and delay_fall_ns (A at vddd/2 to Y at vdd/2), skew_ns (rise minus
 * fall), iq_na (the larger of the idle VDD + VDDD currents with A = 1 and A = 0),
-* rest0_v and rest1_v (Y of the rest = 0 and rest = 1 instances with VDDD = 0).
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* rest0_v and rest1_v (Y of the lsup (rests at 0) and lsup1 (rests at 1) instances with VDDD = 0).
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Vdutd vdd_dut 0 {vdd}
@@ -18,15 +17,15 @@ Vdead vddd0 0 0
 Vs as 0 PWL(0 0 2u 0 2.001u {vddd} 6u {vddd} 6.001u 0 10u 0 10.001u {vddd})
 Rs as ain 1k
 Xdrv a ain vddd 0 sg13g2_buf_1
-Xdut a y vdd_dut vddd_dut 0 lsup rest=0
+Xdut a y vdd_dut vddd_dut 0 lsup
 * consumer: one HV inverter input (the switch driver) and its wire
 XLn yl y 0 0 sg13_hv_nmos w=1u l=0.5u
 XLp yl y vdd vdd sg13_hv_pmos w=3u l=0.5u
 Cw_y y 0 10f ; estimated wire load
-* VDDD absent: rest = 0 and rest = 1 instances, A from a buffer on the dead supply
+* VDDD absent: lsup (rests at 0) and lsup1 (rests at 1) instances, A from a buffer on the dead supply
 Xdrv0 a0 0 vddd0 0 sg13g2_buf_1
-Xr0 a0 y0 vdd vddd0 0 lsup rest=0
-Xr1 a0 y1 vdd vddd0 0 lsup rest=1
+Xr0 a0 y0 vdd vddd0 0 lsup
+Xr1 a0 y1 vdd vddd0 0 lsup1
 XL0n y0l y0 0 0 sg13_hv_nmos w=1u l=0.5u
 XL0p y0l y0 vdd vdd sg13_hv_pmos w=3u l=0.5u
 XL1n y1l y1 0 0 sg13_hv_nmos w=1u l=0.5u

@@ -1,5 +1,5 @@
 * lsup: 1.2 V to VDD level shifter, non-inverting (Y = A at VDD levels), no contention,
-* no static current, output at its reset state (parameter rest, 0 or 1) while VDDD is absent.
+* no static current, output at its reset state (0 for lsup, 1 for lsup1) while VDDD is absent.
 *
 * Q is the VDD-level state node; Y = A through two HV inverters (Q -> QB -> Y).
 * Set (A rises): XN1 (gate A) draws current through the PMOS diode XPD1; its mirror XPM1
@@ -15,11 +15,15 @@
 * Static: A = 1: Q held high by XP2/XP2C (K held low by XN4); set leg cut by XNC1. A = 0: Q held
 *   low by XN2; XP2 off (QB high); reset leg cut by XNC3. Only leakage flows in either state.
 * VDDD absent: a detector (XNS gate VDDD, weak keeper XPK, leak pull-up XPL) drives S high and
-*   SB low. rest = 1: XPR pulls Q high. rest = 0: XPKR pulls K high (cuts the holder) and XNR
-*   pulls Q low. With VDDD present S is low and SB high: all of these are off, no current.
+*   SB low. Resting at 1 (lsup1): XPR pulls Q high. Resting at 0 (lsup): XPKR pulls K high
+*   (cuts the holder) and XNR pulls Q low. With VDDD present S is low and SB high: all of these
+*   are off, no current.
+* Two cells from one core: lsup rests at 0, lsup1 at 1. The core has all three rest devices in
+*   both, with their gates as ports; the wrapper turns the unused ones off (gate to its own
+*   source rail), so both cells load Q and K alike and switch with the same delay.
 *   The detector's keeper meets XNS only when VDDD comes up (once, at power-up).
 * HV devices at l = 0.5 um (kit minimum 0.45 um), LV at 0.13 um.
-.subckt lsup A Y VDD VDDD VSS rest=0
+.subckt lsup_core A Y VDD VDDD VSS S SB GPR GNR GPK
 * LV input inverter on VDDD: AB = not A (A comes from a kit stdcell on VDDD)
 XNI AB A VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; drives four HV gates (about 10 fF)
 XPI AB A VDDD VDDD sg13_lv_pmos w=1u l=0.13u     ; 2x NMOS for a centred threshold
@@ -50,10 +54,18 @@ XPK S SB VDD VDD sg13_hv_pmos w=0.3u l=5u        ; weak keeper of S high (about 
 XPL S VDD VDD VDD sg13_hv_pmos w=2u l=0.5u       ; off device: its leakage decides S when nothing else does
 XNSB SB S VSS VSS sg13_hv_nmos w=0.5u l=0.5u     ; S -> SB
 XPSB SB S VDD VDD sg13_hv_pmos w=1u l=0.5u       ; S -> SB
-* rest devices: populated by the parameter rest through the kit device's m (1 = present,
-* 0 = absent); not m on a subcircuit of this project. (A netlist .if is not kept in order by
-* the sign-off tool's cell reader, so the population is done with m.)
-XPR Q SB VDD VDD sg13_hv_pmos w=1u l=0.5u m={rest}     ; rest = 1: pulls Q high while VDDD is absent
-XPKR K SB VDD VDD sg13_hv_pmos w=1u l=0.5u m={1-rest}  ; rest = 0: cuts the holder while VDDD is absent
-XNR Q S VSS VSS sg13_hv_nmos w=1u l=0.5u m={1-rest}    ; rest = 0: pulls Q low while VDDD is absent
+* rest devices, gates from the wrapper (SB or S where used, VDD or VSS where not)
+XPR Q GPR VDD VDD sg13_hv_pmos w=1u l=0.5u      ; resting at 1: pulls Q high while VDDD is absent
+XPKR K GPK VDD VDD sg13_hv_pmos w=1u l=0.5u     ; resting at 0: cuts the holder while VDDD is absent
+XNR Q GNR VSS VSS sg13_hv_nmos w=1u l=0.5u      ; resting at 0: pulls Q low while VDDD is absent
+.ends lsup_core
+
+* rests at 0 while VDDD is absent: XNR and XPKR used, XPR off
+.subckt lsup A Y VDD VDDD VSS
+Xc A Y VDD VDDD VSS s sb VDD s sb lsup_core
 .ends lsup
+
+* rests at 1 while VDDD is absent: XPR used, XNR and XPKR off
+.subckt lsup1 A Y VDD VDDD VSS
+Xc A Y VDD VDDD VSS s sb sb VSS VDD lsup_core
+.ends lsup1

@@ -133,3 +133,109 @@ def test_read_refuses_bad_records(name):
 def test_read_refuses_a_missing_column():
     with pytest.raises(waves.WaveError):
         waves.read(os.path.join(CASES, "waves_good.txt"), need=["v(sense)"])
+
+
+# --- trim table -------------------------------------------------------------------------------
+from measure import trim  # noqa: E402
+
+
+def write_table(path, vos, vc, d8_vos=None, d8_vc=None, drop=None, extra=""):
+    """A trim table from lists of 256 values (D8 = 0); D8 = 1 adds half a step unless given."""
+    lines = ["code,d8,vos_uv,vc_uv"]
+    for d8 in (0, 1):
+        for c in range(256):
+            if drop == (c, d8):
+                continue
+            if d8 == 0:
+                v, x = vos[c], vc[c]
+            else:
+                v = d8_vos[c] if d8_vos else vos[c] + 0.5 * (vos[min(c + 1, 255)] - vos[c] if c < 255 else vos[c] - vos[c - 1])
+                x = d8_vc[c] if d8_vc else vc[c] + 0.5 * (vc[255] - vc[0]) / 255
+            lines.append(f"{c},{d8},{v:.6f},{x:.6f}")
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def linear(start, step):
+    return [start + step * c for c in range(256)]
+
+
+def test_trim_linear_known_answer(tmp_path):
+    vos = linear(-16000.0, 125.0)   # -16 mV .. +15.875 mV
+    vc = linear(-100000.0, 781.25)
+    f = trim.figures(trim.read(write_table(tmp_path / "t.csv", vos, vc)))
+    assert f["range_low_mv"] == pytest.approx(-16.0)
+    assert f["range_high_mv"] == pytest.approx(15.875 + 0.0625)  # code 255 with D8 = 1
+    assert f["steepest_lsb_uv"] == pytest.approx(125.0)
+    assert f["lsb_avg_uv"] == pytest.approx(125.0)
+    assert f["dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert f["half_lsb_ratio"] == pytest.approx(0.5)
+
+
+def test_trim_falling_characteristic_keeps_signs(tmp_path):
+    # offset falling with the code: the low end is at code 255, the average step is negative
+    vos = linear(18000.0, -140.0)
+    vc = linear(-100000.0, 781.25)
+    f = trim.figures(trim.read(write_table(tmp_path / "t.csv", vos, vc)))
+    assert f["range_high_mv"] == pytest.approx(18.0)
+    assert f["range_low_mv"] == pytest.approx((18000.0 - 140.0 * 255 - 70.0) / 1e3)
+    assert f["lsb_avg_uv"] == pytest.approx(-140.0)
+    assert f["steepest_lsb_uv"] == pytest.approx(140.0)
+
+
+@pytest.mark.parametrize("where", [3, 250])
+def test_trim_steepest_and_dnl_found_at_either_end(tmp_path, where):
+    vos = linear(-16000.0, 125.0)
+    vc = linear(-100000.0, 781.25)
+    for c in range(where + 1, 256):  # one offset step of 200 uV in place of 125 at `where`,
+        vos[c] += 75.0               # and one VC step of 1.4 LSB
+        vc[c] += 0.4 * 781.25
+    f = trim.figures(trim.read(write_table(tmp_path / "t.csv", vos, vc)))
+    vc_average = (vc[255] - vc[0]) / 255
+    assert f["steepest_lsb_uv"] == pytest.approx(200.0)
+    assert f["dnl_lsb"] == pytest.approx(1.4 * 781.25 / vc_average - 1)
+    assert f["offset_monotonic"] == 1
+
+
+def test_trim_smooth_bend_is_not_dnl(tmp_path):
+    # the offset bends (steps from 160 down to 90 uV) while VC is a straight line: DNL 0
+    vos = [-16000.0 + 160.0 * c - 70.0 / 255 / 2 * c * c for c in range(256)]
+    f = trim.figures(trim.read(write_table(tmp_path / "t.csv", vos, linear(-100000.0, 781.25))))
+    assert f["dnl_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert f["steepest_lsb_uv"] == pytest.approx(160.0 - 70.0 / 255 / 2, rel=1e-6)
+
+
+def test_trim_non_monotonic_step_counts_above_one(tmp_path):
+    vos = linear(-16000.0, 125.0)
+    vc = linear(0.0, 781.25)
+    for c in range(128, 256):  # the 127/128 step goes backwards
+        vos[c] -= 185.0
+        vc[c] -= 1200.0
+    f = trim.figures(trim.read(write_table(tmp_path / "t.csv", vos, vc)))
+    assert f["dnl_lsb"] > 1.0
+    assert f["offset_monotonic"] == 0
+
+
+def test_trim_half_lsb_ratio_catches_a_full_lsb(tmp_path):
+    vc = linear(-100000.0, 781.25)
+    f = trim.figures(trim.read(write_table(tmp_path / "t.csv", linear(0.0, 125.0), vc,
+                                           d8_vc=[x + 781.25 for x in vc])))
+    assert f["half_lsb_ratio"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("damage", ["missing_row", "garbled", "header", "no_file", "repeat"])
+def test_trim_bad_table_fails(tmp_path, damage):
+    vos, vc = linear(0.0, 125.0), linear(0.0, 781.25)
+    path = tmp_path / "t.csv"
+    if damage == "missing_row":
+        write_table(path, vos, vc, drop=(77, 1))
+    elif damage == "garbled":
+        write_table(path, vos, vc)
+        path.write_text(path.read_text().replace("\n5,0,", "\n5,0,x"))
+    elif damage == "header":
+        write_table(path, vos, vc)
+        path.write_text(path.read_text().replace("vos_uv", "vos_mv"))
+    elif damage == "repeat":
+        write_table(path, vos, vc, extra="5,0,1.0,1.0\n")
+    with pytest.raises(trim.TableError):
+        trim.read(path)
