@@ -27,7 +27,9 @@ R_cin cin_s 0 50
 X_cmpbuf cmp_d CMP vddd 0 sg13g2_buf_1
 
 * --- the logic -------------------------------------------------------------------------
-.model adc_vddd adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1n fall_delay=1n
+* one threshold at half VDDD: an adc_bridge input between in_low and in_high reads as unknown,
+* and Icarus takes 0 -> x -> 1 as two rising edges
+.model adc_vddd adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1n fall_delay=1n
 .model dac_vddd dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 * din = {cmp, code_in[7:0], force, freeze, rst_n, clk}: the first node is the highest bit
 A_in [cmp_d cin_s cin_s cin_s cin_s cin_s cin_s cin_s cin_s frc_p frz_p rstn_p clk_p]

@@ -40,6 +40,10 @@ Vac2  inj2 0 dc 0 ac 1
 Cl2   out2 vcm 5p
 
 .control
+* The operating point of the two whole macros does not converge at reltol 1e-4 (gmin and source
+* stepping fail, and the transient operating point stalls); at 1e-3 it converges at once. The
+* loop gain is a small-signal figure about that point and needs no tighter tolerance.
+option reltol=1e-3
 op
 ac dec 40 10 1g
 let lg1 = -v(out1)/v(inn1)

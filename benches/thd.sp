@@ -1,7 +1,8 @@
 * thd: gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, roles frozen
 * The macro on transistors with the controller co-simulated; freeze is high from the start, so
 * amp 1 stays in the signal role at code 128 (D8 = 0) and amp 2 is parked in its follower reset.
-* Input: 0.1 Vpp at 10 kHz on VCM through 1 kOhm. 100 us to settle, then 5 whole periods.
+* Input: 0.2 Vpp at 10 kHz on VCM through 1 kOhm (2 Vpp at OUT). 100 us to settle, then 3 whole
+* periods.
 * The FFT (measure/thd_post.py) prints thd_dbc and the numerical floor of the same path.
 .model ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/alacrity_cosim.vvp"]
 .include benches/harness.inc
@@ -20,8 +21,8 @@ Vrst  rstn_s 0 pwl(0 0 10u 0 10.005u {vddd})
 Vfrz  frz_s  0 {vddd}
 Vfrc  frc_s  0 0
 
-* input: 50 mV peak at 10 kHz about VCM, through a 1 kOhm source
-Vin   inp_s vcm sin(0 50m 10k)
+* input: 100 mV peak at 10 kHz about VCM, through a 1 kOhm source
+Vin   inp_s vcm sin(0 100m 10k)
 Rs    inp_s inp 1k
 * gain 10: Rf = 9 units, Rg = 1 unit of the same rppd (10 kOhm each), Rg returned to VCM
 XRf1 out f1 0 rppd w=1u l=38.5u
@@ -41,7 +42,7 @@ Cl   out vcm 5p
 set wr_vecnames
 set wr_singlescale
 save v(out) v(vcm)
-tran 20n 600u 0 20n
+tran 20n 400u 0 50n
 wrdata thd_waves.txt v(out) v(vcm)
 .endc
 .end

@@ -25,7 +25,7 @@ def main(folder):
     t = w["time"]
     vddd = float(os.environ["SIGNOFF_VDDD"])  # the corner's logic supply, set by signoff
     level = vddd / 2
-    edges = phases.exchanges(t, w["v(sig1)"], level, 4)
+    edges = phases.exchanges(t, w["v(sig1)"], level, 4, RESET_END)
     figures = {}
     figures["vos1_init_uv"] = offset.input_offset(t, w["v(out)"], w["v(vcm)"], RESET_END - 4e-6, RESET_END - 0.1e-6, GAIN) * 1e6
     figures["vos2_init_uv"] = offset.input_offset(t, w["v(x1.sense)"], w["v(vcm)"], RESET_END - 4e-6, RESET_END - 0.1e-6, 1.0) * 1e6

@@ -16,6 +16,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import offset, phases, waves  # noqa: E402
 
 CLOCK = 5e-6
+RESET_END = 10e-6  # rst_n rises at 10 us in the bench
 AFTER = 5e-6
 
 
@@ -25,7 +26,7 @@ def main(folder):
     t = w["time"]
     vddd = float(os.environ["SIGNOFF_VDDD"])  # the corner's logic supply, set by signoff
     vdd = float(os.environ["SIGNOFF_VDD"])
-    edges = phases.exchanges(t, w["v(sig1)"], vddd / 2, 4)
+    edges = phases.exchanges(t, w["v(sig1)"], vddd / 2, 4, RESET_END)
     gate1 = phases.crossings(t, w["v(x1.xs1.og)"], vdd / 2)
     gate2 = phases.crossings(t, w["v(x1.xs2.og)"], vdd / 2)
     figures = {}

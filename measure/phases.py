@@ -18,9 +18,10 @@ def code_at(time, bits, t, level):
     return sum((1 << k) for k, bit in enumerate(bits) if bit[index] > level)
 
 
-def exchanges(time, sig1, level, count):
-    """The first `count` exchange edges (SIG1 crossings); fewer is an error."""
-    edges = crossings(time, sig1, level)
+def exchanges(time, sig1, level, count, after):
+    """The first `count` exchange edges: SIG1 crossings after the reset's release at `after`
+    (SIG1 rises to its reset value at power-up, which is no exchange); fewer is an error."""
+    edges = [t for t in crossings(time, sig1, level) if t > after]
     if len(edges) < count:
-        raise ValueError(f"{len(edges)} exchanges in the record, {count} expected")
+        raise ValueError(f"{len(edges)} exchanges after {after:g} s in the record, {count} expected")
     return edges[:count]

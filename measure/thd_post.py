@@ -1,9 +1,9 @@
 """Post-processing of the thd bench: THD by FFT of V(OUT) - V(VCM).
 
 Reads thd_waves.txt in $SIGNOFF_DIR and prints, as 'name = number':
-  thd_dbc    harmonics 2 to 9 over the fundamental, five whole periods of 10 kHz from 100 us
+  thd_dbc    harmonics 2 to 9 over the fundamental, three whole periods of 10 kHz from 100 us
   floor_dbc  the same path applied to a pure sine at the simulator's own time points
-  vout_pp    the output's peak-to-peak swing over the window (2 V expected)
+  vout_pp    the output's peak-to-peak swing over the window; outside 1.8 to 2.2 V the post fails
 """
 import os
 import sys
@@ -13,7 +13,7 @@ from measure import thd, waves  # noqa: E402
 
 F0 = 10e3
 START = 100e-6
-PERIODS = 5
+PERIODS = 3
 
 
 def main(folder):
@@ -21,9 +21,12 @@ def main(folder):
     t = w["time"]
     signal = [o - c for o, c in zip(w["v(out)"], w["v(vcm)"])]
     samples = thd.coherent(t, signal, F0, START, PERIODS)
+    swing = max(samples) - min(samples)
+    if not 1.8 <= swing <= 2.2:
+        raise SystemExit(f"the output swings {swing:.4g} V peak to peak, not the 2 V that the row is stated at")
     print(f"thd_dbc = {thd.thd_dbc(t, signal, F0, START, PERIODS):.6g}")
     print(f"floor_dbc = {thd.numerical_floor_dbc(t, F0, START, PERIODS):.6g}")
-    print(f"vout_pp = {max(samples) - min(samples):.6g}")
+    print(f"vout_pp = {swing:.6g}")
 
 
 if __name__ == "__main__":

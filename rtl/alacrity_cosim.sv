@@ -1,5 +1,5 @@
 // alacrity_cosim: the controller as ngspice's d_cosim sees it, with one input vector and one
-// output vector (bit 0 is the first node of each bracket in the deck's A-element).
+// output vector. In the deck's A-element the first node of each bracket is the highest bit.
 //   din  = {cmp, code_in[7:0], force_en, freeze, rst_n, clk}               13 bits
 //   dout = {code2[8:0], code1[8:0], rst2, sig2, rst1, sig1}             22 bits
 `timescale 1ns / 1ps

@@ -239,3 +239,29 @@ def test_trim_bad_table_fails(tmp_path, damage):
         write_table(path, vos, vc, extra="5,0,1.0,1.0\n")
     with pytest.raises(trim.TableError):
         trim.read(path)
+
+
+# --- phase bookkeeping ------------------------------------------------------------------------
+from measure import phases  # noqa: E402
+
+
+def test_exchanges_skip_the_power_up_edge_and_keep_order():
+    # SIG1 rises at power-up (2 ns), then toggles at 127.5, 247.5, 367.5 and 487.5 us
+    time = [0.0, 1e-9, 3e-9] + [x * 1e-6 for x in (127.4, 127.6, 247.4, 247.6, 367.4, 367.6, 487.4, 487.6, 490.0)]
+    sig1 = [0.0, 0.0, 1.2] + [1.2, 0.0, 0.0, 1.2, 1.2, 0.0, 0.0, 1.2, 1.2]
+    edges = phases.exchanges(time, sig1, 0.6, 4, after=10e-6)
+    assert [round(e * 1e6, 3) for e in edges] == [127.5, 247.5, 367.5, 487.5]
+
+
+def test_exchanges_too_few_fail():
+    time = [0.0, 1e-9, 3e-9, 127.4e-6, 127.6e-6, 130e-6]
+    sig1 = [0.0, 0.0, 1.2, 1.2, 0.0, 0.0]
+    with pytest.raises(ValueError):
+        phases.exchanges(time, sig1, 0.6, 4, after=10e-6)
+
+
+def test_code_at_reads_lsb_first():
+    time = [0.0, 1.0]
+    bits = [[0.0, 1.2], [0.0, 0.0], [0.0, 1.2]] + [[0.0, 0.0]] * 5 + [[0.0, 1.2]]  # bits 0, 2, 8
+    assert phases.code_at(time, bits, 1.0, 0.6) == 0b100000101
+    assert phases.code_at(time, bits, 0.0, 0.6) == 0

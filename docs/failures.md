@@ -1,0 +1,74 @@
+# alacrity-null: design failures, their causes and fixes
+
+Each entry: what failed, where it showed, the cause, the fix, and the figure after the fix
+(with the run that made it; all runs are schematic runs with `signoff sim` at the corner named).
+
+## 1. Output gate of the switch slice over 100 Ohm (ppswitch)
+- Seen: the first cut of the output transmission gate measured about 105 Ohm at typical in a
+  DC check of the gate alone, over the 100 Ohm bound of the architecture.
+- Cause: sized for the middle of the swing only; at VCM +- 1 V one device of the pair is
+  nearly off and the other carries the whole current.
+- Fix: NMOS 60 um (12 fingers) and PMOS 160 um (32 fingers), both at 0.45 um: at most about
+  54 Ohm at tt and 76 Ohm at ss, -40 C, 3.0 V over VCM +- 1 V.
+
+## 2. The controller pin `force` is a Verilog keyword
+- Seen: Icarus rejected the port list of the first RTL.
+- Cause: `force` is reserved in Verilog and SystemVerilog.
+- Fix: the port is `force_en` in rtl/alacrity_ctrl.sv; the architecture's pin name stays
+  `force` in the documents, and the wrapper maps it (din[3]).
+
+## 3. d_cosim bit order
+- Seen: in the first co-simulation smoke test the code bits came out reversed.
+- Cause: ngspice's d_cosim maps the first node of each bracket of the A-element to the highest
+  bit of the Verilog vector, not to bit 0.
+- Fix: the deck's brackets list the nodes from the highest bit down (benches/harness.inc), and
+  the wrapper's comment says so.
+
+## 4. Level shifter rest devices populated with m = 0 made the matrix singular (lsup)
+- Seen: the trim bench's operating points each fell back through gmin and source stepping to a
+  transient operating point ("singular matrix" at the bulk node of the absent device); about
+  10 s per point.
+- Cause: the rest state (0 or 1 while VDDD is absent) was chosen by a parameter through the
+  kit device's multiplier m, and an instance with m = 0 leaves nodes with no conductance.
+- Fix: one core with all three rest devices and their gates as ports; two cells, `lsup`
+  (rests at 0) and `lsup1` (rests at 1), turn the unused ones off. Both load Q and K alike,
+  so the shifters of SIG1 and SIG2 stay matched. The lsup bench at typical: delays 0.665 ns
+  and 0.636 ns, rest levels 0 V and 3.3 V.
+
+## 5. Trim bench too slow as separate operating points
+- Seen: 512 `op` analyses each started with gmin stepping: about 2 s a point, 17 min a run.
+- Fix: one DC sweep of a code voltage, the bits taken from it by B sources at VDDD levels;
+  each point starts from the last: 28 s a run.
+
+## 6. Trim range high side under 15 mV (rdac replicas)
+- Seen: first cut of the replica lengths (VRP 4.9 um, VRN 3.2 um, span 0.20 V): trim bench at
+  typical gave range_low_mv = -16.47, range_high_mv = 14.07 (limit at least 15).
+- Cause: the trim characteristic bends (steeper at low codes, where MR2 is most resistive) and
+  the op-amp's systematic offset at code 128 is +0.48 mV, so the positive side is shorter.
+- Fix: replica lengths 5.05 um and 3.08 um (span about 0.22 V). Trim bench at typical:
+  range_low_mv = -19.57, range_high_mv = 16.00, steepest_lsb_uv = 199.7.
+
+## 7. DNL counted the trim characteristic's bend
+- Seen: dnl_lsb = 0.38 at typical with a ladder whose steps are even.
+- Cause: the first definition compared each offset step with the average offset step, so the
+  smooth 1/(VC - Vt) bend of the trim device counted as DNL; the bend is what
+  steepest_lsb_uv (at most 1.5x the average) holds.
+- Fix: dnl_lsb is the ladder's DNL, from VC; offset_monotonic is printed beside it. Typical:
+  dnl_lsb = 0.116.
+
+## 8. The adc bridge's unknown band doubled the controller's clock
+- Seen: in the first whole-circuit cal run (typical, no mismatch) the phases were 60 us,
+  not 120 us, and each rising clock edge moved the sequencer twice (a glitch on RST).
+- Cause: the adc_bridge thresholds were 0.3 and 0.7 VDDD; between them its output is
+  unknown, and Icarus takes 0 -> x -> 1 as two rising edges.
+- Fix: one threshold at half VDDD (in_low = in_high) in benches/harness.inc.
+
+## 9. Whole-circuit transients over the 4-minute budget
+- Seen: the cal run (reset + 4 phases, 490 us) took about 14 min on one thread at typical
+  (before fix 8, with twice the clock activity); a 40 us profile: 4310 time points, 14151
+  iterations, 4.9 ms an iteration.
+- Cause: about 1080 devices, of which the 22 level shifters are 616 (28 each) and take about
+  3 ms of each iteration; each active clock edge costs about 300 time points of 10-30 ps while
+  the logic gates switch. A profile with a two-inverter stand-in for the shifters (not a
+  product circuit) ran at 1.9 ms an iteration.
+- Not fixed yet: the cost goes with the shifters' device count. See docs/review.md, F10.
