@@ -9,10 +9,13 @@
 .model ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/alacrity_cosim.vvp"]
 .include benches/harness.inc
 
-Vdd   vdd  0 {vdd}
-Vddd  vddd 0 {vddd}
+* The run starts at power-up: every node at 0 V (uic), VDD, VDDD and VCM rise together in
+* 1 us, and the reset holds for 10 us. (A DC operating point of the whole macro failed at
+* slow_cold with one mismatch draw: docs/failures.md, 11.)
+Vdd   vdd  0 pwl(0 0 1u {vdd})
+Vddd  vddd 0 pwl(0 0 1u {vddd})
 * VCM: a buffered mid-supply reference with 10 Ohm of output impedance
-Vcm   vcm_s 0 {vdd/2}
+Vcm   vcm_s 0 pwl(0 0 1u {vdd/2})
 Rcm   vcm_s vcm 10
 * bias current from the bench: 10 uA with 20 MOhm of source impedance
 Ibias vdd ibias 10u
@@ -44,7 +47,7 @@ set wr_singlescale
 save v(out) v(vcm) v(x1.sense) v(x1.aout1) v(x1.aout2) v(cmp) v(sig1) v(sig2) v(rst1) v(rst2)
 + v(c1_0) v(c1_1) v(c1_2) v(c1_3) v(c1_4) v(c1_5) v(c1_6) v(c1_7) v(c1_8)
 + v(c2_0) v(c2_1) v(c2_2) v(c2_3) v(c2_4) v(c2_5) v(c2_6) v(c2_7) v(c2_8)
-tran 20n 490u 0 200n
+tran 20n 490u 0 200n uic
 * offsets and codes are read from this record by measure/cal_post.py
 wrdata cal_waves.txt v(out) v(vcm) v(x1.sense) v(x1.aout1) v(x1.aout2) v(cmp) v(sig1) v(sig2) v(rst1) v(rst2)
 + v(c1_0) v(c1_1) v(c1_2) v(c1_3) v(c1_4) v(c1_5) v(c1_6) v(c1_7) v(c1_8)

@@ -1,7 +1,10 @@
 * loop: stability of each amplifier in its signal role, through the ping-pong switches
 * The macro on transistors with its controls as DC levels (VDDD logic into its level
-* shifters): X1 has amp 1 in the signal role (amp 2 in its follower reset), X2 the reverse;
-* both at code 128. Unity feedback from OUT to INN, 5 pF at OUT to VCM, no resistive load.
+* shifters): X1 has amp 1 in the signal role, X2 amp 2; both at code 128. The other amp sits
+* in its open-loop integration (SIG = 0, RST = 0), so its output and the comparator rest
+* saturated: in its follower reset SENSE would sit within the offset of VCM, the comparator's
+* two open-loop stages would sit at their trip point, and the operating point would not
+* converge. Unity feedback from OUT to INN, 5 pF at OUT to VCM, no resistive load.
 * The loop is broken for AC at INN: a huge L closes it at DC, a huge C injects the test
 * signal; the loop gain is -V(OUT)/V(INN). pm_deg is printed once for each amplifier.
 .include ip/alacrity.spice
@@ -19,7 +22,7 @@ Rlo   lo 0 100
 Ib1   vdd ibias1 10u
 Rib1  vdd ibias1 20meg
 Rs1   vcm inp1 1k
-X1 vdd 0 vddd inp1 inn1 out1 vcm ibias1 hi lo lo hi
+X1 vdd 0 vddd inp1 inn1 out1 vcm ibias1 hi lo lo lo
 + lo lo lo lo lo lo lo hi lo
 + lo lo lo lo lo lo lo hi lo cmp1 alacrity
 Lb1   out1 inn1 1e6
@@ -31,7 +34,7 @@ Cl1   out1 vcm 5p
 Ib2   vdd ibias2 10u
 Rib2  vdd ibias2 20meg
 Rs2   vcm inp2 1k
-X2 vdd 0 vddd inp2 inn2 out2 vcm ibias2 lo hi hi lo
+X2 vdd 0 vddd inp2 inn2 out2 vcm ibias2 lo lo hi lo
 + lo lo lo lo lo lo lo hi lo
 + lo lo lo lo lo lo lo hi lo cmp2 alacrity
 Lb2   out2 inn2 1e6
@@ -40,10 +43,6 @@ Vac2  inj2 0 dc 0 ac 1
 Cl2   out2 vcm 5p
 
 .control
-* The operating point of the two whole macros does not converge at reltol 1e-4 (gmin and source
-* stepping fail, and the transient operating point stalls); at 1e-3 it converges at once. The
-* loop gain is a small-signal figure about that point and needs no tighter tolerance.
-option reltol=1e-3
 op
 ac dec 40 10 1g
 let lg1 = -v(out1)/v(inn1)

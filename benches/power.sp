@@ -6,10 +6,13 @@
 .model ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/alacrity_cosim.vvp"]
 .include benches/harness.inc
 
-Vdd   vdd  0 {vdd}
-Vddd  vddd 0 {vddd}
+* The run starts at power-up: every node at 0 V (uic), VDD, VDDD and VCM rise together in
+* 1 us, and the reset holds for 10 us. (A DC operating point of the whole macro failed at
+* slow_cold with one mismatch draw: docs/failures.md, 11.)
+Vdd   vdd  0 pwl(0 0 1u {vdd})
+Vddd  vddd 0 pwl(0 0 1u {vddd})
 * VCM: a buffered mid-supply reference with 10 Ohm of output impedance
-Vcm   vcm_s 0 {vdd/2}
+Vcm   vcm_s 0 pwl(0 0 1u {vdd/2})
 Rcm   vcm_s vcm 10
 * bias current from the bench: 10 uA with 20 MOhm of source impedance
 Ibias vdd ibias 10u
@@ -36,7 +39,7 @@ Cl   out vcm 5p
 
 .control
 save i(vdd) i(vddd) v(vdd) v(vddd)
-tran 20n 250u 0 50n
+tran 20n 250u 0 200n uic
 let p_vdd = -i(vdd) * v(vdd)
 let p_vddd = -i(vddd) * v(vddd)
 meas tran pvdd avg p_vdd from=127.6u to=247.4u

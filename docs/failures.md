@@ -72,3 +72,25 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   the logic gates switch. A profile with a two-inverter stand-in for the shifters (not a
   product circuit) ran at 1.9 ms an iteration.
 - Not fixed yet: the cost goes with the shifters' device count. See docs/review.md, F10.
+
+## 10. Loop bench: no operating point with the other amp in its follower reset
+- Seen: the loop bench's operating point failed at typical (dynamic gmin, true gmin and source
+  stepping all failed; the transient operating point stalled with "timestep too small").
+- Cause: with the nulled amp in its follower reset, SENSE sits within its offset (about
+  0.5 mV) of VCM, so the comparator's two open-loop gain stages sit at their trip point: a
+  DC solution with a gain of about 1e5 that Newton does not reach at reltol 1e-4.
+- Fix: the other amp sits in its open-loop integration (RST = 0), so its output and the
+  comparator rest saturated; the signal amp's loop does not see the null side. The operating
+  point then converges by dynamic gmin stepping at reltol 1e-4.
+
+## 11. Whole-circuit operating point failed at slow_cold with one mismatch draw
+- Seen: in the first whole `signoff run`, the cal bench at slow_cold, sample 1, stopped before
+  its transient: gmin and source stepping failed and the transient operating point ended in
+  "timestep too small". The other five cal runs converged (residual 39 to 71 uV).
+- Cause: not isolated; the DC operating point of the whole macro (22 shifters with
+  latch-like holders, two open-loop amplifiers, a comparator) converged only by dynamic gmin
+  stepping at the other corners and draws, so it was on the edge everywhere.
+- Fix: the whole-circuit decks (cal, exchange, thd, power) start at power-up instead: every
+  node at 0 V (uic), VDD, VDDD and VCM ramp in 1 us, and the 10 us reset settles the circuit
+  (a 20 us check of that draw: OUT and SENSE settle within 2 us, and the comparator resolves
+  the 1.34 mV offset of amp 2).
