@@ -42,6 +42,11 @@ Cb2   inj2 inn2 1
 Vac2  inj2 0 dc 0 ac 1
 Cl2   out2 vcm 5p
 
+* 1 TOhm from every node to ground (1 pA at 1 V, far under any current here): without it the
+* operating point does not converge at slow_cold (-40 C leaves the shifters' idle nodes with
+* next to no leakage); the loop gain does not see it
+.options rshunt=1e12
+
 .control
 op
 ac dec 40 10 1g

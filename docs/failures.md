@@ -94,3 +94,12 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   node at 0 V (uic), VDD, VDDD and VCM ramp in 1 us, and the 10 us reset settles the circuit
   (a 20 us check of that draw: OUT and SENSE settle within 2 us, and the comparator resolves
   the 1.34 mV offset of amp 2).
+
+## 12. Loop bench: no operating point at slow_cold
+- Seen: with fix 10 in place, the loop bench's operating point at slow_cold stayed in dynamic
+  gmin stepping for over 6 min (the run was stopped).
+- Cause: at -40 C the shifters' idle nodes (the holder's cut gate K of each lsup, between its
+  pulses) have next to no leakage; gmin alone leaves the Newton steps badly conditioned.
+- Fix: the loop deck sets rshunt = 1e12 (1 TOhm from every node to ground, 1 pA at 1 V); the
+  operating point then converges at once (checked on the slow_cold deck); the small-signal loop
+  gain does not see it.
