@@ -1,6 +1,7 @@
 * loop: stability of each amplifier in its signal role, through the ping-pong switches
 * The macro on transistors with its controls as DC levels (VDDD logic into its level
-* shifters): X1 has amp 1 in the signal role, X2 amp 2; both at code 128. The other amp sits
+* shifters), both codes at 128. Two operating points and AC runs on one macro: first amp 1 in
+* the signal role, then amp 2 (the role pins are altered between the runs). The other amp sits
 * in its open-loop integration (SIG = 0, RST = 0), so its output and the comparator rest
 * saturated: in its follower reset SENSE would sit within the offset of VCM, the comparator's
 * two open-loop stages would sit at their trip point, and the operating point would not
@@ -13,62 +14,59 @@ Vdd   vdd  0 {vdd}
 Vddd  vddd 0 {vddd}
 Vcm   vcm_s 0 {vdd/2}
 Rcm   vcm_s vcm 10
-* logic levels through a source impedance
+* logic levels through a source impedance: the code bits (128) from hi and lo, the role pins
+* from their own sources (0 or 1, scaled to VDDD by B sources)
 Vhi   hi_s 0 {vddd}
 Rhi   hi_s hi 100
 Rlo   lo 0 100
+Vsel1 sel1 0 1
+Vsel2 sel2 0 0
+Bsig1 sig1_s 0 V = v(sel1)*v(vddd)
+Bsig2 sig2_s 0 V = v(sel2)*v(vddd)
+Rsig1 sig1_s sig1 100
+Rsig2 sig2_s sig2 100
 
-* --- amp 1 in the signal role
-Ib1   vdd ibias1 10u
-Rib1  vdd ibias1 20meg
-Rs1   vcm inp1 1k
-X1 vdd 0 vddd inp1 inn1 out1 vcm ibias1 hi lo lo lo
+Ib1   vdd ibias 10u
+Rib1  vdd ibias 20meg
+Rs1   vcm inp 1k
+X1 vdd 0 vddd inp inn out vcm ibias sig1 lo sig2 lo
 + lo lo lo lo lo lo lo hi lo
-+ lo lo lo lo lo lo lo hi lo cmp1 alacrity
-Lb1   out1 inn1 1e6
-Cb1   inj1 inn1 1
-Vac1  inj1 0 dc 0 ac 1
-Cl1   out1 vcm 5p
-
-* --- amp 2 in the signal role
-Ib2   vdd ibias2 10u
-Rib2  vdd ibias2 20meg
-Rs2   vcm inp2 1k
-X2 vdd 0 vddd inp2 inn2 out2 vcm ibias2 lo lo hi lo
-+ lo lo lo lo lo lo lo hi lo
-+ lo lo lo lo lo lo lo hi lo cmp2 alacrity
-Lb2   out2 inn2 1e6
-Cb2   inj2 inn2 1
-Vac2  inj2 0 dc 0 ac 1
-Cl2   out2 vcm 5p
-
-* 1 TOhm from every node to ground (1 pA at 1 V, far under any current here): without it the
-* operating point does not converge at slow_cold (-40 C leaves the shifters' idle nodes with
-* next to no leakage); the loop gain does not see it
-.options rshunt=1e12
++ lo lo lo lo lo lo lo hi lo cmp alacrity
+Lb    out inn 1e6
+Cb    inj inn 1
+Vac   inj 0 dc 0 ac 1
+Cl    out vcm 5p
 
 .control
+* amp 1 in the signal role
 op
 ac dec 40 10 1g
-let lg1 = -v(out1)/v(inn1)
-let lg2 = -v(out2)/v(inn2)
-let lg1db = db(lg1)
-let lg2db = db(lg2)
-let lg1ph = 180/pi*cph(lg1)
-let lg2ph = 180/pi*cph(lg2)
-meas ac ugb1 when lg1db=0 fall=1
-meas ac ugb2 when lg2db=0 fall=1
-meas ac ph1 find lg1ph at=ugb1
-meas ac ph2 find lg2ph at=ugb2
-meas ac dc1 find lg1db at=10
-meas ac dc2 find lg2db at=10
+let lg = -v(out)/v(inn)
+let lgdb = db(lg)
+let lgph = 180/pi*cph(lg)
+meas ac ugb1 when lgdb=0 fall=1
+meas ac ph1 find lgph at=ugb1
+meas ac dc1 find lgdb at=10
 let pm_amp1_deg = 180 + ph1
-let pm_amp2_deg = 180 + ph2
 let ugb_amp1_mhz = ugb1 / 1e6
-let ugb_amp2_mhz = ugb2 / 1e6
-print dc1 dc2 ugb_amp1_mhz ugb_amp2_mhz pm_amp1_deg pm_amp2_deg
+print dc1 ugb_amp1_mhz pm_amp1_deg
 let pm_deg = pm_amp1_deg
 print pm_deg
+* amp 2 in the signal role; a failed measure must not leave the first run's value
+destroy all
+alter vsel1 dc = 0
+alter vsel2 dc = 1
+op
+ac dec 40 10 1g
+let lg = -v(out)/v(inn)
+let lgdb = db(lg)
+let lgph = 180/pi*cph(lg)
+meas ac ugb2 when lgdb=0 fall=1
+meas ac ph2 find lgph at=ugb2
+meas ac dc2 find lgdb at=10
+let pm_amp2_deg = 180 + ph2
+let ugb_amp2_mhz = ugb2 / 1e6
+print dc2 ugb_amp2_mhz pm_amp2_deg
 let pm_deg = pm_amp2_deg
 print pm_deg
 .endc

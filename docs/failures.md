@@ -95,11 +95,14 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   (a 20 us check of that draw: OUT and SENSE settle within 2 us, and the comparator resolves
   the 1.34 mV offset of amp 2).
 
-## 12. Loop bench: no operating point at slow_cold
-- Seen: with fix 10 in place, the loop bench's operating point at slow_cold stayed in dynamic
-  gmin stepping for over 6 min (the run was stopped).
-- Cause: at -40 C the shifters' idle nodes (the holder's cut gate K of each lsup, between its
-  pulses) have next to no leakage; gmin alone leaves the Newton steps badly conditioned.
-- Fix: the loop deck sets rshunt = 1e12 (1 TOhm from every node to ground, 1 pA at 1 V); the
-  operating point then converges at once (checked on the slow_cold deck); the small-signal loop
-  gain does not see it.
+## 12. Loop bench: operating point on the edge of convergence with two macros
+- Seen: with fix 10 in place, the loop bench (two macro instances, one for each amp in the
+  signal role) still found no operating point at slow_cold (dynamic gmin stepping ran for
+  over 6 min). rshunt = 1e12 mended slow_cold but broke typical and fast_hot in the next
+  whole run (gmin and source stepping failed, the transient operating point stopped with
+  "timestep too small").
+- Cause: two whole macros in one matrix: a Newton problem twice the size, at the edge of
+  convergence, so that any change of conditioning moved which corner failed.
+- Fix: one macro; the first AC run has amp 1 in the signal role, then the role pins are
+  altered and the second run has amp 2. No rshunt. Typical 68.97 deg, fast_hot 65.21 deg,
+  slow_cold 71.59 deg (signoff sim at each corner, no mismatch).
