@@ -12,7 +12,8 @@
 * matched rppd divider between the buffered VRP and VRN, so code 128 with D8 = 0 gives
 * VC = VCB exactly whatever the replicas' mismatch.
 * Buffers (F4): VRN and VRP are each driven by a PMOS source follower inside a feedback loop
-* (PMOS-pair OTA): closed-loop output resistance about 10-20 Ohm, under R/500 = 100 Ohm.
+* (PMOS-pair OTA): closed-loop output resistance 57 to 71 Ohm at tt (rdacloop bench), under
+* R/500 = 100 Ohm.
 * Ladder: VC = VRN + (VRP - VRN) * (code + D8/2) / 256. Output resistance R at every code.
 * The 2R termination is two 4R legs (F2): one through an always-on switch to VRN, one switched
 * by D8 - exactly half an LSB, with the node impedance unchanged.
@@ -23,15 +24,16 @@
 * REF the target, FB the sensed output (tied to OUT in rdac; broken open only by the loop-gain
 * bench), BP the PMOS bias gate from rdac_core's diode.
 .subckt rdac_buf REF FB OUT BP VDD VSS
-XPT  t    BP   VDD  VDD  sg13_hv_pmos w=10u l=2u ng=2   ; tail: 1x the bias diode, 10 uA; wide and short enough for
-                                                        ; about 0.2 V of Vsd at VDD 3.0 V with REF near 1.7 V (ss, -40 C)
-XP1  a    REF  t    t    sg13_hv_pmos w=4u  l=4u ng=1   ; pair, bulk on its own source; long and narrow: gm about 40 uS,
-XP2  g    FB   t    t    sg13_hv_pmos w=4u  l=4u ng=1   ; so Cc sets a modest UGB (pole at OUT far above it)
-XN3  a    a    VSS  VSS  sg13_hv_nmos w=2u  l=4u ng=1   ; mirror load, long for gain (OTA gain about 50 dB)
+XPT  t    BP   VDD  VDD  sg13_hv_pmos w=10u l=2u ng=2   ; tail: 1x the bias diode, 10 uA. Vsd 0.42 V at tt, 3.3 V but
+                                                        ; only 0.13 V at ss, 3.0 V, -40 C (the pair's Vsg is 1.25 V):
+                                                        ; at the edge of saturation there
+XP1  a    REF  t    t    sg13_hv_pmos w=4u  l=4u ng=1   ; pair, bulk on its own source; long and narrow: gm about 15 uS,
+XP2  g    FB   t    t    sg13_hv_pmos w=4u  l=4u ng=1   ; so Cc sets a modest UGB (the pole at OUT lies about 4x above)
+XN3  a    a    VSS  VSS  sg13_hv_nmos w=2u  l=4u ng=1   ; mirror load, long for gain (DC loop gain 40 to 43 dB)
 XN4  g    a    VSS  VSS  sg13_hv_nmos w=2u  l=4u ng=1   ; matched to XN3
-XCc  g    VSS  cap_cmim w=30u l=30u                      ; about 1.4 pF: dominant pole at g, UGB gm/(2 pi Cc) about 4-5 MHz
-XPF  VSS  g    OUT  OUT  sg13_hv_pmos w=20u l=0.5u ng=2  ; follower, bulk on OUT (own n-well): 1/gm about 3 k open loop,
-                                                        ; sinks whatever the ladder returns; gate about 0.8 V below OUT
+XCc  g    VSS  cap_cmim w=30u l=30u                      ; about 1.4 pF: dominant pole at g, loop UGB 1.5 to 1.8 MHz
+XPF  VSS  g    OUT  OUT  sg13_hv_pmos w=20u l=0.5u ng=2  ; follower, bulk on OUT (own n-well): about 6 k open loop,
+                                                        ; sinks whatever the ladder returns; gate about 0.7 V below OUT
 XPS  OUT  BP   VDD  VDD  sg13_hv_pmos w=10u l=2u ng=2   ; follower's source current, 10 uA (covers the 4 uA the ladder draws)
 Cw_g  g   VSS 5f    ; estimated wire load
 Cw_o  OUT VSS 50f   ; estimated wire load: reference rail along the ladder's switches
@@ -54,10 +56,10 @@ XPRP rp   IB   VDD  VDD  sg13_hv_pmos w=10u l=2u ng=2   ; 10 uA into the VRP rep
 XPRN rn   IB   VDD  VDD  sg13_hv_pmos w=10u l=2u ng=2   ; 10 uA into the VRN replica
 * replicas: diode-connected NMOS of the trim device's type, source at VSS like MR1/MR2.
 * Vgs = Vt + Vov; Vov goes as sqrt(L): the two lengths set VRP - VRN to about 23 % of the
-* overdrive at VCB (about 0.22 V at tt), so the trim gain, which goes as 1/Vov, and the span,
+* overdrive at VCB (0.232 V at tt, 0.213 V at ss, -40 C), so the trim gain, which goes as 1/Vov, and the span,
 * which goes as Vov, cancel to first order across process and temperature.
-XMRP rp   rp   VSS  VSS  sg13_hv_nmos w=1u l=5.05u ng=1 ; about 1.63 V at 10 uA (tt)
-XMRN rn   rn   VSS  VSS  sg13_hv_nmos w=1u l=3.08u ng=1 ; about 1.39 V at 10 uA (tt)
+XMRP rp   rp   VSS  VSS  sg13_hv_nmos w=1u l=5.05u ng=1 ; VRP 1.629 V at 10 uA (tt)
+XMRN rn   rn   VSS  VSS  sg13_hv_nmos w=1u l=3.08u ng=1 ; VRN 1.397 V at 10 uA (tt)
 Cw_rp rp VSS 5f     ; estimated wire load
 Cw_rn rn VSS 5f     ; estimated wire load
 * buffers
