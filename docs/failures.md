@@ -71,7 +71,17 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   3 ms of each iteration; each active clock edge costs about 300 time points of 10-30 ps while
   the logic gates switch. A profile with a two-inverter stand-in for the shifters (not a
   product circuit) ran at 1.9 ms an iteration.
-- Not fixed yet: the cost goes with the shifters' device count. See docs/review.md, F10.
+- Tried, on the same 40 us profile deck (copies in a scratch folder, not in the project):
+  1. method = trap in place of gear: 2471 accepted points in place of 3228, 55 s in place of
+     78 s (-30 %). Not taken: SG13G2 MOS are known to stop with "timestep too small", which
+     gear with reltol 1e-4 avoids, and -30 % does not reach 4 min anyway.
+  2. reltol = 1e-3 in place of 1e-4 (on the stand-in deck): 1518 accepted points in place of
+     2938 (-48 %). Not taken: the Newton tolerance at OUT would be about 1.65 mV, more than
+     the 1 mV of output (gain 10 x 100 uV) that the cal bench must resolve.
+  3. (diagnosis, not a fix) shifters replaced by two inverters: 1.9 ms an iteration in place
+     of 4.9 ms, which locates the cost.
+- Not fixed yet: the cost goes with the shifters' device count; a smaller contention-free
+  shifter is the next step. See docs/review.md, F10, and signoff/pending (runtime_budget).
 
 ## 10. Loop bench: no operating point with the other amp in its follower reset
 - Seen: the loop bench's operating point failed at typical (dynamic gmin, true gmin and source
