@@ -1,7 +1,8 @@
 * harness.inc: the alacrity macro with its controller co-simulated (alacrity_ctrl in Icarus
-* through d_cosim), for the whole-circuit decks. The deck defines the model ctrl_cosim (its
-* compiled file is built from rtl/ by the Makefile), the sources vdd/vddd, and the nodes
-* clk_s, rstn_s, frz_s, frc_s (bench-side controls), inp, inn, out, vcm, ibias.
+* through d_cosim), for the whole-circuit decks: the supplies from power-up, VCM, the bias
+* current, clock and reset, and the gain-10 network from OUT to INN. The deck defines the
+* freeze and force sources (frz_s, frc_s), the input at inp, the load at out, and the run
+* (a transient with uic, from power-up).
 *
 * Bench-side signals enter the logic through a real source impedance; the logic's outputs
 * leave through dac bridges with explicit edges, then through kit stdcell buffers on VDDD
@@ -10,6 +11,36 @@
 
 * the macro; signoff supplies its leaf cells
 .include ip/alacrity.spice
+
+* the controller, compiled from rtl/ by the Makefile
+.model ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/alacrity_cosim.vvp"]
+
+* The run starts at power-up: every node at 0 V (uic), VDD, VDDD and VCM rise together in
+* 1 us, and the reset holds for 10 us. (A DC operating point of the whole macro failed at
+* slow_cold with one mismatch draw: docs/failures.md, 11.)
+Vdd   vdd  0 pwl(0 0 1u {vdd})
+Vddd  vddd 0 pwl(0 0 1u {vddd})
+* VCM: a buffered mid-supply reference with 10 Ohm of output impedance
+Vcm   vcm_s 0 pwl(0 0 1u {vdd/2})
+Rcm   vcm_s vcm 10
+* bias current from the bench: 10 uA with 20 MOhm of source impedance
+Ibias vdd ibias 10u
+Rib   vdd ibias 20meg
+* clock 200 kHz, 5 ns edges; reset released at 10 us
+Vclk  clk_s  0 pulse(0 {vddd} 2.5u 5n 5n 2.495u 5u)
+Vrst  rstn_s 0 pwl(0 0 10u 0 10.005u {vddd})
+
+* gain 10: Rf = 9 units, Rg = 1 unit of the same rppd (10 kOhm each), Rg returned to VCM
+XRf1 out f1 0 rppd w=1u l=38.5u
+XRf2 f1  f2 0 rppd w=1u l=38.5u
+XRf3 f2  f3 0 rppd w=1u l=38.5u
+XRf4 f3  f4 0 rppd w=1u l=38.5u
+XRf5 f4  f5 0 rppd w=1u l=38.5u
+XRf6 f5  f6 0 rppd w=1u l=38.5u
+XRf7 f6  f7 0 rppd w=1u l=38.5u
+XRf8 f7  f8 0 rppd w=1u l=38.5u
+XRf9 f8  inn 0 rppd w=1u l=38.5u
+XRg  inn vcm 0 rppd w=1u l=38.5u
 
 * --- bench-side controls into the logic, through a source impedance ------------------------
 R_clk clk_s clk_p 50

@@ -1,6 +1,6 @@
 * trim: the op-amp's trim characteristic through its own rdac and level shifters
 * opamp + rdac + nine lsup, the op-amp as a unity follower of VCM (INN = OUT, INP = VCM),
-* 5 pF at OUT. A DC operating point at every code 0..255 with D8 = 0 and with D8 = 1; the
+* 5 pF at OUT. A DC sweep over every code 0..255, with D8 = 0 and with D8 = 1; the
 * input-referred offset is V(OUT) - V(INP). The code bits enter as VDDD logic levels into the
 * level shifters, as the controller drives them.
 * Writes trim_table.csv (code, d8, offset in uV, VC - VCB in uV), the table that the model

@@ -43,8 +43,8 @@ Cw_o  OUT VSS 50f   ; estimated wire load: reference rail along the ladder's swi
 .subckt rdac_sw D S VRP VRN VDD VSS
 XNI  db   D    VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u    ; local inverter: drives two switch gates (about 0.2 pF)
 XPI  db   D    VDD  VDD  sg13_hv_pmos w=1.5u l=0.45u    ; 3x NMOS: balanced edges
-XSP  S    db   VRP  VRP  sg13_hv_pmos w=80u l=0.45u ng=8 ; about 150 Ohm at Vsg 1.6 V: 0.15 % of 2R
-XSN  S    db   VRN  VSS  sg13_hv_nmos w=20u l=0.45u ng=4 ; about 150 Ohm at Vgs 1.9 V, matched to XSP's resistance
+XSP  S    db   VRP  VRP  sg13_hv_pmos w=80u l=0.45u ng=8 ; 128 Ohm at tt, 132 at ss, 3.0 V, -40 C: 0.13 % of 2R
+XSN  S    db   VRN  VSS  sg13_hv_nmos w=20u l=0.45u ng=4 ; 135 Ohm at tt, 163 at ss, 3.0 V, -40 C (body at VSS): near XSP's
 .ends rdac_sw
 
 * --- the whole block with the buffers' feedback inputs as ports (FBP, FBN). rdac ties them to
@@ -71,7 +71,7 @@ XRC2 c1   VCB  VSS  rppd w=1u l=192u
 XRC3 VCB  c2   VSS  rppd w=1u l=192u
 XRC4 c2   VRN  VSS  rppd w=1u l=192u
 * ladder: nodes n0 (LSB end) .. n7 = VC; links R, legs 2R, all from one unit rppd w=1u l=192u
-* (49.4 k): large against the 150 Ohm switches and the buffers' 20 Ohm, and small enough that
+* (49.4 k): large against the 130-160 Ohm switches and the buffers' 57-71 Ohm, and small enough that
 * VC settles on its gate load within nanoseconds.
 XL0  n0 n1 VSS rppd w=1u l=192u
 XL1  n1 n2 VSS rppd w=1u l=192u

@@ -16,7 +16,7 @@ model, which do not exist yet. "Nominal" means a run with no mismatch (`--sample
 | F4 ladder loads its reference | each rdac has its own replicas and two buffers (PMOS-pair OTA and PMOS follower), output resistance under R/500 = 100 Ohm | rdacloop bench (output resistance), trim bench (dnl_lsb, offset_monotonic) | closed-loop output resistance 57 to 71 Ohm at codes 0, 128, 255 (typical); dnl_lsb 0.116, offset monotonic in the code at all three corners |
 | F5 trim gain follows the overdrive | VRN and VRP are gate voltages of diode-connected NMOS of the trim device's type at 10 uA each, their lengths setting the span in proportion to the overdrive | trim bench at three corners | range -18.74 / +15.17 mV (slow_cold), -19.57 / +16.00 (typical), -21.87 / +18.10 (fast_hot): every corner meets +-15 mV; the low side passes 20 mV at fast_hot (no row bounds it). The crossings are not run yet. |
 | F6 THD budget | second stage 0.6 mA, gain-10 network 90 k / 10 k in rppd, output gate at most 100 Ohm | thd bench in the whole `signoff run` | thd_dbc -91.98 / -91.31 / -86.85 dBc (slow_cold / typical / fast_hot) at 2.00 Vpp into 10 kOhm; numerical floor -146.7 to -151.8 dBc |
-| F7 level shifters and power-up | contention-free shifter, rests at its reset state while VDDD is absent (lsup and lsup1 from one core) | lsup bench, typical; exchange bench gap_ns in the whole `signoff run` | delays 0.665 / 0.636 ns, rest levels 0 V and 3.3 V with VDDD at 0; output-gate gap at the exchanges after calibration 0.005 to 0.103 ns over three corners and two draws (limit 100 ns). The lsup bench at the crossings (ss, -40 C, VDDD 1.08 V, VDD 3.6 V) and the power-up deck for each supply order are not built yet. |
+| F7 level shifters and power-up | contention-free shifter, rests at its reset state while VDDD is absent (lsup and lsup1 from one core) | lsup bench, typical; exchange bench gap_ns in the whole `signoff run` | delays 0.665 / 0.636 ns, rest levels 0 V and 3.3 V with VDDD at 0; output-gate gap at the exchanges after calibration 0.005 to 0.103 ns over three corners and two draws (limit 100 ns). The exchange bench's waveform (typical, sample 1, the same run) dips 84 to 98 mV at 200 ns after each exchange, as the incoming amp leaves its follower reset at VCM while OUT sits 0.5 V above it, and is within 0.1 mV of its final value by 1 us; the row reads at 5 us. The lsup bench at the crossings (ss, -40 C, VDDD 1.08 V, VDD 3.6 V) and the power-up deck for each supply order are not built yet. |
 | F8 force and freeze restart | each amp's last complete code in its own register; force only overrides the ladders; releasing either restarts at step 0 (rtl/alacrity_ctrl.sv) | none yet | The controller's bench, which would release both pins at every clock position, is not built yet (logic_bench is pending). |
 | F9 the model reads the trim table | the trim bench writes trim_table.csv (every code, D8 = 0 and 1) at each corner | trim bench | The table exists; the model is not built yet (model_agreement is pending). |
 | F10 CI time | whole-circuit runs with few saved nodes and a 200 ns maximum step, from power-up | timing of the runs | Not met for the runs with the controller active: a cal or exchange run takes about 10 min on one thread (over the 4 min budget; docs/failures.md, 9); the frozen thd run takes about 1 min. The whole `.ci/run` of this revision took 24 min on 8 cores on a clean clone (its spec check 1434 s). |
