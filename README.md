@@ -59,21 +59,24 @@ signoff/alacrity.toml` writes to build/signoff/alacrity/spec/table.md, from the 
 slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C), and over two fixed mismatch
 draws where the row has samples = 2. "Not measured" rows are not built yet (signoff/pending).
 The verdict of that run is SIGNOFF OPEN: all that fails is on the pending list.
+The fixed mismatch draw follows the order of the devices in the netlists: an earlier
+revision, with the gain network written in each deck, drew other offsets (worst residual
+71 uV, docs/failures.md, 11).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: residual offset after the third null phase | at most 300 | 55.357 | uV | typical sample 2 | 45.967 | 55.357 | met on the schematic |
-| Residual offset, larger of the two amplifiers, after the third null phase | at most 300 | 70.941 | uV | fast_hot sample 1 | 28.432 | 70.941 | met on the schematic |
-| Residual offset, stretch | at most 150 | 70.941 | uV | fast_hot sample 1 | 28.432 | 70.941 | met on the schematic (stretch) |
+| Main function at typical: residual offset after the third null phase | at most 300 | 64.397 | uV | typical sample 1 | 33.402 | 64.397 | met on the schematic |
+| Residual offset, larger of the two amplifiers, after the third null phase | at most 300 | 64.397 | uV | typical sample 1 | 32.202 | 64.397 | met on the schematic |
+| Residual offset, stretch | at most 150 | 64.397 | uV | typical sample 1 | 32.202 | 64.397 | met on the schematic (stretch) |
 | Trim range, most negative input offset the trim produces (codes 0 and 255) | at most -15 | -18.744 | mV | slow_cold | -21.87 | -18.744 | met on the schematic |
 | Trim range, most positive input offset the trim produces (codes 0 and 255) | at least 15 | 15.168 | mV | slow_cold | 15.168 | 18.103 | met on the schematic |
 | Open-loop gain into 5 pF, no resistive load | at least 74 | 84.775 | dB | slow_cold | 84.775 | 85.373 | met on the schematic |
 | Unity-gain bandwidth into 5 pF | at least 8 | 11.058 | MHz | fast_hot | 11.058 | 12.438 | met on the schematic |
 | Phase margin into 5 pF | at least 55 | 68.431 | deg | fast_hot | 68.431 | 75.097 | met on the schematic |
 | Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF | at least 55 | 65.211 | deg | fast_hot | 65.211 | 71.585 | met on the schematic |
-| THD, gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | at most -70 | -86.847 | dBc | fast_hot | -91.983 | -86.847 | met on the schematic |
-| THD, stretch | at most -80 | -86.847 | dBc | fast_hot | -91.983 | -86.847 | met on the schematic (stretch) |
-| Output step at role exchange, gain 10, DC input, 5 us after the exchange | at most 8 | 0.74474 | mV | typical sample 1 | 0.11894 | 0.74474 | met on the schematic |
+| THD, gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | at most -70 | -86.846 | dBc | fast_hot | -91.982 | -86.846 | met on the schematic |
+| THD, stretch | at most -80 | -86.846 | dBc | fast_hot | -91.982 | -86.846 | met on the schematic (stretch) |
+| Output step at role exchange, gain 10, DC input, 5 us after the exchange | at most 8 | 0.66611 | mV | fast_hot sample 2 | 0.19983 | 0.66611 | met on the schematic |
 | Supply power at typical, calibration running | at most 9 | 5.0117 | mW | typical | 5.0117 | 5.0117 | met on the schematic |
 | Final trim codes, real-number model against transistors | at most 2 |  | LSB |  |  |  | not measured |
 | Controller bench and reset test: failures | at most 0 |  |  |  |  |  | not measured |
@@ -81,12 +84,12 @@ The verdict of that run is SIGNOFF OPEN: all that fails is on the pending list.
 | Controller after the stock flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
 | Worst phase margin of the rdac's reference buffers (VRN and VRP), real ladder and gate loads, codes 0, 128 and 255 | at least 55 | 72.755 | deg | fast_hot | 72.755 | 86.839 | met |
 
-Other figures of the same run: residual offset per amplifier 28 to 71 uV after the third null
-phase, untrimmed offsets -1.75 to +1.60 mV (two draws); exchange gap of the output gates 0.005
-to 0.103 ns; trim steepest LSB 190 to 225 uV, DNL 0.116 to 0.131 LSB, half-LSB ratio 0.502;
-THD numerical floor under -146 dBc. Block figures at typical from `signoff sim`: comparator
-offset 0.007 mV and delay 131 ns at 10 mV overdrive (no mismatch), level shifter delays 0.665
-and 0.636 ns.
+Other figures of the same run: residual offset per amplifier -64 to +58 uV after the third
+null phase, untrimmed offsets -1.00 to +1.55 mV (two draws); exchange gap of the output gates
+0.008 to 0.120 ns; trim steepest LSB 190 to 225 uV, DNL 0.116 to 0.131 LSB, half-LSB ratio
+0.502; THD numerical floor under -147 dBc. Block figures at typical from `signoff sim`:
+comparator offset 0.007 mV and delay 131 ns at 10 mV overdrive (no mismatch), level shifter
+delays 0.665 and 0.636 ns.
 
 What is not met or not built is in signoff/pending, which CI prints.
 
