@@ -17,7 +17,7 @@
 
 * The run starts at power-up: every node at 0 V (uic), VDD, VDDD and VCM rise together in
 * 1 us, and the reset holds for 10 us. (A DC operating point of the whole macro failed at
-* slow_cold with one mismatch draw: docs/failures.md, 11.)
+* slow_cold with one mismatch draw: doc/failures.md, 11.)
 Vdd   vdd  0 pwl(0 0 1u {vdd})
 Vddd  vddd 0 pwl(0 0 1u {vddd})
 * VCM: a buffered mid-supply reference with 10 Ohm of output impedance

@@ -19,7 +19,7 @@ model, which do not exist yet. "Nominal" means a run with no mismatch (`--sample
 | F7 level shifters and power-up | contention-free shifter, rests at its reset state while VDDD is absent (lsup and lsup1 from one core) | lsup bench, typical; exchange bench gap_ns in the whole `signoff run` | delays 0.665 / 0.636 ns, rest levels 0 V and 3.3 V with VDDD at 0; output-gate gap at the exchanges after calibration 0.008 to 0.120 ns over three corners and two draws (limit 100 ns). The exchange bench's waveform (typical, sample 1, the same run) dips about 122 mV at 200 ns after each exchange, as the incoming amp leaves its follower reset at VCM while OUT sits 0.5 V above it, and is within 0.1 mV of its 5 us value by 1 us; the row reads at 5 us. The lsup bench at the crossings (ss, -40 C, VDDD 1.08 V, VDD 3.6 V) and the power-up deck for each supply order are not built yet. |
 | F8 force and freeze restart | each amp's last complete code in its own register; force only overrides the ladders; releasing either restarts at step 0 (rtl/alacrity_ctrl.sv) | none yet | The controller's bench, which would release both pins at every clock position, is not built yet (logic_bench is pending). |
 | F9 the model reads the trim table | the trim bench writes trim_table.csv (every code, D8 = 0 and 1) at each corner | trim bench | The table exists; the model is not built yet (model_agreement is pending). |
-| F10 CI time | whole-circuit runs with few saved nodes and a 200 ns maximum step, from power-up | timing of the runs | Not met for the runs with the controller active: a cal or exchange run takes about 10 min on one thread (over the 4 min budget; docs/failures.md, 9); the frozen thd run about 3 min (eight runs sharing 8 cores). The whole `.ci/run` of this revision took 24 min on 8 cores on a clean clone (its spec check 1458 s). |
+| F10 CI time | whole-circuit runs with few saved nodes and a 200 ns maximum step, from power-up | timing of the runs | Not met for the runs with the controller active: a cal or exchange run takes about 10 min on one thread (over the 4 min budget; doc/failures.md, 9); the frozen thd run about 3 min (eight runs sharing 8 cores). The whole `.ci/run` of this revision took 24 min on 8 cores on a clean clone (its spec check 1458 s). |
 
 ## Cases of the second review of the plan
 

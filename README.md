@@ -61,7 +61,7 @@ draws where the row has samples = 2. "Not measured" rows are not built yet (sign
 The verdict of that run is SIGNOFF OPEN: all that fails is on the pending list.
 The fixed mismatch draw follows the order of the devices in the netlists: an earlier
 revision, with the gain network written in each deck, drew other offsets (worst residual
-71 uV, docs/failures.md, 11).
+71 uV, doc/failures.md, 11).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -122,4 +122,4 @@ installs what is missing, calls `make test`, and prints signoff/pending.
 - measure/ Python measurement code (offset, THD by FFT, trim table, phase bookkeeping) and
   the benches' post scripts; tests/ their tests, tests/cases/ the inputs they use
 - signoff/ the locked limits' copy, the configuration, and pending
-- docs/review.md the review table; docs/failures.md the design failures met, with cause and fix
+- doc/design_review.rst the review table; doc/failures.md the design failures met, with cause and fix

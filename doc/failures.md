@@ -81,7 +81,7 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   3. (diagnosis, not a fix) shifters replaced by two inverters: 1.9 ms an iteration in place
      of 4.9 ms, which locates the cost.
 - Not fixed yet: the cost goes with the shifters' device count; a smaller contention-free
-  shifter is the next step. See docs/review.md, F10, and signoff/pending (runtime_budget).
+  shifter is the next step. See doc/design_review.rst, F10, and signoff/pending (runtime_budget).
 
 ## 10. Loop bench: no operating point with the other amp in its follower reset
 - Seen: the loop bench's operating point failed at typical (dynamic gmin, true gmin and source
