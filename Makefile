@@ -1,14 +1,26 @@
 # alacrity-null: build and check targets. `make cal` is the main job (whole-circuit calibration
 # at typical); `make test` runs the unit tests and the sign-off.
 PYTHON ?= python3
+# the kit's KLayout Python (it carries the klayout module)
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/alacrity.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := crossings/crossings.toml
 VVP := build/alacrity_cosim.vvp
 RTL := rtl/alacrity_ctrl.sv rtl/alacrity_cosim.sv
+DEPS := build/deps.stamp
 
-.PHONY: all rtl cal sim test unit signoff clean
+.PHONY: all deps rtl cal sim test unit signoff mc crossings clean layout
 
 all: rtl
+
+# Python packages that the measurement code and its tests import
+deps: $(DEPS)
+$(DEPS): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # The controller, compiled for ngspice's d_cosim (Icarus).
 rtl: $(VVP)
@@ -17,21 +29,60 @@ $(VVP): $(RTL)
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
 # The main job: the whole circuit calibrating itself at the typical corner.
-cal: rtl
+cal: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) cal --corner typical --out build/cal
 
 # One bench at typical while designing: make sim BENCH=trim
-sim: rtl
+sim: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner typical --out build/sim-$(BENCH)
 
-unit:
+# The op-amp core, drawn from the kit's PCells
+layout:
+	$(PYTHON_EXE) layout/opamp.py build/layout/opamp.gds
+
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration in signoff/; each runs even when one before it failed.
+signoff: deps rtl layout
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 # Unit tests, then the sign-off on each configuration in signoff/.
-test: rtl unit signoff
+test: deps rtl layout unit signoff
+
+# Mismatch outside CI: 20 fixed-seed draws of the trim and comparator benches, 4 of the cal
+# bench, at each corner. Summaries in build/mc/*.log; doc/mismatch.md records them.
+MC_CORNERS := typical slow_cold fast_hot
+mc: deps rtl layout
+	@mkdir -p build/mc
+	for corner in $(MC_CORNERS); do \
+	  for bench in trim comparator; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 20 --seed 1 \
+	      --out build/mc/$$bench-$$corner > build/mc/$$bench-$$corner.log 2>&1 || exit 1; \
+	  done; \
+	  $(SIGNOFF) sim $(CONFIG) cal --corner $$corner --samples 4 --seed 1 \
+	    --out build/mc/cal-$$corner > build/mc/cal-$$corner.log 2>&1 || exit 1; \
+	done
+	grep -h mismatch build/mc/*.log
+
+# Crossings outside CI: each block's shortest bench at the corners that the specification's
+# ranges allow beyond the three of the sign-off. Logs in build/crossings/; doc/crossings.md
+# records them.
+CROSS_CORNERS := ss_cold_hv ff_hot_lv ss_hot_lv ss_cold_bcs ff_hot_wcs
+CROSS_BENCHES := openloop loop trim rdacloop rdacop comparator lsup powerup_vdd_first powerup_vddd_first
+crossings: deps rtl layout
+	@mkdir -p build/crossings; rm -f build/crossings/failed.txt
+	for corner in $(CROSS_CORNERS); do \
+	  for bench in $(CROSS_BENCHES); do \
+	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner \
+	      --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1 \
+	      || echo "$$bench $$corner: the run failed" >> build/crossings/failed.txt; \
+	  done; \
+	done
+	@! test -s build/crossings/failed.txt || { cat build/crossings/failed.txt; exit 1; }
 
 clean:
 	rm -rf build

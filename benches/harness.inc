@@ -5,9 +5,11 @@
 * (a transient with uic, from power-up).
 *
 * Bench-side signals enter the logic through a real source impedance; the logic's outputs
-* leave through dac bridges with explicit edges, then through kit stdcell buffers on VDDD
-* (the controller's real output drivers) into the macro's level shifters. The comparator
-* output is loaded by a kit stdcell input, as the controller's input pin would load it.
+* leave through dac bridges with explicit edges and a driver's output resistance into the
+* macro's level shifters. The comparator output is loaded by a kit stdcell input, as the
+* controller's input pin would load it.
+
+.options klu
 
 * the macro; signoff supplies its leaf cells
 .include ip/alacrity.spice
@@ -73,29 +75,30 @@ A_out [dsig1 drst1 dsig2 drst2 dc1_0 dc1_1 dc1_2 dc1_3 dc1_4 dc1_5 dc1_6
 + dc1_7 dc1_8 dc2_0 dc2_1 dc2_2 dc2_3 dc2_4 dc2_5 dc2_6 dc2_7 dc2_8]
 + [b_sig1 b_rst1 b_sig2 b_rst2 b_c1_0 b_c1_1 b_c1_2 b_c1_3 b_c1_4 b_c1_5 b_c1_6
 + b_c1_7 b_c1_8 b_c2_0 b_c2_1 b_c2_2 b_c2_3 b_c2_4 b_c2_5 b_c2_6 b_c2_7 b_c2_8] dac_vddd
-* the controller's output drivers
-X_buf_sig1 sig1 b_sig1 vddd 0 sg13g2_buf_1
-X_buf_rst1 rst1 b_rst1 vddd 0 sg13g2_buf_1
-X_buf_sig2 sig2 b_sig2 vddd 0 sg13g2_buf_1
-X_buf_rst2 rst2 b_rst2 vddd 0 sg13g2_buf_1
-X_buf_c1_0 c1_0 b_c1_0 vddd 0 sg13g2_buf_1
-X_buf_c1_1 c1_1 b_c1_1 vddd 0 sg13g2_buf_1
-X_buf_c1_2 c1_2 b_c1_2 vddd 0 sg13g2_buf_1
-X_buf_c1_3 c1_3 b_c1_3 vddd 0 sg13g2_buf_1
-X_buf_c1_4 c1_4 b_c1_4 vddd 0 sg13g2_buf_1
-X_buf_c1_5 c1_5 b_c1_5 vddd 0 sg13g2_buf_1
-X_buf_c1_6 c1_6 b_c1_6 vddd 0 sg13g2_buf_1
-X_buf_c1_7 c1_7 b_c1_7 vddd 0 sg13g2_buf_1
-X_buf_c1_8 c1_8 b_c1_8 vddd 0 sg13g2_buf_1
-X_buf_c2_0 c2_0 b_c2_0 vddd 0 sg13g2_buf_1
-X_buf_c2_1 c2_1 b_c2_1 vddd 0 sg13g2_buf_1
-X_buf_c2_2 c2_2 b_c2_2 vddd 0 sg13g2_buf_1
-X_buf_c2_3 c2_3 b_c2_3 vddd 0 sg13g2_buf_1
-X_buf_c2_4 c2_4 b_c2_4 vddd 0 sg13g2_buf_1
-X_buf_c2_5 c2_5 b_c2_5 vddd 0 sg13g2_buf_1
-X_buf_c2_6 c2_6 b_c2_6 vddd 0 sg13g2_buf_1
-X_buf_c2_7 c2_7 b_c2_7 vddd 0 sg13g2_buf_1
-X_buf_c2_8 c2_8 b_c2_8 vddd 0 sg13g2_buf_1
+* the controller's output drivers: 500 Ohm behind the bridges' 1 ns edges (a kit buffer's
+* output resistance); the kit's buffer cells themselves cost 15 % of each run (doc/failures.md, 16)
+R_drv_sig1 b_sig1 sig1 500
+R_drv_rst1 b_rst1 rst1 500
+R_drv_sig2 b_sig2 sig2 500
+R_drv_rst2 b_rst2 rst2 500
+R_drv_c1_0 b_c1_0 c1_0 500
+R_drv_c1_1 b_c1_1 c1_1 500
+R_drv_c1_2 b_c1_2 c1_2 500
+R_drv_c1_3 b_c1_3 c1_3 500
+R_drv_c1_4 b_c1_4 c1_4 500
+R_drv_c1_5 b_c1_5 c1_5 500
+R_drv_c1_6 b_c1_6 c1_6 500
+R_drv_c1_7 b_c1_7 c1_7 500
+R_drv_c1_8 b_c1_8 c1_8 500
+R_drv_c2_0 b_c2_0 c2_0 500
+R_drv_c2_1 b_c2_1 c2_1 500
+R_drv_c2_2 b_c2_2 c2_2 500
+R_drv_c2_3 b_c2_3 c2_3 500
+R_drv_c2_4 b_c2_4 c2_4 500
+R_drv_c2_5 b_c2_5 c2_5 500
+R_drv_c2_6 b_c2_6 c2_6 500
+R_drv_c2_7 b_c2_7 c2_7 500
+R_drv_c2_8 b_c2_8 c2_8 500
 
 * --- the macro -------------------------------------------------------------------------
 X1 vdd 0 vddd inp inn out vcm ibias sig1 rst1 sig2 rst2

@@ -1,13 +1,9 @@
-* rdacloop: stability of the rdac's two reference buffers (VRP and VRN), each with the real
-* ladder, switches, divider and gate loads, at codes 0, 128 and 255 (D8 = 0).
-* rdac_core is the rdac with its buffers' feedback inputs as ports (FBP, FBN); rdac ties them
-* to VRP and VRN. Xp opens the VRP loop and Xn the VRN loop, each at its buffer's feedback
-* gate: a huge L closes the loop at DC, a huge C injects the test signal; the loop gain is
-* -V(out)/V(fb). The ladder output VC carries the op-amp's trim gate (MR2, 4u/2u) and VCB the
-* MR1 gate, as in the macro. A third copy, Xz, closed, takes an AC current into VRP and VRN to
-* show the closed-loop output resistance (under R/500 = 100 Ohm).
-* Prints pm_deg for each of the six cases (the row judges every printed value), the loop's unity-gain
-* frequency and DC gain, and the output resistances.
+* rdacloop: stability and output resistance of the rdac's reference buffers (VRP and VRN)
+* Each buffer sees the real ladder, switches, divider and gate loads, at codes 0, 128 and 255
+* (D8 = 0). Xp opens the VRP loop and Xn the VRN loop at the buffer's feedback gate: a huge L
+* closes the loop at DC, a huge C injects the test signal, and the loop gain is -V(out)/V(fb).
+* VC carries the op-amp's MR2 gate and VCB its MR1 gate. Xz, closed, takes an AC current into
+* VRP and VRN for the closed-loop output resistance.
 .include ip/rdac.spice
 
 Vdd  vdd 0 {vdd}
@@ -51,8 +47,8 @@ Rb8 b8 0 1k
 
 * --- VRP loop open
 Xp b0 b1 b2 b3 b4 b5 b6 b7 b8 vcp vcbp ibp vdd 0 vrpp vrnp fbpp vrnp rdac_core
-XMLp1 gl1 vcbp 0 0 sg13_hv_nmos w=4u l=2u ng=1      ; MR1's gate load
-XMLp2 gl2 vcp  0 0 sg13_hv_nmos w=4u l=2u ng=1      ; MR2's gate load
+XMLp1 gl1 vcbp 0 0 sg13_hv_nmos w=4u l=4u ng=1      ; MR1's gate load
+XMLp2 gl2 vcp  0 0 sg13_hv_nmos w=4u l=4u ng=1      ; MR2's gate load
 Vgl1 gl1 0 0.08
 Vgl2 gl2 0 0.08
 Lbp  vrpp fbpp 1e6
@@ -61,8 +57,8 @@ Vacp injp 0 dc 0 ac 1
 
 * --- VRN loop open
 Xn b0 b1 b2 b3 b4 b5 b6 b7 b8 vcn vcbn ibn vdd 0 vrpn vrnn vrpn fbnn rdac_core
-XMLn1 gn1 vcbn 0 0 sg13_hv_nmos w=4u l=2u ng=1      ; MR1's gate load
-XMLn2 gn2 vcn  0 0 sg13_hv_nmos w=4u l=2u ng=1      ; MR2's gate load
+XMLn1 gn1 vcbn 0 0 sg13_hv_nmos w=4u l=4u ng=1      ; MR1's gate load
+XMLn2 gn2 vcn  0 0 sg13_hv_nmos w=4u l=4u ng=1      ; MR2's gate load
 Vgn1 gn1 0 0.08
 Vgn2 gn2 0 0.08
 Lbn  vrnn fbnn 1e6
@@ -71,12 +67,16 @@ Vacn injn 0 dc 0 ac 1
 
 * --- both loops closed: output resistance
 Xz b0 b1 b2 b3 b4 b5 b6 b7 b8 vcz vcbz ibz vdd 0 vrpz vrnz vrpz vrnz rdac_core
-XMLz1 gz1 vcbz 0 0 sg13_hv_nmos w=4u l=2u ng=1      ; MR1's gate load
-XMLz2 gz2 vcz  0 0 sg13_hv_nmos w=4u l=2u ng=1      ; MR2's gate load
+XMLz1 gz1 vcbz 0 0 sg13_hv_nmos w=4u l=4u ng=1      ; MR1's gate load
+XMLz2 gz2 vcz  0 0 sg13_hv_nmos w=4u l=4u ng=1      ; MR2's gate load
 Vgz1 gz1 0 0.08
 Vgz2 gz2 0 0.08
 Izp 0 vrpz dc 0 ac 1
 Izn 0 vrnz dc 0 ac 1
+
+* The three copies in one matrix fail Newton's first operating point at ss, -40 C, code 128
+* (each copy alone converges), so the rails start near their values.
+.nodeset v(vrpp)=1.5 v(vrnp)=1.4 v(vrpn)=1.5 v(vrnn)=1.4 v(vrpz)=1.5 v(vrnz)=1.4
 
 .control
 save v(vrpp) v(fbpp) v(vrnn) v(fbnn) v(vrpz) v(vrnz)
@@ -124,6 +124,10 @@ foreach code 0 128 255
   print pm_deg
   let pm_deg = pmn
   print pm_deg
+  let rout_ohm = rzp
+  print rout_ohm
+  let rout_ohm = rzn
+  print rout_ohm
   * a failed measure must not leave a value for the next code
   destroy all
 end

@@ -40,15 +40,16 @@ Ra5 a5s a5 50
 Ra6 a6s a6 50
 Ra7 a7s a7 50
 Ra8 a8s a8 50
-XL0 a0 d0 vdd vddd 0 lsup
-XL1 a1 d1 vdd vddd 0 lsup
-XL2 a2 d2 vdd vddd 0 lsup
-XL3 a3 d3 vdd vddd 0 lsup
-XL4 a4 d4 vdd vddd 0 lsup
-XL5 a5 d5 vdd vddd 0 lsup
-XL6 a6 d6 vdd vddd 0 lsup
-XL7 a7 d7 vdd vddd 0 lsup1
-XL8 a8 d8 vdd vddd 0 lsup
+Xdet vddd absent vdd 0 vdddet
+XL0 a0 d0 vdd vddd 0 absent lsup
+XL1 a1 d1 vdd vddd 0 absent lsup
+XL2 a2 d2 vdd vddd 0 absent lsup
+XL3 a3 d3 vdd vddd 0 absent lsup
+XL4 a4 d4 vdd vddd 0 absent lsup
+XL5 a5 d5 vdd vddd 0 absent lsup
+XL6 a6 d6 vdd vddd 0 absent lsup
+XL7 a7 d7 vdd vddd 0 absent lsup1
+XL8 a8 d8 vdd vddd 0 absent lsup
 Xr d0 d1 d2 d3 d4 d5 d6 d7 d8 vc vcb ibr vdd 0 rdac
 Cw_vc  vc  0 20f   ; estimated wire load, as in the macro
 Cw_vcb vcb 0 20f   ; estimated wire load, as in the macro

@@ -1,5 +1,5 @@
 * alacrity: the ping-pong null macro (not a listed cell: decks include it; signoff supplies the
-* leaf cells opamp, rdac, ppswitch, comparator, lsup, bias).
+* leaf cells opamp, rdac, ppswitch, comparator, lsup, vdddet, bias).
 *
 * Two identical op-amps; the one in the signal role (SIG=1) carries INP/INN -> OUT inside the
 * user's feedback loop, the other is nulled open loop with both inputs at VCM and its output
@@ -12,22 +12,24 @@
 
 * bias: one 10 uA sink per consumer (two op-amps, comparator, two rdacs)
 Xbias IBIAS ib_a1 ib_a2 ib_cmp ib_d1 ib_d2 VDD VSS bias
+Xdet VDDD absent VDD VSS vdddet  $ rest states of the 22 shifters while VDDD is absent
+Cw_abs absent VSS 50f  $ estimated wire load: ABSENT along the 22 shifters
 
 * --- amplifier 1 -------------------------------------------------------------------
 XA1 ainp1 ainn1 aout1 vc1 vcb1 ib_a1 VDD VSS opamp
 XD1 d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 d1_7 d1_8 vc1 vcb1 ib_d1 VDD VSS rdac
 XS1 ainp1 ainn1 aout1 INP INN OUT VCM sense sig1h rst1h VDD VSS ppswitch
-XL_sig1 SIG1 sig1h VDD VDDD VSS lsup1
-XL_rst1 RST1 rst1h VDD VDDD VSS lsup
-XL_c1_0 C1_0 d1_0 VDD VDDD VSS lsup
-XL_c1_1 C1_1 d1_1 VDD VDDD VSS lsup
-XL_c1_2 C1_2 d1_2 VDD VDDD VSS lsup
-XL_c1_3 C1_3 d1_3 VDD VDDD VSS lsup
-XL_c1_4 C1_4 d1_4 VDD VDDD VSS lsup
-XL_c1_5 C1_5 d1_5 VDD VDDD VSS lsup
-XL_c1_6 C1_6 d1_6 VDD VDDD VSS lsup
-XL_c1_7 C1_7 d1_7 VDD VDDD VSS lsup1
-XL_c1_8 C1_8 d1_8 VDD VDDD VSS lsup
+XL_sig1 SIG1 sig1h VDD VDDD VSS absent lsup1
+XL_rst1 RST1 rst1h VDD VDDD VSS absent lsup
+XL_c1_0 C1_0 d1_0 VDD VDDD VSS absent lsup
+XL_c1_1 C1_1 d1_1 VDD VDDD VSS absent lsup
+XL_c1_2 C1_2 d1_2 VDD VDDD VSS absent lsup
+XL_c1_3 C1_3 d1_3 VDD VDDD VSS absent lsup
+XL_c1_4 C1_4 d1_4 VDD VDDD VSS absent lsup
+XL_c1_5 C1_5 d1_5 VDD VDDD VSS absent lsup
+XL_c1_6 C1_6 d1_6 VDD VDDD VSS absent lsup
+XL_c1_7 C1_7 d1_7 VDD VDDD VSS absent lsup1
+XL_c1_8 C1_8 d1_8 VDD VDDD VSS absent lsup
 Cw_vc1  vc1  VSS 20f  $ estimated wire load: ladder output to the trim gate
 Cw_vcb1 vcb1 VSS 20f  $ estimated wire load: replica to MR1's gate
 Cw_ip1  ainp1 VSS 10f $ estimated wire load
@@ -37,17 +39,17 @@ Cw_in1  ainn1 VSS 10f $ estimated wire load
 XA2 ainp2 ainn2 aout2 vc2 vcb2 ib_a2 VDD VSS opamp
 XD2 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d2_8 vc2 vcb2 ib_d2 VDD VSS rdac
 XS2 ainp2 ainn2 aout2 INP INN OUT VCM sense sig2h rst2h VDD VSS ppswitch
-XL_sig2 SIG2 sig2h VDD VDDD VSS lsup
-XL_rst2 RST2 rst2h VDD VDDD VSS lsup1
-XL_c2_0 C2_0 d2_0 VDD VDDD VSS lsup
-XL_c2_1 C2_1 d2_1 VDD VDDD VSS lsup
-XL_c2_2 C2_2 d2_2 VDD VDDD VSS lsup
-XL_c2_3 C2_3 d2_3 VDD VDDD VSS lsup
-XL_c2_4 C2_4 d2_4 VDD VDDD VSS lsup
-XL_c2_5 C2_5 d2_5 VDD VDDD VSS lsup
-XL_c2_6 C2_6 d2_6 VDD VDDD VSS lsup
-XL_c2_7 C2_7 d2_7 VDD VDDD VSS lsup1
-XL_c2_8 C2_8 d2_8 VDD VDDD VSS lsup
+XL_sig2 SIG2 sig2h VDD VDDD VSS absent lsup
+XL_rst2 RST2 rst2h VDD VDDD VSS absent lsup1
+XL_c2_0 C2_0 d2_0 VDD VDDD VSS absent lsup
+XL_c2_1 C2_1 d2_1 VDD VDDD VSS absent lsup
+XL_c2_2 C2_2 d2_2 VDD VDDD VSS absent lsup
+XL_c2_3 C2_3 d2_3 VDD VDDD VSS absent lsup
+XL_c2_4 C2_4 d2_4 VDD VDDD VSS absent lsup
+XL_c2_5 C2_5 d2_5 VDD VDDD VSS absent lsup
+XL_c2_6 C2_6 d2_6 VDD VDDD VSS absent lsup
+XL_c2_7 C2_7 d2_7 VDD VDDD VSS absent lsup1
+XL_c2_8 C2_8 d2_8 VDD VDDD VSS absent lsup
 Cw_vc2  vc2  VSS 20f  $ estimated wire load: ladder output to the trim gate
 Cw_vcb2 vcb2 VSS 20f  $ estimated wire load: replica to MR1's gate
 Cw_ip2  ainp2 VSS 10f $ estimated wire load

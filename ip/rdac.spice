@@ -1,86 +1,82 @@
-* rdac: 8-bit voltage-mode R-2R trim ladder with a half-LSB bit, its own replica-referenced
-* and buffered references. All sg13_hv, resistors rppd. One rdac per op-amp (nothing one
-* ladder draws reaches the other amp: design-review F4).
-*
-* Ports: D0..D7 code (D7 MSB), D8 half-LSB bit, all at VDD levels (from lsup); VC ladder
-* output to the op-amp's MR2 gate; VCB reference to its MR1 gate; IB 10 uA sunk out of this
-* pin by the bias block; VDD, VSS.
-*
-* Reference (F5): VRN and VRP are the gate voltages of two diode-connected NMOS of the trim
-* device's type, each fed 10 uA from IB: V = Vt + Vov(L). Their lengths set Vov_p/Vov_n, so
-* the span VRP - VRN follows the trim device's overdrive, not VDD. VCB is the mid-point of a
-* matched rppd divider between the buffered VRP and VRN, so code 128 with D8 = 0 gives
-* VC = VCB exactly whatever the replicas' mismatch.
-* Buffers (F4): VRN and VRP are each driven by a PMOS source follower inside a feedback loop
-* (PMOS-pair OTA): closed-loop output resistance 57 to 71 Ohm at tt (rdacloop bench), under
-* R/500 = 100 Ohm.
-* Ladder: VC = VRN + (VRP - VRN) * (code + D8/2) / 256. Output resistance R at every code.
-* The 2R termination is two 4R legs (F2): one through an always-on switch to VRN, one switched
-* by D8 - exactly half an LSB, with the node impedance unchanged.
-* Supply (tt): IB 10 + replicas 2 x 10 + OTA tails 2 x 10 + follower sources 2 x 10 = 70 uA,
-* plus at most about 4 uA through the ladder and 1 uA through the divider (budget 100 uA).
+* rdac: 8-bit R-2R trim ladder in rppd with a half-LSB bit, and its own buffered references
 
-* --- reference buffer: PMOS-pair OTA driving a PMOS source follower, unity feedback from FB.
-* REF the target, FB the sensed output (tied to OUT in rdac; broken open only by the loop-gain
-* bench), BP the PMOS bias gate from rdac_core's diode.
-.subckt rdac_buf REF FB OUT BP VDD VSS
-XPT  t    BP   VDD  VDD  sg13_hv_pmos w=10u l=2u ng=2   ; tail: 1x the bias diode, 10 uA. Vsd 0.42 V at tt, 3.3 V but
-                                                        ; only 0.13 V at ss, 3.0 V, -40 C (the pair's Vsg is 1.25 V):
-                                                        ; at the edge of saturation there
-XP1  a    REF  t    t    sg13_hv_pmos w=4u  l=4u ng=1   ; pair, bulk on its own source; long and narrow: gm about 15 uS,
-XP2  g    FB   t    t    sg13_hv_pmos w=4u  l=4u ng=1   ; so Cc sets a modest UGB (the pole at OUT lies about 4x above)
-XN3  a    a    VSS  VSS  sg13_hv_nmos w=2u  l=4u ng=1   ; mirror load, long for gain (DC loop gain 40 to 43 dB)
-XN4  g    a    VSS  VSS  sg13_hv_nmos w=2u  l=4u ng=1   ; matched to XN3
-XCc  g    VSS  cap_cmim w=30u l=30u                      ; about 1.4 pF: dominant pole at g, loop UGB 1.5 to 1.8 MHz
-XPF  VSS  g    OUT  OUT  sg13_hv_pmos w=20u l=0.5u ng=2  ; follower, bulk on OUT (own n-well): about 6 k open loop,
-                                                        ; sinks whatever the ladder returns; gate about 0.7 V below OUT
-XPS  OUT  BP   VDD  VDD  sg13_hv_pmos w=10u l=2u ng=2   ; follower's source current, 10 uA (covers the 4 uA the ladder draws)
+* REFERENCE BUFFER
+* NMOS-input OTA and a PMOS common-source output stage, Miller compensated. The NMOS pair
+* keeps its tail saturated at 3.0 V and -40 C, where a PMOS pair under a 1.4 to 1.6 V
+* reference has no room for its tail. FB is tied to OUT in rdac; only the loop-gain bench
+* opens it.
+.subckt rdac_buf REF FB OUT BN VDD VSS
+XNT  t    BN   VSS  VSS  sg13_hv_nmos w=10u l=2u      ; tail 5 uA, half of the bias diode
+XN1  g    REF  t    VSS  sg13_hv_nmos w=10u l=8u      ; pair 80 um2 each: 0.8 mV sigma, near weak inversion
+XN2  a    FB   t    VSS  sg13_hv_nmos w=10u l=8u
+XP3  a    a    VDD  VDD  sg13_hv_pmos w=4u  l=10u     ; long load: low gm against the pair's, so its
+XP4  g    a    VDD  VDD  sg13_hv_pmos w=4u  l=10u     ; mismatch adds about 0.25 mV
+XRz  g    z    VSS  rppd w=1u l=100u                  ; 26 k nulling resistor, above 1/gm of XPO (9 k)
+XCc  z    OUT  cap_cmim w=32u l=32u                   ; 1.5 pF: loop UGB 1.7 to 2.0 MHz, PM 65 deg or more
+XPO  OUT  g    VDD  VDD  sg13_hv_pmos w=20u l=2u ng=2 ; output 20 uA, gm 0.11 mS: closed-loop output
+                                                     ; resistance 10 to 21 Ohm
+XNO  OUT  BN   VSS  VSS  sg13_hv_nmos w=40u l=2u      ; 20 uA sink, covers the ladder current returned into VRN
 Cw_g  g   VSS 5f    ; estimated wire load
-Cw_o  OUT VSS 50f   ; estimated wire load: reference rail along the ladder's switches
+Cw_o  OUT VSS 50f   ; estimated wire load
 .ends rdac_buf
 
-* --- one ladder leg switch: S to VRP when D = 1, to VRN when D = 0 (local HV inverter on D)
+* LEG SWITCH
+* S to VRP when D = 1, to VRN when D = 0, through a local inverter on D
 .subckt rdac_sw D S VRP VRN VDD VSS
-XNI  db   D    VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u    ; local inverter: drives two switch gates (about 0.2 pF)
-XPI  db   D    VDD  VDD  sg13_hv_pmos w=1.5u l=0.45u    ; 3x NMOS: balanced edges
-XSP  S    db   VRP  VRP  sg13_hv_pmos w=80u l=0.45u ng=8 ; 128 Ohm at tt, 132 at ss, 3.0 V, -40 C: 0.13 % of 2R
-XSN  S    db   VRN  VSS  sg13_hv_nmos w=20u l=0.45u ng=4 ; 135 Ohm at tt, 163 at ss, 3.0 V, -40 C (body at VSS): near XSP's
+XNI  db   D    VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u
+XPI  db   D    VDD  VDD  sg13_hv_pmos w=1.5u l=0.45u
+XSP  S    db   VRP  VRP  sg13_hv_pmos w=80u l=0.45u ng=8 ; about 130 Ohm at tt
+XSN  S    db   VRN  VSS  sg13_hv_nmos w=20u l=0.45u ng=4 ; close to XSP
 .ends rdac_sw
 
-* --- the whole block with the buffers' feedback inputs as ports (FBP, FBN). rdac ties them to
-* VRP and VRN; the loop-gain bench opens one at a time.
+* CORE
+* The buffers' feedback inputs are ports (FBP, FBN): rdac ties them to VRP and VRN.
 .subckt rdac_core D0 D1 D2 D3 D4 D5 D6 D7 D8 VC VCB IB VDD VSS VRP VRN FBP FBN
-* bias: PMOS diode at IB and its 1:1 copies (10 uA each)
-XPB  IB   IB   VDD  VDD  sg13_hv_pmos w=10u l=2u ng=2   ; 10 uA diode, Vsg about 0.9 V
-XPRP rp   IB   VDD  VDD  sg13_hv_pmos w=10u l=2u ng=2   ; 10 uA into the VRP replica
-XPRN rn   IB   VDD  VDD  sg13_hv_pmos w=10u l=2u ng=2   ; 10 uA into the VRN replica
-* replicas: diode-connected NMOS of the trim device's type, source at VSS like MR1/MR2.
-* Vgs = Vt + Vov; Vov goes as sqrt(L): the two lengths set VRP - VRN to about 23 % of the
-* overdrive at VCB (0.232 V at tt, 0.213 V at ss, -40 C), so the trim gain, which goes as 1/Vov, and the span,
-* which goes as Vov, cancel to first order across process and temperature.
-XMRP rp   rp   VSS  VSS  sg13_hv_nmos w=1u l=5.05u ng=1 ; VRP 1.629 V at 10 uA (tt)
-XMRN rn   rn   VSS  VSS  sg13_hv_nmos w=1u l=3.08u ng=1 ; VRN 1.397 V at 10 uA (tt)
+
+* bias: PMOS diode at IB and three 10 uA copies
+* Long devices at low gm/Id: a copy's current error moves its replica by dI/gm, so 80 um2
+* and gm/Id 2.2 keep each reference within about 0.5 mV.
+XPB  IB   IB   VDD  VDD  sg13_hv_pmos w=8u l=10u
+XPRP rp   IB   VDD  VDD  sg13_hv_pmos w=8u l=10u
+XPRN rn   IB   VDD  VDD  sg13_hv_pmos w=8u l=10u
+XPNB bn   IB   VDD  VDD  sg13_hv_pmos w=8u l=10u
+XNB  bn   bn   VSS  VSS  sg13_hv_nmos w=20u l=2u      ; NMOS bias diode for the buffers' tails and sinks
+
+* replicas of the trim device, source at VSS as MR1 and MR2
+* The span is VRP - VRN = (Vgs(XMRP) - Vgs(XMRN)) + 10 uA x XRS. The trim gain per volt of VC
+* hardly moves over the corners, because the input pair's Id/gm and the trim device's
+* overdrive move together. A span that follows the overdrive alone spread the range by 27 %
+* from ss -40 C to ff 125 C, and the fixed IR part holds it within 3 %.
+XRS  rp   rm   VSS  rppd w=1u l=49u                   ; 12.6 k, 126 mV of the 175 mV span at tt
+XMRP rm   rm   VSS  VSS  sg13_hv_nmos w=5u l=17u      ; 85 um2: 0.8 mV sigma
+XMRN rn   rn   VSS  VSS  sg13_hv_nmos w=5u l=15u      ; VRN 1.373 V at tt
 Cw_rp rp VSS 5f     ; estimated wire load
 Cw_rn rn VSS 5f     ; estimated wire load
+
 * buffers
-XBP  rp   FBP  VRP  IB   VDD  VSS  rdac_buf
-XBN  rn   FBN  VRN  IB   VDD  VSS  rdac_buf
-* VCB: mid-point of two 2R strings between VRP and VRN (1 uA; node resistance R, gate load only)
-XRC1 VRP  c1   VSS  rppd w=1u l=192u                     ; R = 49.4 k (one unit, as the ladder)
+XBP  rp   FBP  VRP  bn   VDD  VSS  rdac_buf
+XBN  rn   FBN  VRN  bn   VDD  VSS  rdac_buf
+
+* VCB: mid-point of two 2R strings between VRP and VRN, so code 128 with D8 = 0 gives VC = VCB
+XRC1 VRP  c1   VSS  rppd w=1u l=192u
 XRC2 c1   VCB  VSS  rppd w=1u l=192u
 XRC3 VCB  c2   VSS  rppd w=1u l=192u
 XRC4 c2   VRN  VSS  rppd w=1u l=192u
-* ladder: nodes n0 (LSB end) .. n7 = VC; links R, legs 2R, all from one unit rppd w=1u l=192u
-* (49.4 k): large against the 130-160 Ohm switches and the buffers' 57-71 Ohm, and small enough that
-* VC settles on its gate load within nanoseconds.
-XL0  n0 n1 VSS rppd w=1u l=192u
-XL1  n1 n2 VSS rppd w=1u l=192u
-XL2  n2 n3 VSS rppd w=1u l=192u
-XL3  n3 n4 VSS rppd w=1u l=192u
-XL4  n4 n5 VSS rppd w=1u l=192u
-XL5  n5 n6 VSS rppd w=1u l=192u
-XL6  n6 VC VSS rppd w=1u l=192u
-* legs (2R = two units in series)
+
+* ladder links, nodes n0 (LSB end) to n7 = VC
+* One unit rppd w=1u l=192u (49.4 k) for every R: large against the buffers' output
+* resistance, small enough for VC to settle on its gate load in nanoseconds. Each link is
+* 0.26 um longer (67 Ohm at tt, half a leg switch) so that a leg with its switch stays twice a
+* link. Without it the 130 Ohm switches alone cost 0.11 LSB at the 127/128 carry.
+XL0  n0 n1 VSS rppd w=1u l=192.26u
+XL1  n1 n2 VSS rppd w=1u l=192.26u
+XL2  n2 n3 VSS rppd w=1u l=192.26u
+XL3  n3 n4 VSS rppd w=1u l=192.26u
+XL4  n4 n5 VSS rppd w=1u l=192.26u
+XL5  n5 n6 VSS rppd w=1u l=192.26u
+XL6  n6 VC VSS rppd w=1u l=192.26u
+
+* legs, 2R as two units in series
 XG0a n0 g0 VSS rppd w=1u l=192u
 XG0b g0 s0 VSS rppd w=1u l=192u
 XG1a n1 g1 VSS rppd w=1u l=192u
@@ -97,7 +93,8 @@ XG6a n6 g6 VSS rppd w=1u l=192u
 XG6b g6 s6 VSS rppd w=1u l=192u
 XG7a VC g7 VSS rppd w=1u l=192u
 XG7b g7 s7 VSS rppd w=1u l=192u
-* split termination (F2): two 4R legs from n0, one fixed at VRN, one switched by D8
+
+* split termination: two 4R legs from n0, one held at VRN, one switched by D8 (half an LSB)
 XTa  n0 ta1 VSS rppd w=1u l=192u
 XTb  ta1 ta2 VSS rppd w=1u l=192u
 XTc  ta2 ta3 VSS rppd w=1u l=192u
@@ -106,6 +103,7 @@ XUa  n0 ua1 VSS rppd w=1u l=192u
 XUb  ua1 ua2 VSS rppd w=1u l=192u
 XUc  ua2 ua3 VSS rppd w=1u l=192u
 XUd  ua3 s8 VSS rppd w=1u l=192u
+
 * leg switches
 XW0 D0 s0 VRP VRN VDD VSS rdac_sw
 XW1 D1 s1 VRP VRN VDD VSS rdac_sw
@@ -116,9 +114,10 @@ XW5 D5 s5 VRP VRN VDD VSS rdac_sw
 XW6 D6 s6 VRP VRN VDD VSS rdac_sw
 XW7 D7 s7 VRP VRN VDD VSS rdac_sw
 XW8 D8 s8 VRP VRN VDD VSS rdac_sw
-* fixed termination leg: the same switch with its input held low (always at VRN), so both 4R
-* legs carry equal series resistance and D8 weighs exactly half an LSB
+
+* fixed termination leg: the same switch held low, so both 4R legs carry equal series resistance
 XWT VSS t0 VRP VRN VDD VSS rdac_sw
+
 Cw_vrp VRP VSS 100f  ; estimated wire load: VRP rail along nine switches
 Cw_vrn VRN VSS 100f  ; estimated wire load: VRN rail along ten switches
 Cw_n7  VC  VSS 10f   ; estimated wire load

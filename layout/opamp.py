@@ -1,0 +1,369 @@
+import os
+import sys
+
+KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
+
+OUT_FILE = sys.argv[1] if len(sys.argv) > 1 else "build/layout/opamp.gds"
+
+# DEVICE UNITS (um): total width, length and fingers of one PCell
+TRIM = dict(w=4.0, l=4.0)                     # XMR1, XMR2: each drawn as two halves
+PAIR = dict(kind="pmosHV", w=10.0, l=2.0, ng=2)
+MIRROR = dict(kind="nmosHV", w=20.0, l=2.0, ng=2)
+SECOND = dict(kind="nmosHV", w=200.0, l=1.0, ng=20)
+RZ = dict(w=1.0, l=4.0)
+CC = dict(w=28.0, l=28.0)
+
+# MATCHING ORDER: A and B are the two halves of a matched pair, D a dummy
+PAIR_ROWS = ["DABD", "DBAD"]
+MIRROR_ROWS = ["DABBAD", "DBAABD"]
+TRIM_ROW = "DABBAD"
+
+# UNITS: device, strip nets left to right, gate net ("tie" joins a dummy's gate to its strip 0)
+PAIR_UNITS = {
+    "A": ("XM1", ["tail", "d1", "tail"], "INN"),
+    "B": ("XM2", ["tail", "x", "tail"], "INP"),
+    "D": ("dummy", ["tail"] * 3, "tie"),
+}
+MIRROR_UNITS = {
+    "A": ("XM3", ["s3", "d1", "s3"], "d1"),
+    "B": ("XM4", ["s4", "x", "s4"], "d1"),
+    "D": ("dummy", ["VSS"] * 3, "tie"),
+}
+TRIM_UNITS = {
+    "A": ("XMR1", ["VSS", "s3"], "VCB"),
+    "B": ("XMR2", ["VSS", "s4"], "VC"),
+    "D": ("dummy", ["VSS"] * 2, "tie"),
+}
+
+# PMOS ROW: XM7 halves outside, the tail source XMT beside its reference diode XMB
+TOP_ROW = [("XM7", 300.0, 30, ["VDD", "OUT"]), ("XMT", 20.0, 2, ["VDD", "tail"]),
+           ("XMB", 10.0, 1, ["VDD", "IB"]), ("XMT", 20.0, 2, ["VDD", "tail"]),
+           ("XM7", 300.0, 30, ["VDD", "OUT"])]
+TOP_L = 1.0
+
+# IN-ROW TRACKS (Metal2): net and height above the row's diffusion
+PAIR_TRACKS = [("tail", 0.9), ("d1", 2.5), ("x", 4.1)]
+MIRROR_TRACKS = [("VSS", 1.0), ("s3", 3.0), ("s4", 5.0), ("d1", 7.0), ("x", 9.0)]
+SECOND_TRACKS = [("VSS", 2.0), ("OUT", 6.0)]
+TOP_TRACKS = [("VDD", 1.5), ("OUT", 5.0), ("tail", 8.5)]
+
+# CHANNEL COLUMNS (Metal3), outermost first on the left, innermost first on the right
+LEFT_COLUMNS = ["INN", "tail", "VCB", "s3", "d1"]
+RIGHT_COLUMNS = ["x", "s4", "VC", "tail", "INP", "VSS", "OUT"]
+PITCH = 1.9
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+          "NWell": (31, 0), "ThickGateOx": (44, 0), "Via1": (19, 0), "Metal2": (10, 0),
+          "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+          "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+# cut, size, space, enclosure below, enclosure above
+CUTS = [("Via1", 0.19, 0.22, 0.05, 0.05), ("Via2", 0.19, 0.22, 0.05, 0.05),
+        ("Via3", 0.19, 0.22, 0.05, 0.05), ("Via4", 0.19, 0.22, 0.05, 0.05),
+        ("TopVia1", 0.42, 0.42, 0.1, 0.42)]
+SPACE = {"Metal1": 0.22, "Metal2": 0.24, "Metal3": 0.24, "Metal4": 0.24, "Metal5": 0.24,
+         "TopMetal1": 1.64}
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("opamp")
+wires = []          # (metal, net, box): every routed shape, for vias and the short check
+strips = []         # (device, net, box): source and drain strips, for the wiring estimate
+cuts = []           # (cut, net, box)
+cells = {}
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*LAYERS[layer])).insert(pya.DBox(x1, y1, x2, y2))
+
+
+def wire(layer, net, x1, y1, x2, y2):
+    box(layer, x1, y1, x2, y2)
+    wires.append((layer, net, pya.DBox(x1, y1, x2, y2)))
+
+
+def pcell(kind, **params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in cells:
+        cells[key] = layout.create_cell(kind, "SG13_dev", {k: str(v) for k, v in params.items()})
+    return cells[key]
+
+
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+
+def unit_width(l, ng):
+    return ng * (l + 0.38) + 0.3
+
+
+def mos(name, kind, w, l, ng, x, y, nets, gate, gate_y):
+    """One PCell, its strips left for the row's tracks and its gates strapped above."""
+    place(pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng), x, y)
+    finger = w / ng
+    pitch = l + 0.38
+    right = x + unit_width(l, ng)
+    for i, net in enumerate(nets):
+        cx = x + 0.15 + i * pitch
+        wire("Metal1", net, cx - 0.08, y, cx + 0.08, y + finger)
+        strips.append((name, net, wires[-1][2]))
+
+    # gate strap: poly across the fingers, contacted, Metal1 over it
+    top_edge = y + finger
+    box("GatPoly", x + 0.34, top_edge + 0.1, x + 0.34 + (ng - 1) * pitch + l, top_edge + 0.75)
+    for i in range(ng):
+        gx = x + 0.34 + i * pitch + l / 2
+        for k in range(max(1, int(l / 0.6))):
+            cx = gx + (k - (max(1, int(l / 0.6)) - 1) / 2) * 0.4
+            box("Cont", cx - 0.08, top_edge + 0.42, cx + 0.08, top_edge + 0.58)
+    net = nets[0] if gate == "tie" else gate
+    wire("Metal1", net, x + 0.07, top_edge + 0.32, right - 0.07, top_edge + 0.68)
+    if gate == "tie":
+        wire("Metal1", net, x + 0.07, top_edge - 0.3, x + 0.23, top_edge + 0.5)
+    else:
+        gx = x + 0.34 + l / 2
+        wire("Metal1", net, gx - 0.15, top_edge + 0.5, gx + 0.15, gate_y[gate] + 0.2)
+    return right
+
+
+def row(kind, w, l, ng, units, order, x, y, gate_y):
+    for letter in order:
+        name, nets, gate = units[letter]
+        x = mos(name, kind, w, l, ng, x, y, nets, gate, gate_y) + 1.0
+    return x - 1.0
+
+
+def tracks_across(tracks, y, x1, x2, width=0.4):
+    for net, dy in tracks:
+        wire("Metal2", net, x1, y + dy - width / 2, x2, y + dy + width / 2)
+
+
+def column(net, x, y1, y2, width=1.2):
+    wire("Metal3", net, x - width / 2, y1, x + width / 2, y2)
+
+
+def stack(net, x, y, first, last, size=0.6):
+    """Pads on every metal from first to last, so that the vias land at (x, y)."""
+    for metal in METALS[METALS.index(first):METALS.index(last) + 1]:
+        wire(metal, net, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def ring(net, x1, y1, x2, y2, ptap):
+    """Tap ring: 0.8 um of diffusion, one row of contacts, Metal1 over it."""
+    sides = [(x1, y1, x2, y1 + 0.8), (x1, y2 - 0.8, x2, y2),
+             (x1, y1, x1 + 0.8, y2), (x2 - 0.8, y1, x2, y2)]
+    for sx1, sy1, sx2, sy2 in sides:
+        box("Activ", sx1, sy1, sx2, sy2)
+        wire("Metal1", net, sx1 + 0.1, sy1 + 0.1, sx2 - 0.1, sy2 - 0.1)
+        if ptap:
+            box("pSD", sx1 - 0.1, sy1 - 0.1, sx2 + 0.1, sy2 + 0.1)
+        horizontal = sx2 - sx1 > sy2 - sy1
+        length = (sx2 - sx1) if horizontal else (sy2 - sy1)
+        margin = 0.6 if horizontal else 1.2
+        count = int((length - 2 * margin) / 0.5)
+        for k in range(count):
+            c = (sx1 if horizontal else sy1) + margin + k * 0.5 + 0.08
+            cx, cy = (c, (sy1 + sy2) / 2) if horizontal else ((sx1 + sx2) / 2, c)
+            box("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+
+
+def port(net, layer, x, y):
+    pin = (LAYERS[layer][0], 2)
+    top.shapes(layout.layer(*pin)).insert(pya.DBox(x - 0.2, y - 0.2, x + 0.2, y + 0.2))
+    top.shapes(layout.layer(*pin)).insert(pya.DText(net, pya.DTrans(x, y)))
+
+
+# COLUMN POSITIONS
+left_x = {net: 2.0 + i * PITCH for i, net in enumerate(LEFT_COLUMNS)}
+array_x0 = left_x[LEFT_COLUMNS[-1]] + 1.6
+array_width = len(MIRROR_ROWS[0]) * unit_width(MIRROR["l"], MIRROR["ng"]) + len(MIRROR_ROWS[0]) - 1
+array_x1 = array_x0 + array_width
+right_x = {net: array_x1 + 1.6 + i * PITCH for i, net in enumerate(RIGHT_COLUMNS)}
+track_x0 = left_x[LEFT_COLUMNS[0]] - 0.5
+track_x1 = right_x[RIGHT_COLUMNS[-1]] + 0.5
+
+
+def centred(width):
+    return array_x0 + (array_width - width) / 2
+
+
+def gate_tracks(nets, y):
+    return {net: y + 1.3 + 0.8 * k for k, net in enumerate(nets)}
+
+
+# NMOS REGION: second stage, trim devices, mirror, inside a substrate ring
+ring_y0 = 1.5
+y = ring_y0 + 2.5
+second_gate = gate_tracks(["x"], y + SECOND["w"] / SECOND["ng"])
+nets = ["VSS" if i % 2 == 0 else "OUT" for i in range(SECOND["ng"] + 1)]
+mos("XM6", SECOND["kind"], SECOND["w"], SECOND["l"], SECOND["ng"],
+    centred(unit_width(SECOND["l"], SECOND["ng"])), y, nets, "x", second_gate)
+tracks_across(SECOND_TRACKS, y, track_x0, track_x1, 0.6)
+tracks_across([("x", second_gate["x"] - y)], y, track_x0, track_x1)
+second_y = y
+
+trim_w = TRIM["w"] / 2
+if trim_w < 1.7:
+    raise SystemExit(f"trim halves of {trim_w} um leave no room for three tracks on their strips")
+y = second_gate["x"] + 1.5
+trim_gate = gate_tracks(["VCB", "VC"], y + trim_w)
+trim_tracks = [("VSS", 0.2 * trim_w), ("s3", 0.5 * trim_w), ("s4", 0.8 * trim_w)]
+row("nmosHV", trim_w, TRIM["l"], 1, TRIM_UNITS, TRIM_ROW,
+    centred(len(TRIM_ROW) * (unit_width(TRIM["l"], 1) + 1) - 1), y, trim_gate)
+tracks_across(trim_tracks, y, track_x0, track_x1, 0.3)
+tracks_across([(n, g - y) for n, g in trim_gate.items()], y, track_x0, track_x1)
+trim_y = y
+
+mirror_finger = MIRROR["w"] / MIRROR["ng"]
+y = trim_gate["VC"] + 1.5
+mirror_y = []
+for order in MIRROR_ROWS:
+    gy = gate_tracks(["d1"], y + mirror_finger)
+    row(MIRROR["kind"], MIRROR["w"], MIRROR["l"], MIRROR["ng"], MIRROR_UNITS, order,
+        array_x0, y, gy)
+    tracks_across(MIRROR_TRACKS, y, track_x0, track_x1)
+    tracks_across([("d1", gy["d1"] - y)], y, track_x0, track_x1)
+    mirror_y.append(y)
+    y = gy["d1"] + 1.5
+nmos_top = y + 0.5
+cap_x = track_x1 + 4.0
+cell_x1 = cap_x + CC["w"] + 3.0
+ring("VSS", track_x0 - 2.0, ring_y0, track_x1 + 2.0, nmos_top, ptap=True)
+
+# INPUT PAIR: own n-well on the common source, tapped by its ring
+pair_finger = PAIR["w"] / PAIR["ng"]
+pair_ring_y0 = nmos_top + 1.5
+y = pair_ring_y0 + 2.5
+pair_y = []
+pair_width = len(PAIR_ROWS[0]) * (unit_width(PAIR["l"], PAIR["ng"]) + 1) - 1
+for order in PAIR_ROWS:
+    gy = gate_tracks(["INN", "INP"], y + pair_finger)
+    row(PAIR["kind"], PAIR["w"], PAIR["l"], PAIR["ng"], PAIR_UNITS, order,
+        centred(pair_width), y, gy)
+    tracks_across(PAIR_TRACKS, y, track_x0, track_x1)
+    tracks_across([(n, g - y) for n, g in gy.items()], y, track_x0, track_x1)
+    pair_y.append(y)
+    y = gy["INP"] + 1.5
+pair_top = y + 1.0
+ring("tail", track_x0 - 2.0, pair_ring_y0, track_x1 + 2.0, pair_top, ptap=False)
+box("NWell", track_x0 - 2.7, pair_ring_y0 - 0.7, track_x1 + 2.7, pair_top + 0.7)
+
+# PMOS ROW: XM7, XMT and XMB on one n-well at VDD
+top_ring_y0 = pair_top + 0.7 + 2.0 + 0.7
+y = top_ring_y0 + 2.5
+top_gate = gate_tracks(["IB"], y + 10.0)
+top_width = sum(unit_width(TOP_L, ng) + 1 for _, _, ng, _ in TOP_ROW) - 1
+cell_x1 = max(cell_x1, top_width + 5.0)
+x = (cell_x1 - top_width) / 2
+for name, w, ng, (source, drain) in TOP_ROW:
+    nets = [source if i % 2 == 0 else drain for i in range(ng + 1)]
+    x0 = x
+    x = mos(name, "pmosHV", w, TOP_L, ng, x, y, nets, "IB", top_gate) + 1.0
+    if name == "XMB":
+        wire("Metal1", "IB", x0 + 0.15 + TOP_L + 0.38 - 0.08, y + 9.7,
+             x0 + 0.15 + TOP_L + 0.38 + 0.08, y + 10.5)
+tracks_across(TOP_TRACKS, y, 1.0, cell_x1 - 1.0, 0.6)
+tracks_across([("IB", top_gate["IB"] - y)], y, 1.0, cell_x1 - 1.0)
+top_ring_y1 = top_gate["IB"] + 1.5
+ring("VDD", 0.5, top_ring_y0, cell_x1 - 0.5, top_ring_y1, ptap=False)
+box("NWell", -0.2, top_ring_y0 - 0.7, cell_x1 + 0.2, top_ring_y1 + 0.7)
+cell_y1 = top_ring_y1 + 2.0
+box("ThickGateOx", track_x0 - 2.7, ring_y0 - 0.7, track_x1 + 2.7, top_ring_y0)
+box("ThickGateOx", -0.5, top_ring_y0 - 0.7, cell_x1 + 0.5, top_ring_y1 + 1.0)
+
+# CHANNEL COLUMNS
+reach = {
+    "INN": (0.0, pair_y[1] + pair_finger + 1.5), "INP": (0.0, pair_y[1] + pair_finger + 2.5),
+    "tail": (pair_y[0], y + 10.0), "VCB": (0.0, trim_gate["VCB"] + 0.3),
+    "VC": (0.0, trim_gate["VC"] + 0.3), "s3": (trim_y, mirror_y[1] + 3.5),
+    "s4": (trim_y, mirror_y[1] + 5.5), "d1": (mirror_y[0], pair_y[1] + 3.0),
+    "x": (second_y + 9.0, pair_y[1] + 4.5), "VSS": (0.0, mirror_y[1] + 1.5),
+    "OUT": (0.0, y + 5.5),
+}
+for net, cx in list(left_x.items()) + list(right_x.items()):
+    column(net, cx, *reach[net])
+
+# SUPPLY AND BIAS PORTS ABOVE THE PMOS ROW
+middle = cell_x1 / 2
+column("VDD", middle - 3.0, y + 1.0, cell_y1)
+column("IB", middle + 3.0, top_gate["IB"] - 0.3, cell_y1)
+
+# RING TAPS
+stack("VSS", right_x["VSS"], ring_y0 + 0.4, "Metal1", "Metal3")
+stack("tail", left_x["tail"], pair_top - 0.4, "Metal1", "Metal3")
+stack("tail", right_x["tail"], pair_top - 0.4, "Metal1", "Metal3")
+stack("VDD", middle - 3.0, top_ring_y1 - 0.4, "Metal1", "Metal3")
+
+# MILLER CAPACITOR AND NULLING RESISTOR, right of the channel
+cap_y = mirror_y[0]
+place(pcell("cmim", w=f"{CC['w']:g}u", l=f"{CC['l']:g}u"), cap_x, cap_y)
+wires.append(("Metal5", "OUT", pya.DBox(cap_x - 0.6, cap_y - 0.6, cap_x + CC["w"] + 0.6,
+                                         cap_y + CC["l"] + 0.6)))
+wires.append(("TopMetal1", "z", pya.DBox(cap_x + 0.14, cap_y + 0.14, cap_x + CC["w"] - 0.14,
+                                          cap_y + CC["l"] - 0.14)))
+wire("Metal4", "OUT", right_x["OUT"] - 0.3, cap_y + 2.0, cap_x + 2.0, cap_y + 3.0)
+
+rz_x = cap_x + 4.0
+rz_top = cap_y - 0.6 - 2.6
+rz_y = rz_top - 4.43
+place(pcell("rppd", w=f"{RZ['w']:g}u", l=f"{RZ['l']:g}u"), rz_x, rz_y)
+wires.append(("Metal1", "z", pya.DBox(rz_x + 0.02, rz_y + 4.13, rz_x + 0.98, rz_y + 4.43)))
+wires.append(("Metal1", "x", pya.DBox(rz_x + 0.02, rz_y - 0.43, rz_x + 0.98, rz_y - 0.13)))
+stack("z", rz_x + 0.5, rz_y + 4.28, "Metal2", "Metal4")
+wire("Metal5", "z", rz_x - 0.5, rz_y + 3.28, rz_x + 1.5, rz_y + 5.28)
+wire("TopMetal1", "z", rz_x - 0.5, rz_y + 3.28, rz_x + 1.5, cap_y + 2.0)
+stack("x", rz_x + 0.5, rz_y - 0.28, "Metal2", "Metal3")
+wire("Metal4", "x", right_x["x"] - 0.3, rz_y - 0.58, rz_x + 0.8, rz_y + 0.02)
+
+# PORTS
+for net in ["INN", "VCB", "VC", "INP", "VSS", "OUT"]:
+    cx = left_x.get(net, right_x.get(net))
+    port(net, "Metal3", cx, 0.3)
+port("VDD", "Metal3", middle - 3.0, cell_y1 - 0.3)
+port("IB", "Metal3", middle + 3.0, cell_y1 - 0.3)
+
+
+# VIAS wherever two routed shapes of one net overlap on adjacent metals
+def vias(lower, cut, upper, size, space, below, above):
+    for la, na, a in wires:
+        if la != lower:
+            continue
+        for lb, nb, b in wires:
+            if lb != upper or nb != na or not a.overlaps(b):
+                continue
+            o = a & b
+            n_x = max(1, min(4, int((o.width() - 2 * above + space) / (size + space))))
+            n_y = max(1, min(4, int((o.height() - 2 * above + space) / (size + space))))
+            span_x = n_x * size + (n_x - 1) * space
+            span_y = n_y * size + (n_y - 1) * space
+            x0 = o.center().x - span_x / 2
+            y0 = o.center().y - span_y / 2
+            for i in range(n_x):
+                for j in range(n_y):
+                    vx = x0 + i * (size + space)
+                    vy = y0 + j * (size + space)
+                    box(cut, vx, vy, vx + size, vy + size)
+                    cuts.append((cut, na, pya.DBox(vx, vy, vx + size, vy + size)))
+            box(lower, x0 - below, y0 - below, x0 + span_x + below, y0 + span_y + below)
+            box(upper, x0 - above, y0 - above, x0 + span_x + above, y0 + span_y + above)
+
+
+for lower, (cut, size, space, below, above) in zip(METALS, CUTS):
+    vias(lower, cut, METALS[METALS.index(lower) + 1], size, space, below, above)
+
+# SHORT CHECK: shapes of two nets on one metal must keep their spacing
+for metal in METALS:
+    shapes = [(n, b) for m, n, b in wires if m == metal]
+    for i, (na, a) in enumerate(shapes):
+        grown = a.enlarged(SPACE[metal] - 0.001, SPACE[metal] - 0.001)
+        for nb, b in shapes[i + 1:]:
+            if nb != na and grown.overlaps(b):
+                raise SystemExit(f"{metal}: {na} at {a} too near {nb} at {b}")
+
+if __name__ == "__main__":
+    os.makedirs(os.path.dirname(OUT_FILE), exist_ok=True)
+    layout.write(OUT_FILE)
+    print(f"{OUT_FILE}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")

@@ -116,3 +116,30 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
 - Fix: one macro; the first AC run has amp 1 in the signal role, then the role pins are
   altered and the second run has amp 2. No rshunt. Typical 68.97 deg, fast_hot 65.21 deg,
   slow_cold 71.59 deg (signoff sim at each corner, no mismatch).
+
+## 13. Tap-ring contacts too close at the corners (op-amp layout)
+- Seen: the first DRC run of the drawn op-amp core (`signoff run signoff/opamp.toml --only
+  drc,lvs`) reported six Cnt.b errors (contact space).
+- Cause: the contacts of the horizontal and vertical sides of each tap ring met at the
+  corners 0.17 um apart on the diagonal.
+- Fix: layout/opamp.py starts the vertical sides' contacts 1.2 um from the corners. The same
+  run then reports zero DRC errors and an LVS match.
+
+## 14. `make layout` did nothing
+- Seen: after the layout script was added, `make layout` reported nothing to do.
+- Cause: the target has the name of the folder layout/, which exists, so make took it as up
+  to date.
+- Fix: the target is phony.
+
+## 15. Whole-circuit transients ran with a truncation-error factor of 1 (run time, attempt 4)
+- Seen: every log of a deck with the co-simulated controller says "Reducing trtol to 1 for
+  xspice 'A' devices". A 30 us profile of the cal deck at typical spent 80 of its 101 s in
+  device loads, over 2004 time points with 516 rejected.
+- Cause: ngspice lowers trtol from its default of 7 to 1 for the whole circuit once any XSPICE
+  device is present, so the analog part takes about twice the time points that the same
+  netlist takes without the bridges.
+- Fix: `set xtrtol=7` in the configuration's [spice] init keeps the default for these decks.
+  The cal bench at typical with no mismatch, same netlist and revision (the first cut's
+  shifters), run side by side on a loaded machine: 1499 CPU-s with trtol 1, 954 CPU-s with 7
+  (-36 %); every figure equal (residual 16.862 and 16.863 uV, initial offsets 484.83 and
+  485.13 uV, the same codes in all three null phases).
