@@ -143,3 +143,62 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   shifters), run side by side on a loaded machine: 1499 CPU-s with trtol 1, 954 CPU-s with 7
   (-36 %); every figure equal (residual 16.862 and 16.863 uV, initial offsets 484.83 and
   485.13 uV, the same codes in all three null phases).
+
+## 16. Whole-circuit transients: kit buffers and solver (run time, attempt 5)
+- Seen: a 60 us profile of the cal deck at typical (with the shifters and rdac of this
+  revision and xtrtol = 7) took 138 s, 110 s of it in device loads, over 3296 time points.
+- Tried on copies of that deck: KLU in place of the sparse solver, 134 s (-3 %); KLU with the
+  22 kit buffers between the bridges and the shifters replaced by the bridges' 1 ns edges
+  behind 500 Ohm, 114 s (-18 %).
+- Taken: both. The buffers were a stand-in for the controller's output stage, which the
+  bridge edge and a driver's output resistance model as well; the comparator's output is
+  still loaded by a kit cell as the controller's input.
+- Not met: the new rdac buffers and shifters settle over more time points at each SAR edge
+  than the first cut's (3296 against 2390 in the same 60 us), so the whole-circuit run is
+  still over 5 minutes on one thread (signoff/pending, runtime_budget).
+
+## 17. Level shifter: the contention-free mirror shifter broke the trim sweep (lsup)
+- Seen: with a shifter that sets its state by current pulses through a mirror and holds it
+  with a weak keeper (12 devices), the trim bench's DC sweep at slow_cold hit about 135
+  gmin-stepping events and was stopped after 600 s; the shifters alone converged in 14 s.
+  A stronger keeper (0.3u/100u) gave 40 events in 203 s; a cross-coupled pair with 0.3u/4u
+  pull-ups 128 events in 483 s.
+- Cause: once a pulse ends, the mirror nodes are held by nothing, and Newton overshoots at
+  every bit flip with the rdac downstream.
+- Fix: a ratioed cross-coupled shifter (10 devices): HV pull-downs 3u/0.5u against
+  cross-coupled HV PMOS 0.3u/2u, 4.0x stronger at ss, -40 C, VDDD 1.08 V, VDD 3.6 V and 5.7x
+  at 3.0 V, every node held by a conducting device, one DC solution for each input. This
+  departs from the plan's contention-free shifter (doc/design_review.rst, F7). The trim sweep
+  at slow_cold then took 80 s with one gmin-stepping event for each half of the sweep, which
+  also appears with ideal bit sources in place of the shifters and points into the ladder.
+- Skew: the first pair had 2.1 ns of rise/fall skew at typical; the output inverter at
+  2u/1u brought it to -1.19 ns (-0.68 to -1.81 ns over the corners and crossings).
+
+## 18. rdac reference buffer tail without headroom (rdac, R3)
+- Seen: ss, 3.0 V, -40 C: the VRP buffer's PMOS tail had 0.126 V of Vsd against a Vdsat
+  near 0.3 V.
+- Cause: a PMOS-input pair under a reference of 1.4 to 1.6 V on a 3.0 V supply.
+- Fix: an NMOS-input two-stage buffer (PMOS common-source output at 20 uA, Miller
+  compensated). Its first tail and bias at 5u/8u and 10u/8u left only 114 mV of margin at
+  slow_cold; at 10u/2u and 20u/2u the smallest margin of the whole reference path is
+  278.8 mV at slow_cold, 3.0 V (rdacop bench).
+
+## 19. Trim range spread over corners with a span that follows the overdrive alone (rdac)
+- Seen: in a scratch run the high end of the range spread from 20.1 to 25.6 mV between
+  slow_cold and fast_hot (27 %).
+- Cause: the trim gain per volt of VC hardly moves over the corners once MR1 and MR2 are
+  4u/4u, so a span proportional to the overdrive over-corrects.
+- Fix: the span is the replicas' Vgs difference plus 10 uA through a 12.6 k rppd; the high
+  end then spreads 2 % (18.80 to 19.22 mV over the corners and crossings, trim and trimfast
+  benches).
+
+## 20. Ladder DNL from the leg switches (rdac)
+- Seen: 0.11 LSB of DNL at the 127/128 carry with the buffers' output resistance at 13 Ohm.
+- Cause: the 130 Ohm switches sit in the 2R legs but not in the R links.
+- Fix: each link is 0.26 um longer (67 Ohm), so a leg with its switch stays twice a link:
+  DNL 0.022 LSB at typical.
+
+## 21. rdacloop operating point at slow_cold, code 128 (rdac)
+- Seen: the loop bench's first operating point failed at slow_cold, code 128, with three
+  rdac copies in one matrix; each copy alone converged.
+- Fix: a .nodeset on the reference rails in the bench; every corner and crossing converges.
