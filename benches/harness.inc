@@ -9,8 +9,6 @@
 * macro's level shifters. The comparator output is loaded by a kit stdcell input, as the
 * controller's input pin would load it.
 
-.options klu
-
 * the macro; signoff supplies its leaf cells
 .include ip/alacrity.spice
 

@@ -1,30 +1,149 @@
-# alacrity-null: review table
+Design review
+=============
 
-One line for each finding of the plan's design review (F1 to F10), naming the run or test that
-shows it handled and its result now, then the cases of the second review of the plan. All
-figures are from schematic runs (`signoff sim signoff/alacrity.toml BENCH --corner C`, or the
-whole `signoff run` of `.ci/run` on a clean clone where the line says so); nothing here is from an extracted layout or the
-model, which do not exist yet. "Nominal" means a run with no mismatch (`--samples 0`).
+The plan was reviewed before design (findings F1 to F10), again for the ladder's reference
+buffers (case C1), and the first cut was reviewed with its netlists and runs (R1 to R8). The
+table keeps, for each finding, the failing case, its severity, the fix or the reason for none,
+and the run or test that covers it with its result now.
 
-## Findings of the first review (F1 to F10)
+Figures name their run. "CI run" is the `.ci/run` of this revision on a clean clone, whose
+`signoff run signoff/alacrity.toml` simulates the op-amp core as its extracted layout and every
+other block as its schematic; "crossings" is `make crossings` (doc/crossings.md); "sim" is
+`signoff sim signoff/alacrity.toml BENCH --corner C` with no mismatch. Nothing here comes from a
+model, which does not exist yet.
 
-| Finding | How it is handled | Shown by | Result now |
-|---|---|---|---|
-| F1 follower reset, not a clamp | ppswitch closes AINN to AOUT with AINP at VCM while RST = 1; the controller closes RST for the first clock of each step | cal bench in `.ci/run`'s whole `signoff run` (typical, sample 1) | Amp 2's first search: SENSE railed at +1088 mV and -1636 mV after the first two integrations, and each following reset brought it back to within the trial code's offset of VCM (-7.9 mV, then -3.1 mV); trial 0x76 left +4 uV, which the comparator read as high (+3.6 mV after the integration), so the search ended at 0x75 with D8 = 1; residual -64 uV. Over the six cal runs (three corners, two draws) the residual is 32 to 64 uV. The planned large-offset case (a railed step followed by a residual of the other sign, codes checked against the trim table) is not built yet. |
-| F2 D8 weighs half an LSB | split 4R termination, one leg fixed at VRN through an always-on switch, one switched by D8 (ip/rdac.spice) | trim bench, half_lsb_ratio | 0.502 at typical (0.435 to 0.572 over the codes), 0.502 at slow_cold and fast_hot |
-| F3 stretch budget | budget table in the architecture; trim bench prints steepest_lsb_uv and dnl_lsb | trim bench at three corners | steepest_lsb_uv 190.2 / 199.7 / 224.7 uV (slow_cold / typical / fast_hot): within the 240 uV of the 300 uV budget, not within the stretch's 150 uV; dnl_lsb 0.116 / 0.116 / 0.131, within 0.25, not within the stretch's 0.15 at fast_hot |
-| F4 ladder loads its reference | each rdac has its own replicas and two buffers (PMOS-pair OTA and PMOS follower), output resistance under R/500 = 100 Ohm | rdacloop bench (output resistance), trim bench (dnl_lsb, offset_monotonic) | closed-loop output resistance 57 to 71 Ohm at codes 0, 128, 255 (typical); dnl_lsb 0.116, offset monotonic in the code at all three corners |
-| F5 trim gain follows the overdrive | VRN and VRP are gate voltages of diode-connected NMOS of the trim device's type at 10 uA each, their lengths setting the span in proportion to the overdrive | trim bench at three corners | range -18.74 / +15.17 mV (slow_cold), -19.57 / +16.00 (typical), -21.87 / +18.10 (fast_hot): every corner meets +-15 mV; the low side passes 20 mV at fast_hot (no row bounds it). The crossings are not run yet. |
-| F6 THD budget | second stage 0.6 mA, gain-10 network 90 k / 10 k in rppd, output gate at most 100 Ohm | thd bench in the whole `signoff run` | thd_dbc -91.98 / -91.31 / -86.85 dBc (slow_cold / typical / fast_hot) at 2.00 Vpp into 10 kOhm; numerical floor -147.5 to -148.6 dBc |
-| F7 level shifters and power-up | contention-free shifter, rests at its reset state while VDDD is absent (lsup and lsup1 from one core) | lsup bench, typical; exchange bench gap_ns in the whole `signoff run` | delays 0.665 / 0.636 ns, rest levels 0 V and 3.3 V with VDDD at 0; output-gate gap at the exchanges after calibration 0.008 to 0.120 ns over three corners and two draws (limit 100 ns). The exchange bench's waveform (typical, sample 1, the same run) dips about 122 mV at 200 ns after each exchange, as the incoming amp leaves its follower reset at VCM while OUT sits 0.5 V above it, and is within 0.1 mV of its 5 us value by 1 us; the row reads at 5 us. The lsup bench at the crossings (ss, -40 C, VDDD 1.08 V, VDD 3.6 V) and the power-up deck for each supply order are not built yet. |
-| F8 force and freeze restart | each amp's last complete code in its own register; force only overrides the ladders; releasing either restarts at step 0 (rtl/alacrity_ctrl.sv) | none yet | The controller's bench, which would release both pins at every clock position, is not built yet (logic_bench is pending). |
-| F9 the model reads the trim table | the trim bench writes trim_table.csv (every code, D8 = 0 and 1) at each corner | trim bench | The table exists; the model is not built yet (model_agreement is pending). |
-| F10 CI time | whole-circuit runs with few saved nodes and a 200 ns maximum step, from power-up | timing of the runs | Not met for the runs with the controller active: a cal or exchange run takes about 10 min on one thread (over the 4 min budget; doc/failures.md, 9); the frozen thd run about 3 min (eight runs sharing 8 cores). The whole `.ci/run` of this revision took 24 min on 8 cores on a clean clone (its spec check 1458 s). |
+Severity: high, the main function or a locked row fails; medium, a row passes without margin
+or only at some corners; low, a figure outside the rows.
 
-## Cases of the second review of the plan
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 25 36
 
-Entered where the case held for the plan; each names the run that settles it now.
-
-| Case | Held for the plan? | Now |
-|---|---|---|
-| 1. No bench showed the stability of the ladder's reference buffers (VRN and VRP feed the R-2R ladder through feedback buffers under R/500; a buffer near instability would still settle within the reset, and neither the DC trim sweep nor the late offset read would see it) | Yes: the plan's benches covered only the two op-amps' loops. | Fixed: benches/rdacloop.sp breaks each buffer's loop at its feedback gate (rdac_core has the feedback inputs as ports; rdac ties them), with the real ladder, switches, divider and the op-amp's trim-gate loads, at codes 0, 128 and 255, and prints the phase margin of each of the six cases. The project's row rdac_buffer_phase_margin (at least 55 deg) holds its worst at every corner: 74.8 deg at typical, 78.6 at slow_cold, 72.8 at fast_hot (unity-gain frequency 1.5 to 1.8 MHz, DC loop gain 39 to 44 dB). |
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result now
+   * - F1
+     - The output clamp could not reset a railed nulled amp; the next decision read the old
+       sign.
+     - high
+     - A follower reset (AINN to AOUT, AINP at VCM) for the first clock of each step.
+     - cal bench, CI run: every draw calibrates at every corner (@@RESID@@). The large-offset
+       case (a draw of several mV) is not built: signoff/pending, cal_large_offset_case.
+   * - F2
+     - D8 on the 2R termination weighed a full LSB.
+     - high
+     - The termination split into two 4R legs, one switched by D8.
+     - trim bench, half_lsb_ratio 0.500 at typical (sim), 0.499 to 0.501 at the crossings.
+   * - F3
+     - The stretch budget did not add up.
+     - low
+     - Stretch needs a steepest LSB of 150 uV and DNL under 0.15 LSB.
+     - trim bench: steepest LSB 216.5 uV at typical (sim), so the stretch's 150 uV is not met;
+       the 300 uV budget's 240 uV is met at the three corners, missed at the crossing
+       ff_hot_wcs (242.4 uV).
+   * - F4
+     - The ladder loaded its own unbuffered reference string.
+     - high
+     - Each rdac has its own references, buffered under R/500.
+     - rdacloop, CI run: output resistance @@ROUT@@ (row rdac_reference_rout, at most 90 Ohm);
+       DNL 0.022 LSB at typical (sim), up to 0.29 LSB over 10 draws (doc/mismatch.md, a miss
+       against 0.25).
+   * - F5
+     - A trim span that followed VDD spread the range 2 to 4 times over the corners.
+     - high
+     - Replica references; the span is the replicas' Vgs difference plus 10 uA through a
+       12.6 k rppd, since the trim gain per volt of VC hardly moves over the corners with
+       MR1 and MR2 at 4u/4u.
+     - trim bench, CI run: @@TRIM@@. Crossings: -21.9 to -27.3 mV and +17.35 to +21.2 mV.
+   * - F6
+     - The THD budget could not give -70 dBc.
+     - high
+     - Second stage 0.6 mA, 90 k / 10 k rppd network, output gate at most 100 Ohm.
+     - thd bench, CI run: @@THD@@.
+   * - F7
+     - Level shifters at the low logic supply, and the power-up order.
+     - high
+     - Shifters with 3x margin at ss, -40 C, VDDD 1.08 V, VDD 3.6 V, resting at the reset
+       state while VDDD is absent. The plan asked for a contention-free stage; the shifter is
+       now a ratioed cross-coupled pair (pull-downs 4.0x the pull-ups at that corner, 5.7x at
+       3.0 V), because the contention-free version broke the trim bench's DC sweep
+       (doc/failures.md, 17). One VDDD-absent detector (vdddet) serves the 22 shifters.
+     - lsup bench and power-up decks, CI run: rows shifter_skew, shifter_rest_levels,
+       powerup_* met at every corner; exchange bench gap @@GAP@@.
+   * - F8
+     - Releasing force or freeze mid-phase handed a partial code to the signal path.
+     - high
+     - Last complete code per amp; release restarts the phase at step 0.
+     - Not covered yet: the controller's bench is later work (signoff/pending, logic_bench).
+   * - F9
+     - One trim slope could not hold the model within 2 LSB.
+     - medium
+     - The model reads the trim table of every code.
+     - The trim bench writes the table; the model is later work (model_agreement pending).
+   * - F10
+     - CI time.
+     - medium
+     - Whole-circuit runs at most 4 min (5 min after R5) on one thread.
+     - Not met: @@CPU@@ (doc/failures.md, 9, 15, 16; signoff/pending, runtime_budget).
+   * - C1
+     - No bench showed the stability of the ladder's reference buffers.
+     - medium
+     - benches/rdacloop.sp opens each buffer's loop with the real ladder and gate loads.
+     - rdacloop, CI run: phase margin @@PM_RDAC@@ (row rdac_buffer_phase_margin). The planted
+       fault tests/faults/rdac_buffer_cap.patch (Miller capacitor a digit short) fails that
+       row: @@FAULT@@.
+   * - R1
+     - Reference rails thought slow at power-up (wrong, kept as a check).
+     - low
+     - None needed.
+     - Power-up decks, CI run: rails within 1 LSB 1.3 to 1.6 us after the later supply at
+       every corner and crossing, against the first decision at 27.5 us (rows
+       powerup_settling_vdd_first and powerup_settling_vddd_first).
+   * - R2
+     - Trim range met by 1 % at slow_cold; the characteristic bent (steepest over average
+       LSB 1.43).
+     - medium
+     - MR1 and MR2 4u/4u; span with a fixed IR part; devices of the span sized for
+       matching.
+     - trim bench, CI run: @@TRIM@@; steepest over average LSB 1.22 to 1.29 (sim). Misses:
+       +17.35 mV at the crossing ss_cold_bcs and below +18 mV in some mismatch draws
+       (doc/crossings.md, doc/mismatch.md). Unequal wiring of the drawn core: s3 against s4
+       0.10 Ohm (about 3 uV of offset), d1 against x 0.07 Ohm (layout/wiring.py).
+   * - R3
+     - rdac buffer tail out of saturation at slow_cold.
+     - medium
+     - NMOS-input two-stage buffers.
+     - rdacop, CI run: smallest Vds - Vdsat of the reference path @@HEAD@@ (row
+       rdac_reference_headroom, at least 100 mV at 3.0 and 3.6 V).
+   * - R4
+     - The level shifter's absent detector was not regenerative at 3.0 V; rest levels read
+       from a DC operating point.
+     - medium
+     - One detector for the macro with a defined pull-up that VDDD overpowers; rest levels
+       read from transients.
+     - lsup bench and power-up decks, CI run: ABSENT at VDD at 3.0 and 3.6 V, rest levels
+       within 0.001 mV of their rails.
+   * - R5
+     - CPU time of the sign-off run.
+     - high
+     - xtrtol kept at 7 with the bridges (-36 %), shifters of 10 devices in place of 28,
+       KLU and no kit buffers behind the bridges (-18 %).
+     - Not met: @@CPU@@.
+   * - R6
+     - Trim sweep needed gmin stepping at slow_cold (475 s).
+     - medium
+     - A shifter with a unique DC solution.
+     - trim bench: about 80 s at slow_cold (sim) with one gmin-stepping event in each half
+       of the sweep; no operating point at the crossing ss_cold_hv. Not met (signoff/pending).
+   * - R7
+     - CMP and rst_n enter the flops unsynchronised.
+     - medium
+     - Controller work, later.
+     - Not covered yet (logic_bench pending).
+   * - R8
+     - Output dip at each exchange.
+     - low
+     - The datasheet will show the dip's peak and area; a lower dip is later work.
+     - Exchange bench record, CI run: @@DIP@@.

@@ -1,13 +1,6 @@
-* alacrity: the ping-pong null macro (not a listed cell: decks include it; signoff supplies the
-* leaf cells opamp, rdac, ppswitch, comparator, lsup, vdddet, bias).
-*
-* Two identical op-amps; the one in the signal role (SIG=1) carries INP/INN -> OUT inside the
-* user's feedback loop, the other is nulled open loop with both inputs at VCM and its output
-* on SENSE, which the comparator reads against VCM. Each op-amp has its own rdac (own
-* replica reference, own buffers), so nothing one ladder draws reaches the other amp (F4).
-* All control pins are VDDD-level logic from alacrity_ctrl; 22 level shifters, repeated
-* instances. lsup1 (rests at 1) on the signals whose reset state is 1 (SIG1, RST2, C1_7, C2_7), so that
-* with VDDD absent the network already sits in the reset state (F7).
+* alacrity: the ping-pong null macro, included by the decks (signoff supplies its leaf cells)
+* lsup1 serves the signals whose reset state is 1 (SIG1, RST2, C1_7, C2_7), so that with VDDD
+* absent the network already sits in its reset state.
 .subckt alacrity VDD VSS VDDD INP INN OUT VCM IBIAS SIG1 RST1 SIG2 RST2 C1_0 C1_1 C1_2 C1_3 C1_4 C1_5 C1_6 C1_7 C1_8 C2_0 C2_1 C2_2 C2_3 C2_4 C2_5 C2_6 C2_7 C2_8 CMP
 
 * bias: one 10 uA sink per consumer (two op-amps, comparator, two rdacs)

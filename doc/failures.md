@@ -150,9 +150,12 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
 - Tried on copies of that deck: KLU in place of the sparse solver, 134 s (-3 %); KLU with the
   22 kit buffers between the bridges and the shifters replaced by the bridges' 1 ns edges
   behind 500 Ohm, 114 s (-18 %).
-- Taken: both. The buffers were a stand-in for the controller's output stage, which the
-  bridge edge and a driver's output resistance model as well; the comparator's output is
+- Taken: the buffers' removal. They were a stand-in for the controller's output stage, which
+  the bridge edge and a driver's output resistance model as well; the comparator's output is
   still loaded by a kit cell as the controller's input.
+- Not taken: KLU. In the thd deck (frozen roles, a 10 kHz sine) it ran for over 5 minutes on
+  the first 40 us, where the sparse solver took 102 s (2079 time points, 6242 iterations);
+  in the first whole run with it, each thd run passed 18 CPU-minutes unfinished.
 - Not met: the new rdac buffers and shifters settle over more time points at each SAR edge
   than the first cut's (3296 against 2390 in the same 60 us), so the whole-circuit run is
   still over 5 minutes on one thread (signoff/pending, runtime_budget).
@@ -202,3 +205,13 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
 - Seen: the loop bench's first operating point failed at slow_cold, code 128, with three
   rdac copies in one matrix; each copy alone converged.
 - Fix: a .nodeset on the reference rails in the bench; every corner and crossing converges.
+
+## 22. Trim bench without an operating point at ss, 3.6 V, -40 C (crossing)
+- Seen: `make crossings`, trim bench at ss_cold_hv: dynamic gmin, true gmin and source
+  stepping failed and the transient operating point stopped with "timestep too small"
+  (build/crossings/trim-ss_cold_hv). The same op-amp and rdac without the shifters (trimfast)
+  converge there: -25.14 / +19.36 mV, steepest LSB 225.1 uV.
+- Cause: not isolated. The shifters' ratioed pairs are strongest against their pull-ups at
+  this corner, and the sweep's first point has nine of them and the ladder to solve at once.
+- Not fixed yet: listed in signoff/pending (crossing_trim_ss_cold_hv). A sweep that starts
+  from a transient settling of the shifters is the next thing to try.
