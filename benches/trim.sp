@@ -17,20 +17,21 @@ Rop_s ibo ibo_s 1k
 Ird  ibr_s 0 10u
 Rrd_p ibr_s 0 100meg
 Rrd_s ibr ibr_s 1k
-* code bits: Vcode carries the code as a voltage (0..255); each B source takes its bit and
-* scales it to VDDD; Vs8 selects D8. 50 Ohm of source resistance as a stdcell driver. A DC sweep
-* of Vcode steps through the codes, each point starting from the last one's solution.
+* code bits: Vcode steps through 0..511 in Gray order, so each point of the DC sweep flips one
+* bit of the nine and starts from the last point's solution. Each B source takes its Gray bit
+* (bit 8 is D8) and scales it to VDDD; 50 Ohm of source resistance as a stdcell driver.
+* A binary sweep flips up to eight shifters at once, and at ss, -40 C, 3.6 V the 127/128 carry
+* then found no operating point.
 Vcode code 0 0
-Vs8 s8 0 0
-Bb0 a0s 0 V = v(vddd)*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
-Bb1 a1s 0 V = v(vddd)*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
-Bb2 a2s 0 V = v(vddd)*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
-Bb3 a3s 0 V = v(vddd)*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
-Bb4 a4s 0 V = v(vddd)*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
-Bb5 a5s 0 V = v(vddd)*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
-Bb6 a6s 0 V = v(vddd)*(floor((v(code)+0.5)/64) - 2*floor((v(code)+0.5)/128))
-Bb7 a7s 0 V = v(vddd)*(floor((v(code)+0.5)/128) - 2*floor((v(code)+0.5)/256))
-Bb8 a8s 0 V = v(s8)*v(vddd)
+Bb0 a0s 0 V = v(vddd)*(floor((v(code)+1.5)/2) - 2*floor((v(code)+1.5)/4))
+Bb1 a1s 0 V = v(vddd)*(floor((v(code)+2.5)/4) - 2*floor((v(code)+2.5)/8))
+Bb2 a2s 0 V = v(vddd)*(floor((v(code)+4.5)/8) - 2*floor((v(code)+4.5)/16))
+Bb3 a3s 0 V = v(vddd)*(floor((v(code)+8.5)/16) - 2*floor((v(code)+8.5)/32))
+Bb4 a4s 0 V = v(vddd)*(floor((v(code)+16.5)/32) - 2*floor((v(code)+16.5)/64))
+Bb5 a5s 0 V = v(vddd)*(floor((v(code)+32.5)/64) - 2*floor((v(code)+32.5)/128))
+Bb6 a6s 0 V = v(vddd)*(floor((v(code)+64.5)/128) - 2*floor((v(code)+64.5)/256))
+Bb7 a7s 0 V = v(vddd)*(floor((v(code)+128.5)/256) - 2*floor((v(code)+128.5)/512))
+Bb8 a8s 0 V = v(vddd)*(floor((v(code)+256.5)/512) - 2*floor((v(code)+256.5)/1024))
 Ra0 a0s a0 50
 Ra1 a1s a1 50
 Ra2 a2s a2 50
@@ -56,25 +57,26 @@ Cw_vcb vcb 0 20f   ; estimated wire load, as in the macro
 Xa inp out out vc vcb ibo vdd 0 opamp
 Cl out 0 5p
 
+* KLU factors this deck faster, and with the default solver one point of the sweep fell back
+* to gmin stepping at ss, -40 C, 3.6 V.
+.options klu
+
 .control
-save v(out) v(inp) v(vc) v(vcb) v(code)
+save v(out) v(inp) v(vc) v(vcb) v(vddd) v(a0s) v(a1s) v(a2s) v(a3s) v(a4s) v(a5s) v(a6s) v(a7s) v(a8s)
 echo "code,d8,vos_uv,vc_uv" > trim_table.csv
-let d8 = 0
-while d8 < 2
-  alter vs8 dc = $&d8
-  dc vcode 0 255 1
-  let vos = (v(out) - v(inp))*1e6
-  let vcx = (v(vc) - v(vcb))*1e6
-  let k = 0
-  while k < 256
-    let c = floor(v(code)[k] + 0.5)
-    let a = vos[k]
-    let b = vcx[k]
-    echo "$&c,$&d8,$&a,$&b" >> trim_table.csv
-    let k = k + 1
-  end
-  destroy all
-  let d8 = d8 + 1
+dc vcode 0 511 1
+let vos = (v(out) - v(inp))*1e6
+let vcx = (v(vc) - v(vcb))*1e6
+let gray = (v(a0s) + 2*v(a1s) + 4*v(a2s) + 8*v(a3s) + 16*v(a4s) + 32*v(a5s) + 64*v(a6s) + 128*v(a7s))/v(vddd)
+let bit8 = v(a8s)/v(vddd)
+let k = 0
+while k < 512
+  let c = floor(gray[k] + 0.5)
+  let d = floor(bit8[k] + 0.5)
+  let a = vos[k]
+  let b = vcx[k]
+  echo "$&c,$&d,$&a,$&b" >> trim_table.csv
+  let k = k + 1
 end
 .endc
 .end

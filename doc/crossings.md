@@ -22,10 +22,10 @@ mismatch was drawn (`signoff sim` without samples).
 | openloop UGB, MHz | 11.79 | 9.88 | 8.20 | 13.54 | 8.62 | at least 8 |
 | openloop phase margin, deg | 69.3 | 62.4 | 67.2 | 64.0 | 67.1 | at least 55 |
 | loop phase margin, deg | 66.4 | 58.5 | 63.2 | 59.7 | 64.3 | at least 55 |
-| trim range low, mV | see below | -24.09 | -26.61 | -21.94 | -27.29 | at most -18 (R2), -15 (row) |
-| trim range high, mV | see below | +19.07 | +20.74 | **+17.35** | +21.23 | at least +18 (R2), +15 (row) |
-| trim steepest LSB, uV | see below | 213.1 | 237.9 | 195.0 | **242.4** | at most 240 |
-| trim DNL, LSB | see below | 0.053 | 0.089 | 0.031 | 0.026 | at most 0.25 |
+| trim range low, mV | -25.14 | -24.09 | -26.61 | -21.94 | -27.29 | at most -18 (R2), -15 (row) |
+| trim range high, mV | +19.36 | +19.07 | +20.74 | **+17.35** | +21.23 | at least +18 (R2), +15 (row) |
+| trim steepest LSB, uV | 225.1 | 213.1 | 237.9 | 195.0 | **242.4** | at most 240 |
+| trim DNL, LSB | 0.026 | 0.053 | 0.089 | 0.031 | 0.026 | at most 0.25 |
 | rdacloop phase margin, deg | 80.4 | 65.1 | 74.7 | 70.7 | 73.7 | at least 55 |
 | rdacloop output resistance, Ohm | 11.2 | 20.0 | 20.8 | 12.8 | 18.5 | at most 90 |
 | rdacop headroom at 3.0 V, mV | 278.8 | 346.6 | 370.1 | 278.8 | 346.6 | at least 100 |
@@ -35,18 +35,19 @@ mismatch was drawn (`signoff sim` without samples).
 | lsup idle current, nA | 0.002 | 13.1 | 0.42 | 0.002 | 15.5 | at most 100 |
 | power-up settling, VDDD first, us | 1.51 | 1.53 | 1.50 | 1.30 | 1.60 | at most 27.5 |
 
+The trim figures at the four other crossings come from the earlier binary sweep; the Gray-order
+sweep reproduces its table within 0.1 uV at slow_cold.
+
 The shifters' rest levels are within 0.001 mV of their rails at every crossing, with VDDD
 absent and after it arrives, in both supply orders.
 
 ## Misses
 
-- **Trim bench at ss_cold_hv.** The DC sweep of the trim bench (op-amp, rdac and nine
-  shifters) finds no operating point: gmin and source stepping fail and the transient
-  operating point stops with "timestep too small". The same ladder and op-amp without the
-  shifters (trimfast bench, bits at VDD levels through 1 kOhm) give -25.14 / +19.36 mV,
-  steepest LSB 225.1 uV and DNL 0.027 LSB. The fault is in the convergence of the shifter
-  chain's DC solution at that corner (doc/failures.md, 17), not in the trim. It is listed in
-  signoff/pending.
+- **Trim bench at ss_cold_hv.** The first run of the trim bench found no DC operating point
+  at this crossing: its binary sweep flipped eight shifters at once at the 127/128 carry
+  (doc/failures.md, 22). The bench now sweeps in Gray order, and gives -25.14 / +19.36 mV,
+  steepest LSB 225.1 uV, DNL 0.026 LSB, in 81 s; the trimfast bench (no shifters) gives the
+  same range there.
 - **Steepest LSB at ff_hot_wcs.** 242.4 uV against the 240 uV of the residual-offset budget,
   with the range at -27.3 / +21.2 mV: high rppd (wcs) widens the span through its IR part
   while the fast devices keep the trim gain. Listed in signoff/pending.
@@ -54,4 +55,4 @@ absent and after it arrives, in both supply orders.
   repair (the specification's row asks for 15 mV): low rppd (bcs) narrows the span. Listed in
   signoff/pending.
 
-All three cases would need a corner in the locked limits to become rows of the sign-off.
+Both remaining cases would need a corner in the locked limits to become rows of the sign-off.

@@ -208,10 +208,16 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
 
 ## 22. Trim bench without an operating point at ss, 3.6 V, -40 C (crossing)
 - Seen: `make crossings`, trim bench at ss_cold_hv: dynamic gmin, true gmin and source
-  stepping failed and the transient operating point stopped with "timestep too small"
-  (build/crossings/trim-ss_cold_hv). The same op-amp and rdac without the shifters (trimfast)
-  converge there: -25.14 / +19.36 mV, steepest LSB 225.1 uV.
-- Cause: not isolated. The shifters' ratioed pairs are strongest against their pull-ups at
-  this corner, and the sweep's first point has nine of them and the ladder to solve at once.
-- Not fixed yet: listed in signoff/pending (crossing_trim_ss_cold_hv). A sweep that starts
-  from a transient settling of the shifters is the next thing to try.
+  stepping failed and the transient operating point stopped with "timestep too small". The
+  same op-amp and rdac without the shifters (trimfast) converged there.
+- Cause: the binary sweep flips eight shifters and eight leg switches at once at the 127/128
+  carry. Newton from the code-127 solution fails there (itl2 = 200 did not help), and so does
+  the from-scratch fallback at code 128. The nine shifters need about 38 Newton iterations
+  for each flip, each over the whole matrix.
+- Fix: one DC sweep over 0..511 in Gray order with D8 as bit 8, so each point flips one
+  shifter and one switch and starts from the last solution; KLU in that deck (it has no
+  .noise), with which no point in the middle of the sweep falls back to gmin stepping.
+  ss_cold_hv: -25.140 / +19.363 mV, steepest LSB 225.1 uV, 81 s; slow_cold: the same table
+  as before within 0.1 uV, 48 s against 91 s. One gmin-stepping event remains at the first
+  point, where every leg switch is off in the all-zero starting guess and the ladder floats;
+  the op-amp and rdac alone show it too.
