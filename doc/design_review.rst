@@ -29,7 +29,7 @@ or only at some corners; low, a figure outside the rows.
        sign.
      - high
      - A follower reset (AINN to AOUT, AINP at VCM) for the first clock of each step.
-     - cal bench, CI run: every draw calibrates at every corner (@@RESID@@). The large-offset
+     - cal bench, CI run: every draw calibrates at every corner (residual 29.6 to 81.4 uV over three corners and two draws, untrimmed -0.52 to -2.76 mV). The large-offset
        case (a draw of several mV) is not built: signoff/pending, cal_large_offset_case.
    * - F2
      - D8 on the 2R termination weighed a full LSB.
@@ -47,7 +47,7 @@ or only at some corners; low, a figure outside the rows.
      - The ladder loaded its own unbuffered reference string.
      - high
      - Each rdac has its own references, buffered under R/500.
-     - rdacloop, CI run: output resistance @@ROUT@@ (row rdac_reference_rout, at most 90 Ohm);
+     - rdacloop, CI run: output resistance 12.6 to 18.6 Ohm (row rdac_reference_rout, at most 90 Ohm);
        DNL 0.022 LSB at typical (sim), up to 0.29 LSB over 10 draws (doc/mismatch.md, a miss
        against 0.25).
    * - F5
@@ -56,12 +56,12 @@ or only at some corners; low, a figure outside the rows.
      - Replica references; the span is the replicas' Vgs difference plus 10 uA through a
        12.6 k rppd, since the trim gain per volt of VC hardly moves over the corners with
        MR1 and MR2 at 4u/4u.
-     - trim bench, CI run: @@TRIM@@. Crossings: -21.9 to -27.3 mV and +17.35 to +21.2 mV.
+     - trim bench, CI run: -24.2 to -25.0 mV and +19.0 to +19.2 mV over the three corners. Crossings: -21.9 to -27.3 mV and +17.35 to +21.2 mV.
    * - F6
      - The THD budget could not give -70 dBc.
      - high
      - Second stage 0.6 mA, 90 k / 10 k rppd network, output gate at most 100 Ohm.
-     - thd bench, CI run: @@THD@@.
+     - thd bench, CI run: -90.9 to -96.2 dBc at 2.00 Vpp, numerical floor under -150 dBc.
    * - F7
      - Level shifters at the low logic supply, and the power-up order.
      - high
@@ -71,7 +71,7 @@ or only at some corners; low, a figure outside the rows.
        3.0 V), because the contention-free version broke the trim bench's DC sweep
        (doc/failures.md, 17). One VDDD-absent detector (vdddet) serves the 22 shifters.
      - lsup bench and power-up decks, CI run: rows shifter_skew, shifter_rest_levels,
-       powerup_* met at every corner; exchange bench gap @@GAP@@.
+       powerup_* met at every corner; exchange bench gap -0.99 to -1.16 ns (an overlap; limit 100 ns).
    * - F8
      - Releasing force or freeze mid-phase handed a partial code to the signal path.
      - high
@@ -86,14 +86,14 @@ or only at some corners; low, a figure outside the rows.
      - CI time.
      - medium
      - Whole-circuit runs at most 4 min (5 min after R5) on one thread.
-     - Not met: @@CPU@@ (doc/failures.md, 9, 15, 16; signoff/pending, runtime_budget).
+     - Not met: the CI run of this revision took 224 CPU-minutes (34.6 min on 8 cores) against 80; a cal or exchange run about 13 to 17 minutes on one thread under that load, against 5 (doc/failures.md, 9, 15, 16; signoff/pending, runtime_budget).
    * - C1
      - No bench showed the stability of the ladder's reference buffers.
      - medium
      - benches/rdacloop.sp opens each buffer's loop with the real ladder and gate loads.
-     - rdacloop, CI run: phase margin @@PM_RDAC@@ (row rdac_buffer_phase_margin). The planted
+     - rdacloop, CI run: phase margin 65.0 to 91.0 deg (row rdac_buffer_phase_margin). The planted
        fault tests/faults/rdac_buffer_cap.patch (Miller capacitor a digit short) fails that
-       row: @@FAULT@@.
+       row: caught in the CI run (faults: 1 of 1 passed).
    * - R1
      - Reference rails thought slow at power-up (wrong, kept as a check).
      - low
@@ -107,7 +107,7 @@ or only at some corners; low, a figure outside the rows.
      - medium
      - MR1 and MR2 4u/4u; span with a fixed IR part; devices of the span sized for
        matching.
-     - trim bench, CI run: @@TRIM@@; steepest over average LSB 1.22 to 1.29 (sim). Misses:
+     - trim bench, CI run: -24.2 to -25.0 mV and +19.0 to +19.2 mV over the three corners; steepest over average LSB 1.22 to 1.29 (sim). Misses:
        +17.35 mV at the crossing ss_cold_bcs and below +18 mV in some mismatch draws
        (doc/crossings.md, doc/mismatch.md). Unequal wiring of the drawn core: s3 against s4
        0.10 Ohm (about 3 uV of offset), d1 against x 0.07 Ohm (layout/wiring.py).
@@ -115,7 +115,7 @@ or only at some corners; low, a figure outside the rows.
      - rdac buffer tail out of saturation at slow_cold.
      - medium
      - NMOS-input two-stage buffers.
-     - rdacop, CI run: smallest Vds - Vdsat of the reference path @@HEAD@@ (row
+     - rdacop, CI run: smallest Vds - Vdsat of the reference path 278.8 mV at slow_cold, 3.0 V (row
        rdac_reference_headroom, at least 100 mV at 3.0 and 3.6 V).
    * - R4
      - The level shifter's absent detector was not regenerative at 3.0 V; rest levels read
@@ -130,13 +130,14 @@ or only at some corners; low, a figure outside the rows.
      - high
      - xtrtol kept at 7 with the bridges (-36 %), shifters of 10 devices in place of 28,
        KLU and no kit buffers behind the bridges (-18 %).
-     - Not met: @@CPU@@.
+     - Not met: the CI run of this revision took 224 CPU-minutes (34.6 min on 8 cores) against 80; a cal or exchange run about 13 to 17 minutes on one thread under that load, against 5.
    * - R6
      - Trim sweep needed gmin stepping at slow_cold (475 s).
      - medium
      - A shifter with a unique DC solution.
-     - trim bench: about 80 s at slow_cold (sim) with one gmin-stepping event in each half
-       of the sweep; no operating point at the crossing ss_cold_hv. Not met (signoff/pending).
+     - trim bench, swept in Gray order: 48 s at slow_cold (sim), 81 s at the crossing
+       ss_cold_hv, with one gmin-stepping event at the first point. Not met
+       (signoff/pending, trim_sweep_runtime).
    * - R7
      - CMP and rst_n enter the flops unsynchronised.
      - medium
@@ -146,4 +147,4 @@ or only at some corners; low, a figure outside the rows.
      - Output dip at each exchange.
      - low
      - The datasheet will show the dip's peak and area; a lower dip is later work.
-     - Exchange bench record, CI run: @@DIP@@.
+     - Exchange bench record, CI run: not measured on the exchange bench; the cal bench record of the first CI run of this revision (typical, sample 1, same netlist) dips 29.5 to 136.4 mV at the exchanges and is within 0.1 mV of its 5 us value 0.39 to 0.75 us after the edge.
