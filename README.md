@@ -55,45 +55,51 @@ signoff/pending lists each of them, and every figure that is still unmet.
 
 ## Results
 
-Schematic runs (no layout and no model exist yet). The table is the one that `signoff run
-signoff/alacrity.toml` writes to build/signoff/alacrity/spec/table.md, from the run of
-`.ci/run` on a clean clone of this revision; Worst is the worst over the corners typical,
-slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C), and over two fixed mismatch
-draws where the row has samples = 2. "Not measured" rows are not built yet (signoff/pending).
-The verdict of that run is SIGNOFF OPEN: all that fails is on the pending list.
-The fixed mismatch draw follows the order of the devices in the netlists: an earlier
-revision, with the gain network written in each deck, drew other offsets (worst residual
-71 uV, doc/failures.md, 11).
+The table is the one that `signoff run signoff/alacrity.toml` wrote in the `.ci/run` of this
+revision on a clean clone (34.6 min on 8 cores, 224 CPU-minutes). Every bench simulates the
+op-amp core as its extracted layout and the other blocks as schematics, which is why the
+status says "on the schematic". Worst is over typical, slow_cold (ss, 3.0 V, -40 C) and
+fast_hot (ff, 3.6 V, 125 C), and over two fixed mismatch draws where the row has samples = 2.
+"Not measured" rows are not built yet. The verdict was SIGNOFF OPEN: all that fails is on
+signoff/pending. `signoff run signoff/opamp.toml` in the same run ended SIGNOFF PASS: zero DRC
+errors, an LVS match, and an extracted open-loop gain of at least 74 dB at every corner, with
+the planted layout fault caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: residual offset after the third null phase | at most 300 | 64.397 | uV | typical sample 1 | 33.402 | 64.397 | met on the schematic |
-| Residual offset, larger of the two amplifiers, after the third null phase | at most 300 | 64.397 | uV | typical sample 1 | 32.202 | 64.397 | met on the schematic |
-| Residual offset, stretch | at most 150 | 64.397 | uV | typical sample 1 | 32.202 | 64.397 | met on the schematic (stretch) |
-| Trim range, most negative input offset the trim produces (codes 0 and 255) | at most -15 | -18.744 | mV | slow_cold | -21.87 | -18.744 | met on the schematic |
-| Trim range, most positive input offset the trim produces (codes 0 and 255) | at least 15 | 15.168 | mV | slow_cold | 15.168 | 18.103 | met on the schematic |
-| Open-loop gain into 5 pF, no resistive load | at least 74 | 84.775 | dB | slow_cold | 84.775 | 85.373 | met on the schematic |
-| Unity-gain bandwidth into 5 pF | at least 8 | 11.058 | MHz | fast_hot | 11.058 | 12.438 | met on the schematic |
-| Phase margin into 5 pF | at least 55 | 68.431 | deg | fast_hot | 68.431 | 75.097 | met on the schematic |
-| Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF | at least 55 | 65.211 | deg | fast_hot | 65.211 | 71.585 | met on the schematic |
-| THD, gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | at most -70 | -86.846 | dBc | fast_hot | -91.982 | -86.846 | met on the schematic |
-| THD, stretch | at most -80 | -86.846 | dBc | fast_hot | -91.982 | -86.846 | met on the schematic (stretch) |
-| Output step at role exchange, gain 10, DC input, 5 us after the exchange | at most 8 | 0.66611 | mV | fast_hot sample 2 | 0.19983 | 0.66611 | met on the schematic |
-| Supply power at typical, calibration running | at most 9 | 5.0117 | mW | typical | 5.0117 | 5.0117 | met on the schematic |
+| Main function at typical: residual offset after the third null phase | at most 300 | 81.406 | uV | typical sample 1 | 75.994 | 81.406 | met on the schematic |
+| Residual offset, larger of the two amplifiers, after the third null phase | at most 300 | 81.406 | uV | typical sample 1 | 29.614 | 81.406 | met on the schematic |
+| Residual offset, stretch | at most 150 | 81.406 | uV | typical sample 1 | 29.614 | 81.406 | met on the schematic (stretch) |
+| Trim range, most negative input offset the trim produces (codes 0 and 255) | at most -15 | -24.208 | mV | fast_hot | -24.962 | -24.208 | met on the schematic |
+| Trim range, most positive input offset the trim produces (codes 0 and 255) | at least 15 | 19.003 | mV | typical | 19.003 | 19.248 | met on the schematic |
+| Open-loop gain into 5 pF, no resistive load | at least 74 | 89.681 | dB | slow_cold | 89.681 | 90.281 | met on the schematic |
+| Unity-gain bandwidth into 5 pF | at least 8 | 9.9249 | MHz | fast_hot | 9.9249 | 11.72 | met on the schematic |
+| Phase margin into 5 pF | at least 55 | 62.367 | deg | fast_hot | 62.367 | 69.315 | met on the schematic |
+| Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF | at least 55 | 59.114 | deg | fast_hot | 59.114 | 65.622 | met on the schematic |
+| THD, gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | at most -70 | -90.891 | dBc | fast_hot | -96.224 | -90.891 | met on the schematic |
+| THD, stretch | at most -80 | -90.891 | dBc | fast_hot | -96.224 | -90.891 | met on the schematic (stretch) |
+| Output step at role exchange, gain 10, DC input, 5 us after the exchange | at most 8 | 1.2886 | mV | fast_hot sample 2 | 0.056502 | 1.2886 | met on the schematic |
+| Supply power at typical, calibration running | at most 9 | 4.8967 | mW | typical | 4.8967 | 4.8967 | met on the schematic |
 | Final trim codes, real-number model against transistors | at most 2 |  | LSB |  |  |  | not measured |
 | Controller bench and reset test: failures | at most 0 |  |  |  |  |  | not measured |
 | Controller after the stock flow: worst slack at slow and fast with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Controller after the stock flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
-| Worst phase margin of the rdac's reference buffers (VRN and VRP), real ladder and gate loads, codes 0, 128 and 255 | at least 55 | 72.755 | deg | fast_hot | 72.755 | 86.839 | met |
+| Worst phase margin of the rdac's reference buffers (VRN and VRP), real ladder and gate loads, codes 0, 128 and 255 | at least 55 | 64.965 | deg | fast_hot | 64.965 | 91.043 | met |
+| Closed-loop output resistance of VRP and VRN at 10 Hz, worst over codes 0, 128 and 255; the bound is R/500 for the smallest ladder unit R over the corners (45.4 k at fast_hot) | at most 90 | 18.594 | Ohm | fast_hot | 12.404 | 18.594 | met |
+| Smallest Vds - Vdsat over the rdac's bias copies, replicas and reference buffers, codes 0, 128 and 255 | at least 100 | 278.84 | mV | slow_cold vdd=3.0 | 278.84 | 347.41 | met on the schematic |
+| Level shifter, rise delay minus fall delay, A at VDDD/2 to Y at VDD/2 | at least -5, at most 5 | -1.37 | ns | fast_hot | -1.37 | -1.04 | met on the schematic |
+| Level shifter, idle current from VDD and VDDD, the larger of A high and A low | at most 100 | 15.547 | nA | fast_hot | 0.0023171 | 15.547 | met on the schematic |
+| Level shifters with VDDD absent (lsup at 0, lsup1 at 1), error from their rails, read from a transient | at most 50 | 0.001 | mV | fast_hot | 2.1029e-09 | 0.001 | met on the schematic |
+| VDDD-absent detector, current from VDD with VDDD up | at most 1000 | 302.1 | nA | typical | 282.81 | 302.1 | met on the schematic |
+| VDD first: ladder rails (VRP, VRN, VCB, VC) within 1 LSB of their final value after VDDD arrives, before the first SAR decision | at most 27.5 | 0 | us | typical | 0 | 0 | met on the schematic |
+| VDDD first: ladder rails (VRP, VRN, VCB, VC) within 1 LSB of their final value after VDD arrives, before the first SAR decision | at most 27.5 | 1.6277 | us | fast_hot | 1.3851 | 1.6277 | met on the schematic |
+| VDD first: shifter outputs at their reset state while VDDD is absent and after it arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3511e-08 | 0.00087088 | met on the schematic |
+| VDDD first: shifter outputs at their reset state after VDD arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3481e-08 | 0.00087088 | met on the schematic |
 
-Other figures of the same run: residual offset per amplifier -64 to +58 uV after the third
-null phase, untrimmed offsets -1.00 to +1.55 mV (two draws); exchange gap of the output gates
-0.008 to 0.120 ns; trim steepest LSB 190 to 225 uV, DNL 0.116 to 0.131 LSB, half-LSB ratio
-0.502; THD numerical floor under -147 dBc. Block figures at typical from `signoff sim`:
-comparator offset 0.007 mV and delay 131 ns at 10 mV overdrive (no mismatch), level shifter
-delays 0.665 and 0.636 ns.
-
-What is not met or not built is in signoff/pending, which CI prints.
+Other figures of the same run: untrimmed offsets -0.52 to -2.76 mV; output-gate overlap at the
+exchanges 0.99 to 1.16 ns; trim steepest LSB 213 to 225 uV, DNL 0.020 to 0.032 LSB; THD floor
+under -150 dBc. The run time is over its budget: a cal or exchange run takes 13 to 17 minutes
+on one thread against 5, and the whole run 224 CPU-minutes against 80 (signoff/pending).
 
 ## Using it
 
