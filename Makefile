@@ -11,7 +11,7 @@ VVP := build/alacrity_cosim.vvp
 RTL := rtl/alacrity_ctrl.sv rtl/alacrity_cosim.sv
 DEPS := build/deps.stamp
 
-.PHONY: all deps rtl cal sim test unit signoff mc crossings clean layout
+.PHONY: all deps rtl cal sim test unit signoff mc crossings clean gds layout
 
 all: rtl
 
@@ -37,8 +37,14 @@ sim: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner typical --out build/sim-$(BENCH)
 
 # The op-amp core, drawn from the kit's PCells
-layout:
+gds:
 	$(PYTHON_EXE) layout/opamp.py build/layout/opamp.gds
+
+# Magic's extraction of the core (signoff extract), and that netlist with each transistor's
+# fingers merged, which every bench simulates
+layout: gds
+	$(SIGNOFF) extract signoff/opamp.toml opamp
+	$(PYTHON) layout/reduce.py build/extracted/opamp.spice build/extracted/opamp_reduced.spice
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

@@ -6,8 +6,9 @@
 * saturated: in its follower reset SENSE would sit within the offset of VCM, the comparator's
 * two open-loop stages would sit at their trip point, and the operating point would not
 * converge. Unity feedback from OUT to INN, 5 pF at OUT to VCM, no resistive load.
-* The loop is broken for AC at INN: a huge L closes it at DC, a huge C injects the test
-* signal; the loop gain is -V(OUT)/V(INN). pm_deg is printed once for each amplifier.
+* The test signal is a voltage in series with the feedback at INN (Middlebrook): INN is a
+* switch into an op-amp gate, far above OUT's impedance at the crossover, so the loop gain is
+* -V(OUT)/V(INN). pm_deg is printed once for each amplifier.
 .include ip/alacrity.spice
 
 Vdd   vdd  0 {vdd}
@@ -32,14 +33,14 @@ Rs1   vcm inp 1k
 X1 vdd 0 vddd inp inn out vcm ibias sig1 lo sig2 lo
 + lo lo lo lo lo lo lo hi lo
 + lo lo lo lo lo lo lo hi lo cmp alacrity
-Lb    out inn 1e6
-Cb    inj inn 1
-Vac   inj 0 dc 0 ac 1
+Vinj  inn out dc 0 ac 1
 Cl    out vcm 5p
 
 .control
+* Operating points by a transient from a 10 us supply ramp: Newton from the zero guess, gmin
+* and source stepping all failed at typical for one role or the other (doc/failures.md, 23)
+optran 0 0 0 10n 50u 10u
 * amp 1 in the signal role
-op
 ac dec 40 10 1g
 let lg = -v(out)/v(inn)
 let lgdb = db(lg)
@@ -56,7 +57,6 @@ print pm_deg
 destroy all
 alter vsel1 dc = 0
 alter vsel2 dc = 1
-op
 ac dec 40 10 1g
 let lg = -v(out)/v(inn)
 let lgdb = db(lg)

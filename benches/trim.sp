@@ -60,6 +60,18 @@ Cl out 0 5p
 * KLU factors this deck faster, and with the default solver one point of the sweep fell back
 * to gmin stepping at ss, -40 C, 3.6 V.
 .options klu
+* The first point (code 0) starts from the state that the bits set: each leg switch's local
+* inverter high, each shifter's QB high and its input inverter high, the references near their
+* values. From the all-zero guess every leg switch is off and the ladder floats (a singular
+* matrix at ss, 3.0 V, -40 C).
+.nodeset v(xr.xcore.xw0.db)={vdd} v(xr.xcore.xw1.db)={vdd} v(xr.xcore.xw2.db)={vdd}
++ v(xr.xcore.xw3.db)={vdd} v(xr.xcore.xw4.db)={vdd} v(xr.xcore.xw5.db)={vdd}
++ v(xr.xcore.xw6.db)={vdd} v(xr.xcore.xw7.db)={vdd} v(xr.xcore.xw8.db)={vdd}
++ v(xr.xcore.xwt.db)={vdd} v(xr.vrp)=1.55 v(xr.vrn)=1.37
++ v(xl0.xc.qb)={vdd} v(xl1.xc.qb)={vdd} v(xl2.xc.qb)={vdd} v(xl3.xc.qb)={vdd}
++ v(xl4.xc.qb)={vdd} v(xl5.xc.qb)={vdd} v(xl6.xc.qb)={vdd} v(xl7.xc.qb)={vdd} v(xl8.xc.qb)={vdd}
++ v(xl0.xc.ab)={vddd} v(xl1.xc.ab)={vddd} v(xl2.xc.ab)={vddd} v(xl3.xc.ab)={vddd}
++ v(xl4.xc.ab)={vddd} v(xl5.xc.ab)={vddd} v(xl6.xc.ab)={vddd} v(xl7.xc.ab)={vddd} v(xl8.xc.ab)={vddd}
 
 .control
 save v(out) v(inp) v(vc) v(vcb) v(vddd) v(a0s) v(a1s) v(a2s) v(a3s) v(a4s) v(a5s) v(a6s) v(a7s) v(a8s)

@@ -1,0 +1,72 @@
+"""Short tests of the extracted netlist's finger merge: known sums, orientation, dummies, bad input."""
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "layout"))
+import reduce  # noqa: E402
+
+HEAD = ".subckt core A B OUT VDD VSS\n"
+TAIL = "Cw0 A VSS 1.5e-15\n.ends core\n"
+
+
+def devices(lines):
+    return [line.split() for line in lines if line.startswith("XR")]
+
+
+def params(fields):
+    return {k: reduce.value(v) for k, v in (p.split("=") for p in fields[6:]) if k != "pre_layout"}
+
+
+def test_fingers_of_both_orientations_add_on_their_own_nets():
+    lines = [HEAD,
+             "X0 OUT A VSS VSS sg13_hv_nmos ad=1p pd=2u as=3p ps=4u w=10u l=1u\n",
+             "X1 VSS A OUT VSS sg13_hv_nmos ad=5p pd=6u as=7p ps=8u w=10u l=1u\n",
+             TAIL]
+    (dev,) = devices(reduce.reduce(lines))
+    assert dev[1:6] == ["OUT", "A", "VSS", "VSS", "sg13_hv_nmos"]
+    got = params(dev)
+    assert got["w"] == pytest.approx(20e-6)
+    assert got["ng"] == 2
+    # OUT holds X0's drain and X1's source (1p + 7p, 2u + 8u); VSS the other two
+    assert got["ad"] == pytest.approx(8e-12) and got["pd"] == pytest.approx(10e-6)
+    assert got["as"] == pytest.approx(8e-12) and got["ps"] == pytest.approx(10e-6)
+
+
+def test_source_goes_to_the_bulk_net_whatever_the_first_finger_says():
+    lines = [HEAD, "X0 VDD B OUT VDD sg13_hv_pmos ad=1p pd=1u as=2p ps=2u w=4u l=1u\n", TAIL]
+    (dev,) = devices(reduce.reduce(lines))
+    assert dev[1:5] == ["OUT", "B", "VDD", "VDD"]
+    got = params(dev)
+    assert got["ad"] == pytest.approx(2e-12) and got["as"] == pytest.approx(1e-12)
+
+
+def test_different_gate_length_or_nets_stay_apart():
+    lines = [HEAD,
+             "X0 OUT A VSS VSS sg13_hv_nmos w=10u l=1u\n",
+             "X1 OUT A VSS VSS sg13_hv_nmos w=10u l=2u\n",
+             "X2 OUT B VSS VSS sg13_hv_nmos w=10u l=1u\n",
+             TAIL]
+    assert len(devices(reduce.reduce(lines))) == 3
+
+
+def test_shorted_dummy_is_dropped_and_other_lines_pass_through():
+    lines = [HEAD,
+             "X0 VSS VSS VSS VSS sg13_hv_nmos ad=1p pd=1u as=1p ps=1u w=2u l=4u\n",
+             "X1 OUT A VSS VSS sg13_hv_nmos w=10u l=1u\n",
+             "X2 A OUT VSS rppd l=4u w=1u b=0\n",
+             TAIL]
+    out = reduce.reduce(lines)
+    assert len(devices(out)) == 1
+    assert "X2 A OUT VSS rppd l=4u w=1u b=0\n" in out and TAIL in "".join(out)
+
+
+def test_garbled_value_fails():
+    with pytest.raises(ValueError):
+        reduce.reduce([HEAD, "X0 OUT A VSS VSS sg13_hv_nmos w=10q l=1u\n", TAIL])
+
+
+def test_no_transistor_fails():
+    with pytest.raises(ValueError):
+        reduce.reduce([HEAD, TAIL])

@@ -221,3 +221,59 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   as before within 0.1 uV, 48 s against 91 s. One gmin-stepping event remains at the first
   point, where every leg switch is off in the all-zero starting guess and the ladder floats;
   the op-amp and rdac alone show it too.
+
+## 23. The extracted op-amp core simulated finger by finger (run time, attempt 6)
+- Seen: the extracted core had 131 transistors against the schematic's 10, because Magic
+  extracts every finger as a device; a 60 us profile of the cal deck at typical took 47.7 s,
+  37.6 s of it in device loads, over 3233 time points. The whole cal run alone on one thread
+  took 6 min 16 s (typical, no mismatch).
+- Cause: each finger is its own PSP evaluation at every Newton iteration: XM7's 60 fingers and
+  XM6's 20 alone cost more than the 22 level shifters.
+- Fix: layout/reduce.py merges the fingers that share gate, bulk, length and the pair of
+  source/drain nets into one device with ng fingers, their widths and junction areas added on
+  their own nets, and drops the dummies that have all four terminals on one net; every
+  capacitor of Magic's extraction stays. signoff takes the result as the extracted netlist
+  (`extracted`), checks it against the schematic and against Magic's capacitance (opamp.toml:
+  LVS match, wiring 490 fF). The same profile took 27.9 s (-42 %) over 3277 time points; six
+  cal runs at the three corners with two draws, six at once on 8 cores, took 3 min 45 s of
+  wall time and 21 CPU-minutes (`signoff sim ... cal --samples 2 -j 6`).
+- The mismatch draw moved: a merged device draws one Vth offset for its total area in place
+  of one for each finger (the same distribution), so the fixed draws differ from those of the
+  earlier runs.
+
+## 24. Loop bench and the VDDD-absent detector: no operating point (loop, vdddet)
+- Seen: with the merged core (23) the loop bench's second operating point (amp 2 in the signal
+  role) failed at typical: dynamic gmin, true gmin and source stepping failed, and the
+  transient operating point stopped with "timestep too small". Tried on copies of the deck:
+  KLU; itl1 = 1000 with 50 gmin and source steps; .nodeset on OUT, INN and the signal amp's
+  nodes; the nulled amp in its follower reset with code 255; rshunt = 1e12 and gmin = 1e-10:
+  all failed. rshunt = 1e10 converged at typical but failed at typical and fast_hot once the
+  deck kept its L/C loop break. A transient operating point with a 10 us supply ramp
+  (`optran`) worked at typical and stopped at slow_cold and fast_hot with "trouble with node
+  x1.xdet.u".
+- Cause: the detector's pull-up was two 0.3u/50u PMOS in series; their middle node U is held
+  only by the channel of two devices carrying 0.3 uA, and the transient operating point could
+  not step it. (The trim bench's transient operating point stopped on the same node.)
+- Fix: one 0.3u/100u PMOS in place of the two (the same current); the loop bench finds its
+  operating points by a transient with a 10 us supply ramp (`optran 0 0 0 10n 50u 10u`) and
+  injects its test signal as a voltage in series with the feedback at INN in place of the
+  1 MH / 1 F break (which a transient cannot settle). Phase margin at typical 62.72 deg, the
+  same as the L/C break's 62.74 deg; slow_cold 65.61 deg, fast_hot 59.11 deg (copies of the
+  deck with the new detector).
+
+## 25. Trim bench: gmin stepping with the merged core (R6, attempts)
+- Seen: with the merged core the trim bench runs in 2 to 22 s, but falls back to dynamic gmin
+  stepping 1 time at typical and 3 times at slow_cold and fast_hot (first point and points in
+  the sweep; `signoff sim` at the three corners).
+- Tried, on copies of the deck:
+  1. rshunt = 1e10: one event left (the first point), and every offset moved by 4 to 6 uV.
+     Not taken: it changes the circuit that the table describes.
+  2. gminsteps = 0 with .nodeset on every shifter, every leg switch's inverter and the
+     references: source stepping found the first point at fast_hot with the table unchanged
+     (within 0.1 uV), but failed at slow_cold and at points in the sweep at typical.
+  3. A transient operating point (`optran`) for the first point and for any point whose
+     Newton fails: 51 to 111 s with a 10 ns step (no gmin stepping, two or three transient
+     operating points), 30 to 50 s and one failure with a 100 ns step. Not taken: slower
+     than gmin stepping, and one failure.
+- Not met: R6's "no gmin stepping" (signoff/pending, trim_sweep_runtime); the run time under a
+  minute is met.
