@@ -11,7 +11,7 @@ VVP := build/alacrity_cosim.vvp
 RTL := rtl/alacrity_ctrl.sv rtl/alacrity_cosim.sv
 DEPS := build/deps.stamp
 
-.PHONY: all deps rtl cal sim test unit signoff mc crossings clean gds layout
+.PHONY: all deps rtl cal sim test unit signoff mc caloffset crossings clean gds layout
 
 all: rtl
 
@@ -73,6 +73,24 @@ mc: deps rtl layout
 	    --out build/mc/cal-$$corner > build/mc/cal-$$corner.log 2>&1 || exit 1; \
 	done
 	grep -h mismatch build/mc/*.log
+
+# The large-offset cal case outside CI: the first seed whose draw gives an initial offset over
+# 3 mV in the reset-only calseek bench (the cal bench's netlist, so the same draw), then the
+# cal bench at that seed. Logs in build/caloffset/; doc/mismatch.md records the reading.
+SEEDS := 1 2 3 4 5 6 7 8 9 10
+caloffset: deps rtl layout
+	@mkdir -p build/caloffset
+	@for seed in $(SEEDS); do \
+	  $(SIGNOFF) sim $(CONFIG) calseek --corner typical --samples 2 --seed $$seed \
+	    --out build/caloffset/seek-$$seed > build/caloffset/seek-$$seed.log 2>&1 || exit 1; \
+	  if grep -h "vos._init_uv =" build/caloffset/seek-$$seed/spec/calseek/*/run.log \
+	    | awk '{v = $$3 < 0 ? -$$3 : $$3; if (v > 3000) found = 1} END {exit !found}'; then \
+	    echo "seed $$seed"; grep -H "vos._init_uv =" build/caloffset/seek-$$seed/spec/calseek/*/run.log; \
+	    $(SIGNOFF) sim $(CONFIG) cal --corner typical --samples 2 --seed $$seed \
+	      --out build/caloffset/cal-$$seed > build/caloffset/cal-$$seed.log 2>&1; \
+	    status=$$?; cat build/caloffset/cal-$$seed.log; exit $$status; \
+	  fi; \
+	done; echo "no draw over 3 mV in seeds $(SEEDS)"; exit 1
 
 # Crossings outside CI: each block's shortest bench at the corners that the specification's
 # ranges allow beyond the three of the sign-off. Logs in build/crossings/; doc/crossings.md

@@ -40,6 +40,13 @@ Cw_vcb vcb 0 20f   ; estimated wire load, as in the macro
 Xa inp out out vc vcb ibo vdd 0 opamp
 Cl out 0 5p
 
+* the first point from the state that the bits set: each leg switch's local inverter high and
+* the references near their values; from the all-zero guess the ladder floats
+.nodeset v(xr.xcore.xw0.db)={vdd} v(xr.xcore.xw1.db)={vdd} v(xr.xcore.xw2.db)={vdd}
++ v(xr.xcore.xw3.db)={vdd} v(xr.xcore.xw4.db)={vdd} v(xr.xcore.xw5.db)={vdd}
++ v(xr.xcore.xw6.db)={vdd} v(xr.xcore.xw7.db)={vdd} v(xr.xcore.xw8.db)={vdd}
++ v(xr.xcore.xwt.db)={vdd} v(xr.vrp)=1.55 v(xr.vrn)=1.37
+
 .control
 save v(out) v(inp) v(vc) v(vcb) v(code)
 echo "code,d8,vos_uv,vc_uv" > trim_table.csv

@@ -58,51 +58,52 @@ XBP  rp   FBP  VRP  bn   VDD  VSS  rdac_buf
 XBN  rn   FBN  VRN  bn   VDD  VSS  rdac_buf
 
 * VCB: mid-point of two 2R strings between VRP and VRN, so code 128 with D8 = 0 gives VC = VCB
-XRC1 VRP  c1   VSS  rppd w=1u l=192u
-XRC2 c1   VCB  VSS  rppd w=1u l=192u
-XRC3 VCB  c2   VSS  rppd w=1u l=192u
-XRC4 c2   VRN  VSS  rppd w=1u l=192u
+XRC1 VRP  c1   VSS  rppd w=2u l=384u
+XRC2 c1   VCB  VSS  rppd w=2u l=384u
+XRC3 VCB  c2   VSS  rppd w=2u l=384u
+XRC4 c2   VRN  VSS  rppd w=2u l=384u
 
 * ladder links, nodes n0 (LSB end) to n7 = VC
-* One unit rppd w=1u l=192u (49.4 k) for every R: large against the buffers' output
-* resistance, small enough for VC to settle on its gate load in nanoseconds. Each link is
-* 0.26 um longer (67 Ohm at tt, half a leg switch) so that a leg with its switch stays twice a
-* link. Without it the 130 Ohm switches alone cost 0.11 LSB at the 127/128 carry.
-XL0  n0 n1 VSS rppd w=1u l=192.26u
-XL1  n1 n2 VSS rppd w=1u l=192.26u
-XL2  n2 n3 VSS rppd w=1u l=192.26u
-XL3  n3 n4 VSS rppd w=1u l=192.26u
-XL4  n4 n5 VSS rppd w=1u l=192.26u
-XL5  n5 n6 VSS rppd w=1u l=192.26u
-XL6  n6 VC VSS rppd w=1u l=192.26u
+* One unit rppd w=2u l=384u (49.4 k) for every R: large against the buffers' output
+* resistance, small enough for VC to settle on its gate load in nanoseconds. 2 um wide for
+* matching: 1 um units gave up to 0.34 LSB of DNL at the 127/128 carry over 20 draws. Each
+* link is 0.52 um longer (67 Ohm at tt, half a leg switch) so that a leg with its switch stays
+* twice a link. Without it the 130 Ohm switches alone cost 0.11 LSB at the 127/128 carry.
+XL0  n0 n1 VSS rppd w=2u l=384.52u
+XL1  n1 n2 VSS rppd w=2u l=384.52u
+XL2  n2 n3 VSS rppd w=2u l=384.52u
+XL3  n3 n4 VSS rppd w=2u l=384.52u
+XL4  n4 n5 VSS rppd w=2u l=384.52u
+XL5  n5 n6 VSS rppd w=2u l=384.52u
+XL6  n6 VC VSS rppd w=2u l=384.52u
 
 * legs, 2R as two units in series
-XG0a n0 g0 VSS rppd w=1u l=192u
-XG0b g0 s0 VSS rppd w=1u l=192u
-XG1a n1 g1 VSS rppd w=1u l=192u
-XG1b g1 s1 VSS rppd w=1u l=192u
-XG2a n2 g2 VSS rppd w=1u l=192u
-XG2b g2 s2 VSS rppd w=1u l=192u
-XG3a n3 g3 VSS rppd w=1u l=192u
-XG3b g3 s3 VSS rppd w=1u l=192u
-XG4a n4 g4 VSS rppd w=1u l=192u
-XG4b g4 s4 VSS rppd w=1u l=192u
-XG5a n5 g5 VSS rppd w=1u l=192u
-XG5b g5 s5 VSS rppd w=1u l=192u
-XG6a n6 g6 VSS rppd w=1u l=192u
-XG6b g6 s6 VSS rppd w=1u l=192u
-XG7a VC g7 VSS rppd w=1u l=192u
-XG7b g7 s7 VSS rppd w=1u l=192u
+XG0a n0 g0 VSS rppd w=2u l=384u
+XG0b g0 s0 VSS rppd w=2u l=384u
+XG1a n1 g1 VSS rppd w=2u l=384u
+XG1b g1 s1 VSS rppd w=2u l=384u
+XG2a n2 g2 VSS rppd w=2u l=384u
+XG2b g2 s2 VSS rppd w=2u l=384u
+XG3a n3 g3 VSS rppd w=2u l=384u
+XG3b g3 s3 VSS rppd w=2u l=384u
+XG4a n4 g4 VSS rppd w=2u l=384u
+XG4b g4 s4 VSS rppd w=2u l=384u
+XG5a n5 g5 VSS rppd w=2u l=384u
+XG5b g5 s5 VSS rppd w=2u l=384u
+XG6a n6 g6 VSS rppd w=2u l=384u
+XG6b g6 s6 VSS rppd w=2u l=384u
+XG7a VC g7 VSS rppd w=2u l=384u
+XG7b g7 s7 VSS rppd w=2u l=384u
 
 * split termination: two 4R legs from n0, one held at VRN, one switched by D8 (half an LSB)
-XTa  n0 ta1 VSS rppd w=1u l=192u
-XTb  ta1 ta2 VSS rppd w=1u l=192u
-XTc  ta2 ta3 VSS rppd w=1u l=192u
-XTd  ta3 t0 VSS rppd w=1u l=192u
-XUa  n0 ua1 VSS rppd w=1u l=192u
-XUb  ua1 ua2 VSS rppd w=1u l=192u
-XUc  ua2 ua3 VSS rppd w=1u l=192u
-XUd  ua3 s8 VSS rppd w=1u l=192u
+XTa  n0 ta1 VSS rppd w=2u l=384u
+XTb  ta1 ta2 VSS rppd w=2u l=384u
+XTc  ta2 ta3 VSS rppd w=2u l=384u
+XTd  ta3 t0 VSS rppd w=2u l=384u
+XUa  n0 ua1 VSS rppd w=2u l=384u
+XUb  ua1 ua2 VSS rppd w=2u l=384u
+XUc  ua2 ua3 VSS rppd w=2u l=384u
+XUd  ua3 s8 VSS rppd w=2u l=384u
 
 * leg switches
 XW0 D0 s0 VRP VRN VDD VSS rdac_sw
