@@ -40,10 +40,10 @@ sim: deps rtl layout
 gds:
 	$(PYTHON_EXE) layout/opamp.py build/layout/opamp.gds
 
-# Magic's extraction of the core (signoff extract), and that netlist with each transistor's
-# fingers merged, which every bench simulates
+# Magic's extraction of the core (signoff extract, layout/extract.toml), and that netlist
+# with each transistor's fingers merged, which every bench simulates
 layout: gds
-	$(SIGNOFF) extract signoff/opamp.toml opamp
+	$(SIGNOFF) extract layout/extract.toml opamp
 	$(PYTHON) layout/reduce.py build/extracted/opamp.spice build/extracted/opamp_reduced.spice
 
 unit: deps
