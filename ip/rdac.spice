@@ -12,7 +12,7 @@ XN2  a    FB   t    VSS  sg13_hv_nmos w=10u l=8u
 XP3  a    a    VDD  VDD  sg13_hv_pmos w=4u  l=10u     ; long load: low gm against the pair's, so its
 XP4  g    a    VDD  VDD  sg13_hv_pmos w=4u  l=10u     ; mismatch adds about 0.25 mV
 XRz  g    z    VSS  rppd w=1u l=100u                  ; 26 k nulling resistor, above 1/gm of XPO (9 k)
-XCc  z    OUT  cap_cmim w=32u l=32u                   ; 1.5 pF: loop UGB 1.7 to 2.0 MHz, PM 65 deg or more
+XCc  z    OUT  cap_cmim w=38u l=38u                   ; 2.1 pF: loop UGB 1.2 to 1.5 MHz on the 2 um ladder, PM 66 deg or more
 XPO  OUT  g    VDD  VDD  sg13_hv_pmos w=20u l=2u ng=2 ; output 20 uA, gm 0.11 mS: closed-loop output
                                                      ; resistance 10 to 21 Ohm
 XNO  OUT  BN   VSS  VSS  sg13_hv_nmos w=40u l=2u      ; 20 uA sink, covers the ladder current returned into VRN
