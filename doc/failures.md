@@ -277,3 +277,30 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
      than gmin stepping, and one failure.
 - Not met: R6's "no gmin stepping" (signoff/pending, trim_sweep_runtime); the run time under a
   minute is met.
+
+## 26. Ladder DNL under mismatch, and the reference buffers' margin after the fix (rdac)
+- Seen: the trim bench with its shifters, 20 draws at typical (seed 1), DNL up to 0.34 LSB at
+  the 127/128 carry against 0.25 (trimfast: up to 0.29 LSB over 10 draws at slow_cold and
+  fast_hot).
+- Cause: the width mismatch of the 1 um rppd units.
+- Fix: every unit of the ladder and of the VCB strings at w = 2 um, l = 384 um (the same
+  49.4 k, half the sigma), each link 0.52 um longer for the switch. trimfast, 10 draws at each
+  corner: DNL 0.021 to 0.144 LSB; the nominal trim table is unchanged (range -24.2 to
+  -25.0 mV and +19.0 to +19.2 mV, DNL 0.020 to 0.032 LSB).
+- Then: the ladder's four times larger capacitance on VRP and VRN lowered the reference
+  buffers' phase margin from 65.0 to 56.5 deg at fast_hot (the .ci/run of that revision),
+  1.5 deg above the row. The Miller capacitor grew from 1.5 to 2.1 pF (38 x 38 um): 66.5 deg
+  at fast_hot, output resistance unchanged at 18.6 Ohm (rdacloop, `signoff sim` at the three
+  corners). The planted fault follows the new size (3.8 um in place of 38 um).
+
+## 27. No operating point at ss, 3.6 V, -40 C with the merged core (trim, openloop; crossing)
+- Seen: `make crossings`: the openloop and trim benches at ss_cold_hv found no operating
+  point (gmin, source stepping and the transient fallback failed; singular matrix at ladder
+  nodes such as xr.xcore.n1 and at the rppd models' internal nodes).
+- Cause: from the all-zero guess every leg switch is off, the ladder floats, and Newton's
+  first steps drive the rppd units far outside their range.
+- Fix: .nodeset on the ladder's nodes near mid-rail (both decks) and on the leg switches'
+  inverters and the shifters (trim). KLU refuses a .nodeset on the ladder's nodes ("KLU mode
+  cannot create a new element"), so the trim deck returns to the default solver: one
+  gmin-stepping event a corner (first point), 5 to 16 s. ss_cold_hv: trim -25.14 / +19.36 mV,
+  steepest LSB 225.1 uV; openloop 90.4 dB, 11.8 MHz, 69.3 deg.
