@@ -116,7 +116,7 @@ The Python packages that the measurement code and its tests import are in requir
 
 On a fresh machine, two commands:
 
-    make cal     # the main job: the whole circuit calibrating itself at typical (about 15 min)
+    make cal     # the main job: the whole circuit calibrating itself at typical (about 4 min)
     make test    # the tests: unit tests of the measurement code, then signoff run on each
                  # configuration in signoff/
 
@@ -125,23 +125,26 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make sim BENCH=trim` | one bench at typical while designing |
-| `make layout` | draws the op-amp core into build/layout/opamp.gds |
+| `make gds` | draws the op-amp core into build/layout/opamp.gds |
+| `make layout` | the drawing, Magic's extraction (layout/extract.toml) and the merged netlist that the benches simulate (build/extracted/opamp_reduced.spice) |
 | `make crossings` | each block's shortest bench at five crossings (doc/crossings.md) |
 | `make mc` | 20 mismatch draws of the trim and comparator benches and 4 of the cal bench at each corner (doc/mismatch.md) |
+| `make caloffset` | the large-offset cal case: the first seed whose draw gives an initial offset over 3 mV (calseek bench), then the cal bench at that seed (doc/mismatch.md) |
 
 `.ci/run` is what CI runs: it checks the tools, calls `make test`, and prints signoff/pending.
 
 ## Files
 
 - ip/ one block a file; rtl/ the controller and its d_cosim wrapper
-- layout/ the op-amp core's layout script, its wire-resistance estimate and its plot
+- layout/ the op-amp core's layout script, its extraction configuration (extract.toml), the
+  finger merge of the extracted netlist (reduce.py), its wire-resistance estimate and its plot
 - benches/ plain ngspice decks: openloop, core (the drawn op-amp alone), loop, trim and
-  trimfast, comparator, cal, exchange, thd, power, rdacloop and rdacop (the reference buffers'
-  stability and headroom), lsup, and the two power-up decks; benches/harness.inc holds the
-  controller and its bridges for the whole-circuit decks
-- measure/ Python measurement code (offset, THD by FFT, trim table, phase bookkeeping) and
-  the benches' post scripts; tests/ their tests, tests/cases/ the inputs they use,
-  tests/faults/ the planted faults
+  trimfast, comparator, cal and calseek (its reset alone), exchange, thd, power, rdacloop and
+  rdacop (the reference buffers' stability and headroom), lsup, and the two power-up decks;
+  benches/harness.inc holds the controller and its bridges for the whole-circuit decks
+- measure/ Python measurement code (offset, THD by FFT, trim table, phase bookkeeping) and the
+  benches' post scripts; tests/ their tests and those of layout/reduce.py, tests/cases/ the
+  inputs they use, tests/faults/ the planted faults
 - signoff/ the locked limits' copies, the configurations alacrity.toml (kind models) and
   opamp.toml (kind analog, the drawn core), and pending; crossings/ the crossings'
   configuration
