@@ -14,7 +14,9 @@ Cl   out vcm 5p
 
 .control
 save i(vdd) i(vddd) v(vdd) v(vddd)
-tran 20n 250u 0 200n uic
+* a 5 ns first step: with 20 ns the power-up stopped at 0.47 us, "timestep too small" at VCM
+* (typical, no mismatch; doc/failures.md, 28)
+tran 5n 250u 0 200n uic
 let p_vdd = -i(vdd) * v(vdd)
 let p_vddd = -i(vddd) * v(vddd)
 meas tran pvdd avg p_vdd from=127.6u to=247.4u

@@ -304,3 +304,12 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   cannot create a new element"), so the trim deck returns to the default solver: one
   gmin-stepping event a corner (first point), 5 to 16 s. ss_cold_hv: trim -25.14 / +19.36 mV,
   steepest LSB 225.1 uV; openloop 90.4 dB, 11.8 MHz, 69.3 deg.
+
+## 28. Power bench stopped at power-up (power)
+- Seen: in the `.ci/run` after the rdac buffers' 2.1 pF capacitor (26), the power bench at
+  typical (no mismatch) stopped 0.47 us into the supply ramp with "timestep too small" at
+  VCM; the cal, exchange and thd benches with the same harness ran.
+- Tried on copies of the deck, 3 us each: a 2 us supply ramp in place of 1 us, and a 5 ns
+  first step in place of 20 ns, both passed the point; gmin = 1e-11 did not.
+- Fix: the power bench's transient starts with a 5 ns step (the deck alone; the supplies still
+  ramp in 1 us as in every whole-circuit deck). Power 4.897 mW at typical.

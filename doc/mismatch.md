@@ -1,7 +1,7 @@
 # Mismatch
 
 The sign-off draws two fixed mismatch samples for the calibration and exchange rows. Longer
-draws run outside CI with `make mc`: 20 fixed-seed draws (seed 1) of the trim and comparator
+draws run outside CI with `make mc` (run for this revision, its four parts side by side): 20 fixed-seed draws (seed 1) of the trim and comparator
 benches and 4 of the cal bench at each of the three corners. Every figure below is from the
 schematic with the op-amp core as its extracted layout, and names the run that made it.
 
@@ -20,26 +20,43 @@ Three sigma is 2.1 mV at the worst corner, inside the 5 mV of the comparator's b
 
 ## Trim
 
-Ten draws (seed 1) of the trimfast bench (the trim bench's op-amp and rdac with the code bits
-at VDD levels through 1 kOhm, no shifters) at each corner, with the ladder's rppd units at
-w = 2 um, l = 384 um (`signoff sim signoff/alacrity.toml trimfast --samples 10 --seed 1`):
+`make mc`, this revision: the trim bench (op-amp, rdac and its nine shifters) with 20 draws
+(seed 1) at each corner:
 
 | Corner | Low end | High end | Steepest LSB | DNL |
 |---|---|---|---|---|
-| typical | -27.36 to -22.44 mV | +16.33 to +20.03 mV | 207.9 to 222.0 uV | 0.023 to 0.128 LSB |
-| slow_cold | -27.87 to -23.00 mV | +16.55 to +20.17 mV | 215.4 to 230.2 uV | 0.021 to 0.132 LSB |
-| fast_hot | -27.42 to -22.32 mV | +16.41 to +20.35 mV | 205.2 to 218.5 uV | 0.031 to 0.144 LSB |
+| typical | -26.57 to -21.90 mV | +16.70 to +21.16 mV | 207.5 to 229.0 uV | 0.024 to 0.165 LSB |
+| slow_cold | -27.19 to -22.49 mV | +16.91 to +21.50 mV | 215.3 to 237.5 uV | 0.020 to 0.162 LSB |
+| fast_hot | -26.39 to -21.70 mV | +16.89 to +21.32 mV | 204.4 to 224.7 uV | 0.032 to 0.149 LSB |
 
-Every draw is monotonic and meets the specification's 15 mV at both ends, and DNL stays
-under 0.25 LSB. With the 1 um units of the revision before, the trim bench with its shifters
-gave up to 0.34 LSB over 20 draws at typical (the run that was stopped when the units were
-widened), and trimfast up to 0.29 LSB over 10 draws at slow_cold and fast_hot: the width
-mismatch of the units at the 127/128 carry. Units twice as wide halve it at four times the
-ladder's area.
+Every draw is monotonic, meets the specification's 15 mV at both ends, keeps the steepest LSB
+under 240 uV and DNL under 0.25 LSB. The trimfast bench (no shifters, bits at VDD levels
+through 1 kOhm) with 10 draws at each corner gave DNL 0.021 to 0.144 LSB in the runs that
+sized the ladder.
 
-One target of the plan is still missed: the high end falls under +18 mV in some draws. The
-amp's own offset shifts the whole curve, so a draw costs the high end what it gives the low
-end.
+With the 1 um units of the revision before, the trim bench gave up to 0.34 LSB over 20 draws
+at typical, and trimfast up to 0.29 LSB over 10 draws at slow_cold and fast_hot: the width
+mismatch of the units at the 127/128 carry. Units twice as wide (w = 2 um, l = 384 um) halve
+it at four times the ladder's area (doc/failures.md, 26).
+
+One target of the plan is still missed: the high end falls under +18 mV in some draws (down
+to +16.70 mV). The amp's own offset shifts the whole curve, so a draw costs the high end what
+it gives the low end; the specification's 15 mV holds in every draw.
+
+Most draws start their DC sweep with one to a few gmin-stepping events; some take up to 178
+(signoff/pending, trim_sweep_runtime).
+
+## Calibration
+
+`make mc`, this revision: the cal bench with 4 draws (seed 1) at each corner:
+
+| Corner | Untrimmed, amp 1 | Untrimmed, amp 2 | Residual, larger of the two |
+|---|---|---|---|
+| typical | -2.11 to +2.86 mV | +0.10 to +1.69 mV | 20.7 to 70.3 uV |
+| slow_cold | -2.06 to +2.96 mV | +0.23 to +1.76 mV | 41.5 to 76.6 uV |
+| fast_hot | -2.18 to +2.74 mV | -0.09 to +1.58 mV | 47.2 to 80.0 uV |
+
+Every draw calibrates, within the 300 uV row and the 150 uV stretch.
 
 ## Large-offset calibration (F1)
 
@@ -55,10 +72,3 @@ null (77 uV left); the cal run leaves 60 uV. `make caloffset` finds such a draw 
 later revision: it runs the reset-only calseek bench (the cal bench's netlist, so the same
 draw) over seeds 1 to 10 and then the cal bench at the first seed with an offset over 3 mV.
 It was not run for this revision.
-
-## Not run in this revision
-
-The 20-draw trim bench (with its shifters) and the 4-draw cal bench of `make mc` were not run
-for this revision: the cal bench takes about 15 CPU-minutes a draw (doc/failures.md, 16), and
-the trim bench with shifters finds no operating point at one crossing (doc/crossings.md). The
-calibration's mismatch figures are those of the sign-off's two draws at each corner (README).
