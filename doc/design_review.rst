@@ -29,8 +29,13 @@ or only at some corners; low, a figure outside the rows.
        sign.
      - high
      - A follower reset (AINN to AOUT, AINP at VCM) for the first clock of each step.
-     - cal bench, CI run: every draw calibrates at every corner (residual 29.6 to 81.4 uV over three corners and two draws, untrimmed -0.52 to -2.76 mV). The large-offset
-       case (a draw of several mV) is not built: signoff/pending, cal_large_offset_case.
+     - cal bench, CI run: every draw calibrates at every corner (residual 26.4 to 85.1 uV over three
+       corners and two draws, untrimmed -4.15 to +1.20 mV); make mc: 4 draws at each corner,
+       20.7 to 80.0 uV. Large-offset case, CI run, typical sample 2: amp 2 at -3.93 mV; code
+       128 rails its output at VCM - 1.63 V, 192 the other way (+1.65 V), every decision
+       follows the output's sign, the search ends at 151 with D8 = 1, the code of the trim
+       table closest to the offset (doc/mismatch.md). make caloffset finds such a draw for a
+       later revision.
    * - F2
      - D8 on the 2R termination weighed a full LSB.
      - high
@@ -40,28 +45,30 @@ or only at some corners; low, a figure outside the rows.
      - The stretch budget did not add up.
      - low
      - Stretch needs a steepest LSB of 150 uV and DNL under 0.15 LSB.
-     - trim bench: steepest LSB 216.5 uV at typical (sim), so the stretch's 150 uV is not met;
-       the 300 uV budget's 240 uV is met at the three corners, missed at the crossing
-       ff_hot_wcs (242.4 uV).
+     - trim bench: steepest LSB 216.4 uV at typical (CI run), so the stretch's 150 uV is not met; the
+       300 uV budget's 240 uV is met at the three corners and in 60 mismatch draws (make mc,
+       up to 237.5 uV), missed at the crossing ff_hot_wcs (242.3 uV).
    * - F4
      - The ladder loaded its own unbuffered reference string.
      - high
      - Each rdac has its own references, buffered under R/500.
-     - rdacloop, CI run: output resistance 12.6 to 18.6 Ohm (row rdac_reference_rout, at most 90 Ohm);
-       DNL 0.022 LSB at typical (sim), up to 0.29 LSB over 10 draws (doc/mismatch.md, a miss
-       against 0.25).
+     - rdacloop, CI run: output resistance 12.4 to 18.6 Ohm (row rdac_reference_rout, at most 90
+       Ohm); DNL 0.020 to 0.032 LSB at the three corners (CI run) and 0.020 to 0.165 LSB over
+       20 draws at each corner with 2 um ladder units (make mc; doc/mismatch.md).
    * - F5
      - A trim span that followed VDD spread the range 2 to 4 times over the corners.
      - high
      - Replica references; the span is the replicas' Vgs difference plus 10 uA through a
        12.6 k rppd, since the trim gain per volt of VC hardly moves over the corners with
        MR1 and MR2 at 4u/4u.
-     - trim bench, CI run: -24.2 to -25.0 mV and +19.0 to +19.2 mV over the three corners. Crossings: -21.9 to -27.3 mV and +17.35 to +21.2 mV.
+     - trim bench, CI run: -24.2 to -25.0 mV and +19.0 to +19.2 mV over the three corners. Crossings:
+       -21.9 to -27.3 mV and +17.35 to +21.2 mV. make mc: -21.7 to -27.2 mV and +16.7 to +21.5
+       mV over 60 draws.
    * - F6
      - The THD budget could not give -70 dBc.
      - high
      - Second stage 0.6 mA, 90 k / 10 k rppd network, output gate at most 100 Ohm.
-     - thd bench, CI run: -90.9 to -96.2 dBc at 2.00 Vpp, numerical floor under -150 dBc.
+     - thd bench, CI run: -90.3 to -95.8 dBc at 2.00 Vpp.
    * - F7
      - Level shifters at the low logic supply, and the power-up order.
      - high
@@ -70,8 +77,9 @@ or only at some corners; low, a figure outside the rows.
        now a ratioed cross-coupled pair (pull-downs 4.0x the pull-ups at that corner, 5.7x at
        3.0 V), because the contention-free version broke the trim bench's DC sweep
        (doc/failures.md, 17). One VDDD-absent detector (vdddet) serves the 22 shifters.
-     - lsup bench and power-up decks, CI run: rows shifter_skew, shifter_rest_levels,
-       powerup_* met at every corner; exchange bench gap -0.99 to -1.16 ns (an overlap; limit 100 ns).
+     - lsup bench and power-up decks, CI run: rows shifter_skew, shifter_rest_levels, powerup_* met
+       at every corner and crossing; exchange bench, CI run: gap between the two output gates
+       0.98 to 1.15 ns (limit 100 ns).
    * - F8
      - Releasing force or freeze mid-phase handed a partial code to the signal path.
      - high
@@ -86,20 +94,23 @@ or only at some corners; low, a figure outside the rows.
      - CI time.
      - medium
      - Whole-circuit runs at most 4 min (5 min after R5) on one thread.
-     - Not met: the CI run of this revision took 224 CPU-minutes (34.6 min on 8 cores) against 80; a cal or exchange run about 13 to 17 minutes on one thread under that load, against 5 (doc/failures.md, 9, 15, 16; signoff/pending, runtime_budget).
+     - CI run: a cal run 202 to 226 s, an exchange run 202 to 238 s on one thread (eight at once on 8
+       cores), the whole .ci/run 57.3 CPU-minutes (8.2 min on 8 cores) against 80. Met by the
+       merged fingers of the extracted core (doc/failures.md, 23).
    * - C1
      - No bench showed the stability of the ladder's reference buffers.
      - medium
      - benches/rdacloop.sp opens each buffer's loop with the real ladder and gate loads.
-     - rdacloop, CI run: phase margin 65.0 to 91.0 deg (row rdac_buffer_phase_margin). The planted
-       fault tests/faults/rdac_buffer_cap.patch (Miller capacitor a digit short) fails that
-       row: caught in the CI run (faults: 1 of 1 passed).
+     - rdacloop, CI run: phase margin 66.5 to 95.3 deg with the 2.1 pF Miller capacitor (row
+       rdac_buffer_phase_margin; 56.5 deg with 1.5 pF on the 2 um ladder, doc/failures.md,
+       26). The planted fault tests/faults/rdac_buffer_cap.patch (Miller capacitor a digit
+       short) fails that row: caught in the CI run (faults: 1 of 1 passed).
    * - R1
      - Reference rails thought slow at power-up (wrong, kept as a check).
      - low
      - None needed.
-     - Power-up decks, CI run: rails within 1 LSB 1.3 to 1.6 us after the later supply at
-       every corner and crossing, against the first decision at 27.5 us (rows
+     - Power-up decks, CI run: rails within 1 LSB 1.6 to 1.9 us after the later supply at every
+       corner (1.5 to 1.9 us at the crossings), against the first decision at 27.5 us (rows
        powerup_settling_vdd_first and powerup_settling_vddd_first).
    * - R2
      - Trim range met by 1 % at slow_cold; the characteristic bent (steepest over average
@@ -107,10 +118,12 @@ or only at some corners; low, a figure outside the rows.
      - medium
      - MR1 and MR2 4u/4u; span with a fixed IR part; devices of the span sized for
        matching.
-     - trim bench, CI run: -24.2 to -25.0 mV and +19.0 to +19.2 mV over the three corners; steepest over average LSB 1.22 to 1.29 (sim). Misses:
-       +17.35 mV at the crossing ss_cold_bcs and below +18 mV in some mismatch draws
-       (doc/crossings.md, doc/mismatch.md). Unequal wiring of the drawn core: s3 against s4
-       0.10 Ohm (about 3 uV of offset), d1 against x 0.07 Ohm (layout/wiring.py).
+     - trim bench, CI run: -24.2 to -25.0 mV and +19.0 to +19.2 mV over the three corners; steepest
+       over average LSB 1.25 to 1.30. Misses: +17.35 mV at the crossing ss_cold_bcs and down
+       to +16.7 mV in mismatch draws (doc/crossings.md, doc/mismatch.md). DNL under mismatch
+       met with 2 um units (0.165 LSB at most over 60 draws). Unequal wiring of the drawn
+       core: s3 against s4 0.10 Ohm (about 3 uV of offset), d1 against x 0.07 Ohm
+       (layout/wiring.py).
    * - R3
      - rdac buffer tail out of saturation at slow_cold.
      - medium
@@ -128,16 +141,20 @@ or only at some corners; low, a figure outside the rows.
    * - R5
      - CPU time of the sign-off run.
      - high
-     - xtrtol kept at 7 with the bridges (-36 %), shifters of 10 devices in place of 28,
-       KLU and no kit buffers behind the bridges (-18 %).
-     - Not met: the CI run of this revision took 224 CPU-minutes (34.6 min on 8 cores) against 80; a cal or exchange run about 13 to 17 minutes on one thread under that load, against 5.
+     - xtrtol kept at 7 with the bridges (-36 %), shifters of 10 devices in place of 28, no kit
+       buffers behind the bridges (-18 %), and the extracted core's fingers merged into one
+       device each (-42 %, doc/failures.md, 23).
+     - CI run: a cal run 202 to 226 s and an exchange run 202 to 238 s on one thread, the whole
+       .ci/run 57.3 CPU-minutes against 80.
    * - R6
      - Trim sweep needed gmin stepping at slow_cold (475 s).
      - medium
-     - A shifter with a unique DC solution.
-     - trim bench, swept in Gray order: 48 s at slow_cold (sim), 81 s at the crossing
-       ss_cold_hv, with one gmin-stepping event at the first point. Not met
-       (signoff/pending, trim_sweep_runtime).
+     - A shifter with a unique DC solution; a Gray-order sweep; .nodeset on the ladder, its switches
+       and the shifters for the first point.
+     - trim bench, CI run: 9 to 13 s at the three corners, 16 s at the crossing ss_cold_hv, each with
+       one gmin-stepping event at its first point; mismatch draws take up to 178 (make mc). No
+       gmin stepping is not met (signoff/pending, trim_sweep_runtime; doc/failures.md, 25 and
+       27).
    * - R7
      - CMP and rst_n enter the flops unsynchronised.
      - medium
@@ -147,4 +164,7 @@ or only at some corners; low, a figure outside the rows.
      - Output dip at each exchange.
      - low
      - The datasheet will show the dip's peak and area; a lower dip is later work.
-     - Exchange bench record, CI run: not measured on the exchange bench; the cal bench record of the first CI run of this revision (typical, sample 1, same netlist) dips 29.5 to 136.4 mV at the exchanges and is within 0.1 mV of its 5 us value 0.39 to 0.75 us after the edge.
+     - Waveforms of the CI run, all draws and corners: the output dips 21 to 130 mV at the exchanges
+       in the cal bench (OUT at VCM) and 401 to 614 mV in the exchange bench (OUT 0.5 V above
+       VCM into 10 kOhm, areas 50 to 80 V ns), and is within 0.1 mV of its 5 us value 0.26 to
+       0.82 us and 0.73 to 1.04 us after the edge. The datasheet is later work.

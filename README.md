@@ -56,9 +56,10 @@ signoff/pending lists each of them, and every figure that is still unmet.
 ## Results
 
 The table is the one that `signoff run signoff/alacrity.toml` wrote in the `.ci/run` of this
-revision on a clean clone (34.6 min on 8 cores, 224 CPU-minutes). Every bench simulates the
-op-amp core as its extracted layout and the other blocks as schematics, which is why the
-status says "on the schematic". Worst is over typical, slow_cold (ss, 3.0 V, -40 C) and
+revision on a clean clone (8.2 min on 8 cores, 57.3 CPU-minutes for the whole `.ci/run`).
+Every bench simulates the op-amp core as its extracted layout (Magic's netlist with each
+transistor's fingers merged, layout/reduce.py) and the other blocks as schematics, which is why
+the status says "on the schematic". Worst is over typical, slow_cold (ss, 3.0 V, -40 C) and
 fast_hot (ff, 3.6 V, 125 C), and over two fixed mismatch draws where the row has samples = 2.
 "Not measured" rows are not built yet. The verdict was SIGNOFF OPEN: all that fails is on
 signoff/pending. `signoff run signoff/opamp.toml` in the same run ended SIGNOFF PASS: zero DRC
@@ -67,39 +68,48 @@ the planted layout fault caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: residual offset after the third null phase | at most 300 | 81.406 | uV | typical sample 1 | 75.994 | 81.406 | met on the schematic |
-| Residual offset, larger of the two amplifiers, after the third null phase | at most 300 | 81.406 | uV | typical sample 1 | 29.614 | 81.406 | met on the schematic |
-| Residual offset, stretch | at most 150 | 81.406 | uV | typical sample 1 | 29.614 | 81.406 | met on the schematic (stretch) |
+| Main function at typical: residual offset after the third null phase | at most 300 | 69.903 | uV | typical sample 1 | 60.723 | 69.903 | met on the schematic |
+| Residual offset, larger of the two amplifiers, after the third null phase | at most 300 | 85.088 | uV | slow_cold sample 1 | 26.381 | 85.088 | met on the schematic |
+| Residual offset, stretch | at most 150 | 85.088 | uV | slow_cold sample 1 | 26.381 | 85.088 | met on the schematic (stretch) |
 | Trim range, most negative input offset the trim produces (codes 0 and 255) | at most -15 | -24.208 | mV | fast_hot | -24.962 | -24.208 | met on the schematic |
 | Trim range, most positive input offset the trim produces (codes 0 and 255) | at least 15 | 19.003 | mV | typical | 19.003 | 19.248 | met on the schematic |
-| Open-loop gain into 5 pF, no resistive load | at least 74 | 89.681 | dB | slow_cold | 89.681 | 90.281 | met on the schematic |
-| Unity-gain bandwidth into 5 pF | at least 8 | 9.9249 | MHz | fast_hot | 9.9249 | 11.72 | met on the schematic |
-| Phase margin into 5 pF | at least 55 | 62.367 | deg | fast_hot | 62.367 | 69.315 | met on the schematic |
-| Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF | at least 55 | 59.114 | deg | fast_hot | 59.114 | 65.622 | met on the schematic |
-| THD, gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | at most -70 | -90.891 | dBc | fast_hot | -96.224 | -90.891 | met on the schematic |
-| THD, stretch | at most -80 | -90.891 | dBc | fast_hot | -96.224 | -90.891 | met on the schematic (stretch) |
-| Output step at role exchange, gain 10, DC input, 5 us after the exchange | at most 8 | 1.2886 | mV | fast_hot sample 2 | 0.056502 | 1.2886 | met on the schematic |
-| Supply power at typical, calibration running | at most 9 | 4.8967 | mW | typical | 4.8967 | 4.8967 | met on the schematic |
+| Open-loop gain into 5 pF, no resistive load | at least 74 | 89.68 | dB | slow_cold | 89.68 | 90.279 | met on the schematic |
+| Unity-gain bandwidth into 5 pF | at least 8 | 9.925 | MHz | fast_hot | 9.925 | 11.722 | met on the schematic |
+| Phase margin into 5 pF | at least 55 | 62.318 | deg | fast_hot | 62.318 | 69.26 | met on the schematic |
+| Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF | at least 55 | 59.038 | deg | fast_hot | 59.038 | 65.551 | met on the schematic |
+| THD, gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | at most -70 | -90.282 | dBc | fast_hot | -95.822 | -90.282 | met on the schematic |
+| THD, stretch | at most -80 | -90.282 | dBc | fast_hot | -95.822 | -90.282 | met on the schematic (stretch) |
+| Output step at role exchange, gain 10, DC input, 5 us after the exchange | at most 8 | 0.81684 | mV | fast_hot sample 2 | 0.082504 | 0.81684 | met on the schematic |
+| Supply power at typical, calibration running | at most 9 | 4.8968 | mW | typical | 4.8968 | 4.8968 | met on the schematic |
 | Final trim codes, real-number model against transistors | at most 2 |  | LSB |  |  |  | not measured |
 | Controller bench and reset test: failures | at most 0 |  |  |  |  |  | not measured |
 | Controller after the stock flow: worst slack at slow and fast with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Controller after the stock flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
-| Worst phase margin of the rdac's reference buffers (VRN and VRP), real ladder and gate loads, codes 0, 128 and 255 | at least 55 | 64.965 | deg | fast_hot | 64.965 | 91.043 | met |
-| Closed-loop output resistance of VRP and VRN at 10 Hz, worst over codes 0, 128 and 255; the bound is R/500 for the smallest ladder unit R over the corners (45.4 k at fast_hot) | at most 90 | 18.594 | Ohm | fast_hot | 12.404 | 18.594 | met |
+| Worst phase margin of the rdac's reference buffers (VRN and VRP), real ladder and gate loads, codes 0, 128 and 255 | at least 55 | 66.479 | deg | fast_hot | 66.479 | 95.318 | met |
+| Closed-loop output resistance of VRP and VRN at 10 Hz, worst over codes 0, 128 and 255; the bound is R/500 for the smallest ladder unit R over the corners (45.4 k at fast_hot) | at most 90 | 18.585 | Ohm | fast_hot | 12.403 | 18.585 | met |
 | Smallest Vds - Vdsat over the rdac's bias copies, replicas and reference buffers, codes 0, 128 and 255 | at least 100 | 278.84 | mV | slow_cold vdd=3.0 | 278.84 | 347.41 | met on the schematic |
-| Level shifter, rise delay minus fall delay, A at VDDD/2 to Y at VDD/2 | at least -5, at most 5 | -1.37 | ns | fast_hot | -1.37 | -1.04 | met on the schematic |
+| Level shifter, rise delay minus fall delay, A at VDDD/2 to Y at VDD/2 | at least -5, at most 5 | -1.371 | ns | fast_hot | -1.371 | -1.04 | met on the schematic |
 | Level shifter, idle current from VDD and VDDD, the larger of A high and A low | at most 100 | 15.547 | nA | fast_hot | 0.0023171 | 15.547 | met on the schematic |
-| Level shifters with VDDD absent (lsup at 0, lsup1 at 1), error from their rails, read from a transient | at most 50 | 0.001 | mV | fast_hot | 2.1029e-09 | 0.001 | met on the schematic |
-| VDDD-absent detector, current from VDD with VDDD up | at most 1000 | 302.1 | nA | typical | 282.81 | 302.1 | met on the schematic |
+| Level shifters with VDDD absent (lsup at 0, lsup1 at 1), error from their rails, read from a transient | at most 50 | 0.001 | mV | fast_hot | 2.0938e-09 | 0.001 | met on the schematic |
+| VDDD-absent detector, current from VDD with VDDD up | at most 1000 | 298.07 | nA | typical | 279.8 | 298.07 | met on the schematic |
 | VDD first: ladder rails (VRP, VRN, VCB, VC) within 1 LSB of their final value after VDDD arrives, before the first SAR decision | at most 27.5 | 0 | us | typical | 0 | 0 | met on the schematic |
-| VDDD first: ladder rails (VRP, VRN, VCB, VC) within 1 LSB of their final value after VDD arrives, before the first SAR decision | at most 27.5 | 1.6277 | us | fast_hot | 1.3851 | 1.6277 | met on the schematic |
-| VDD first: shifter outputs at their reset state while VDDD is absent and after it arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3511e-08 | 0.00087088 | met on the schematic |
-| VDDD first: shifter outputs at their reset state after VDD arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3481e-08 | 0.00087088 | met on the schematic |
+| VDDD first: ladder rails (VRP, VRN, VCB, VC) within 1 LSB of their final value after VDD arrives, before the first SAR decision | at most 27.5 | 1.9312 | us | fast_hot | 1.6223 | 1.9312 | met on the schematic |
+| VDD first: shifter outputs at their reset state while VDDD is absent and after it arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3369e-08 | 0.00087088 | met on the schematic |
+| VDDD first: shifter outputs at their reset state after VDD arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3435e-08 | 0.00087088 | met on the schematic |
 
-Other figures of the same run: untrimmed offsets -0.52 to -2.76 mV; output-gate overlap at the
-exchanges 0.99 to 1.16 ns; trim steepest LSB 213 to 225 uV, DNL 0.020 to 0.032 LSB; THD floor
-under -150 dBc. The run time is over its budget: a cal or exchange run takes 13 to 17 minutes
-on one thread against 5, and the whole run 224 CPU-minutes against 80 (signoff/pending).
+Run time in the same `.ci/run`: a cal run took 202 to 226 s and an exchange run 202 to 238 s
+(limit 5 minutes each); thd 67 to 79 s, power 138 s, trim 9 to 13 s, loop 76 to 162 s. These
+are the wall times of each run from its folder's file times, one ngspice thread each, eight at
+once on 8 cores. The whole `.ci/run` used 57.3 CPU-minutes (user and system time of its
+process tree; limit 80).
+
+Other figures of the same run: untrimmed offsets -4.15 to +1.20 mV in the sign-off draws;
+output-gate gap at the exchanges 0.98 to 1.15 ns (limit 100 ns); the output dips 21 to 130 mV
+at the exchanges in the cal bench (OUT at VCM) and 401 to 614 mV in the exchange bench (OUT
+0.5 V above VCM into 10 kOhm), and is within 0.1 mV of its 5 us value 0.26 to 0.82 us and
+0.73 to 1.04 us after the edge. Mismatch beyond the two sign-off draws is in doc/mismatch.md,
+the crossings in doc/crossings.md, and every finding of the reviews with its run in
+doc/design_review.rst.
 
 ## Using it
 

@@ -61,14 +61,15 @@ Every draw calibrates, within the 300 uV row and the 150 uV stretch.
 ## Large-offset calibration (F1)
 
 The sign-off's own draw at typical, sample 2, gives amp 2 an untrimmed offset of -3.93 mV
-(amp 1 -1.42 mV), from the cal record of the `signoff run` before the ladder units were
-widened (the op-amps' draws do not depend on the ladder). Read from that record, amp 2's first
-null phase: code 128 rails the output at VCM - 1.63 V ten microseconds after the reset opens;
-192 rails it the other way (+1.65 V); 160, 144, 152, 148, 150 and 151 leave +1.22, -0.98,
-+0.12, -0.43, -0.16 and -0.02 V. Every decision follows the sign of the output, and the search
-ends at 151 with D8 = 1. The trim table of the trim bench at typical (no mismatch) moves the
-offset by +3.856 mV from code 128 to code 151 with D8 = 1, the closest code to the -3.93 mV to
-null (77 uV left); the cal run leaves 60 uV. `make caloffset` finds such a draw again for a
+(amp 1 -1.43 mV); the cal record of this revision's `.ci/run` was read. Amp 2's first null
+phase: code 128 rails the output at VCM - 1.63 V ten microseconds after the reset opens; 192
+rails it the other way (+1.65 V); 160, 144, 152, 148, 150 and 151 leave +1.22, -0.98, +0.12,
+-0.43, -0.16 and -0.02 V. Every decision follows the sign of the output (in every cal record
+of the run, the comparator agreed with SENSE at each of the 28 to 31 reads where SENSE was
+more than 5 mV from VCM), and the search ends at 151 with D8 = 1. The trim table of the trim
+bench at typical (no mismatch) moves the offset by +3.856 mV from code 128 to code 151 with
+D8 = 1, the closest code to the -3.93 mV to null (77 uV left); the cal run leaves 60 uV.
+`make caloffset` finds such a draw again for a
 later revision: it runs the reset-only calseek bench (the cal bench's netlist, so the same
 draw) over seeds 1 to 10 and then the cal bench at the first seed with an offset over 3 mV.
 It was not run for this revision.
