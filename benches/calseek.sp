@@ -2,7 +2,7 @@
 * large initial offset for the large-offset cal case (make caloffset). The deck holds the same
 * devices in the same order as benches/cal.sp, so a seed and sample give the same draw here and
 * there. vos1_init_uv and vos2_init_uv as cal_post.py reads them: amp 1 at OUT over gain 10,
-* amp 2 at SENSE in its follower reset, both at code 128, over 6 to 9.9 us of the reset, the window cal_post.py reads.
+* amp 2 at SENSE in its follower reset, both at code 128, over 6 to 9.9 us of the reset.
 .include benches/harness.inc
 
 * freeze and force low

@@ -38,7 +38,7 @@ Cl    out vcm 5p
 
 .control
 * Operating points by a transient from a 10 us supply ramp: Newton from the zero guess, gmin
-* and source stepping all failed at typical for one role or the other (doc/failures.md, 23)
+* and source stepping all failed at typical for one role or the other (doc/failures.md, 24)
 optran 0 0 0 10n 50u 10u
 * amp 1 in the signal role
 ac dec 40 10 1g

@@ -59,7 +59,7 @@ Cl out 0 5p
 
 * The first point (code 0) starts from the state that the bits set: each leg switch's local
 * inverter high, each shifter's QB high and its input inverter high, the references and the
-* ladder near their values. From the all-zero guess every leg switch is off and the ladder
+* ladder near their values (benches/rdac_ladder.inc). From the all-zero guess every leg switch is off and the ladder
 * floats (a singular matrix at ss, 3.0 V, -40 C). KLU refuses a .nodeset on the ladder's
 * nodes, so this deck keeps the default solver (doc/failures.md, 27).
 .nodeset v(xr.xcore.xw0.db)={vdd} v(xr.xcore.xw1.db)={vdd} v(xr.xcore.xw2.db)={vdd}
@@ -70,15 +70,7 @@ Cl out 0 5p
 + v(xl4.xc.qb)={vdd} v(xl5.xc.qb)={vdd} v(xl6.xc.qb)={vdd} v(xl7.xc.qb)={vdd} v(xl8.xc.qb)={vdd}
 + v(xl0.xc.ab)={vddd} v(xl1.xc.ab)={vddd} v(xl2.xc.ab)={vddd} v(xl3.xc.ab)={vddd}
 + v(xl4.xc.ab)={vddd} v(xl5.xc.ab)={vddd} v(xl6.xc.ab)={vddd} v(xl7.xc.ab)={vddd} v(xl8.xc.ab)={vddd}
-+ v(xr.xcore.n0)=1.46 v(xr.xcore.n1)=1.46 v(xr.xcore.n2)=1.46 v(xr.xcore.n3)=1.46
-+ v(xr.xcore.n4)=1.46 v(xr.xcore.n5)=1.46 v(xr.xcore.n6)=1.46 v(xr.xcore.g0)=1.46
-+ v(xr.xcore.g1)=1.46 v(xr.xcore.g2)=1.46 v(xr.xcore.g3)=1.46 v(xr.xcore.g4)=1.46
-+ v(xr.xcore.g5)=1.46 v(xr.xcore.g6)=1.46 v(xr.xcore.g7)=1.46 v(xr.xcore.s0)=1.46
-+ v(xr.xcore.s1)=1.46 v(xr.xcore.s2)=1.46 v(xr.xcore.s3)=1.46 v(xr.xcore.s4)=1.46
-+ v(xr.xcore.s5)=1.46 v(xr.xcore.s6)=1.46 v(xr.xcore.s7)=1.46 v(xr.xcore.s8)=1.46
-+ v(xr.xcore.t0)=1.46 v(xr.xcore.ta1)=1.46 v(xr.xcore.ta2)=1.46 v(xr.xcore.ta3)=1.46
-+ v(xr.xcore.ua1)=1.46 v(xr.xcore.ua2)=1.46 v(xr.xcore.ua3)=1.46 v(xr.xcore.c1)=1.46
-+ v(xr.xcore.c2)=1.46 v(vc)=1.46 v(vcb)=1.46
+.include benches/rdac_ladder.inc
 
 .control
 save v(out) v(inp) v(vc) v(vcb) v(vddd) v(a0s) v(a1s) v(a2s) v(a3s) v(a4s) v(a5s) v(a6s) v(a7s) v(a8s)

@@ -7,8 +7,8 @@
 * is the only static current of the detector.
 .subckt vdddet VDDD ABSENT VDD VSS
 * DETECTOR
-XPU  S  VSS  VDD VDD sg13_hv_pmos w=0.3u l=100u  ; one long device, about 0.3 uA; two 50u in series left a
-                                                 ; mid node that stalled every transient operating point
+XPU  S  VSS  VDD VDD sg13_hv_pmos w=0.3u l=100u  ; about 0.3 uA; one device, as two 50u in series
+                                                 ; left a mid node that stalled transient start-ups
 XND  S  VDDD VSS VSS sg13_hv_nmos w=1u l=0.5u    ; 28 uA at VDDD 1.08 V; leaks under 0.1 nA at 125 C
 
 * OUTPUT BUFFER

@@ -1,12 +1,4 @@
-"""Parallel-device reduction of the op-amp core's extracted netlist, for simulation.
-
-Magic extracts every finger of a drawn transistor as its own device: 131 MOS for a core whose
-schematic has 10, each one a PSP evaluation at every Newton iteration. Fingers that share
-gate, bulk, length and the pair of source/drain nets are one transistor with ng fingers: their
-widths and junction areas add, and each junction area stays on its own net, and the source is the terminal on the bulk's net. Dummies with all
-four terminals on one net carry no current and no charge and are dropped. Capacitors, the
-resistor and the MIM pass through unchanged. signoff checks the result against the schematic
-(LVS) and against Magic's capacitance before any bench uses it.
+"""Merge the fingers of each transistor in Magic's extraction of the op-amp core.
 
 usage: reduce.py EXTRACTED.spice REDUCED.spice
 """
@@ -25,6 +17,10 @@ def value(text):
 
 
 def reduce(lines):
+    # Magic writes each finger as a device, each one a PSP evaluation per Newton iteration.
+    # Fingers on the same gate, bulk, length and source/drain pair are one transistor with ng
+    # fingers; widths and junction areas add, each area on its own net. Dummies with all four
+    # terminals on one net carry nothing and go. Other lines pass through.
     out, groups, order = [], {}, []
     for line in lines:
         fields = line.split()

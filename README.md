@@ -151,7 +151,8 @@ Other targets:
 - benches/ plain ngspice decks: openloop, core (the drawn op-amp alone), loop, trim and
   trimfast, comparator, cal and calseek (its reset alone), exchange, thd, power, rdacloop and
   rdacop (the reference buffers' stability and headroom), lsup, and the two power-up decks;
-  benches/harness.inc holds the controller and its bridges for the whole-circuit decks
+  benches/harness.inc holds the controller and its bridges for the whole-circuit decks, and
+  benches/rdac_ladder.inc the ladder's first guesses for the DC decks
 - measure/ Python measurement code (offset, THD by FFT, trim table, phase bookkeeping) and the
   benches' post scripts; tests/ their tests and those of layout/reduce.py, tests/cases/ the
   inputs they use, tests/faults/ the planted faults

@@ -299,7 +299,7 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   nodes such as xr.xcore.n1 and at the rppd models' internal nodes).
 - Cause: from the all-zero guess every leg switch is off, the ladder floats, and Newton's
   first steps drive the rppd units far outside their range.
-- Fix: .nodeset on the ladder's nodes near mid-rail (both decks) and on the leg switches'
+- Fix: .nodeset on the ladder's nodes near mid-rail (benches/rdac_ladder.inc, both decks) and on the leg switches'
   inverters and the shifters (trim). KLU refuses a .nodeset on the ladder's nodes ("KLU mode
   cannot create a new element"), so the trim deck returns to the default solver: one
   gmin-stepping event a corner (first point), 5 to 16 s. ss_cold_hv: trim -25.14 / +19.36 mV,
