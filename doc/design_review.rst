@@ -94,9 +94,10 @@ or only at some corners; low, a figure outside the rows.
      - CI time.
      - medium
      - Whole-circuit runs at most 4 min (5 min after R5) on one thread.
-     - CI run: a cal run 202 to 226 s, an exchange run 202 to 238 s on one thread (eight at once on 8
-       cores), the whole .ci/run 57.3 CPU-minutes (8.2 min on 8 cores) against 80. Met by the
-       merged fingers of the extracted core (doc/failures.md, 23).
+     - CI run: a cal run 232 to 287 s, an exchange run 218 to 264 s on one thread (eight at once on 8
+       cores), the whole .ci/run 65.6 CPU-minutes (9.2 min on 8 cores) against 80; the .ci/run
+       before, with the same circuits, 202 to 238 s and 57.3 CPU-minutes. Met by the merged
+       fingers of the extracted core (doc/failures.md, 23).
    * - C1
      - No bench showed the stability of the ladder's reference buffers.
      - medium
@@ -144,14 +145,14 @@ or only at some corners; low, a figure outside the rows.
      - xtrtol kept at 7 with the bridges (-36 %), shifters of 10 devices in place of 28, no kit
        buffers behind the bridges (-18 %), and the extracted core's fingers merged into one
        device each (-42 %, doc/failures.md, 23).
-     - CI run: a cal run 202 to 226 s and an exchange run 202 to 238 s on one thread, the whole
-       .ci/run 57.3 CPU-minutes against 80.
+     - CI run: a cal run 232 to 287 s and an exchange run 218 to 264 s on one thread, the whole
+       .ci/run 65.6 CPU-minutes against 80 (57.3 in the .ci/run before, same circuits).
    * - R6
      - Trim sweep needed gmin stepping at slow_cold (475 s).
      - medium
      - A shifter with a unique DC solution; a Gray-order sweep; .nodeset on the ladder, its switches
        and the shifters for the first point.
-     - trim bench, CI run: 9 to 13 s at the three corners, 16 s at the crossing ss_cold_hv, each with
+     - trim bench, CI run: 7 to 12 s at the three corners, 16 s at the crossing ss_cold_hv, each with
        one gmin-stepping event at its first point; mismatch draws take up to 178 (make mc). No
        gmin stepping is not met (signoff/pending, trim_sweep_runtime; doc/failures.md, 25 and
        27).

@@ -56,7 +56,8 @@ signoff/pending lists each of them, and every figure that is still unmet.
 ## Results
 
 The table is the one that `signoff run signoff/alacrity.toml` wrote in the `.ci/run` of this
-revision on a clean clone (8.2 min on 8 cores, 57.3 CPU-minutes for the whole `.ci/run`).
+revision on a clean clone with ../shared beside it (9.2 min on 8 cores, 65.6 CPU-minutes for
+the whole `.ci/run`).
 Every bench simulates the op-amp core as its extracted layout (Magic's netlist with each
 transistor's fingers merged, layout/reduce.py) and the other blocks as schematics, which is why
 the status says "on the schematic". Worst is over typical, slow_cold (ss, 3.0 V, -40 C) and
@@ -97,11 +98,13 @@ the planted layout fault caught.
 | VDD first: shifter outputs at their reset state while VDDD is absent and after it arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3369e-08 | 0.00087088 | met on the schematic |
 | VDDD first: shifter outputs at their reset state after VDD arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3435e-08 | 0.00087088 | met on the schematic |
 
-Run time in the same `.ci/run`: a cal run took 202 to 226 s and an exchange run 202 to 238 s
-(limit 5 minutes each); thd 67 to 79 s, power 138 s, trim 9 to 13 s, loop 76 to 162 s. These
+Run time in the same `.ci/run`: a cal run took 232 to 287 s and an exchange run 218 to 264 s
+(limit 5 minutes each); thd 87 to 101 s, power 138 s, trim 7 to 12 s, loop 91 to 200 s. These
 are the wall times of each run from its folder's file times, one ngspice thread each, eight at
-once on 8 cores. The whole `.ci/run` used 57.3 CPU-minutes (user and system time of its
-process tree; limit 80).
+once on 8 cores. The whole `.ci/run` used 65.6 CPU-minutes (user and system time of its
+process tree; limit 80). The same revision's circuits ran in 202 to 238 s a whole-circuit run
+and 57.3 CPU-minutes in the `.ci/run` before: the machine's speed moves these figures by about
+15 %.
 
 Other figures of the same run: untrimmed offsets -4.15 to +1.20 mV in the sign-off draws;
 output-gate gap at the exchanges 0.98 to 1.15 ns (limit 100 ns); the output dips 21 to 130 mV
