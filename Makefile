@@ -11,7 +11,7 @@ VVP := build/alacrity_cosim.vvp
 RTL := rtl/alacrity_ctrl.sv rtl/alacrity_cosim.sv
 DEPS := build/deps.stamp
 
-.PHONY: all deps rtl cal sim test unit signoff mc caloffset crossings clean gds layout
+.PHONY: all deps rtl cal sim test unit signoff mc caloffset crossings clean gds layout flow flow-bench model-blocks model-mc model-temperature model-linearity logic
 
 all: rtl
 
@@ -107,6 +107,76 @@ crossings: deps rtl layout
 	  done; \
 	done
 	@! test -s build/crossings/failed.txt || { cat build/crossings/failed.txt; exit 1; }
+
+# The controller through the kit's stock OpenROAD flow from a clean work folder each time (the
+# flow does not track its own settings), then the flow's KLayout deck on the routed GDS. The
+# deck runs without its density rules, which are judged on the assembled chip after its fill.
+# flow-bench prints the figures of the routed block; build/flow/*.log hold the tools' output.
+FLOW_HOME ?= /opt/orfs/flow
+OPENROAD ?= openroad
+KLAYOUT ?= klayout
+FLOW_WORK := $(CURDIR)/build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/alacrity_ctrl/base
+FLOW_DRC := $(FLOW_HOME)/platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc
+flow:
+	@rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	@$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) \
+	  NUM_CORES=1 finish > $(FLOW_WORK)/flow.log 2>&1 \
+	  || { tail -n 40 $(FLOW_WORK)/flow.log; echo "flow failed: $(FLOW_WORK)/flow.log"; exit 1; }
+	@$(KLAYOUT) -zz -rd in_gds=$(FLOW_RESULTS)/6_final.gds -rd report_file=$(FLOW_WORK)/drc.lyrdb \
+	  -rd densityRules=false -r $(FLOW_DRC) > $(FLOW_WORK)/drc.log 2>&1 \
+	  || { tail -n 40 $(FLOW_WORK)/drc.log; echo "KLayout DRC failed: $(FLOW_WORK)/drc.log"; exit 1; }
+
+flow-bench: flow
+	@FLOW_WORK=$(FLOW_WORK) FLOW_HOME=$(FLOW_HOME) $(OPENROAD) -no_init -threads 1 -exit \
+	  flow/report.tcl > $(FLOW_WORK)/report.log 2>&1 \
+	  || { tail -n 40 $(FLOW_WORK)/report.log; echo "flow report failed: $(FLOW_WORK)/report.log"; exit 1; }
+	@cat $(FLOW_WORK)/figures.txt
+
+# The model's long records outside CI: its parameters from block runs without mismatch
+# (model/records.toml), then 1000 offset draws at each corner, a -40 to 125 C ramp with one
+# draw's calseek offsets at each temperature, and a fine sweep of one amp's offset over the trim.
+# Tables and summaries in build/records/, plots in doc/; doc/model.md records them. A record
+# with a miss still writes its tables and plot, then fails.
+RECORDS := build/records
+RECORD_CORNERS := typical,slow_cold,fast_hot
+RECORD_TEMPS := -40,0,27,55,85,105,125
+model-blocks: deps rtl layout
+	@mkdir -p $(RECORDS)
+	$(SIGNOFF) sim model/records.toml model_blocks --corner $(RECORD_CORNERS) -j 1 \
+	  --out $(RECORDS)/blocks > $(RECORDS)/blocks.log 2>&1 || { cat $(RECORDS)/blocks.log; exit 1; }
+
+model-mc: model-blocks
+	@$(PYTHON) model/records.py mc $(RECORDS)/blocks $(RECORDS)/mc; status=$$?; \
+	  test $$status -le 1 || exit $$status; \
+	  $(PYTHON) model/plots.py mc $(RECORDS)/mc doc/model_mc.png || exit 1; exit $$status
+
+model-linearity: model-blocks
+	@$(PYTHON) model/records.py linearity $(RECORDS)/blocks $(RECORDS)/linearity; status=$$?; \
+	  test $$status -le 1 || exit $$status; \
+	  $(PYTHON) model/plots.py linearity $(RECORDS)/linearity doc/model_linearity.png || exit 1; exit $$status
+
+model-temperature: deps rtl layout
+	@mkdir -p $(RECORDS)
+	$(SIGNOFF) sim model/records.toml model_blocks --corner typical --at temp=$(RECORD_TEMPS) -j 1 \
+	  --out $(RECORDS)/temperature-blocks > $(RECORDS)/temperature-blocks.log 2>&1 \
+	  || { cat $(RECORDS)/temperature-blocks.log; exit 1; }
+	$(SIGNOFF) sim model/records.toml calseek --corner typical --samples 2 --seed 1 --at temp=$(RECORD_TEMPS) -j 1 \
+	  --out $(RECORDS)/temperature-calseek > $(RECORDS)/temperature-calseek.log 2>&1 \
+	  || { cat $(RECORDS)/temperature-calseek.log; exit 1; }
+	@$(PYTHON) model/records.py temperature $(RECORDS)/temperature-blocks $(RECORDS)/temperature-calseek \
+	  $(RECORDS)/temperature; status=$$?; \
+	  test $$status -le 1 || exit $$status; \
+	  $(PYTHON) model/plots.py temperature $(RECORDS)/temperature doc/model_temperature.png || exit 1; exit $$status
+
+# The controller's self-checking bench and reset test, around the real-number model of the pair
+# (Icarus). It prints each miss and then "failures = N"; only a build or load error fails it.
+LOGIC_SOURCES := rtl/alacrity_ctrl.sv model/alacrity_pair.sv tests/logic/alacrity_logic_tb.sv
+logic:
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o build/logic/logic.vvp $(LOGIC_SOURCES)
+	vvp -n build/logic/logic.vvp +params=tests/cases/logic_params.txt
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@
 * amp 1 over the last clocks of phase 3 (code from phase 2), amp 2 over the last clocks of
 * phase 4 (code from phase 3, the third null phase). Initial offsets are read during reset,
 * both at code 128, D8 = 0: amp 1 in the signal role at OUT, amp 2 in its follower reset at SENSE.
-* Timeline: rst_n rises at 10 us, the first clock edge after it is at 12.5 us; exchanges at
+* Timeline: rst_n rises at 2 us, the first active clock edge is at 12.5 us; exchanges at
 * 127.5, 247.5, 367.5 and 487.5 us.
 .include benches/harness.inc
 

@@ -16,7 +16,8 @@
 .model ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/alacrity_cosim.vvp"]
 
 * The run starts at power-up: every node at 0 V (uic), VDD, VDDD and VCM rise together in
-* 1 us, and the reset holds for 10 us. (A DC operating point of the whole macro failed at
+* 1 us. rst_n rises at 2 us and the controller's reset synchroniser releases it at the edge
+* of 7.5 us, so the reset state holds to the first active edge at 12.5 us. (A DC operating point of the whole macro failed at
 * slow_cold with one mismatch draw: doc/failures.md, 11.)
 Vdd   vdd  0 pwl(0 0 1u {vdd})
 Vddd  vddd 0 pwl(0 0 1u {vddd})
@@ -26,9 +27,9 @@ Rcm   vcm_s vcm 10
 * bias current from the bench: 10 uA with 20 MOhm of source impedance
 Ibias vdd ibias 10u
 Rib   vdd ibias 20meg
-* clock 200 kHz, 5 ns edges; reset released at 10 us
+* clock 200 kHz, 5 ns edges; rst_n rises at 2 us
 Vclk  clk_s  0 pulse(0 {vddd} 2.5u 5n 5n 2.495u 5u)
-Vrst  rstn_s 0 pwl(0 0 10u 0 10.005u {vddd})
+Vrst  rstn_s 0 pwl(0 0 2u 0 2.005u {vddd})
 
 * gain 10: Rf = 9 units, Rg = 1 unit of the same rppd (10 kOhm each), Rg returned to VCM
 XRf1 out f1 0 rppd w=1u l=38.5u

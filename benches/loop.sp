@@ -51,6 +51,8 @@ meas ac dc1 find lgdb at=10
 let pm_amp1_deg = 180 + ph1
 let ugb_amp1_mhz = ugb1 / 1e6
 print dc1 ugb_amp1_mhz pm_amp1_deg
+* the loop gain for the datasheet's Bode plot
+wrdata loop_amp1.txt lgdb lgph
 let pm_deg = pm_amp1_deg
 print pm_deg
 * amp 2 in the signal role; a failed measure must not leave the first run's value
@@ -67,6 +69,7 @@ meas ac dc2 find lgdb at=10
 let pm_amp2_deg = 180 + ph2
 let ugb_amp2_mhz = ugb2 / 1e6
 print dc2 ugb_amp2_mhz pm_amp2_deg
+wrdata loop_amp2.txt lgdb lgph
 let pm_deg = pm_amp2_deg
 print pm_deg
 .endc

@@ -9,8 +9,8 @@ and the run or test that covers it with its result now.
 Figures name their run. "CI run" is the `.ci/run` of this revision on a clean clone, whose
 `signoff run signoff/alacrity.toml` simulates the op-amp core as its extracted layout and every
 other block as its schematic; "crossings" is `make crossings` (doc/crossings.md); "sim" is
-`signoff sim signoff/alacrity.toml BENCH --corner C` with no mismatch. Nothing here comes from a
-model, which does not exist yet.
+`signoff sim signoff/alacrity.toml BENCH --corner C` with no mismatch. Figures of the real-number
+model say so.
 
 Severity: high, the main function or a locked row fails; medium, a row passes without margin
 or only at some corners; low, a figure outside the rows.
@@ -84,12 +84,17 @@ or only at some corners; low, a figure outside the rows.
      - Releasing force or freeze mid-phase handed a partial code to the signal path.
      - high
      - Last complete code per amp; release restarts the phase at step 0.
-     - Not covered yet: the controller's bench is later work (signoff/pending, logic_bench).
+     - logic bench (tests/logic/alacrity_logic_tb.sv, Icarus, around the model), CI run: freeze
+       and force asserted and released at each of the 24 clock positions of a phase, failures 0
+       (row logic_bench). The planted fault tests/faults/hold_resumes_search.patch (release
+       resumes the search where it stopped) is caught.
    * - F9
      - One trim slope could not hold the model within 2 LSB.
      - medium
      - The model reads the trim table of every code.
-     - The trim bench writes the table; the model is later work (model_agreement pending).
+     - model bench, CI run: the model (model/alacrity_pair.sv with the controller) reads the
+       trimfast table of all 512 points at each corner, and its final codes match the
+       transistors' of the same draw within MODEL_ERR (row model_agreement, at most 2 LSB).
    * - F10
      - CI time.
      - medium
@@ -159,8 +164,14 @@ or only at some corners; low, a figure outside the rows.
    * - R7
      - CMP and rst_n enter the flops unsynchronised.
      - medium
-     - Controller work, later.
-     - Not covered yet (logic_bench pending).
+     - CMP is sampled on the falling edge before the read edge, so a metastable sample has half
+       a clock (2.5 us) to settle; the integration is 7.5 us in place of 10 us (gain about 470
+       at fast_hot). rst_n is released through two flops; the harness releases it at 2 us, so
+       the first active edge stays at 12.5 us. The follower resets come from one flop each
+       (doc/failures.md, 30).
+     - logic bench, CI run: the reset test (no unknown output from the assertion of rst_n on,
+       release on the second rising edge, asynchronous return to the reset state mid-phase),
+       failures 0. cal and exchange benches, CI run: rows met with the new timing.
    * - R8
      - Output dip at each exchange.
      - low

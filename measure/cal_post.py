@@ -7,6 +7,9 @@ Reads cal_waves.txt in $SIGNOFF_DIR and prints, as 'name = number':
   vos2_uv                      amp 2 over the last four clocks of phase 4 (code from phase 3)
   residual_offset_uv           the larger magnitude of the two
   code2_phase1, code1_phase2, code2_phase3 and their d8_*: the codes in the signal role
+  dip_peak_mv, dip_area_mvus   V(OUT)'s excursion after the second and third exchanges (OUT at
+                               VCM) against its value 5 us after the edge: the larger peak and
+                               area of the two
 """
 import os
 import sys
@@ -16,7 +19,7 @@ from measure import offset, phases, waves  # noqa: E402
 
 GAIN = 10.0
 CLOCK = 5e-6
-RESET_END = 10e-6
+RESET_END = 10e-6  # the reset state holds to the first active edge at 12.5 us
 
 
 def main(folder):
@@ -38,6 +41,9 @@ def main(folder):
         code = phases.code_at(t, bits, phase_end - CLOCK, level)
         figures[name] = code & 0xFF
         figures["d8_" + name] = code >> 8
+    dips = [offset.dip(t, w["v(out)"], edge, 5e-6) for edge in edges[1:3]]
+    figures["dip_peak_mv"] = offset.worst_magnitude([peak for peak, _ in dips]) * 1e3
+    figures["dip_area_mvus"] = offset.worst_magnitude([area for _, area in dips]) * 1e9
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

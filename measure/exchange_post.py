@@ -8,6 +8,9 @@ Reads exchange_waves.txt in $SIGNOFF_DIR and prints, as 'name = number':
                       mid-supply to the incoming one passing it (positive: a gap, negative: an
                       overlap)
   gap_ns              the larger magnitude of the two
+  dip3_peak_mv, dip3_area_mvus, dip4_...  V(OUT)'s excursion after each of those exchanges
+                      against its value 5 us after the edge: the peak and the area
+  dip_peak_mv, dip_area_mvus  the larger magnitudes of the two
 """
 import os
 import sys
@@ -16,7 +19,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import offset, phases, waves  # noqa: E402
 
 CLOCK = 5e-6
-RESET_END = 10e-6  # rst_n rises at 10 us in the bench
+RESET_END = 10e-6  # the reset state holds to the first active edge at 12.5 us
 AFTER = 5e-6
 
 
@@ -39,8 +42,12 @@ def main(folder):
         # the third exchange hands OUT from amp 1 to amp 2, the fourth back to amp 1
         off, on = (near1[0], near2[0]) if k == 3 else (near2[0], near1[0])
         figures[f"gap{k}_ns"] = (on - off) * 1e9
+        peak, area = offset.dip(t, w["v(out)"], edge, AFTER)
+        figures[f"dip{k}_peak_mv"], figures[f"dip{k}_area_mvus"] = peak * 1e3, area * 1e9
     figures["step_mv"] = offset.worst_magnitude([figures["step3_mv"], figures["step4_mv"]])
     figures["gap_ns"] = offset.worst_magnitude([figures["gap3_ns"], figures["gap4_ns"]])
+    figures["dip_peak_mv"] = offset.worst_magnitude([figures["dip3_peak_mv"], figures["dip4_peak_mv"]])
+    figures["dip_area_mvus"] = offset.worst_magnitude([figures["dip3_area_mvus"], figures["dip4_area_mvus"]])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -54,3 +54,16 @@ def step(time, values, edge, before, after):
     """Output step at an edge: the value `after` seconds past it, less the mean over the
     `before` seconds that end at it (the settled level before the edge)."""
     return value_at(time, values, edge + after) - window_mean(time, values, edge - before, edge)
+
+
+def dip(time, values, edge, after):
+    """The output's excursion after an edge, against its value `after` seconds past it:
+    (peak, area), the signed deviation of largest magnitude and the time integral of the
+    deviation over [edge, edge + after], in volts and volt-seconds."""
+    final = value_at(time, values, edge + after)
+    deviation = [v - final for v in values]
+    inside = [(t, d) for t, d in zip(time, deviation) if edge < t < edge + after]
+    points = [(edge, value_at(time, values, edge) - final)] + inside + [(edge + after, 0.0)]
+    peak = max((d for _, d in points), key=abs)
+    area = sum((t1 - t0) * (d0 + d1) / 2 for (t0, d0), (t1, d1) in zip(points, points[1:]))
+    return peak, area

@@ -1,33 +1,14 @@
-// alacrity_ctrl: phase sequencer and 8-step SAR trim search of the alacrity-null ping-pong pair.
-//
-// One amplifier carries the signal while the other is nulled open loop. A phase is 24 clocks,
-// eight SAR steps of three clocks each. Step s (bit b = 7 - s of the nulled amp's code):
-//   edge 3s    trial bit b set to 1, RST = 1: the nulled amp is a unity-gain follower of VCM
-//   edge 3s+1  RST = 0: inputs shorted at VCM, the output integrates the residual offset
-//   edge 3s+3  CMP is read: the bit is kept or cleared (the same edge starts step s+1)
-// The eighth read lands on the exchange edge: the nulled amp's final code is stored with
-// D8 = 1 (half an LSB up, which centres the one-sided SAR error), that amp takes the signal,
-// and the other one enters null at mid-scale (code 128, D8 = 0) in its follower reset.
-//
-// Each amp's last complete code lives in its own register; the ladder of the amp in the
-// signal role always shows that register. freeze holds the roles and both registers and parks
-// the nulled amp in reset; force puts code_in (D8 = 0) on both ladders and touches no register.
-// Releasing either restarts the null phase at step 0, so only a complete eight-step search
-// ever reaches the signal role (design review F8).
-//
-// Polarity: CMP = 1 when the nulled amp's output rose during integration (SENSE above VCM).
-// In this op-amp a higher code (higher VC) raises the output, so CMP = 1 means the trial code
-// is too high and the bit is cleared (see CMP_HIGH_CLEARS).
-//
-// code1/code2 bit 8 is D8 (the half-LSB leg), bits 7..0 the ladder code, bit 7 the MSB.
+// Phase sequencer and SAR trim search of the alacrity-null ping-pong pair.
 `timescale 1ns / 1ps
 `default_nettype none
 
 module alacrity_ctrl #(
-    parameter bit CMP_HIGH_CLEARS = 1'b1  // fixed by the op-amp's trim sense
+    // CMP = 1 (SENSE above VCM) means the trial code is too high: a higher code raises VC,
+    // and with it the nulled amp's output, so the bit is cleared
+    parameter bit CMP_HIGH_CLEARS = 1'b1
 ) (
     input  wire       clk,
-    input  wire       rst_n,     // asynchronous reset, active low
+    input  wire       rst_n,     // asserted asynchronously, released synchronously
     input  wire       freeze,    // hold roles and codes, nulled amp parked in reset
     input  wire       force_en,  // the pin "force" (a Verilog keyword): code_in on both ladders
     input  wire [7:0] code_in,
@@ -36,15 +17,30 @@ module alacrity_ctrl #(
     output logic      rst1,      // amp 1 closed as a follower (null role only)
     output logic      sig2,
     output logic      rst2,
-    output logic [8:0] code1,    // ladder 1: {D8, code}
+    output logic [8:0] code1,    // ladder 1: {D8, code[7:0]}, D8 the half-LSB leg
     output logic [8:0] code2
 );
   localparam logic [8:0] MID = 9'h080;  // code 128, D8 = 0
 
+  // RESET SYNCHRONISER
+  logic [1:0] rst_s;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) rst_s <= 2'b00;
+    else rst_s <= {rst_s[0], 1'b1};
+  wire rst_sync_n = rst_s[1];
+
+  // CMP comes from a continuous-time comparator that may still be moving at the read, so it
+  // is sampled on the falling edge before the read edge; a metastable sample has half a clock
+  // (2.5 us) to resolve before the SAR uses it. Integration then lasts 1.5 clocks (7.5 us).
+  logic cmp_s;
+  always_ff @(negedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) cmp_s <= 1'b0;
+    else cmp_s <= cmp;
+
   // freeze and force_en are asynchronous pins: two flops each before they act.
   logic [1:0] freeze_s, force_s;
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
       freeze_s <= 2'b00;
       force_s  <= 2'b00;
     end else begin
@@ -53,15 +49,23 @@ module alacrity_ctrl #(
     end
   wire hold = freeze_s[1] | force_s[1];
 
+  // PHASE SEQUENCER AND SAR
+  // A phase is eight steps of three clocks. Step s tries bit 7 - s of the nulled amp's code:
+  // edge 3s sets the trial bit and closes RST (follower of VCM), edge 3s+1 opens RST (the
+  // output integrates the residual offset), the fall at 3s+2.5 samples CMP and edge 3s+3 keeps
+  // or clears the bit and starts step s+1. The eighth read lands on the exchange edge, which
+  // stores the final code with D8 = 1 (half an LSB up, centring the one-sided SAR error) and
+  // swaps the roles. freeze and force restart the phase at step 0, and each amp's register
+  // holds its last complete code, so no partial code reaches the signal role (review F8).
   logic       role;      // 0: amp 1 signal, amp 2 null; 1: amp 2 signal, amp 1 null
   logic [2:0] step;      // SAR step, 0..7 (bit 7 - step under trial)
   logic [1:0] sub;       // clock within the step, 0..2
   logic [7:0] trial;     // the nulled amp's search register
   logic [8:0] reg1, reg2;  // last complete codes
-  logic       rst_null;  // follower reset of the nulled amp
+  logic       rst_amp1, rst_amp2;  // follower resets, one flop each (no glitch at an exchange)
 
   wire [2:0] bit_idx = 3'd7 - step;
-  wire       keep    = CMP_HIGH_CLEARS ? ~cmp : cmp;
+  wire       keep    = CMP_HIGH_CLEARS ? ~cmp_s : cmp_s;
 
   // The trial register with the bit under test decided by this edge's read.
   logic [7:0] decided;
@@ -70,50 +74,58 @@ module alacrity_ctrl #(
     decided[bit_idx] = keep;
   end
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
       role     <= 1'b0;
       step     <= 3'd0;
       sub      <= 2'd0;
       trial    <= MID[7:0];
       reg1     <= MID;
       reg2     <= MID;
-      rst_null <= 1'b1;
+      rst_amp1 <= 1'b0;
+      rst_amp2 <= 1'b1;
     end else if (hold) begin
       // Parked: count and search start over when the pin is released.
       step     <= 3'd0;
       sub      <= 2'd0;
       trial    <= MID[7:0];
-      rst_null <= 1'b1;
+      rst_amp1 <= role;
+      rst_amp2 <= ~role;
     end else begin
       if (sub == 2'd2) begin
         // Read edge (3s+3), which is also the set edge of the next step.
         sub      <= 2'd0;
-        rst_null <= 1'b1;
         if (step == 3'd7) begin
           // Exchange edge: store the final code with D8 = 1 and swap the roles.
           if (role == 1'b0) reg2 <= {1'b1, decided};
           else reg1 <= {1'b1, decided};
-          role  <= ~role;
-          step  <= 3'd0;
-          trial <= MID[7:0];
+          role     <= ~role;
+          rst_amp1 <= ~role;
+          rst_amp2 <= role;
+          step     <= 3'd0;
+          trial    <= MID[7:0];
         end else begin
-          step  <= step + 3'd1;
-          trial <= decided | (8'h40 >> step);  // set the next bit down
+          rst_amp1 <= role;
+          rst_amp2 <= ~role;
+          step     <= step + 3'd1;
+          trial    <= decided | (8'h40 >> step);  // set the next bit down
         end
       end else begin
         sub      <= sub + 2'd1;
-        rst_null <= 1'b0;  // edge 3s+1 opens the reset; 3s+2 keeps it open
+        rst_amp1 <= 1'b0;  // edge 3s+1 opens the reset; 3s+2 keeps it open
+        rst_amp2 <= 1'b0;
       end
     end
 
-  // Outputs come straight from flops or from a multiplexer of flops.
+  // OUTPUTS
+  // The resets come straight from flops. The codes pass a multiplexer of flops whose select
+  // moves at an exchange; its glitches last picoseconds, far inside the level shifters' edges.
   wire [8:0] null_code = {1'b0, trial};
   always_comb begin
     sig1 = (role == 1'b0);
     sig2 = (role == 1'b1);
-    rst1 = (role == 1'b1) & rst_null;
-    rst2 = (role == 1'b0) & rst_null;
+    rst1 = rst_amp1;
+    rst2 = rst_amp2;
     if (force_s[1]) begin
       code1 = {1'b0, code_in};
       code2 = {1'b0, code_in};

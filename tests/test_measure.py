@@ -55,7 +55,37 @@ def test_step_sign_and_size():
     assert offset.step(time, out, edge, 4e-6, 5e-6) == pytest.approx(-3e-3, rel=1e-6)
 
 
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_dip_triangle_known_peak_and_area(sign):
+    # a triangle 1 us wide and 100 mV deep at the edge, then the output settles 2 mV higher
+    time = list(np.linspace(0, 20e-6, 20001))
+    edge = 10e-6
+
+    def out(t):
+        if t < edge:
+            return 1.0
+        if t < edge + 1e-6:
+            return 1.002 + sign * 0.1 * (1 - (t - edge) / 1e-6)
+        return 1.002
+
+    values = [out(t) for t in time]
+    peak, area = offset.dip(time, values, edge, 5e-6)
+    assert peak == pytest.approx(sign * 0.1, rel=1e-3)
+    assert area == pytest.approx(sign * 0.05e-6, rel=1e-2)   # half of 100 mV x 1 us
+
+
+def test_dip_peak_is_the_larger_excursion_in_both_orders():
+    time = list(np.linspace(0, 20e-6, 20001))
+    edge = 10e-6
+    for first, second in ((-0.03, +0.05), (+0.05, -0.03)):
+        values = [1.0 + (first if edge < t < edge + 1e-6 else second if edge + 2e-6 < t < edge + 3e-6 else 0.0)
+                  for t in time]
+        peak, _ = offset.dip(time, values, edge, 5e-6)
+        assert peak == pytest.approx(+0.05)
+
+
 @pytest.mark.parametrize("bad", [
+    lambda: offset.dip([0, 1e-6], [0, 0], 0.5e-6, 5e-6),         # window past the record
     lambda: offset.window_mean([0, 1], [0, 1], 0.5, 0.5),       # empty window
     lambda: offset.window_mean([0, 1], [0, 1], -1, 0.5),        # outside the record
     lambda: offset.window_mean([0, 1], [0], 0, 1),              # lengths differ

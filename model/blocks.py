@@ -1,0 +1,50 @@
+"""The model's parameters at one corner: trimfast, openloop and comparator runs, no draw."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import agreement  # noqa: E402
+from agreement import BenchError, printed, run_deck  # noqa: E402
+from measure import trim  # noqa: E402
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # BLOCK RUNS
+    run_deck("trimfast", os.path.join(folder, "trim"))
+    table = trim.read(os.path.join(folder, "trim", "trim_table.csv"))
+    openloop = printed(run_deck("openloop", os.path.join(folder, "openloop")), ["gain_db", "ugb_mhz"], "openloop")
+    comparator = printed(run_deck("comparator", os.path.join(folder, "comparator")), ["offset_mv", "delay_ns"], "comparator")
+
+    # PARAMETER FILE
+    # Mid-code offsets are left at zero: each record sets its own, from draws or from calseek.
+    parameters = os.path.join(folder, "model_parameters.txt")
+    agreement.write_parameters(parameters, table, 0.0, 0.0, openloop, comparator, vdd)
+    with open(parameters) as handle:
+        lines = handle.read().splitlines()
+    lines[0] = f"# written by model/blocks.py: corner {os.environ['SIGNOFF_CORNER']}, {os.environ['SIGNOFF_TEMP']} C, {vdd} V"
+    with open(parameters, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+    middle = table[(128, 0)][0]
+    figures = {
+        "temp_c": float(os.environ["SIGNOFF_TEMP"]),
+        "gain_db": openloop["gain_db"],
+        "ugb_mhz": openloop["ugb_mhz"],
+        "cmp_offset_mv": comparator["offset_mv"],
+        "cmp_delay_ns": comparator["delay_ns"],
+        "trim_low_mv": (table[(0, 0)][0] - middle) * 1e-3,
+        "trim_high_mv": (table[(255, 1)][0] - middle) * 1e-3,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError, KeyError) as error:
+        print(f"model blocks: {error}", file=sys.stderr)
+        sys.exit(1)

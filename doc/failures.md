@@ -313,3 +313,30 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   first step in place of 20 ns, both passed the point; gmin = 1e-11 did not.
 - Fix: the power bench's transient starts with a 5 ns step (the deck alone; the supplies still
   ramp in 1 us as in every whole-circuit deck). Power 4.897 mW at typical.
+
+## 29. The model bench's trim table took two minutes in one mismatch draw (model)
+- Seen: the first cut of the model bench ran the trim deck (op-amp, rdac and nine shifters)
+  inside its command; at typical, sample 10001, its DC sweep fell back to dynamic gmin
+  stepping 103 times and took 127 s, against 4 s for sample 10002 (`signoff sim ... model
+  --samples 2 --seed 1`).
+- Cause: the same shifter flips in a DC sweep as in 25, with this draw's mismatch.
+- Fix: the model bench reads its table from the trimfast deck (the bits at VDD levels through
+  1 kOhm, no shifters), which sweeps in 4 s with two events in both draws. The shifters only
+  set full-rail levels on the ladder's switches, so the table is the same circuit's.
+
+## 30. Glitch on the follower-reset outputs at an exchange (controller)
+- Seen: reading the controller for its flow: rst1 and rst2 were ANDs of the role flop and the
+  reset flop, both of which switch on the exchange edge. If the reset flop rises first, the
+  amp that takes the signal sees its follower reset close for tens of picoseconds.
+- Fix: one flop for each amp's reset, loaded with the next role's value; the outputs rst1 and
+  rst2 come straight from flops. The model runs of the two mismatch draws at typical give the
+  same codes before and after.
+
+## 31. Flow set-up (controller flow)
+- Power rings did not fit (PDN-0351) with a 10 um core margin: the platform's rings need about
+  16.5 um, so the flow keeps the platform's 17.5 um.
+- KLayout DRC counted 15 items on the bare block, all of them density and fill rules of the
+  assembled chip. The flow's count runs the rule set without its density rules.
+- OpenROAD stopped (signal 11) when the slew violation count was asked before any limit check;
+  the report runs `report_check_types ... -violators` first.
+- This OpenSTA has no `sta::find_corner`; slack is read with `sta::worst_slack -corner NAME`.

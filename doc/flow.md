@@ -1,0 +1,85 @@
+# Controller flow
+
+We take the controller (module alacrity_ctrl, rtl/alacrity_ctrl.sv alone) through the stock
+OpenROAD-flow-scripts of the machine on ihp-sg13g2, to a routed and filled block, and read its
+timing and rule counts at the slow and fast corners. The figures feed the rows flow_slack and
+flow_violations through the sign-off's command bench `flow`.
+
+## How it is run
+
+- `make flow` empties build/flow and runs the flow's own Makefile in $FLOW_HOME with
+  DESIGN_CONFIG=flow/config.mk, WORK_HOME=build/flow and NUM_CORES=1, up to `finish`. Yosys reads
+  the SystemVerilog with its built-in slang frontend. KLayout then runs the flow's deck
+  (sg13g2_minimal) on 6_final.gds.
+- `make flow-bench` runs flow/report.tcl in OpenROAD on 6_final.odb and the flow's 6_final.spef
+  and prints the figures. A report that is missing or can't be parsed stops it with an error.
+- The flow is run from an empty folder every time, because its Makefile does not track
+  config.mk, the SDC or the Tcl hooks.
+
+## Constraints
+
+- The clock is timed at 20 ns, although the controller runs at 200 kHz (5 us). At the real period
+  every path has microseconds of slack, so we use a period that still shows the logic's margin.
+- cmp is sampled on the falling edge, so the paths from that flop into the SAR get half a period
+  (10 ns). These are the worst setup paths.
+- freeze, force_en and cmp enter through synchroniser flops, and code_in only reaches the code
+  outputs through the force multiplexer. Each of them is bounded by set_max_delay of one period
+  with -ignore_clock_latency, with no hold check.
+- rst_n only clears the two-flop reset synchroniser, so it is a false path. The synchronised
+  reset is timed (recovery and removal).
+- The outputs have an output delay of 0 and a load of 20 fF (the level shifters' inputs and
+  their wires).
+- A derate of 5 % (set_timing_derate -early 0.95 -late 1.05) applies to cells and nets at both
+  corners, and the clock uncertainty is 0.2 ns for setup and 0.05 ns for hold.
+
+## Corners and flow settings
+
+| Setting | Value |
+|---|---|
+| CORNERS | slow (sg13g2_stdcell_slow_1p08V_125C), fast (sg13g2_stdcell_fast_1p32V_m40C) |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.1 ns |
+| Floorplan | CORE_UTILIZATION 40 %, square, die 132.3 um x 132.3 um (the platform's power ring takes 17.5 um a side) |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8 (Liberty's fanout limit), 100 um |
+| Routing tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (flow/tracks.tcl) |
+| Global routing layer adjustment | 0.3 (flow/fastroute.tcl) |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 |
+
+The flow places its filler after detailed routing, so we leave out the decap cells, whose Metal1
+inside the row the routes do not avoid. The metal density fill of the flow (USE_FILL) is off.
+
+No port budget follows the clock tree (the inputs are bounded without clock latency, and the
+outputs have ample slack), so we keep the flow's own timing repair after the tree.
+
+The report reads both Liberty files in one session. The parasitics come from the flow's single
+OpenRCX extraction and are used at both corners.
+
+## Violations counted
+
+- Detailed routing DRC: the violations in the router's final report (5_route_drc.rpt).
+- Antenna: check_antennas on the final layout.
+- Max slew, max capacitance and max fanout over both corners (report_check_types).
+- KLayout DRC: every rule of the flow's sg13g2_minimal deck except its density rules
+  (densityRules=false). The global density and 800 um window rules of Activ, GatPoly, Metal1 to
+  Metal5 and TopMetal1 and 2 are judged on the assembled chip, after its fill. On the bare block
+  they flag 15 items.
+
+## Results
+
+From `signoff sim signoff/alacrity.toml flow --corner typical` on the tree after d565c8f.
+
+| Figure | Value |
+|---|---|
+| Standard cells (fill excluded) | 274, of which 40 flip-flops |
+| Standard-cell area | 4193.1 um2 |
+| Setup slack, slow / fast | 8.267 ns / 9.201 ns |
+| Hold slack, slow / fast | 0.361 ns / 0.117 ns |
+| slack_ns (worst of the four) | 0.117 ns |
+| Routing DRC, antenna, slew, capacitance, fanout | 0, 0, 0, 0, 0 |
+| KLayout DRC (without density rules) | 0 |
+| violations | 0 |
+| CPU time (user + sys) | 125 s (109.9 s + 15.4 s), 120 s wall |
+
+Every OpenROAD step runs on one thread, and detailed routing takes 58 s of the CPU time. The
+worst setup path runs from the falling-edge cmp flop to the SAR registers. The worst hold path
+is the clock-within-step counter (sub) at the fast corner, just above the flow's hold margin of
+0.1 ns.
