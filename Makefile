@@ -11,7 +11,7 @@ VVP := build/alacrity_cosim.vvp
 RTL := rtl/alacrity_ctrl.sv rtl/alacrity_cosim.sv
 DEPS := build/deps.stamp
 
-.PHONY: all deps rtl cal sim test unit signoff mc caloffset crossings clean gds layout flow flow-bench model-blocks model-mc model-temperature model-linearity logic
+.PHONY: all deps rtl cal sim test unit signoff mc caloffset crossings clean gds layout flow flow-bench model-blocks model-mc model-temperature model-linearity logic datasheet
 
 all: rtl
 
@@ -177,6 +177,12 @@ logic:
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -o build/logic/logic.vvp $(LOGIC_SOURCES)
 	vvp -n build/logic/logic.vvp +params=tests/cases/logic_params.txt
+
+# The datasheet's plots (doc/*.png but the model's and the layout's) from the outputs of the
+# last `make test` in build/signoff/alacrity, with the noise bench run here (it has no row).
+datasheet: deps rtl layout
+	$(SIGNOFF) sim $(CONFIG) noise --corner typical --out build/noise
+	$(PYTHON) doc/plots.py build/signoff/alacrity build/noise
 
 clean:
 	rm -rf build

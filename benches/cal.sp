@@ -8,9 +8,11 @@
 * 127.5, 247.5, 367.5 and 487.5 us.
 .include benches/harness.inc
 
-* freeze and force low
+* freeze, force and code_in low
 Vfrz  frz_s  0 0
 Vfrc  frc_s  0 0
+Vcin7 cin7_s 0 0
+Vcin6 cin6_s 0 0
 
 * input at VCM through a 1 kOhm source (a bridge's output)
 Rs    vcm inp 1k

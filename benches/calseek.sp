@@ -5,9 +5,11 @@
 * amp 2 at SENSE in its follower reset, both at code 128, over 6 to 9.9 us of the reset.
 .include benches/harness.inc
 
-* freeze and force low
+* freeze, force and code_in low
 Vfrz  frz_s  0 0
 Vfrc  frc_s  0 0
+Vcin7 cin7_s 0 0
+Vcin6 cin6_s 0 0
 
 * input at VCM through a 1 kOhm source (a bridge's output)
 Rs    vcm inp 1k

@@ -7,9 +7,11 @@
 * (positive: a gap with neither amp on OUT; negative: an overlap); the larger magnitude.
 .include benches/harness.inc
 
-* freeze and force low
+* freeze, force and code_in low
 Vfrz  frz_s  0 0
 Vfrc  frc_s  0 0
+Vcin7 cin7_s 0 0
+Vcin6 cin6_s 0 0
 
 * input VCM + 50 mV through a 1 kOhm source
 Vin   inp_s vcm 50m

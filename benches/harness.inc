@@ -1,8 +1,8 @@
 * harness.inc: the alacrity macro with its controller co-simulated (alacrity_ctrl in Icarus
 * through d_cosim), for the whole-circuit decks: the supplies from power-up, VCM, the bias
 * current, clock and reset, and the gain-10 network from OUT to INN. The deck defines the
-* freeze and force sources (frz_s, frc_s), the input at inp, the load at out, and the run
-* (a transient with uic, from power-up).
+* freeze and force sources (frz_s, frc_s), code_in's two top bits (cin7_s, cin6_s), the input
+* at inp, the load at out, and the run (a transient with uic, from power-up).
 *
 * Bench-side signals enter the logic through a real source impedance; the logic's outputs
 * leave through dac bridges with explicit edges and a driver's output resistance into the
@@ -52,7 +52,12 @@ R_frz frz_s frz_p 50
 C_frz frz_p 0 20f
 R_frc frc_s frc_p 50
 C_frc frc_p 0 20f
-* code_in: tied low through the same impedance (force is not exercised in these decks)
+* code_in: bits 7 and 6 from the deck (codes 0, 64, 128 and 192 under force), the others
+* tied low, all through the same impedance
+R_cin7 cin7_s cin7_p 50
+C_cin7 cin7_p 0 20f
+R_cin6 cin6_s cin6_p 50
+C_cin6 cin6_p 0 20f
 R_cin cin_s 0 50
 
 * --- comparator output: loaded by a stdcell input as the logic's pin --------------------
@@ -64,7 +69,7 @@ X_cmpbuf cmp_d CMP vddd 0 sg13g2_buf_1
 .model adc_vddd adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1n fall_delay=1n
 .model dac_vddd dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 * din = {cmp, code_in[7:0], force, freeze, rst_n, clk}: the first node is the highest bit
-A_in [cmp_d cin_s cin_s cin_s cin_s cin_s cin_s cin_s cin_s frc_p frz_p rstn_p clk_p]
+A_in [cmp_d cin7_p cin6_p cin_s cin_s cin_s cin_s cin_s cin_s frc_p frz_p rstn_p clk_p]
 + [dcmp dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dfrc dfrz drstn dclk] adc_vddd
 * dout = {code2[8:0], code1[8:0], rst2, sig2, rst1, sig1}
 A_ctrl [dcmp dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dfrc dfrz drstn dclk]

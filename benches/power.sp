@@ -5,9 +5,11 @@
 * and the comparator's output stage (the controller's own logic is co-simulated, not in it).
 .include benches/harness.inc
 
-* freeze and force low
+* freeze, force and code_in low
 Vfrz  frz_s  0 0
 Vfrc  frc_s  0 0
+Vcin7 cin7_s 0 0
+Vcin6 cin6_s 0 0
 
 Rs    vcm inp 1k
 Cl   out vcm 5p

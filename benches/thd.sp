@@ -6,9 +6,11 @@
 * The FFT (measure/thd_post.py) prints thd_dbc and the numerical floor of the same path.
 .include benches/harness.inc
 
-* freeze high, force low
+* freeze high, force and code_in low
 Vfrz  frz_s  0 {vddd}
 Vfrc  frc_s  0 0
+Vcin7 cin7_s 0 0
+Vcin6 cin6_s 0 0
 
 * input: 100 mV peak at 10 kHz about VCM, through a 1 kOhm source
 Vin   inp_s vcm sin(0 100m 10k)

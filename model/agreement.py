@@ -78,17 +78,22 @@ def printed(output, names, bench):
     return {name: found[name] for name in names}
 
 
+# each amp's offset at three codes: (code, window start, window stop), benches/modelcal.sp
+WINDOWS = ((128, 6e-6, 9.9e-6), (64, 24e-6, 26.9e-6), (192, 31e-6, 34.9e-6))
+
+
 def transistor_record(folder):
-    """Mid-code offsets from the reset and the two final codes, from the calibration record."""
+    """Offsets at codes 128, 64 and 192 and the two final codes, from the calibration record."""
     names = ["v(out)", "v(vcm)", "v(x1.sense)", "v(sig1)"] + [f"v(c{k}_{i})" for k in (1, 2) for i in range(9)]
     w = waves.read(os.path.join(folder, "modelcal_waves.txt"), need=names)
     t = w["time"]
     level = float(os.environ["SIGNOFF_VDDD"]) / 2
     edges = phases.exchanges(t, w["v(sig1)"], level, 2, RESET_END)
-    record = {
-        "vos1_mid_uv": offset.input_offset(t, w["v(out)"], w["v(vcm)"], RESET_END - 4e-6, RESET_END - 0.1e-6, GAIN) * 1e6,
-        "vos2_mid_uv": offset.input_offset(t, w["v(x1.sense)"], w["v(vcm)"], RESET_END - 4e-6, RESET_END - 0.1e-6, 1.0) * 1e6,
-    }
+    # amp 1 in the signal role at OUT over the gain, amp 2 in its follower reset at SENSE
+    record = {}
+    for code, start, stop in WINDOWS:
+        record[f"vos1_c{code}_uv"] = offset.input_offset(t, w["v(out)"], w["v(vcm)"], start, stop, GAIN) * 1e6
+        record[f"vos2_c{code}_uv"] = offset.input_offset(t, w["v(x1.sense)"], w["v(vcm)"], start, stop, 1.0) * 1e6
     # the code that each amp takes into the signal role, one clock after its exchange
     for name, amp, edge in (("code2_phase1", 2, edges[0]), ("code1_phase2", 1, edges[1])):
         bits = [w[f"v(c{amp}_{i})"] for i in range(9)]
@@ -98,11 +103,26 @@ def transistor_record(folder):
     return record
 
 
-def write_parameters(path, table, vos1, vos2, openloop, comparator, vdd):
+def trim_scales(table, transistors):
+    """Each amp's trim gain against the table's, below and above code 128."""
+    middle = table[(128, 0)][0]
+    scales = {}
+    for amp in (1, 2):
+        for side, code in (("low", 64), ("high", 192)):
+            step = table[(code, 0)][0] - middle
+            if step == 0:
+                raise BenchError(f"the trim table has no step from code 128 to {code}")
+            scales[f"trim_scale_{side}{amp}"] = (transistors[f"vos{amp}_c{code}_uv"] - transistors[f"vos{amp}_c128_uv"]) / step
+    return scales
+
+
+def write_parameters(path, table, transistors, scales, openloop, comparator, vdd):
     """The model's parameter file: SI units, the trim table as offsets in volts."""
     with open(path, "w") as handle:
         handle.write("# written by model/agreement.py from this corner's block runs\n")
-        handle.write(f"vos_mid1 {vos1:.9e}\nvos_mid2 {vos2:.9e}\n")
+        handle.write(f"vos_mid1 {transistors['vos1_c128_uv'] * 1e-6:.9e}\nvos_mid2 {transistors['vos2_c128_uv'] * 1e-6:.9e}\n")
+        for name, value in scales.items():
+            handle.write(f"{name} {value:.6f}\n")
         handle.write(f"gain {10 ** (openloop['gain_db'] / 20):.6e}\nugb {openloop['ugb_mhz'] * 1e6:.6e}\n")
         handle.write(f"cmp_offset {comparator['offset_mv'] * 1e-3:.6e}\ncmp_delay {comparator['delay_ns'] * 1e-9:.6e}\n")
         # the output stage's swing, an estimate: 0.1 V from each rail (only the sign of SENSE is read)
@@ -151,13 +171,14 @@ def main():
     openloop = printed(run_deck("openloop", os.path.join(folder, "openloop")), ["gain_db", "ugb_mhz"], "openloop")
     comparator = printed(run_deck("comparator", os.path.join(folder, "comparator")), ["offset_mv", "delay_ns"], "comparator")
 
-    # TRANSISTOR CALIBRATION, whose reset also gives the draw's mid-code offsets
+    # TRANSISTOR CALIBRATION, which first gives the draw's own offsets at three codes
     run_deck("modelcal", os.path.join(folder, "modelcal"))
     transistors = transistor_record(os.path.join(folder, "modelcal"))
+    scales = trim_scales(table, transistors)
 
     # MODEL
     parameters = os.path.join(folder, "model_parameters.txt")
-    write_parameters(parameters, table, transistors["vos1_mid_uv"] * 1e-6, transistors["vos2_mid_uv"] * 1e-6, openloop, comparator, vdd)
+    write_parameters(parameters, table, transistors, scales, openloop, comparator, vdd)
     model = run_model(folder, parameters)
 
     figures = {
@@ -167,8 +188,13 @@ def main():
         "integration_gain": 2 * math.pi * openloop["ugb_mhz"] * 1e6 * 7.5e-6,
         "cmp_offset_mv": comparator["offset_mv"],
         "cmp_delay_ns": comparator["delay_ns"],
-        "vos1_mid_uv": transistors["vos1_mid_uv"],
-        "vos2_mid_uv": transistors["vos2_mid_uv"],
+        "vos1_mid_uv": transistors["vos1_c128_uv"],
+        "vos2_mid_uv": transistors["vos2_c128_uv"],
+        "vos1_c64_uv": transistors["vos1_c64_uv"],
+        "vos2_c64_uv": transistors["vos2_c64_uv"],
+        "vos1_c192_uv": transistors["vos1_c192_uv"],
+        "vos2_c192_uv": transistors["vos2_c192_uv"],
+        **scales,
         "model_vos1_mid_uv": model["model_vos1_mid_uv"],
         "model_vos2_mid_uv": model["model_vos2_mid_uv"],
         "code2_phase1": transistors["code2_phase1"],

@@ -14,6 +14,9 @@ module alacrity_pair (
   // PARAMETERS, from block runs at one corner (load_parameters)
   real trim[0:511];    // input offset against {D8, code}, relative to code 128 with D8 = 0 (V)
   real vos_mid[1:2];   // each amp's input offset at code 128, D8 = 0 (V)
+  // Each amp's trim gain against the table's, below and above code 128 (optional, default 1).
+  // The table comes from another mismatch draw, whose ladder span differs by some percent.
+  real trim_scale_low[1:2], trim_scale_high[1:2];
   real gain;           // open-loop DC gain (V/V)
   real ugb;            // unity-gain bandwidth (Hz)
   real cmp_offset;     // comparator input offset (V)
@@ -30,7 +33,9 @@ module alacrity_pair (
   realtime opened[1:2];  // time the reset opened
 
   function automatic real offset_of(input int amp, input logic [8:0] code);
-    return vos_mid[amp] + trim[code];
+    real t;
+    t = trim[code];
+    return vos_mid[amp] + t * (t < 0.0 ? trim_scale_low[amp] : trim_scale_high[amp]);
   endfunction
 
   function automatic real limit(input real v);
@@ -73,8 +78,8 @@ module alacrity_pair (
 
   // LOADING
   // The parameter file holds lines "name value" and "trim code d8 offset", and comments from
-  // "#" to the end of a line; every name must be present and every one of the 512 table
-  // entries given, or the run stops.
+  // "#" to the end of a line; every name but the trim scales must be present and every one of
+  // the 512 table entries given, or the run stops.
   task automatic load_parameters(input string path);
     int fd, count, code, d8;
     string name;
@@ -85,6 +90,10 @@ module alacrity_pair (
     if (fd == 0) $fatal(1, "no parameter file %s", path);
     given = '0;
     named = '0;
+    for (int amp = 1; amp <= 2; amp++) begin
+      trim_scale_low[amp]  = 1.0;
+      trim_scale_high[amp] = 1.0;
+    end
     while (!$feof(fd)) begin
       count = $fscanf(fd, "%s", name);
       if (count != 1) break;
@@ -107,6 +116,10 @@ module alacrity_pair (
         else if (name == "cmp_delay") begin cmp_delay = value * 1e9; named[5] = 1'b1; end
         else if (name == "swing_high") begin swing_high = value; named[6] = 1'b1; end
         else if (name == "swing_low") begin swing_low = value; named[7] = 1'b1; end
+        else if (name == "trim_scale_low1") trim_scale_low[1] = value;
+        else if (name == "trim_scale_low2") trim_scale_low[2] = value;
+        else if (name == "trim_scale_high1") trim_scale_high[1] = value;
+        else if (name == "trim_scale_high2") trim_scale_high[2] = value;
         else $fatal(1, "unknown parameter %s in %s", name, path);
       end
     end
@@ -122,7 +135,7 @@ module alacrity_pair (
   // Parameter sets at several temperatures, loaded in rising order with load_temperature.
   // set_temperature moves every parameter and table entry on a straight line between the two
   // sets around the given temperature; outside the loaded span the run stops, because the
-  // model has nothing to extrapolate from.
+  // model has nothing to extrapolate from. The trim scales keep the last file's values.
   localparam int POINTS = 16;
   int  points = 0;
   real temperature;              // (C), as last set

@@ -340,3 +340,19 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
 - OpenROAD stopped (signal 11) when the slew violation count was asked before any limit check;
   the report runs `report_check_types ... -violators` first.
 - This OpenSTA has no `sta::find_corner`; slack is read with `sta::worst_slack -corner NAME`.
+
+## 32. Model 2 LSB from the transistors in the large-offset draws (model)
+- Seen: in the `.ci/run` of the first model bench, the amp with about -3.8 mV of initial offset
+  (sample 2 at every corner) ended 1 to 2 LSB higher in the model than on transistors, 2 LSB at
+  slow_cold: the row met with no margin.
+- Cause: the model took each amp's offset at code 128 from its own draw but the trim slope from
+  the trimfast table, another draw's ladder and op-amp. The trim gain differs by some percent
+  between draws (range ends -26.6 to -21.9 mV over 20 draws, doc/mismatch.md), and 22 codes
+  from mid-scale that is 1 to 2 LSB.
+- Fix: the transistor deck reads each amp's offset at codes 64 and 192 as well, under freeze
+  and force before the calibration (benches/modelcal.sp), and the model scales the table below
+  and above code 128 to them (trim scales 1.01 to 1.07). `signoff sim` at slow_cold and
+  fast_hot, the sign-off's two draws: 0 to 1 LSB.
+- Also met: under force the nulled amp's reset closes one clock after the code changes (the
+  reset flop sees the synchronised pin one edge later), so the code-64 reading starts 1.5 us
+  after that edge.
