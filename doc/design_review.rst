@@ -94,15 +94,17 @@ or only at some corners; low, a figure outside the rows.
      - The model reads the trim table of every code.
      - model bench, CI run: the model (model/alacrity_pair.sv with the controller) reads the
        trimfast table of all 512 points at each corner, and its final codes match the
-       transistors' of the same draw within MODEL_ERR (row model_agreement, at most 2 LSB).
+       transistors' of the same draw within 0 to 1 LSB (row model_agreement, at most 2 LSB), with
+       each amp's trim slope scaled to its own offsets at codes 64 and 192 (doc/failures.md,
+       32). The model's records (doc/model.md): 1000 draws at each corner at most 94.6 uV.
    * - F10
      - CI time.
      - medium
      - Whole-circuit runs at most 4 min (5 min after R5) on one thread.
-     - CI run: a cal run 232 to 287 s, an exchange run 218 to 264 s on one thread (eight at once on 8
-       cores), the whole .ci/run 65.6 CPU-minutes (9.2 min on 8 cores) against 80; the .ci/run
-       before, with the same circuits, 202 to 238 s and 57.3 CPU-minutes. Met by the merged
-       fingers of the extracted core (doc/failures.md, 23).
+     - CI run: a cal run 212 to 246 s, an exchange run 215 to 241 s, a model run 113 to 139 s on
+       one thread (eight at once on 8 cores); the whole .ci/run 73.8 CPU-minutes (10.1 min on 8
+       cores). Met by the merged fingers of the extracted core (doc/failures.md, 23); the
+       model's transistor run is two phases.
    * - C1
      - No bench showed the stability of the ladder's reference buffers.
      - medium
@@ -175,8 +177,8 @@ or only at some corners; low, a figure outside the rows.
    * - R8
      - Output dip at each exchange.
      - low
-     - The datasheet will show the dip's peak and area; a lower dip is later work.
-     - Waveforms of the CI run, all draws and corners: the output dips 21 to 130 mV at the exchanges
-       in the cal bench (OUT at VCM) and 401 to 614 mV in the exchange bench (OUT 0.5 V above
-       VCM into 10 kOhm, areas 50 to 80 V ns), and is within 0.1 mV of its 5 us value 0.26 to
-       0.82 us and 0.73 to 1.04 us after the edge. The datasheet is later work.
+     - The datasheet shows the dip's peak and area at both output levels; a lower dip is a mode
+       beyond the specification.
+     - cal and exchange benches, CI run, all draws and corners: peak 24 to 130 mV and area 0.39 to
+       15.5 mV us with OUT at VCM; peak -402 to -614 mV and area -52 to -78 mV us with OUT 0.5 V
+       above VCM into 10 kOhm (doc/datasheet.md, exchange.png).

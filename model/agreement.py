@@ -116,11 +116,11 @@ def trim_scales(table, transistors):
     return scales
 
 
-def write_parameters(path, table, transistors, scales, openloop, comparator, vdd):
+def write_parameters(path, header, table, vos1, vos2, scales, openloop, comparator, vdd):
     """The model's parameter file: SI units, the trim table as offsets in volts."""
     with open(path, "w") as handle:
-        handle.write("# written by model/agreement.py from this corner's block runs\n")
-        handle.write(f"vos_mid1 {transistors['vos1_c128_uv'] * 1e-6:.9e}\nvos_mid2 {transistors['vos2_c128_uv'] * 1e-6:.9e}\n")
+        handle.write(f"# {header}\n")
+        handle.write(f"vos_mid1 {vos1:.9e}\nvos_mid2 {vos2:.9e}\n")
         for name, value in scales.items():
             handle.write(f"{name} {value:.6f}\n")
         handle.write(f"gain {10 ** (openloop['gain_db'] / 20):.6e}\nugb {openloop['ugb_mhz'] * 1e6:.6e}\n")
@@ -178,7 +178,9 @@ def main():
 
     # MODEL
     parameters = os.path.join(folder, "model_parameters.txt")
-    write_parameters(parameters, table, transistors, scales, openloop, comparator, vdd)
+    write_parameters(parameters, "written by model/agreement.py from this corner's block runs", table,
+                     transistors["vos1_c128_uv"] * 1e-6, transistors["vos2_c128_uv"] * 1e-6, scales,
+                     openloop, comparator, vdd)
     model = run_model(folder, parameters)
 
     figures = {

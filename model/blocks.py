@@ -21,12 +21,8 @@ def main():
     # PARAMETER FILE
     # Mid-code offsets are left at zero: each record sets its own, from draws or from calseek.
     parameters = os.path.join(folder, "model_parameters.txt")
-    agreement.write_parameters(parameters, table, 0.0, 0.0, openloop, comparator, vdd)
-    with open(parameters) as handle:
-        lines = handle.read().splitlines()
-    lines[0] = f"# written by model/blocks.py: corner {os.environ['SIGNOFF_CORNER']}, {os.environ['SIGNOFF_TEMP']} C, {vdd} V"
-    with open(parameters, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+    header = f"written by model/blocks.py: corner {os.environ['SIGNOFF_CORNER']}, {os.environ['SIGNOFF_TEMP']} C, {vdd} V"
+    agreement.write_parameters(parameters, header, table, 0.0, 0.0, {}, openloop, comparator, vdd)
 
     middle = table[(128, 0)][0]
     figures = {

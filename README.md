@@ -29,17 +29,17 @@ doc/datasheet.md.
 
 ## Results
 
-The table is the one that `signoff run signoff/alacrity.toml` wrote in the `.ci/run` of this
-revision on a clean clone with ../shared beside it (9.2 min on 8 cores, 65.6 CPU-minutes for
-the whole `.ci/run`).
-Every bench simulates the op-amp core as its extracted layout (Magic's netlist with each
-transistor's fingers merged, layout/reduce.py) and the other blocks as schematics, which is why
-the status says "on the schematic". Worst is over typical, slow_cold (ss, 3.0 V, -40 C) and
-fast_hot (ff, 3.6 V, 125 C), and over two fixed mismatch draws where the row has samples = 2.
-"Not measured" rows are not built yet. The verdict was SIGNOFF OPEN: all that fails is on
-signoff/pending. `signoff run signoff/opamp.toml` in the same run ended SIGNOFF PASS: zero DRC
-errors, an LVS match, and an extracted open-loop gain of at least 74 dB at every corner, with
-the planted layout fault caught.
+The table is the one that `signoff run signoff/alacrity.toml` wrote in the `.ci/run` of
+revision 86e723d on a clean clone with ../shared beside it. Every bench simulates the op-amp
+core as its extracted layout (Magic's netlist with each transistor's fingers merged,
+layout/reduce.py) and the other blocks as schematics, which is why the status says "on the
+schematic". Worst is over typical, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V,
+125 C), and over two fixed mismatch draws where the row has samples = 2. The model row compares
+the real-number model's final codes with a transistor calibration of the same draw. The
+verdict was SIGNOFF PASS, with the three planted faults of this configuration caught.
+`signoff run signoff/opamp.toml` in the same run also ended SIGNOFF PASS: zero DRC errors, an
+LVS match, and an extracted open-loop gain of at least 74 dB at every corner, with the planted
+layout fault caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,12 +54,12 @@ the planted layout fault caught.
 | Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF | at least 55 | 59.038 | deg | fast_hot | 59.038 | 65.551 | met on the schematic |
 | THD, gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | at most -70 | -90.282 | dBc | fast_hot | -95.822 | -90.282 | met on the schematic |
 | THD, stretch | at most -80 | -90.282 | dBc | fast_hot | -95.822 | -90.282 | met on the schematic (stretch) |
-| Output step at role exchange, gain 10, DC input, 5 us after the exchange | at most 8 | 0.81684 | mV | fast_hot sample 2 | 0.082504 | 0.81684 | met on the schematic |
+| Output step at role exchange, gain 10, DC input, 5 us after the exchange | at most 8 | 0.81684 | mV | fast_hot sample 2 | 0.082472 | 0.81684 | met on the schematic |
 | Supply power at typical, calibration running | at most 9 | 4.8968 | mW | typical | 4.8968 | 4.8968 | met on the schematic |
-| Final trim codes, real-number model against transistors | at most 2 |  | LSB |  |  |  | not measured |
-| Controller bench and reset test: failures | at most 0 |  |  |  |  |  | not measured |
-| Controller after the stock flow: worst slack at slow and fast with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller after the stock flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
+| Final trim codes, real-number model against transistors | at most 2 | 1 | LSB | slow_cold sample 1 | 0 | 1 | met on the schematic |
+| Controller bench and reset test: failures | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Controller after the stock flow: worst slack at slow and fast with 5% derate | at least 0 | 0.123 | ns | typical | 0.123 | 0.123 | met |
+| Controller after the stock flow: routing and DRC violations | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Worst phase margin of the rdac's reference buffers (VRN and VRP), real ladder and gate loads, codes 0, 128 and 255 | at least 55 | 66.479 | deg | fast_hot | 66.479 | 95.318 | met |
 | Closed-loop output resistance of VRP and VRN at 10 Hz, worst over codes 0, 128 and 255; the bound is R/500 for the smallest ladder unit R over the corners (45.4 k at fast_hot) | at most 90 | 18.585 | Ohm | fast_hot | 12.403 | 18.585 | met |
 | Smallest Vds - Vdsat over the rdac's bias copies, replicas and reference buffers, codes 0, 128 and 255 | at least 100 | 278.84 | mV | slow_cold vdd=3.0 | 278.84 | 347.41 | met on the schematic |
@@ -72,21 +72,22 @@ the planted layout fault caught.
 | VDD first: shifter outputs at their reset state while VDDD is absent and after it arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3369e-08 | 0.00087088 | met on the schematic |
 | VDDD first: shifter outputs at their reset state after VDD arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3435e-08 | 0.00087088 | met on the schematic |
 
-Run time in the same `.ci/run`: a cal run took 232 to 287 s and an exchange run 218 to 264 s
-(limit 5 minutes each); thd 87 to 101 s, power 138 s, trim 7 to 12 s, loop 91 to 200 s. These
-are the wall times of each run from its folder's file times, one ngspice thread each, eight at
-once on 8 cores. The whole `.ci/run` used 65.6 CPU-minutes (user and system time of its
-process tree; limit 80). The same revision's circuits ran in 202 to 238 s a whole-circuit run
-and 57.3 CPU-minutes in the `.ci/run` before: the machine's speed moves these figures by about
-15 %.
+signoff/pending still lists three items that are not rows of the specification: two targets of
+the plan missed at crossings (doc/crossings.md) and the trim bench's gmin stepping
+(doc/failures.md, 25). Each is printed by `.ci/run`.
 
-Other figures of the same run: untrimmed offsets -4.15 to +1.20 mV in the sign-off draws;
-output-gate gap at the exchanges 0.98 to 1.15 ns (limit 100 ns); the output dips 21 to 130 mV
-at the exchanges in the cal bench (OUT at VCM) and 401 to 614 mV in the exchange bench (OUT
-0.5 V above VCM into 10 kOhm), and is within 0.1 mV of its 5 us value 0.26 to 0.82 us and
-0.73 to 1.04 us after the edge. Mismatch beyond the two sign-off draws is in doc/mismatch.md,
-the crossings in doc/crossings.md, and every finding of the reviews with its run in
-doc/design_review.rst.
+Run time in the same `.ci/run`: 10.1 min on 8 cores and 73.8 CPU-minutes (user and system
+time of its process tree). A cal run took 212 to 246 s and an exchange run 215 to 241 s (limit
+5 minutes each); a model run 113 to 139 s (its transistor calibration 132 s at typical), thd
+76 to 78 s, power 126 s, loop 79 to 190 s, trim 9 to 14 s, the controller's flow 83 s and its
+bench 8 s. These are wall times of each run from its folder's file times, one thread each,
+eight at once on 8 cores. The machine's speed moves them by about 15 % from run to run.
+
+The datasheet (doc/datasheet.md) gives the other figures of the same run with their sources:
+untrimmed offsets, the exchange dips, the trim step, the controller's area, and the model's
+records over 1000 draws and a temperature ramp. Mismatch beyond the two sign-off draws is in
+doc/mismatch.md, the crossings in doc/crossings.md, and every finding of the reviews with its
+run in doc/design_review.rst.
 
 ## Using it
 

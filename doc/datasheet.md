@@ -101,7 +101,79 @@ SAR error. That amp takes the signal, and the other starts its own search at mid
 
 ## Results
 
-FILL_RESULTS
+Unless a line names another run, the figures come from the `.ci/run` of revision 86e723d on a
+clean clone: `signoff run signoff/alacrity.toml` (SIGNOFF PASS) and `signoff run
+signoff/opamp.toml` (SIGNOFF PASS). The worst is taken over typical, slow_cold and fast_hot, and
+over the sign-off's two fixed mismatch draws where a row has them. "Transistors" means the
+extracted op-amp core with every other block as its schematic.
+
+### Precision
+
+| Parameter | Condition | Value | Limit | Source |
+|---|---|---|---|---|
+| Residual input offset after calibration | third null phase, 2 draws, 3 corners | 26.4 to 85.1 uV | 300 uV (stretch 150) | transistors, cal bench |
+| Untrimmed input offset | the same draws, code 128 | -4.15 to +1.20 mV | | transistors, cal bench |
+| Residual input offset, 1000 draws | 4 mV sigma per amp, each corner | at most 94.6 uV, none over 150 uV | 300 uV | model, `make model-mc` (doc/model.md) |
+| Residual input offset over a ramp | -40 to 125 C over 165 phases, 2 draws | at most 83.7 uV | 300 uV | model, `make model-temperature` |
+| Trim range | codes 0 and 255 | -24.96 to -24.21 mV, +19.00 to +19.25 mV | beyond -15 and +15 mV | transistors, trim bench |
+| Trim step | D8 = 0 | average 169.8 to 173.1 uV, steepest 213.0 to 224.5 uV, DNL at most 0.032 LSB | | transistors, trim bench |
+| Half-LSB bit D8 | step over the local LSB | 0.484 to 0.520 | | transistors, trim bench |
+| Model against transistors | final codes of a two-phase calibration, same draw | 0 to 1 LSB | 2 LSB | model and transistors, model bench |
+| Comparator offset | 20 draws each corner | sigma 0.65 to 0.69 mV | 5 mV at 3 sigma | transistors, `make mc` (doc/mismatch.md) |
+| Comparator delay | 10 mV overdrive | 119 to 156 ns | 1 us | transistors, model bench's comparator runs |
+
+### Amplifier
+
+| Parameter | Condition | Value | Limit | Source |
+|---|---|---|---|---|
+| Open-loop gain | 5 pF, no resistive load | 89.68 to 90.28 dB | 74 dB | extracted core, openloop bench |
+| Unity-gain bandwidth | 5 pF | 9.92 to 11.72 MHz | 8 MHz | extracted core, openloop bench |
+| Phase margin | 5 pF | 62.3 to 69.3 deg | 55 deg | extracted core, openloop bench |
+| Phase margin in the signal role | unity feedback through the switches, 5 pF, each amp | 59.0 to 65.6 deg | 55 deg | transistors, loop bench |
+| THD | gain 10, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | -95.8 to -90.3 dBc | -70 dBc (stretch -80) | transistors, thd bench |
+| Input voltage noise density | 10 Hz, 1 kHz, 100 kHz, typical | 2.33 uV, 176 nV, 29.0 nV per sqrt(Hz) | | an estimate from .noise, extracted core, noise bench (`make datasheet`) |
+
+### Role exchange
+
+| Parameter | Condition | Value | Limit | Source |
+|---|---|---|---|---|
+| Output step 5 us after an exchange | gain 10, DC input, after calibration | 0.08 to 0.82 mV | 8 mV | transistors, exchange bench |
+| Output dip at an exchange, OUT at VCM | peak and area against the 5 us value | 24 to 130 mV, 0.39 to 15.5 mV us | | transistors, cal bench |
+| Output dip, OUT 0.5 V above VCM into 10 kOhm | peak and area | -402 to -614 mV, -52 to -78 mV us | | transistors, exchange bench |
+| Gap between the output gates | at each exchange | 0.96 to 1.15 ns overlap | 100 ns | transistors, exchange bench |
+
+The dip comes from the incoming amp, whose output leaves its open-loop integration when it takes
+OUT. It lasts under a microsecond (exchange.png); lowering it is outside this specification.
+
+### Supplies and references
+
+| Parameter | Condition | Value | Limit | Source |
+|---|---|---|---|---|
+| Supply power | typical, calibration running | 4.90 mW (VDDD 0.92 uW) | 9 mW | transistors, power bench |
+| Reference buffers' phase margin | real ladder, codes 0, 128, 255 | 66.5 to 95.3 deg | 55 deg | schematic, rdacloop bench |
+| Reference buffers' output resistance | 10 Hz | 12.4 to 18.6 Ohm | 90 Ohm | schematic, rdacloop bench |
+| Ladder rails settled after power-up | either supply first | within 1.93 us | 27.5 us | transistors, power-up benches |
+
+### Controller
+
+| Parameter | Condition | Value | Limit | Source |
+|---|---|---|---|---|
+| Bench and reset test | Icarus, around the model | 0 failures | 0 | logic bench |
+| Worst slack | slow and fast, 5 % derate, timed at 20 ns | 0.123 ns (hold, fast); setup 8.41 ns | 0 ns | stock OpenROAD flow, flow bench |
+| Routing, antenna and DRC violations | | 0 | 0 | flow bench |
+| Standard cells, area | fill excluded | 294 cells, 4245.7 um2 | | flow bench (doc/flow.md) |
+
+### Planted faults
+
+Each is a patch in tests/faults/ that the sign-off applies to a copy; all four were caught in
+the same run.
+
+| Fault | Caught by |
+|---|---|
+| rdac buffers' Miller capacitor a digit short | rdac_buffer_phase_margin |
+| rdac span resistor a digit short, which moves the trim slope the model reads | trim_range_high |
+| release of freeze or force resumes the search instead of restarting it | logic_bench |
+| an input-pair drain strip of the op-amp core on the wrong track | LVS |
 
 ## Plots
 

@@ -65,21 +65,22 @@ OpenRCX extraction and are used at both corners.
 
 ## Results
 
-From `signoff sim signoff/alacrity.toml flow --corner typical` on the tree after d565c8f.
+From the flow bench in the `.ci/run` of 86e723d (`signoff run signoff/alacrity.toml`).
 
 | Figure | Value |
 |---|---|
-| Standard cells (fill excluded) | 274, of which 40 flip-flops |
-| Standard-cell area | 4193.1 um2 |
-| Setup slack, slow / fast | 8.267 ns / 9.201 ns |
-| Hold slack, slow / fast | 0.361 ns / 0.117 ns |
-| slack_ns (worst of the four) | 0.117 ns |
+| Standard cells (fill excluded) | 294 |
+| Standard-cell area | 4245.7 um2 |
+| Setup slack, slow / fast | 8.413 ns / 9.253 ns |
+| Hold slack, slow / fast | 0.374 ns / 0.123 ns |
+| slack_ns (worst of the four) | 0.123 ns |
 | Routing DRC, antenna, slew, capacitance, fanout | 0, 0, 0, 0, 0 |
 | KLayout DRC (without density rules) | 0 |
 | violations | 0 |
-| CPU time (user + sys) | 125 s (109.9 s + 15.4 s), 120 s wall |
+| Wall time | 83 s, one thread, among seven other runs on 8 cores |
 
-Every OpenROAD step runs on one thread, and detailed routing takes 58 s of the CPU time. The
-worst setup path runs from the falling-edge cmp flop to the SAR registers. The worst hold path
-is the clock-within-step counter (sub) at the fast corner, just above the flow's hold margin of
-0.1 ns.
+An earlier run of the flow alone, on the RTL before the follower resets got their own flops,
+took 125 s of CPU (109.9 s user, 15.4 s system) for 274 cells, with detailed routing 58 s of
+it. The worst setup path runs from the falling-edge cmp flop to the SAR registers. The worst
+hold path is the clock-within-step counter (sub) at the fast corner, just above the flow's hold
+margin of 0.1 ns.

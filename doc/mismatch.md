@@ -61,8 +61,10 @@ Every draw calibrates, within the 300 uV row and the 150 uV stretch.
 ## Large-offset calibration (F1)
 
 The sign-off's own draw at typical, sample 2, gives amp 2 an untrimmed offset of -3.93 mV
-(amp 1 -1.43 mV); the cal record of this revision's `.ci/run` was read. Amp 2's first null
-phase: code 128 rails the output at VCM - 1.63 V ten microseconds after the reset opens; 192
+(amp 1 -1.43 mV). We read the cal record of the `.ci/run` of 57248b2, before the comparator's
+synchroniser cut the integration from 10 to 7.5 us; the `.ci/run` of 86e723d ends on the same
+code. Amp 2's first null phase: code 128 rails the output at VCM - 1.63 V ten microseconds
+after the reset opens; 192
 rails it the other way (+1.65 V); 160, 144, 152, 148, 150 and 151 leave +1.22, -0.98, +0.12,
 -0.43, -0.16 and -0.02 V. Every decision follows the sign of the output (in every cal record
 of the run, the comparator agreed with SENSE at each of the 28 to 31 reads where SENSE was

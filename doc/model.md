@@ -13,6 +13,10 @@ parameters from the runs named beside it.
 
 - An amp's input offset is its mid-code offset plus the trim table at its code, taken relative
   to code 128 with D8 = 0: vos(k, c) = vos_mid(k) + T(c) - T(128).
+- The model bench scales the table below and above code 128 for each amp, to the offsets that
+  its transistor run of the same draw reads at codes 64 and 192 (trim_scale_low and
+  trim_scale_high, 1.01 to 1.07 in the sign-off draws). The records here use the table as it
+  is (scales of 1).
 - In the signal role the amp's input-referred error is that offset. This is the residual.
 - In its follower reset the nulled amp's output sits at vos A / (1 + A) from VCM.
 - When the reset opens, with both inputs at VCM, the output moves as a single-pole amplifier
@@ -107,11 +111,12 @@ build/records/mc/CORNER/draws.csv.
 
 `make model-temperature` runs the model_blocks bench at typical process and supply at -40, 0,
 27, 55, 85, 105 and 125 C (`signoff sim ... --at temp=...` works on a command bench). It then
-runs the reset-only calseek bench at the same temperatures with seed 1. Its samples 10001 and
-10002 are the sign-off's own two draws at typical, and each keeps its mismatch at every
-temperature. calseek gives each amp's offset at code 128 with D8 = 0. At 27 C, draw 10001 reads
--2109.3 and +96.0 uV, and the model bench's transistor record of the same draw reads -2109.2
-and +95.7 uV.
+runs the reset-only calseek bench at the same temperatures with seed 1, whose samples 10001
+and 10002 are two fixed draws (`signoff sim --samples 2 --seed 1`; the sign-off's own draws,
+samples 1 and 2, are others). Each draw keeps its mismatch at every temperature. calseek gives
+each amp's offset at code 128 with D8 = 0. At 27 C, draw 10001 reads -2109.3 and +96.0 uV, and
+a `signoff sim ... model --samples 2 --seed 1` run of the model bench read -2109.2 and +95.7 uV
+for the same draw.
 
 | Temp | A | UGB | Comparator offset | Delay | Trim, code 0 to 255 | Draw 10001, amps 1 and 2 | Draw 10002, amps 1 and 2 |
 |---|---|---|---|---|---|---|---|
