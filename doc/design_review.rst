@@ -6,7 +6,7 @@ buffers (case C1), and the first cut was reviewed with its netlists and runs (R1
 table keeps, for each finding, the failing case, its severity, the fix or the reason for none,
 and the run or test that covers it with its result now.
 
-Figures name their run. "CI run" is the `.ci/run` of this revision on a clean clone, whose
+Figures name their run. "CI run" is the `.ci/run` of d4ca571 on a clean clone, whose
 `signoff run signoff/alacrity.toml` simulates the op-amp core as its extracted layout and every
 other block as its schematic; "crossings" is `make crossings` (doc/crossings.md); "sim" is
 `signoff sim signoff/alacrity.toml BENCH --corner C` with no mismatch. Figures of the real-number
@@ -101,8 +101,8 @@ or only at some corners; low, a figure outside the rows.
      - CI time.
      - medium
      - Whole-circuit runs at most 4 min (5 min after R5) on one thread.
-     - CI run: a cal run 212 to 246 s, an exchange run 215 to 241 s, a model run 113 to 139 s on
-       one thread (eight at once on 8 cores); the whole .ci/run 73.8 CPU-minutes (10.1 min on 8
+     - CI run: a cal run 193 to 225 s, an exchange run 198 to 230 s, a model run 122 to 142 s on
+       one thread (eight at once on 8 cores); the whole .ci/run 70.8 CPU-minutes (9.7 min on 8
        cores). Met by the merged fingers of the extracted core (doc/failures.md, 23); the
        model's transistor run is two phases.
    * - C1

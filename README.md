@@ -30,7 +30,7 @@ doc/datasheet.md.
 ## Results
 
 The table is the one that `signoff run signoff/alacrity.toml` wrote in the `.ci/run` of
-revision 86e723d on a clean clone with ../shared beside it. Every bench simulates the op-amp
+revision d4ca571 on a clean clone with ../shared beside it. Every bench simulates the op-amp
 core as its extracted layout (Magic's netlist with each transistor's fingers merged,
 layout/reduce.py) and the other blocks as schematics, which is why the status says "on the
 schematic". Worst is over typical, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V,
@@ -76,12 +76,13 @@ signoff/pending still lists three items that are not rows of the specification: 
 the plan missed at crossings (doc/crossings.md) and the trim bench's gmin stepping
 (doc/failures.md, 25). Each is printed by `.ci/run`.
 
-Run time in the same `.ci/run`: 10.1 min on 8 cores and 73.8 CPU-minutes (user and system
-time of its process tree). A cal run took 212 to 246 s and an exchange run 215 to 241 s (limit
-5 minutes each); a model run 113 to 139 s (its transistor calibration 132 s at typical), thd
-76 to 78 s, power 126 s, loop 79 to 190 s, trim 9 to 14 s, the controller's flow 83 s and its
-bench 8 s. These are wall times of each run from its folder's file times, one thread each,
-eight at once on 8 cores. The machine's speed moves them by about 15 % from run to run.
+Run time in the same `.ci/run`: 9.7 min on 8 cores and 70.8 CPU-minutes (user and system
+time of its process tree). A cal run took 193 to 225 s and an exchange run 198 to 230 s (limit
+5 minutes each); a model run 122 to 142 s (its transistor calibration 128 s at typical), thd
+66 to 75 s, power 121 s, loop 80 to 173 s, trim 7 to 13 s, the controller's flow 87 s and its
+bench 10 s. These are wall times of each run from its folder's file times, one thread each,
+eight at once on 8 cores. The `.ci/run` of 86e723d, with the same circuits and figures, took
+73.8 CPU-minutes: the machine's speed moves these figures by 5 to 15 % from run to run.
 
 The datasheet (doc/datasheet.md) gives the other figures of the same run with their sources:
 untrimmed offsets, the exchange dips, the trim step, the controller's area, and the model's

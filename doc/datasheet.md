@@ -101,7 +101,7 @@ SAR error. That amp takes the signal, and the other starts its own search at mid
 
 ## Results
 
-Unless a line names another run, the figures come from the `.ci/run` of revision 86e723d on a
+Unless a line names another run, the figures come from the `.ci/run` of revision d4ca571 on a
 clean clone: `signoff run signoff/alacrity.toml` (SIGNOFF PASS) and `signoff run
 signoff/opamp.toml` (SIGNOFF PASS). The worst is taken over typical, slow_cold and fast_hot, and
 over the sign-off's two fixed mismatch draws where a row has them. "Transistors" means the
@@ -188,7 +188,8 @@ at the three corners (trim bench).
 ![Calibration record](calibration.png)
 
 The first null phase at typical: the nulled amp's code, SENSE against VCM and the comparator.
-Each step rails SENSE or not, and the follower reset brings it back before the next trial.
+In each step SENSE ramps away from VCM in the sign of the residual, often to a rail, and the
+follower reset brings it back before the next trial.
 
 ![Output at an exchange](exchange.png)
 
@@ -199,6 +200,9 @@ the step at 5 us; a user who filters the output sees this dip at the exchange ra
 
 ![Output spectrum](thd.png)
 
+The fundamental and harmonics 2 to 10 of the output at typical (thd bench, coherent FFT of
+three periods); the FFT's own floor on the same time points is under -147 dBc.
+
 ![Loop gain](bode.png)
 
 Each amplifier in its signal role through the switches, unity feedback, 5 pF.
@@ -207,6 +211,8 @@ Each amplifier in its signal role through the switches, unity feedback, 5 pF.
 
 The input voltage noise density is an estimate from .noise: ngspice has no periodic noise
 analysis and its devices are silent in transient, so the null network's switching is not in it.
+A lone 10 kOhm rppd in the same deck reads 12.85 nV per sqrt(Hz), its 4kTR, so the kit's
+resistors do make noise in .noise. Which devices dominate was not broken down.
 
 ![Residual offset over the model's draws](model_mc.png)
 

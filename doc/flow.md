@@ -65,7 +65,7 @@ OpenRCX extraction and are used at both corners.
 
 ## Results
 
-From the flow bench in the `.ci/run` of 86e723d (`signoff run signoff/alacrity.toml`).
+From the flow bench in the `.ci/run` of d4ca571 (`signoff run signoff/alacrity.toml`).
 
 | Figure | Value |
 |---|---|
@@ -77,7 +77,7 @@ From the flow bench in the `.ci/run` of 86e723d (`signoff run signoff/alacrity.t
 | Routing DRC, antenna, slew, capacitance, fanout | 0, 0, 0, 0, 0 |
 | KLayout DRC (without density rules) | 0 |
 | violations | 0 |
-| Wall time | 83 s, one thread, among seven other runs on 8 cores |
+| Wall time | 87 s, one thread, among seven other runs on 8 cores |
 
 An earlier run of the flow alone, on the RTL before the follower resets got their own flops,
 took 125 s of CPU (109.9 s user, 15.4 s system) for 274 cells, with detailed routing 58 s of

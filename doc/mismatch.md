@@ -62,7 +62,7 @@ Every draw calibrates, within the 300 uV row and the 150 uV stretch.
 
 The sign-off's own draw at typical, sample 2, gives amp 2 an untrimmed offset of -3.93 mV
 (amp 1 -1.43 mV). We read the cal record of the `.ci/run` of 57248b2, before the comparator's
-synchroniser cut the integration from 10 to 7.5 us; the `.ci/run` of 86e723d ends on the same
+synchroniser cut the integration from 10 to 7.5 us; the `.ci/run` of d4ca571 ends on the same
 code. Amp 2's first null phase: code 128 rails the output at VCM - 1.63 V ten microseconds
 after the reset opens; 192
 rails it the other way (+1.65 V); 160, 144, 152, 148, 150 and 151 leave +1.22, -0.98, +0.12,
