@@ -71,13 +71,13 @@ X_cmpbuf cmp_d CMP vddd 0 sg13g2_buf_1
 * din = {cmp, code_in[7:0], force, freeze, rst_n, clk}: the first node is the highest bit
 A_in [cmp_d cin7_p cin6_p cin_s cin_s cin_s cin_s cin_s cin_s frc_p frz_p rstn_p clk_p]
 + [dcmp dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dfrc dfrz drstn dclk] adc_vddd
-* dout = {code2[8:0], code1[8:0], rst2, sig2, rst1, sig1}
+* dout = {track2, track1, code2[8:0], code1[8:0], rst2, sig2, rst1, sig1}
 A_ctrl [dcmp dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dfrc dfrz drstn dclk]
-+ [dc2_8 dc2_7 dc2_6 dc2_5 dc2_4 dc2_3 dc2_2 dc2_1 dc2_0 dc1_8 dc1_7
++ [dtrk2 dtrk1 dc2_8 dc2_7 dc2_6 dc2_5 dc2_4 dc2_3 dc2_2 dc2_1 dc2_0 dc1_8 dc1_7
 + dc1_6 dc1_5 dc1_4 dc1_3 dc1_2 dc1_1 dc1_0 drst2 dsig2 drst1 dsig1] ctrl_cosim
-A_out [dsig1 drst1 dsig2 drst2 dc1_0 dc1_1 dc1_2 dc1_3 dc1_4 dc1_5 dc1_6
+A_out [dsig1 drst1 dsig2 drst2 dtrk1 dtrk2 dc1_0 dc1_1 dc1_2 dc1_3 dc1_4 dc1_5 dc1_6
 + dc1_7 dc1_8 dc2_0 dc2_1 dc2_2 dc2_3 dc2_4 dc2_5 dc2_6 dc2_7 dc2_8]
-+ [b_sig1 b_rst1 b_sig2 b_rst2 b_c1_0 b_c1_1 b_c1_2 b_c1_3 b_c1_4 b_c1_5 b_c1_6
++ [b_sig1 b_rst1 b_sig2 b_rst2 b_trk1 b_trk2 b_c1_0 b_c1_1 b_c1_2 b_c1_3 b_c1_4 b_c1_5 b_c1_6
 + b_c1_7 b_c1_8 b_c2_0 b_c2_1 b_c2_2 b_c2_3 b_c2_4 b_c2_5 b_c2_6 b_c2_7 b_c2_8] dac_vddd
 * the controller's output drivers: 500 Ohm behind the bridges' 1 ns edges (a kit buffer's
 * output resistance); the kit's buffer cells themselves cost 15 % of each run (doc/failures.md, 16)
@@ -85,6 +85,8 @@ R_drv_sig1 b_sig1 sig1 500
 R_drv_rst1 b_rst1 rst1 500
 R_drv_sig2 b_sig2 sig2 500
 R_drv_rst2 b_rst2 rst2 500
+R_drv_trk1 b_trk1 trk1 500
+R_drv_trk2 b_trk2 trk2 500
 R_drv_c1_0 b_c1_0 c1_0 500
 R_drv_c1_1 b_c1_1 c1_1 500
 R_drv_c1_2 b_c1_2 c1_2 500
@@ -105,6 +107,6 @@ R_drv_c2_7 b_c2_7 c2_7 500
 R_drv_c2_8 b_c2_8 c2_8 500
 
 * --- the macro -------------------------------------------------------------------------
-X1 vdd 0 vddd inp inn out vcm ibias sig1 rst1 sig2 rst2
+X1 vdd 0 vddd inp inn out vcm ibias sig1 rst1 sig2 rst2 trk1 trk2
 + c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c1_7 c1_8
 + c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 c2_6 c2_7 c2_8 CMP alacrity

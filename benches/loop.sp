@@ -30,7 +30,7 @@ Rsig2 sig2_s sig2 100
 Ib1   vdd ibias 10u
 Rib1  vdd ibias 20meg
 Rs1   vcm inp 1k
-X1 vdd 0 vddd inp inn out vcm ibias sig1 lo sig2 lo
+X1 vdd 0 vddd inp inn out vcm ibias sig1 lo sig2 lo lo lo
 + lo lo lo lo lo lo lo hi lo
 + lo lo lo lo lo lo lo hi lo cmp alacrity
 Vinj  inn out dc 0 ac 1

@@ -17,7 +17,7 @@ Rs as ain 1k
 Xdet vddd absent vdd_det 0 vdddet
 Xdrv a ain vddd 0 sg13g2_buf_1
 Xdut a y vdd_dut vddd_dut 0 absent lsup
-Cw_det absent 0 50f   ; estimated wire load: detector line along 22 shifters
+Cw_det absent 0 50f   ; estimated wire load: detector line along 24 shifters
 
 * consumer: an HV inverter and its wire
 XLn yl y 0 0 sg13_hv_nmos w=1u l=0.5u

@@ -10,7 +10,7 @@
 Rib   vdd ibias 20meg
 Xbias ibias ib_d vdd vdd vdd vdd vdd 0 bias
 Xdet  vddd absent vdd 0 vdddet
-Cw_abs absent 0 50f  ; estimated wire load: detector line along 22 shifters
+Cw_abs absent 0 50f  ; estimated wire load: detector line along 24 shifters
 
 * CONTROLLER DRIVERS AT THE RESET STATE
 Xb0 a0 0 vddd 0 sg13g2_buf_1

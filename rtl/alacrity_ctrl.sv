@@ -17,6 +17,8 @@ module alacrity_ctrl #(
     output logic      rst1,      // amp 1 closed as a follower (null role only)
     output logic      sig2,
     output logic      rst2,
+    output logic      track1,    // amp 1 closed as a follower of OUT (handover, null role only)
+    output logic      track2,
     output logic [8:0] code1,    // ladder 1: {D8, code[7:0]}, D8 the half-LSB leg
     output logic [8:0] code2
 );
@@ -63,6 +65,7 @@ module alacrity_ctrl #(
   logic [7:0] trial;     // the nulled amp's search register
   logic [8:0] reg1, reg2;  // last complete codes
   logic       rst_amp1, rst_amp2;  // follower resets, one flop each (no glitch at an exchange)
+  logic       hand1, hand2;  // amp k in its handover: from the last sample to the fall after the exchange
 
   wire [2:0] bit_idx = 3'd7 - step;
   wire       keep    = CMP_HIGH_CLEARS ? ~cmp_s : cmp_s;
@@ -117,23 +120,43 @@ module alacrity_ctrl #(
       end
     end
 
+  // HANDOVER
+  // The last sample of a phase (fall 23.5) fixes the final code, so the nulled amp takes it
+  // there, with D8 = 1, and closes as a follower of OUT: its output and Miller charge reach
+  // the signal level before it drives OUT at the exchange edge. hold is already the value that
+  // the exchange edge will see, so a handover always ends in an exchange. The flops fall at
+  // 24.5; each is masked by its amp's SIG, which rises at 24 while the flop is steady, so the
+  // gate has one input moving at a time and cannot glitch.
+  wire last_sample = (step == 3'd7) && (sub == 2'd2) && !hold;
+  always_ff @(negedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      hand1 <= 1'b0;
+      hand2 <= 1'b0;
+    end else begin
+      hand1 <= last_sample && (role == 1'b1);
+      hand2 <= last_sample && (role == 1'b0);
+    end
+
   // OUTPUTS
   // The resets come straight from flops. The codes pass a multiplexer of flops whose select
   // moves at an exchange; its glitches last picoseconds, far inside the level shifters' edges.
-  wire [8:0] null_code = {1'b0, trial};
+  wire [8:0] null_code1 = hand1 ? {1'b1, decided} : {1'b0, trial};
+  wire [8:0] null_code2 = hand2 ? {1'b1, decided} : {1'b0, trial};
   always_comb begin
     sig1 = (role == 1'b0);
     sig2 = (role == 1'b1);
     rst1 = rst_amp1;
     rst2 = rst_amp2;
+    track1 = hand1 & ~sig1;
+    track2 = hand2 & ~sig2;
     if (force_s[1]) begin
       code1 = {1'b0, code_in};
       code2 = {1'b0, code_in};
     end else if (role == 1'b0) begin
       code1 = reg1;
-      code2 = hold ? reg2 : null_code;
+      code2 = hold ? reg2 : null_code2;
     end else begin
-      code1 = hold ? reg1 : null_code;
+      code1 = hold ? reg1 : null_code1;
       code2 = reg2;
     end
   end
