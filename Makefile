@@ -1,8 +1,10 @@
 # alacrity-null: build and check targets. `make cal` is the main job (whole-circuit calibration
 # at typical); `make test` runs the unit tests and the sign-off.
 PYTHON ?= python3
-# the kit's KLayout Python (it carries the klayout module)
+# the kit and the kit's KLayout Python (it carries the klayout module), as .ci/run sets them
+PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT PYTHON_EXE
 SIGNOFF ?= signoff
 CONFIG := signoff/alacrity.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
