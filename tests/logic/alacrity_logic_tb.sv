@@ -9,13 +9,13 @@ module alacrity_logic_tb;
 
   logic clk = 1'b0, rst_n = 1'b1, freeze = 1'b0, force_en = 1'b0;
   logic [7:0] code_in = 8'h3c;
-  wire cmp, sig1, rst1, sig2, rst2;
+  wire cmp, sig1, rst1, sig2, rst2, track1, track2;
   wire [8:0] code1, code2;
 
   alacrity_ctrl u_ctrl (
       .clk(clk), .rst_n(rst_n), .freeze(freeze), .force_en(force_en), .code_in(code_in),
       .cmp(cmp), .sig1(sig1), .rst1(rst1), .sig2(sig2), .rst2(rst2),
-      .code1(code1), .code2(code2)
+      .track1(track1), .track2(track2), .code1(code1), .code2(code2)
   );
   alacrity_pair u_pair (
       .sig1(sig1), .rst1(rst1), .sig2(sig2), .rst2(rst2),
@@ -25,13 +25,13 @@ module alacrity_logic_tb;
   // second controller for the reset test, its comparator input never driven
   logic rst_x_n = 1'b1;
   logic cmp_x;
-  wire sig1_x, rst1_x, sig2_x, rst2_x;
+  wire sig1_x, rst1_x, sig2_x, rst2_x, track1_x, track2_x;
   wire [8:0] code1_x, code2_x;
 
   alacrity_ctrl u_ctrl_x (
       .clk(clk), .rst_n(rst_x_n), .freeze(1'b0), .force_en(1'b0), .code_in(code_in),
       .cmp(cmp_x), .sig1(sig1_x), .rst1(rst1_x), .sig2(sig2_x), .rst2(rst2_x),
-      .code1(code1_x), .code2(code2_x)
+      .track1(track1_x), .track2(track2_x), .code1(code1_x), .code2(code2_x)
   );
 
   // CLOCK, first rising edge at 2.5 us as in the decks
@@ -48,12 +48,14 @@ module alacrity_logic_tb;
   // FAILURES
   typedef enum int {
     ROLES, SIGNAL_RESET, SEQUENCE, NULL_RESET, SIGNAL_CODE, FORCED_CODE, FROZEN_CODE,
-    UNKNOWN, UNKNOWN_X, CHECKS
+    TRACK, CONNECTION, HANDOVER_CODE, UNKNOWN, UNKNOWN_X, CHECKS
   } check_t;
 
   int failures = 0;
   bit failing[CHECKS];
-  int judged = 0;  // exchanges compared with the SAR reference
+  int evaluated[CHECKS];  // times each state check was judged
+  int judged = 0;         // exchanges compared with the SAR reference
+  int handovers = 0;      // exchanges compared with the code of their handover
 
   task automatic miss(input string reason);
     failures++;
@@ -62,6 +64,7 @@ module alacrity_logic_tb;
 
   // A state check counts once when it starts to fail, and again only after it has held.
   task automatic judge(input check_t check, input bit ok, input string reason);
+    evaluated[check]++;
     if (ok) failing[check] = 1'b0;
     else if (!failing[check]) begin
       failing[check] = 1'b1;
@@ -117,6 +120,10 @@ module alacrity_logic_tb;
   logic prev_sig1;
   logic [8:0] frozen_code;
   bit   frozen;
+  bit   ref_track[1:2];       // amp k follows OUT ahead of the exchange
+  bit   in_handover[1:2];     // track seen high since the last rising edge
+  logic [8:0] handover_code[1:2], handover_signal[1:2];  // amp k's and the signal amp's codes then
+  realtime last_rise = -1.0;
   bit   watching = 1'b0;      // from the first assertion of rst_n
 
   task automatic ref_clear();
@@ -132,14 +139,21 @@ module alacrity_logic_tb;
     expected[2] = MID;
     prev_sig1 = 1'b1;
     frozen = 1'b0;
+    ref_track[1] = 1'b0;
+    ref_track[2] = 1'b0;
+    in_handover[1] = 1'b0;
+    in_handover[2] = 1'b0;
   endtask
 
   initial ref_clear();
   always @(negedge rst_n) ref_clear();
 
   always @(posedge clk) begin
+    last_rise = $realtime;
     ref_exchange = 1'b0;
     ref_held = 1'b0;
+    ref_track[1] = 1'b0;
+    ref_track[2] = 1'b0;
     if (rst_n && !ref_release[1]) begin
       ref_release = {ref_release[0], 1'b1};
       ref_position = 0;
@@ -164,10 +178,17 @@ module alacrity_logic_tb;
     end
   end
 
+  // The fall after clock 23 takes the last sample of a complete search; with hold low there,
+  // the nulled amp follows OUT up to the exchange edge.
+  always @(negedge clk)
+    if (rst_n && ref_release[1] && ref_position == PHASE - 1 && !(ref_freeze[1] | ref_force[1]))
+      ref_track[ref_role ? 1 : 2] = 1'b1;
+
   // CHECKS
   function automatic string outputs_text();
-    return $sformatf("sig1 %b rst1 %b sig2 %b rst2 %b code1 %0d D8 %b code2 %0d D8 %b",
-                     sig1, rst1, sig2, rst2, code1[7:0], code1[8], code2[7:0], code2[8]);
+    return $sformatf({"sig1 %b rst1 %b track1 %b sig2 %b rst2 %b track2 %b ",
+                      "code1 %0d D8 %b code2 %0d D8 %b"}, sig1, rst1, track1, sig2, rst2, track2,
+                     code1[7:0], code1[8], code2[7:0], code2[8]);
   endfunction
 
   function automatic string shown_text(input int amp, input logic [8:0] shown,
@@ -186,7 +207,7 @@ module alacrity_logic_tb;
   endfunction
 
   task automatic check_known();
-    judge(UNKNOWN, !unknown({sig1, rst1, sig2, rst2, code1, code2}),
+    judge(UNKNOWN, !unknown({sig1, rst1, sig2, rst2, track1, track2, code1, code2}),
           {"output unknown: ", outputs_text()});
   endtask
 
@@ -202,16 +223,52 @@ module alacrity_logic_tb;
           {"rst of the amp in the signal role not low: ", outputs_text()});
   endtask
 
+  // HANDOVER
+  // track_k must follow the reference, never with rst_k or sig_k, never on both amps. While it
+  // is high, amp k shows one code with D8 = 1 and the signal amp's code stands still.
+  task automatic check_handover();
+    logic [8:0] own, other;
+    string state;
+    state = rst_n !== 1'b1 ? "reset" : ref_freeze[1] | ref_force[1] ? "hold" : "running";
+    judge(TRACK, track1 === ref_track[1] && track2 === ref_track[2],
+          $sformatf("track1 %b track2 %b, expected %b %b at clock %0d of the phase (%s): %s",
+                    track1, track2, ref_track[1], ref_track[2], ref_position, state,
+                    outputs_text()));
+    judge(CONNECTION, !(track1 === 1'b1 && (sig1 !== 1'b0 || rst1 !== 1'b0))
+                      && !(track2 === 1'b1 && (sig2 !== 1'b0 || rst2 !== 1'b0))
+                      && !(track1 === 1'b1 && track2 === 1'b1),
+          {"an amp half-connected: ", outputs_text()});
+
+    for (int amp = 1; amp <= 2; amp++) begin
+      if ((amp == 1 ? track1 : track2) !== 1'b1) continue;
+      own = amp == 1 ? code1 : code2;
+      other = amp == 1 ? code2 : code1;
+      if (!in_handover[amp]) begin
+        in_handover[amp] = 1'b1;
+        handover_code[amp] = own;
+        handover_signal[amp] = other;
+      end
+      judge(HANDOVER_CODE, own[8] === 1'b1 && own === handover_code[amp]
+                           && other === handover_signal[amp],
+            $sformatf({"amp %0d in its handover shows %0d D8 %b (from %0d D8 %b), ",
+                       "the signal amp %0d D8 %b (from %0d D8 %b)"},
+                      amp, own[7:0], own[8], handover_code[amp][7:0], handover_code[amp][8],
+                      other[7:0], other[8], handover_signal[amp][7:0], handover_signal[amp][8]));
+    end
+  endtask
+
   task automatic check_edge();
     int signal, nulled;
     logic [8:0] signal_code, null_code;
     logic null_reset;
     logic [7:0] best;
+    logic [8:0] carried;
     bit tie, in_step;
     real closest;
 
     check_known();
     check_roles();
+    check_handover();
     if ((sig1 ^ sig2) !== 1'b1) return;
     signal = sig1 ? 1 : 2;
     nulled = 3 - signal;
@@ -248,6 +305,26 @@ module alacrity_logic_tb;
         miss($sformatf("amp %0d entered null at %0d D8 %b with rst %b, expected 128 D8 0, rst 1",
                        nulled, null_code[7:0], null_code[8], null_reset));
     end
+
+    // The amp that takes the signal role must have followed OUT since the fall before, on the
+    // code that it now carries (under force, the register that force hides).
+    if (sig1 !== prev_sig1) begin
+      carried = ref_force[1] ? expected[signal] : signal_code;
+      if (!in_handover[signal])
+        miss($sformatf("amp %0d took the signal role without a handover", signal));
+      else begin
+        handovers++;
+        if (handover_code[signal] !== carried)
+          miss($sformatf("amp %0d followed OUT on %0d D8 %b and took the signal role on %0d D8 %b",
+                         signal, handover_code[signal][7:0], handover_code[signal][8],
+                         carried[7:0], carried[8]));
+      end
+    end
+    for (int amp = 1; amp <= 2; amp++)
+      if (in_handover[amp] && !(sig1 !== prev_sig1 && amp == signal))
+        miss($sformatf("amp %0d followed OUT and did not take the signal role at the edge", amp));
+    in_handover[1] = 1'b0;
+    in_handover[2] = 1'b0;
     prev_sig1 = sig1;
 
     if (in_step) begin
@@ -290,17 +367,29 @@ module alacrity_logic_tb;
       if (ref_force[1]) check_forced();
     end
 
-  always @(sig1, rst1, sig2, rst2, code1, code2)
+  always @(negedge clk)
+    if (watching) begin
+      #1;
+      check_handover();
+    end
+
+  // Output moves away from a rising edge (the handover's fall, rst_n) must keep the signal
+  // amp's register. Those at a rising edge are judged by check_edge.
+  always @(sig1, rst1, sig2, rst2, track1, track2, code1, code2)
     if (watching) begin
       #0.001;
       check_known();
       check_roles();
+      check_handover();
+      if ($realtime - last_rise > 0.5 && !ref_force[1] && (sig1 ^ sig2) === 1'b1)
+        judge(SIGNAL_CODE, (sig1 ? code1 : code2) === expected[sig1 ? 1 : 2],
+              shown_text(sig1 ? 1 : 2, sig1 ? code1 : code2, expected[sig1 ? 1 : 2]));
     end
 
   // STIMULUS
   function automatic bit at_reset_state();
     return sig1 === 1'b1 && sig2 === 1'b0 && rst1 === 1'b0 && rst2 === 1'b1
-        && code1 === MID && code2 === MID;
+        && track1 === 1'b0 && track2 === 1'b0 && code1 === MID && code2 === MID;
   endfunction
 
   // Asserts rst_n now, keeps it low over some rising edges and releases it lead ns ahead of a
@@ -404,23 +493,81 @@ module alacrity_logic_tb;
     end
   endtask
 
+  // freeze, force or rst_n asserted in every half clock of a phase with either amp nulled, and
+  // released in every half clock of the phase grid after 0.5 to 23.5 clocks. Each assertion
+  // lands 0.1 us after the edge that starts its half clock or 0.1 us before the next, so the
+  // handover's half clock and the exchange edge are met from both sides.
+  typedef enum int {FREEZE_PIN, FORCE_PIN, RESET_PIN} pin_t;
+  int half_trials[3];
+
+  task automatic half_clock_trials(input pin_t pin);
+    int halves;
+    realtime offset;
+    for (int amp = 1; amp <= 2; amp++)
+      for (int half = 0; half < 2 * PHASE; half++) begin
+        halves = (6 * half + 3 * (amp - 1)) % (2 * PHASE) + 1;
+        offset = (half + amp) % 2 ? CLOCK / 2 - 100.0 : 100.0;
+
+        // the rising edge that leaves the amp nulled at this clock, an exchange for clock 0
+        for (int count = 0; count <= 3 * PHASE; count++) begin
+          @(posedge clk);
+          #1;
+          if (!ref_held && ref_position == half / 2 && ref_role == (amp == 1)
+              && (half > 1 || ref_exchange))
+            break;
+          if (count == 3 * PHASE)
+            miss($sformatf("the stimulus never found amp %0d nulled at half clock %0d", amp, half));
+        end
+        #((half % 2) * CLOCK / 2 + offset - 1.0);
+
+        case (pin)
+          FREEZE_PIN: freeze = 1'b1;
+          FORCE_PIN: begin
+            code_in = 8'd23 + 8'd5 * half[7:0] + 8'd101 * amp[7:0];
+            force_en = 1'b1;
+          end
+          RESET_PIN: begin
+            rst_n = 1'b0;
+            #0.001;
+            if (!at_reset_state()) miss({"reset did not act at once: ", outputs_text()});
+          end
+        endcase
+        #(halves / 2 * CLOCK / 2);
+        if (pin == FORCE_PIN) code_in = ~code_in;
+        #((halves - halves / 2) * CLOCK / 2);
+        if (pin == RESET_PIN && !at_reset_state())
+          miss({"reset state lost while rst_n is low: ", outputs_text()});
+        freeze = 1'b0;
+        force_en = 1'b0;
+        rst_n = 1'b1;
+        half_trials[pin]++;
+      end
+    wait_exchanges(2);
+  endtask
+
   // RESET TEST WITH CMP UNKNOWN
   // Every output must be known from the assertion of rst_n up to the first read of cmp, on the
   // fifth rising edge after rst_n rises. From there the nulled amp's code carries the unknown
-  // decision, as a SAR must, so only sig1, rst1, sig2 and rst2 are watched for three phases.
+  // decision, as a SAR must, so only sig1, rst1, sig2, rst2, track1 and track2 are watched for
+  // three phases, each of which must end in a handover.
   bit watch_codes_x = 1'b0, watch_controls_x = 1'b0, noted_x = 1'b0;
+  int handovers_x = 0;
 
-  always @(sig1_x, rst1_x, sig2_x, rst2_x, code1_x, code2_x)
+  always @(posedge track1_x, posedge track2_x)
+    if (watch_controls_x) handovers_x++;
+
+  always @(sig1_x, rst1_x, sig2_x, rst2_x, track1_x, track2_x, code1_x, code2_x)
     if (watch_controls_x) begin
       #0.001;
       check_known_x();
     end
 
   task automatic check_known_x();
-    judge(UNKNOWN_X, !unknown({sig1_x, rst1_x, sig2_x, rst2_x})
+    judge(UNKNOWN_X, !unknown({sig1_x, rst1_x, sig2_x, rst2_x, track1_x, track2_x})
                      && !(watch_codes_x && unknown({code1_x, code2_x})),
-          $sformatf("unknown output with cmp x: sig1 %b rst1 %b sig2 %b rst2 %b code1 %b code2 %b",
-                    sig1_x, rst1_x, sig2_x, rst2_x, code1_x, code2_x));
+          $sformatf({"unknown output with cmp x: sig1 %b rst1 %b sig2 %b rst2 %b ",
+                     "track1 %b track2 %b code1 %b code2 %b"}, sig1_x, rst1_x, sig2_x, rst2_x,
+                    track1_x, track2_x, code1_x, code2_x));
     if (!watch_codes_x && !noted_x && unknown({code1_x, code2_x})) begin
       noted_x = 1'b1;
       $display("controller with cmp unknown: code2 %b from %.3f us, the first read of cmp",
@@ -430,7 +577,7 @@ module alacrity_logic_tb;
 
   function automatic bit at_reset_state_x();
     return sig1_x === 1'b1 && sig2_x === 1'b0 && rst1_x === 1'b0 && rst2_x === 1'b1
-        && code1_x === MID && code2_x === MID;
+        && track1_x === 1'b0 && track2_x === 1'b0 && code1_x === MID && code2_x === MID;
   endfunction
 
   task automatic unknown_comparator();
@@ -455,6 +602,8 @@ module alacrity_logic_tb;
       if (count == 4) watch_codes_x = 1'b0;
     end
     watch_controls_x = 1'b0;
+    if (handovers_x != 3)
+      miss($sformatf("controller with cmp unknown: %0d handovers in three phases", handovers_x));
   endtask
 
   // RUN
@@ -492,6 +641,9 @@ module alacrity_logic_tb;
         for (int i = 0; i < DRAWS; i++) run_draw(i + 1, draws[i][0], draws[i][1]);
         pin_trials(1'b0);
         pin_trials(1'b1);
+        half_clock_trials(FREEZE_PIN);
+        half_clock_trials(FORCE_PIN);
+        half_clock_trials(RESET_PIN);
 
         // force inside a freeze, and freeze inside a force
         wait_position(13);
@@ -539,14 +691,21 @@ module alacrity_logic_tb;
     join
 
     $display("%0d exchanges compared with the SAR reference over %0d draws", judged, DRAWS);
+    $display("%0d exchanges compared with the code of their handover", handovers);
+    $display("half-clock trials: %0d freeze, %0d force, %0d rst_n", half_trials[FREEZE_PIN],
+             half_trials[FORCE_PIN], half_trials[RESET_PIN]);
+    $display("state checks judged: track %0d, connection %0d, handover code %0d, signal code %0d",
+             evaluated[TRACK], evaluated[CONNECTION], evaluated[HANDOVER_CODE],
+             evaluated[SIGNAL_CODE]);
+    $display("%0d handovers with cmp unknown", handovers_x);
     $display("failures = %0d", failures);
     $finish;
   end
 
   // a stimulus that hangs ends the run as a failure
   initial begin
-    #50e6;
-    miss("the bench did not finish in 50 ms of simulated time");
+    #100e6;
+    miss("the bench did not finish in 100 ms of simulated time");
     $display("failures = %0d", failures);
     $finish;
   end
