@@ -20,8 +20,9 @@ flow_violations through the sign-off's command bench `flow`.
 
 - The clock is timed at 20 ns, although the controller runs at 200 kHz (5 us). At the real period
   every path has microseconds of slack, so we use a period that still shows the logic's margin.
-- cmp is sampled on the falling edge, so the paths from that flop into the SAR get half a period
-  (10 ns). These are the worst setup paths.
+- cmp is sampled on the falling edge, and so are the handover flops (hand1, hand2), so the paths
+  from those flops into the SAR and to the code and track outputs get half a period (10 ns).
+  These are the worst setup paths.
 - freeze, force_en and cmp enter through synchroniser flops, and code_in only reaches the code
   outputs through the force multiplexer. Each of them is bounded by set_max_delay of one period
   with -ignore_clock_latency, with no hold check.
@@ -38,7 +39,7 @@ flow_violations through the sign-off's command bench `flow`.
 |---|---|
 | CORNERS | slow (sg13g2_stdcell_slow_1p08V_125C), fast (sg13g2_stdcell_fast_1p32V_m40C) |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.1 ns |
-| Floorplan | CORE_UTILIZATION 40 %, square, die 132.3 um x 132.3 um (the platform's power ring takes 17.5 um a side) |
+| Floorplan | CORE_UTILIZATION 40 %, square, die 141.8 um x 141.8 um (the platform's power ring takes 17.5 um a side) |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8 (Liberty's fanout limit), 100 um |
 | Routing tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (flow/tracks.tcl) |
 | Global routing layer adjustment | 0.3 (flow/fastroute.tcl) |
@@ -65,22 +66,31 @@ OpenRCX extraction and are used at both corners.
 
 ## Results
 
-From the flow bench in the `.ci/run` of d4ca571 (`signoff run signoff/alacrity.toml`).
+The controller with the handover (outputs track1 and track2), from `make flow-bench` in an empty
+build/flow at commit 1e5c6e1, whose RTL is that of 3d1192a. The figures are those of the routed
+block. `signoff sim signoff/alacrity.toml flow --out build/flow-sim` on the same commit printed
+the same figures.
 
 | Figure | Value |
 |---|---|
-| Standard cells (fill excluded) | 294 |
-| Standard-cell area | 4245.7 um2 |
-| Setup slack, slow / fast | 8.413 ns / 9.253 ns |
-| Hold slack, slow / fast | 0.374 ns / 0.123 ns |
-| slack_ns (worst of the four) | 0.123 ns |
+| Standard cells (fill excluded) | 352 |
+| Standard-cell area | 5009.6 um2 |
+| Setup slack, slow / fast | 7.690 ns / 8.962 ns |
+| Hold slack, slow / fast | 0.383 ns / 0.127 ns |
+| slack_ns (worst of the four) | 0.127 ns |
 | Routing DRC, antenna, slew, capacitance, fanout | 0, 0, 0, 0, 0 |
 | KLayout DRC (without density rules) | 0 |
 | violations | 0 |
-| Wall time | 87 s, one thread, among seven other runs on 8 cores |
+| CPU time of `make flow-bench` | 148 s (136.3 s user, 12.1 s system), one thread, 153 s wall |
+| CPU time of the signoff run of the bench | 165 s (148.1 s user, 16.6 s system), 160 s wall |
 
-An earlier run of the flow alone, on the RTL before the follower resets got their own flops,
-took 125 s of CPU (109.9 s user, 15.4 s system) for 274 cells, with detailed routing 58 s of
-it. The worst setup path runs from the falling-edge cmp flop to the SAR registers. The worst
-hold path is the clock-within-step counter (sub) at the fast corner, just above the flow's hold
-margin of 0.1 ns.
+Detailed routing took 80 s of CPU of it. The handover added 58 cells and 764 um2 to the
+294 cells and 4245.7 um2 of the controller before it (the `.ci/run` of d4ca571), and the die
+grew from 132.3 um to 141.8 um a side at the same utilisation.
+
+The worst setup path now runs from the falling-edge cmp flop through the handover's code
+multiplexer (the final code {1, decided}) to the code outputs, at the slow corner. Before the
+handover it ended at the SAR registers, with 8.413 ns. The worst hold path is still the
+clock-within-step counter (sub) at the fast corner, just above the flow's hold margin of 0.1 ns.
+The handover flops' recovery from the reset synchroniser is timed over half a period, with
+9.05 ns of slack at the slow corner.
