@@ -3,7 +3,7 @@
 * vddd) and the bias current into ibias. Every node starts at 0 V (uic).
 *
 * The controller's outputs are kit buffers on VDDD whose inputs sit at the reset state: code
-* 128 with D8 = 0, SIG1 = 1, RST1 = 0, SIG2 = 0, RST2 = 1. These are also the rest states
+* 128 with D8 = 0, SIG1 = 1, RST1 = 0, SIG2 = 0, RST2 = 1, TRACK1 = TRACK2 = 0. These are also the rest states
 * that the shifters hold while VDDD is absent, so no output should move when VDDD arrives.
 
 * BIAS AND DETECTOR
@@ -26,6 +26,8 @@ Xbs1 as1 vddd vddd 0 sg13g2_buf_1
 Xbr1 ar1 0 vddd 0 sg13g2_buf_1
 Xbs2 as2 0 vddd 0 sg13g2_buf_1
 Xbr2 ar2 vddd vddd 0 sg13g2_buf_1
+Xbt1 at1 0 vddd 0 sg13g2_buf_1
+Xbt2 at2 0 vddd 0 sg13g2_buf_1
 
 * SHIFTERS
 XL0 a0 d0 vdd vddd 0 absent lsup
@@ -41,6 +43,8 @@ XLs1 as1 s1 vdd vddd 0 absent lsup1
 XLr1 ar1 r1 vdd vddd 0 absent lsup
 XLs2 as2 s2 vdd vddd 0 absent lsup
 XLr2 ar2 r2 vdd vddd 0 absent lsup1
+XLt1 at1 t1 vdd vddd 0 absent lsup
+XLt2 at2 t2 vdd vddd 0 absent lsup
 
 * switch-control loads: the slice's input inverter and its wire
 XLs1n s1l s1 0 0 sg13_hv_nmos w=1u l=0.45u
@@ -51,10 +55,16 @@ XLs2n s2l s2 0 0 sg13_hv_nmos w=1u l=0.45u
 XLs2p s2l s2 vdd vdd sg13_hv_pmos w=2u l=0.45u
 XLr2n r2l r2 0 0 sg13_hv_nmos w=1u l=0.45u
 XLr2p r2l r2 vdd vdd sg13_hv_pmos w=2u l=0.45u
+XLt1n t1l t1 0 0 sg13_hv_nmos w=1u l=0.45u
+XLt1p t1l t1 vdd vdd sg13_hv_pmos w=2u l=0.45u
+XLt2n t2l t2 0 0 sg13_hv_nmos w=1u l=0.45u
+XLt2p t2l t2 vdd vdd sg13_hv_pmos w=2u l=0.45u
 Cw_s1 s1 0 20f
 Cw_r1 r1 0 20f
 Cw_s2 s2 0 20f
 Cw_r2 r2 0 20f
+Cw_t1 t1 0 20f
+Cw_t2 t2 0 20f
 
 * LADDER
 Xd d0 d1 d2 d3 d4 d5 d6 d7 d8 vc vcb ib_d vdd 0 rdac
@@ -65,7 +75,7 @@ XM2 0 vc  0 0 sg13_hv_nmos w=4u l=2u ng=1   ; MR2's gate
 
 .control
 save v(vdd) v(vddd) v(xd.vrp) v(xd.vrn) v(vcb) v(vc) v(absent)
-+ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(s1) v(r1) v(s2) v(r2)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(s1) v(r1) v(s2) v(r2) v(t1) v(t2)
 tran 10n 60u 0 20n uic
 
 * ARRIVAL OF THE LATER SUPPLY
@@ -87,7 +97,7 @@ let t_arrive = t_on - 0.1u
 * Outputs are read against their rails over the last 5 us and, when VDD came first, over
 * the 5 us before VDDD arrives.
 let rest_error_mv = 0
-foreach node d0 d1 d2 d3 d4 d5 d6 d8 r1 s2 d7 s1 r2
+foreach node d0 d1 d2 d3 d4 d5 d6 d8 r1 s2 t1 t2 d7 s1 r2
   let rail = 0
   if ('$node' eq 'd7') | ('$node' eq 's1') | ('$node' eq 'r2')
     let rail = v(vdd)

@@ -2,7 +2,7 @@
 
 Usage: python3 doc/plots.py RUN [NOISE]
   RUN    a sign-off or `signoff sim` output folder holding spec/BENCH/RUN/ for trim, cal,
-         exchange, thd and loop (build/signoff/alacrity after `signoff run`)
+         exchange, thd, thdrun and loop (build/signoff/alacrity after `signoff run`)
   NOISE  the output folder of `signoff sim ... noise` (default: RUN)
 Every plot names the bench and run it was drawn from.
 """
@@ -89,16 +89,18 @@ def plot_calibration(root):
 
 def plot_exchange(root):
     figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.2), sharey=False)
-    cases = (("cal", "cal_waves.txt", 1, "OUT at VCM"), ("exchange", "exchange_waves.txt", 2, "OUT 0.5 V above VCM, 10 kOhm"))
-    for axis, (bench, name, index, title) in zip(axes, cases):
-        folder = run_folder(root, bench, "typical")
-        w = waves.read(os.path.join(folder, name), need=["v(out)", "v(sig1)"])
-        t = w["time"]
-        edge = phases.exchanges(t, w["v(sig1)"], VDDD["typical"] / 2, index + 1, 10e-6)[index]
+    # the third exchange sees OUT at VCM + 0.9 V, the fourth at VCM - 0.9 V (benches/exchange.sp)
+    cases = ((2, "OUT at VCM + 0.9 V, 10 kOhm"), (3, "OUT at VCM - 0.9 V, 10 kOhm"))
+    folder = run_folder(root, "exchange", "typical")
+    w = waves.read(os.path.join(folder, "exchange_waves.txt"), need=["v(out)", "v(sig1)"])
+    t = w["time"]
+    tt = np.array(t)
+    edges = phases.exchanges(t, w["v(sig1)"], VDDD["typical"] / 2, 4, 10e-6)
+    for axis, (index, title) in zip(axes, cases):
+        edge = edges[index]
         peak, area = offset.dip(t, w["v(out)"], edge, 5e-6)
         final = offset.value_at(t, w["v(out)"], edge + 5e-6)
-        tt = np.array(t)
-        span = (tt > edge - 1e-6) & (tt < edge + 5e-6)
+        span = (tt > edge - 3e-6) & (tt < edge + 5e-6)
         axis.plot((tt[span] - edge) * 1e6, (np.array(w["v(out)"])[span] - final) * 1e3)
         axis.set_title(f"{title}\npeak {peak * 1e3:.1f} mV, area {area * 1e9:.2f} mV us", fontsize=8)
         axis.set_xlabel(f"time after exchange (us), {label(folder)}", fontsize=8)
@@ -108,22 +110,28 @@ def plot_exchange(root):
 
 
 def plot_thd(root):
-    folder = run_folder(root, "thd", "typical")
-    w = waves.read(os.path.join(folder, "thd_waves.txt"), need=["v(out)", "v(vcm)"])
-    signal = [o - c for o, c in zip(w["v(out)"], w["v(vcm)"])]
-    samples = thd.coherent(w["time"], signal, 10e3, 100e-6, 3)
-    magnitude = thd.spectrum(samples)
-    fundamental = magnitude[3]
-    frequency = np.arange(len(magnitude)) * 10e3 / 3
-    figure, axis = plt.subplots(figsize=(6, 3.4))
-    dbc = 20 * np.log10(np.maximum(magnitude, 1e-20) / fundamental)
-    bins = np.arange(3, 31, 3)  # the fundamental and harmonics 2 to 10
-    axis.stem(frequency[bins] / 1e3, dbc[bins], bottom=-160)
-    axis.set_xlabel("frequency (kHz)")
-    axis.set_ylabel("dBc")
-    axis.set_ylim(-160, 5)
-    axis.set_title(f"Output spectrum, 2 Vpp 10 kHz at gain 10 into 10 kOhm, thd bench {label(folder)}", fontsize=8)
-    axis.grid(True, alpha=0.3)
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
+    cases = (("thd", 100e-6, "roles frozen"), ("thdrun", 130e-6, "roles running"))
+    for axis, (bench, start, title) in zip(axes, cases):
+        folder = run_folder(root, bench, "typical")
+        w = waves.read(os.path.join(folder, "thd_waves.txt"), need=["v(out)", "v(vcm)"])
+        signal = [o - c for o, c in zip(w["v(out)"], w["v(vcm)"])]
+        samples = thd.coherent(w["time"], signal, 10e3, start, 3)
+        magnitude = thd.spectrum(samples)
+        fundamental = magnitude[3]
+        frequency = np.arange(len(magnitude)) * 10e3 / 3
+        dbc = 20 * np.log10(np.maximum(magnitude, 1e-20) / fundamental)
+        shown = np.arange(1, 31)  # every bin to 100 kHz, the harmonics among them
+        axis.plot(frequency[shown] / 1e3, dbc[shown], ".", color="0.6", label="other bins")
+        bins = np.arange(3, 31, 3)  # the fundamental and harmonics 2 to 10
+        axis.stem(frequency[bins] / 1e3, dbc[bins], bottom=-160, label="harmonics")
+        value = thd.thd_dbc(w["time"], signal, 10e3, start, 3)
+        axis.set_title(f"{title}, THD {value:.1f} dBc\n{bench} bench {label(folder)}", fontsize=8)
+        axis.set_xlabel("frequency (kHz)")
+        axis.set_ylim(-160, 5)
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("dBc, 2 Vpp 10 kHz, gain 10, 10 kOhm")
+    axes[1].legend(fontsize=7)
     save(figure, "thd.png")
 
 
