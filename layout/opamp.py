@@ -13,8 +13,8 @@ TRIM = dict(w=4.0, l=4.0)                     # XMR1, XMR2: each drawn as two ha
 PAIR = dict(kind="pmosHV", w=10.0, l=2.0, ng=2)
 MIRROR = dict(kind="nmosHV", w=20.0, l=2.0, ng=2)
 SECOND = dict(kind="nmosHV", w=200.0, l=1.0, ng=20)
-RZ = dict(w=1.0, l=4.0)
-CC = dict(w=28.0, l=28.0)
+RZ = dict(w=1.0, l=14.0)
+CC = dict(w=26.0, l=26.0)
 
 # MATCHING ORDER: A and B are the two halves of a matched pair, D a dummy
 PAIR_ROWS = ["DABD", "DBAD"]
@@ -306,17 +306,22 @@ wires.append(("TopMetal1", "z", pya.DBox(cap_x + 0.14, cap_y + 0.14, cap_x + CC[
                                           cap_y + CC["l"] - 0.14)))
 wire("Metal4", "OUT", right_x["OUT"] - 0.3, cap_y + 2.0, cap_x + 2.0, cap_y + 3.0)
 
+# the resistor hangs below the capacitor, its head (z) 0.43 um above its body of length l
 rz_x = cap_x + 4.0
 rz_top = cap_y - 0.6 - 2.6
-rz_y = rz_top - 4.43
+rz_head = RZ["l"] + 0.28
+rz_y = rz_top - RZ["l"] - 0.43
 place(pcell("rppd", w=f"{RZ['w']:g}u", l=f"{RZ['l']:g}u"), rz_x, rz_y)
-wires.append(("Metal1", "z", pya.DBox(rz_x + 0.02, rz_y + 4.13, rz_x + 0.98, rz_y + 4.43)))
+wires.append(("Metal1", "z", pya.DBox(rz_x + 0.02, rz_y + rz_head - 0.15, rz_x + 0.98,
+                                       rz_y + rz_head + 0.15)))
 wires.append(("Metal1", "x", pya.DBox(rz_x + 0.02, rz_y - 0.43, rz_x + 0.98, rz_y - 0.13)))
-stack("z", rz_x + 0.5, rz_y + 4.28, "Metal2", "Metal4")
-wire("Metal5", "z", rz_x - 0.5, rz_y + 3.28, rz_x + 1.5, rz_y + 5.28)
-wire("TopMetal1", "z", rz_x - 0.5, rz_y + 3.28, rz_x + 1.5, cap_y + 2.0)
+stack("z", rz_x + 0.5, rz_y + rz_head, "Metal2", "Metal4")
+wire("Metal5", "z", rz_x - 0.5, rz_y + rz_head - 1.0, rz_x + 1.5, rz_y + rz_head + 1.0)
+wire("TopMetal1", "z", rz_x - 0.5, rz_y + rz_head - 1.0, rz_x + 1.5, cap_y + 2.0)
 stack("x", rz_x + 0.5, rz_y - 0.28, "Metal2", "Metal3")
 wire("Metal4", "x", right_x["x"] - 0.3, rz_y - 0.58, rz_x + 0.8, rz_y + 0.02)
+if rz_y - 0.58 < reach["x"][0]:
+    column("x", right_x["x"], rz_y - 0.58, reach["x"][0])   # x column down to the resistor's foot
 
 # PORTS
 for net in ["INN", "VCB", "VC", "INP", "VSS", "OUT"]:

@@ -42,6 +42,24 @@ revision (doc/failures.md, 26).
 The shifters' rest levels are within 0.001 mV of their rails at every crossing, with VDDD
 absent and after it arrives, in both supply orders.
 
+## The op-amp core after its compensation change
+
+The openloop and loop rows of the table above are from the core with a 1.18 pF Miller
+capacitor and a 1.1 k nulling resistor. With 1.02 pF and 3.7 k (doc/failures.md, 45) we ran
+both benches again at each crossing with `signoff sim crossings/crossings.toml`, extracted
+core, no mismatch. The loop runs took the crossing's own supply and temperature with `--at`,
+so that the rows at 3.0 V and 125 C did not repeat them.
+
+| Bench and figure | ss_cold_hv | ff_hot_lv | ss_hot_lv | ss_cold_bcs | ff_hot_wcs | Bound |
+|---|---|---|---|---|---|---|
+| openloop gain, dB | 90.4 | 89.2 | 89.5 | 89.9 | 89.9 | at least 74 |
+| openloop UGB, MHz | 14.06 | 11.21 | 9.47 | 15.67 | 9.97 | at least 8 |
+| openloop phase margin, deg | 79.4 | 67.1 | 74.1 | 70.8 | 74.4 | at least 55 |
+| loop phase margin, deg | 75.9 | 62.6 | 69.5 | 65.7 | 71.1 | at least 55 |
+
+ss_hot_lv and ff_hot_lv are now also held in every sign-off run by the project's rows at
+3.0 V and 125 C (signoff/alacrity.toml), which reach them from slow_cold and fast_hot.
+
 ## Misses
 
 - **Trim and openloop at ss_cold_hv.** With the merged op-amp core both benches first found
