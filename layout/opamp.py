@@ -306,7 +306,7 @@ wires.append(("TopMetal1", "z", pya.DBox(cap_x + 0.14, cap_y + 0.14, cap_x + CC[
                                           cap_y + CC["l"] - 0.14)))
 wire("Metal4", "OUT", right_x["OUT"] - 0.3, cap_y + 2.0, cap_x + 2.0, cap_y + 3.0)
 
-# the resistor hangs below the capacitor, its head (z) 0.43 um above its body of length l
+# the resistor hangs below the capacitor; its z contact is centred 0.28 um above its body
 rz_x = cap_x + 4.0
 rz_top = cap_y - 0.6 - 2.6
 rz_head = RZ["l"] + 0.28
