@@ -67,3 +67,22 @@ def dip(time, values, edge, after):
     peak = max((d for _, d in points), key=abs)
     area = sum((t1 - t0) * (d0 + d1) / 2 for (t0, d0), (t1, d1) in zip(points, points[1:]))
     return peak, area
+
+
+def role_relation(pairs):
+    """(shift, slope) of the line signal = shift + (1 + slope) * null through two readings of
+    one amp, each (null-role offset, signal-role offset) at one code."""
+    if len(pairs) != 2:
+        raise ValueError(f"{len(pairs)} readings, two expected")
+    (null_a, signal_a), (null_b, signal_b) = pairs
+    if null_a == null_b:
+        raise ValueError("two readings at one null-role offset give no slope")
+    gain = (signal_b - signal_a) / (null_b - null_a)
+    return signal_a - gain * null_a, gain - 1.0
+
+
+def null_from_signal(signal, shift, slope):
+    """The null-role offset that a signal-role reading stands for, by role_relation's line."""
+    if 1.0 + slope == 0:
+        raise ValueError("a slope of -1 maps every null-role offset to one signal-role offset")
+    return (signal - shift) / (1.0 + slope)

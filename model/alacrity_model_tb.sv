@@ -13,6 +13,7 @@ module alacrity_model_tb;
   alacrity_ctrl u_ctrl (
       .clk(clk), .rst_n(rst_n), .freeze(freeze), .force_en(force_en), .code_in(code_in),
       .cmp(cmp), .sig1(sig1), .rst1(rst1), .sig2(sig2), .rst2(rst2),
+      .track1(), .track2(),  // the handover's transient is not modelled
       .code1(code1), .code2(code2)
   );
   alacrity_pair u_pair (
@@ -35,6 +36,7 @@ module alacrity_model_tb;
   // +params=FILE   block-run parameters of one corner
   // +phases=N      null phases per draw (default 2)
   // +draws=FILE    lines "vos1 vos2" (V) replacing the file's mid-code offsets, one run each
+  // +seed=N        seed of the decision noise (default 1)
   // Each exchange prints the code that the amp entering the signal role keeps, and its
   // residual input offset in that role.
   string params, draws;
@@ -77,10 +79,10 @@ module alacrity_model_tb;
       #1;
       if (sig1) begin
         code = code1;
-        residual = u_pair.offset_of(1, code1);
+        residual = u_pair.signal_offset_of(1, code1);
       end else begin
         code = code2;
-        residual = u_pair.offset_of(2, code2);
+        residual = u_pair.signal_offset_of(2, code2);
       end
       $display("draw %0d phase %0d amp %0d code %0d d8 %0d residual %.3f uV", index, phase,
                sig1 ? 1 : 2, code[7:0], code[8], residual * 1e6);
@@ -91,6 +93,7 @@ module alacrity_model_tb;
   initial begin
     if (!$value$plusargs("params=%s", params)) $fatal(1, "no +params=FILE");
     if (!$value$plusargs("phases=%d", phases)) phases = 2;
+    if (!$value$plusargs("seed=%d", u_pair.noise_seed)) u_pair.noise_seed = 1;
     u_pair.load_parameters(params);
     if ($value$plusargs("temperatures=%s", temperatures)) begin
       fd = $fopen(temperatures, "r");

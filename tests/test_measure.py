@@ -295,3 +295,79 @@ def test_code_at_reads_lsb_first():
     bits = [[0.0, 1.2], [0.0, 0.0], [0.0, 1.2]] + [[0.0, 0.0]] * 5 + [[0.0, 1.2]]  # bits 0, 2, 8
     assert phases.code_at(time, bits, 1.0, 0.6) == 0b100000101
     assert phases.code_at(time, bits, 0.0, 0.6) == 0
+
+
+@pytest.mark.parametrize("pairs", [[(-2110.6e-6, -2109.3e-6), (-7776.8e-6, -7772.0e-6)],
+                                   [(-7776.8e-6, -7772.0e-6), (-2110.6e-6, -2109.3e-6)]])
+def test_role_relation_known_line_both_orders(pairs):
+    shift, slope = offset.role_relation(pairs)
+    gain = (-7772.0e-6 + 2109.3e-6) / (-7776.8e-6 + 2110.6e-6)
+    assert slope == pytest.approx(gain - 1, rel=1e-9)
+    assert shift == pytest.approx(-2109.3e-6 - gain * -2110.6e-6, rel=1e-9)
+    # a reading maps back onto its own null-role offset, and a positive one keeps its sign
+    assert offset.null_from_signal(-7772.0e-6, shift, slope) == pytest.approx(-7776.8e-6, rel=1e-9)
+    assert offset.null_from_signal(shift + (1 + slope) * 3e-3, shift, slope) == pytest.approx(3e-3, rel=1e-9)
+
+
+def test_role_relation_bad_input_fails():
+    with pytest.raises(ValueError):
+        offset.role_relation([(1e-3, 1.001e-3)])
+    with pytest.raises(ValueError):
+        offset.role_relation([(1e-3, 1.001e-3), (1e-3, 1.002e-3)])
+    with pytest.raises(ValueError):
+        offset.null_from_signal(1e-3, 0.0, -1.0)
+
+
+# --- decision noise ---------------------------------------------------------------------------
+from measure import noise  # noqa: E402
+
+
+@pytest.mark.parametrize("window", [7.5e-6, 1e-6])
+def test_decision_noise_white_known_answer(window):
+    # white noise averaged over T: e / sqrt(2 T); a factor of 2 in T or e would be far off
+    frequency = np.geomspace(1, 1e9, 181)
+    got = noise.decision_noise(frequency, np.full(181, 30e-9), window)
+    assert got == pytest.approx(30e-9 / math.sqrt(2 * window), rel=1e-3)
+
+
+def test_decision_noise_band_below_the_window_passes_whole():
+    # 1 uV/sqrt(Hz) from 1 to 100 Hz, far below 1 / T: the whole band, e sqrt(99 Hz)
+    assert noise.decision_noise([1, 100], [1e-6, 1e-6], 7.5e-6) == pytest.approx(1e-6 * math.sqrt(99), rel=1e-5)
+    # the same band at 400 kHz, three nulls of the sinc up, is mostly rejected
+    assert noise.decision_noise([4e5, 4.0001e5], [1e-6, 1e-6], 7.5e-6) < 1e-6 * math.sqrt(10) * 0.1
+
+
+def test_decision_noise_flicker_grows_with_its_density():
+    frequency = np.geomspace(1, 1e7, 141)
+    flicker = 2.3e-6 * np.sqrt(10 / frequency) + 30e-9
+    low = noise.decision_noise(frequency, flicker, 7.5e-6)
+    assert noise.decision_noise(frequency, 2 * flicker, 7.5e-6) == pytest.approx(2 * low, rel=1e-9)
+    assert low > noise.decision_noise(frequency, np.full(141, 30e-9), 7.5e-6)
+
+
+@pytest.mark.parametrize("frequency, density, window", [
+    ([1, 10], [1e-9], 7.5e-6),                  # lengths differ
+    ([10, 1], [1e-9, 1e-9], 7.5e-6),            # falling frequency
+    ([0, 10], [1e-9, 1e-9], 7.5e-6),            # zero frequency
+    ([1, 10], [1e-9, -1e-9], 7.5e-6),           # negative density
+    ([1, 10], [1e-9, float("nan")], 7.5e-6),    # not a number
+    ([1, 10], [1e-9, 1e-9], 0.0),               # no window
+])
+def test_decision_noise_bad_input_fails(frequency, density, window):
+    with pytest.raises(noise.NoiseError):
+        noise.decision_noise(frequency, density, window)
+
+
+def test_read_density_good_and_garbled(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" frequency  en\n 1.0  8.5e+03\n 10.0  2.3e+03\n")
+    assert noise.read_density(str(good)) == ([1.0, 10.0], [8.5e3, 2.3e3])
+    for name, text in (("short.txt", " frequency en\n 1.0 8.5e+03\n 10.0\n"),
+                       ("word.txt", " frequency en\n 1.0 8.5e+03\n 10.0 x\n"),
+                       ("header.txt", " 1.0 8.5e+03\n 10.0 2.3e+03\n 100 1e3\n")):
+        path = tmp_path / name
+        path.write_text(text)
+        with pytest.raises(noise.NoiseError):
+            noise.read_density(str(path))
+    with pytest.raises(noise.NoiseError):
+        noise.read_density(str(tmp_path / "missing.txt"))
