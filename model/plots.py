@@ -28,33 +28,38 @@ def plot_mc(folder, axes):
     axis = axes[0]
     for corner in CORNERS:
         residual = numpy.array(read_table(os.path.join(folder, corner, "draws.csv"))["residual_uv"], dtype=float)
-        axis.hist(residual, bins=numpy.arange(0, 160, 4), histtype="step", label=corner)
+        quiet = numpy.array(read_table(os.path.join(folder, corner, "draws.csv"))["quiet_residual_uv"], dtype=float)
+        line = axis.hist(residual, bins=numpy.arange(0, 160, 4), histtype="step", label=corner)[2][0]
+        axis.hist(quiet, bins=numpy.arange(0, 160, 4), histtype="step", linestyle=":", color=line.get_edgecolor(),
+                  label=f"{corner}, no noise")
     limits(axis, vertical=True)
     axis.set_xlim(0, 320)
     axis.set_xlabel("residual offset, larger of the two amps (uV)")
     axis.set_ylabel("draws")
-    axis.set_title("Residual after the third null phase, 1000 draws (model)", fontsize=9)
+    axis.set_title("Residual after the third null phase, 1000 draws, with and without decision noise (model)", fontsize=8)
     axis.legend(fontsize=7)
 
 
 def plot_temperature(folder, axes):
-    axis = axes[0]
     for path in sorted(glob.glob(os.path.join(folder, "sample_*", "exchanges.csv"))):
         table = read_table(path)
         sample = os.path.basename(os.path.dirname(path)).split("_")[1]
         temperature = numpy.array(table["temperature_c"], dtype=float)
         residual = numpy.array(table["residual_uv"], dtype=float)
+        code = numpy.array(table["code"], dtype=int)
         amp = numpy.array(table["amp"], dtype=int)
         for k, marker in ((1, "o"), (2, "s")):
-            axis.plot(temperature[amp == k], residual[amp == k], marker, markersize=2.5,
-                      label=f"draw {sample}, amp {k}")
-    axis.axhline(LIMIT_UV, color="red", linewidth=0.8, label=f"+/-{LIMIT_UV:.0f} uV")
-    axis.axhline(-LIMIT_UV, color="red", linewidth=0.8)
-    axis.set_ylim(-330, 330)
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("residual entering the signal role (uV)")
-    axis.set_title("Residual over a -40 to 125 C ramp, typical (model)", fontsize=9)
-    axis.legend(fontsize=6, ncol=3, loc="lower center")
+            line, = axes[0].plot(temperature[amp == k], residual[amp == k], marker, markersize=2.5,
+                                 label=f"draw {sample}, amp {k}")
+            axes[1].step(temperature[amp == k], code[amp == k], where="mid", linewidth=0.8, color=line.get_color())
+    axes[0].axhline(LIMIT_UV, color="red", linewidth=0.8, label=f"+/-{LIMIT_UV:.0f} uV")
+    axes[0].axhline(-LIMIT_UV, color="red", linewidth=0.8)
+    axes[0].set_ylim(-330, 330)
+    axes[0].set_ylabel("residual entering the signal role (uV)")
+    axes[0].set_title("Residual over a -40 to 125 C ramp with decision noise, typical (model)", fontsize=9)
+    axes[0].legend(fontsize=6, ncol=3, loc="lower center")
+    axes[1].set_ylabel("final code")
+    axes[1].set_xlabel("temperature (C)")
 
 
 def plot_linearity(folder, axes):
@@ -79,7 +84,7 @@ def plot_linearity(folder, axes):
 
 
 def main(kind, folder, out):
-    rows = 2 if kind == "linearity" else 1
+    rows = 1 if kind == "mc" else 2
     figure, axes = plt.subplots(rows, 1, figsize=(SIZE[0], SIZE[1] * (1.4 if rows == 2 else 1)), sharex=True, squeeze=False)
     {"mc": plot_mc, "temperature": plot_temperature, "linearity": plot_linearity}[kind](folder, axes[:, 0])
     for axis in axes[:, 0]:

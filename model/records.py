@@ -92,14 +92,17 @@ def nulled_span(values):
 
 
 def write_parameters(path, source, replace):
-    """A copy of a parameter file with some of its named values replaced."""
-    lines = []
+    """A copy of a parameter file with some of its named values replaced; each must be there."""
+    lines, found = [], set()
     with open(source) as handle:
         for line in handle:
             words = line.split()
             if words and words[0] in replace:
                 line = f"{words[0]} {replace[words[0]]:.9e}\n"
+                found.add(words[0])
             lines.append(line)
+    if set(replace) - found:
+        raise RecordError(f"{source}: no {', '.join(sorted(set(replace) - found))} to replace")
     with open(path, "w") as handle:
         handle.writelines(lines)
 
@@ -116,7 +119,7 @@ def compile_model(folder):
 
 def run_model(vvp, folder, parameters, phases, option):
     """Run the model; {draw: {"mid": (vos1, vos2), "phases": {phase: record}}} in uV."""
-    command = ["vvp", "-n", vvp, f"+params={parameters}", f"+phases={phases}", option]
+    command = ["vvp", "-n", vvp, f"+params={parameters}", f"+phases={phases}", f"+seed={SEED}", option]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, "model.log"), "w") as handle:
         handle.write(" ".join(command) + "\n" + result.stdout + result.stderr)
@@ -178,21 +181,35 @@ def record_mc(blocks, out):
         if sorted(draws) != list(range(1, DRAWS + 1)):
             raise RecordError(f"{corner}: the model ran {len(draws)} of {DRAWS} draws")
 
+        # the same draws without the decision noise, for the codes that the noise moved
+        quiet_folder = os.path.join(folder, "quiet")
+        os.makedirs(quiet_folder, exist_ok=True)
+        quiet = os.path.join(quiet_folder, "parameters.txt")
+        write_parameters(quiet, files[corner], {"decision_noise": 0.0})
+        still = run_model(vvp, quiet_folder, quiet, 3, f"+offsets={offsets}")
+        if sorted(still) != list(range(1, DRAWS + 1)):
+            raise RecordError(f"{corner}: the noise-free model ran {len(still)} of {DRAWS} draws")
+
         # after the third null phase: amp 1 with its code from phase 2, amp 2 from phase 3
         low, high = nulled_span(values)
-        rows, residual = [], numpy.zeros(DRAWS)
+        rows, residual, quiet_residual, moved = [], numpy.zeros(DRAWS), numpy.zeros(DRAWS), 0
         for k in range(DRAWS):
             amp1, amp2 = draws[k + 1]["phases"][2], draws[k + 1]["phases"][3]
-            if amp1["amp"] != 1 or amp2["amp"] != 2:
+            still1, still2 = still[k + 1]["phases"][2], still[k + 1]["phases"][3]
+            if amp1["amp"] != 1 or amp2["amp"] != 2 or still1["amp"] != 1 or still2["amp"] != 2:
                 raise RecordError(f"{corner} draw {k + 1}: the roles are not in the expected order")
             residual[k] = max(abs(amp1["residual"]), abs(amp2["residual"]))
+            quiet_residual[k] = max(abs(still1["residual"]), abs(still2["residual"]))
+            moved += (amp1["code"] != still1["code"]) + (amp2["code"] != still2["code"])
             beyond = int(not (low <= vos[k, 0] <= high and low <= vos[k, 1] <= high))
             rows.append([k + 1, f"{vos[k, 0] * 1e6:.3f}", f"{vos[k, 1] * 1e6:.3f}",
                          f"{(values['cmp_offset'] + comparator[k]) * 1e6:.3f}",
-                         amp1["code"], amp1["residual"], amp2["code"], amp2["residual"], f"{residual[k]:.3f}", beyond])
+                         amp1["code"], amp1["residual"], amp2["code"], amp2["residual"], f"{residual[k]:.3f}",
+                         still1["code"], still2["code"], f"{quiet_residual[k]:.3f}", beyond])
         write_table(os.path.join(folder, "draws.csv"),
                     ["draw", "vos1_uv", "vos2_uv", "cmp_offset_uv", "code1", "residual1_uv", "code2",
-                     "residual2_uv", "residual_uv", "beyond_range"], rows)
+                     "residual2_uv", "residual_uv", "quiet_code1", "quiet_code2", "quiet_residual_uv",
+                     "beyond_range"], rows)
 
         over_limit = [row for row in rows if float(row[8]) > LIMIT_UV]
         over_stretch = [row for row in rows if float(row[8]) > STRETCH_UV]
@@ -203,11 +220,14 @@ def record_mc(blocks, out):
                        f"over {STRETCH_UV:.0f} uV: {len(over_stretch)}")
         summary.append(f"  nulled span {low * 1e3:+.2f} to {high * 1e3:+.2f} mV, comparator {values['cmp_offset'] * 1e3:+.3f} mV nominal, "
                        f"threshold {threshold(values) * 1e6:+.2f} uV at the input")
+        summary.append(f"  decision noise {values['decision_noise'] * 1e6:.2f} uV rms: it moved {moved} of {2 * DRAWS} final codes "
+                       f"against the same draws without it; residual without it: max {quiet_residual.max():.1f} uV, "
+                       f"median {numpy.median(quiet_residual):.1f} uV")
         for row in over_stretch:
             label = "miss" if float(row[8]) > LIMIT_UV else "stretch miss"
             summary.append(f"  {label}: draw {row[0]}, vos1 {row[1]} uV, vos2 {row[2]} uV, comparator {row[3]} uV, "
                            f"codes {row[4]} and {row[6]}, residuals {row[5]} and {row[7]} uV"
-                           + (", beyond the trim range" if row[9] else ""))
+                           + (", beyond the trim range" if row[12] else ""))
 
     head = (f"residual after the third null phase, larger of the two amps; {DRAWS} draws, seed {SEED}, "
             f"sigma {SIGMA_AMP * 1e3:.2f} mV an amp, comparator sigma {SIGMA_COMPARATOR * 1e3:.2f} mV")
@@ -255,7 +275,7 @@ def record_temperature(blocks, seek, out):
         summary.append(f"  {degrees:+6.1f} C: gain {values['gain']:.0f}, ugb {values['ugb'] / 1e6:.3f} MHz, "
                        f"comparator {values['cmp_offset'] * 1e3:+.3f} mV and {values['cmp_delay'] * 1e9:.1f} ns, "
                        f"trim {values['trim'][0, 0] * 1e3:+.2f} to {values['trim'][1, 255] * 1e3:+.2f} mV, "
-                       f"threshold {threshold(values) * 1e6:+.2f} uV")
+                       f"threshold {threshold(values) * 1e6:+.2f} uV, decision noise {values['decision_noise'] * 1e6:.2f} uV rms")
     for sample in sorted(offsets):
         if sorted(offsets[sample]) != temperatures:
             raise RecordError(f"sample {sample}: calseek temperatures {sorted(offsets[sample])} against blocks {temperatures}")
@@ -286,6 +306,12 @@ def record_temperature(blocks, seek, out):
         summary.append(f"  {len(rows)} exchanges from {rows[0][1]:+.1f} to {rows[-1][1]:+.1f} C, worst residual "
                        f"{worst[5]:+.1f} uV (amp {worst[2]}, code {worst[3]}, {worst[1]:+.1f} C); "
                        f"over {LIMIT_UV:.0f} uV: {len(misses)}")
+        for amp in (1, 2):
+            codes = [row[3] for row in rows if row[2] == amp]
+            steps = sum(a != b for a, b in zip(codes, codes[1:]))
+            back = sum(a == c != b for a, b, c in zip(codes, codes[1:], codes[2:]))
+            summary.append(f"  amp {amp}: codes {min(codes)} to {max(codes)}, {steps} changes between its "
+                           f"{len(codes)} exchanges, {back} of them returning at the next one")
         for row in misses:
             summary.append(f"  miss: phase {row[0]}, {row[1]:+.1f} C, amp {row[2]}, code {row[3]}, {row[5]:+.1f} uV")
 
@@ -310,13 +336,16 @@ def record_linearity(blocks, out):
         trim = values["trim"]
         low, high = nulled_span(values)
         shift = threshold(values)
+        # the quantiser alone: the decision noise would blur the code steps that this record checks
+        quiet = os.path.join(folder, "parameters_quiet.txt")
+        write_parameters(quiet, files[corner], {"decision_noise": 0.0})
 
         # amp 2 alone is nulled in phase 1; amp 1 stays at zero
         sweep = numpy.arange(low - SWEEP_MARGIN, high + SWEEP_MARGIN + SWEEP_STEP / 2, SWEEP_STEP)
         offsets = os.path.join(folder, "offsets.txt")
         with open(offsets, "w") as handle:
             handle.writelines(f"0 {v:.9e}\n" for v in sweep)
-        draws = run_model(vvp, folder, files[corner], 1, f"+draws={offsets}")
+        draws = run_model(vvp, folder, quiet, 1, f"+draws={offsets}")
         if sorted(draws) != list(range(1, len(sweep) + 1)):
             raise RecordError(f"{corner}: the model ran {len(draws)} of {len(sweep)} points")
         code = numpy.array([draws[k + 1]["phases"][1]["code"] for k in range(len(sweep))])
