@@ -356,3 +356,27 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
 - Also met: under force the nulled amp's reset closes one clock after the code changes (the
   reset flop sees the synchronised pin one edge later), so the code-64 reading starts 1.5 us
   after that edge.
+
+## 33. The model bench over its run-time budget after the handover (model)
+- Seen: with the handover's devices the model bench took 207 CPU-s a run at typical (user time
+  of `signoff sim ... model --samples 2 --seed 1 -j 2` over its two runs), against 147 CPU-s
+  for the bench of the revision before, run on the same machine the same hour. Its modelcal
+  transient (reset, the force readings, two null phases, 287 us) took 11096 time points at
+  about 18 ms each; a null phase alone takes 4000 to 4400 points, the power-up about 970.
+- Tried on 60 us of that deck: `.options klu`, unfinished after 130 s where the sparse solver
+  took 41 s (stopped); a 2 us maximum step in place of 200 ns, 38.7 s against 40.9 s.
+- Fix: the model's readings of the draw move to their own deck (benches/modelforce.sp, 25 us,
+  six codes), and the calibration deck runs one null phase and ends 4.95 us after its exchange
+  (132.45 us). 111 to 138 CPU-s a run at the three corners with two draws.
+- Cost: one search a draw is compared in place of two; amp 1's search, which starts from the
+  signal role, is not.
+
+## 34. The trim table's shape across the mid-scale carry (model)
+- Seen: between two of a draw's own readings, the trimfast table's shape (another draw's
+  ladder) gave the offsets 16 to 32 codes away within 0.3 to 3.5 uV, but code 127 from readings
+  at 112 and 128 was 31 to 34 uV off (both amps of sample 10001 at typical, a force sweep over
+  eight codes from 64 to 192).
+- Cause: the step from 127 to 128 switches every bit of the ladder, and its DNL differs between
+  draws by about 0.2 LSB; the smaller carries differ by a few microvolts.
+- Fix: readings at 127 and at 128, and the table's shape used only within each side of the
+  carry (96 to 127, 128 to 160).

@@ -3,24 +3,32 @@
 The real-number model of the pair (model/alacrity_pair.sv) stands in for the two op-amps, their
 trim ladders, the signal switches and the comparator. It runs under the controller's own RTL
 (rtl/alacrity_ctrl.sv) in model/alacrity_model_tb.sv, so every decision and code is the
-controller's. Its parameters come from block runs of the transistor benches at one corner, and
-the sign-off's model_agreement row holds it to a two-phase transistor calibration
-(model/agreement.py). We use it here for what the transistor benches can't afford: many offset
-draws, a slow temperature ramp and every trim code. Every figure below is from the model, with
-parameters from the runs named beside it.
+controller's. Its parameters come from block runs of the transistor benches at one corner. The
+sign-off's model bench (model/agreement.py) holds it to one transistor null phase of the same
+mismatch draw, on the final code (model_agreement) and on the residual offset that the nulled
+amp then carries in the signal role (model_residual_agreement). We use the model for what the
+transistor benches can't afford: many offset draws, a slow temperature ramp and every trim
+code. Every figure below is from the model unless it says transistors, with parameters from
+the runs named beside it.
 
 ## Equations
 
-- An amp's input offset is its mid-code offset plus the trim table at its code, taken relative
-  to code 128 with D8 = 0: vos(k, c) = vos_mid(k) + T(c) - T(128).
-- The model bench scales the table below and above code 128 for each amp, to the offsets that
-  its transistor run of the same draw reads at codes 64 and 192 (trim_scale_low and
-  trim_scale_high, 1.01 to 1.07 in the sign-off draws). The records here use the table as it
-  is (scales of 1).
-- In the signal role the amp's input-referred error is that offset. This is the residual.
+- An amp's null-role offset at code c (D8 = d) follows the trim table T from the trimfast
+  bench, taken relative to code 128 with D8 = 0. In the records it is the amp's mid-code
+  offset plus the table: vos(k, c) = vos_mid(k) + T(c) - T(128).
+- In the model bench each amp has four offsets of its own draw (anchors), two each side of the
+  mid-scale carry: codes 96 and 127, and 128 and 160. On the side that holds c the table only
+  gives the shape between the two anchors a and b of that side:
+  vos(k, c) = V(k, a) + (V(k, b) - V(k, a)) (T(c) - T(a)) / (T(b) - T(a)). Codes beyond the
+  outer anchors follow the same line, and D8 = 1 takes the table's half step at the side's scale.
+- In the signal role an amp's input-referred error is
+  vos_signal(k, c) = shift(k) + (1 + slope(k)) vos(k, c). The slope holds the gain network's
+  ratio error and the output level's effect through the finite gain. This is the residual.
 - In its follower reset the nulled amp's output sits at vos A / (1 + A) from VCM.
 - When the reset opens, with both inputs at VCM, the output moves as a single-pole amplifier
-  from there toward A vos, with the time constant A / (2 pi UGB), and stops at the swing limits.
+  from there toward A (vos + n), with the time constant A / (2 pi UGB), and stops at the swing
+  limits. n is a fresh normal draw with the decision noise as its sigma at every opening
+  (zero in the model bench).
 - The comparator reads SENSE (the nulled amp's output) every 10 ns, compares it with its own
   offset and passes the result on after its delay. The controller samples CMP 1.5 clocks
   (7.5 us) after the reset opens.
@@ -31,36 +39,155 @@ e^(-t/tau) with t = 7.5 us less the comparator's delay. G is 510 at typical, 540
 and 456 at fast_hot, so the comparator's offset enters the residual divided by about 500. We
 call that quotient the comparator term.
 
-### Temperature and comparator draws
+### Decision noise
 
-We added to the model and its testbench without changing what they did before:
+The integration averages the amp's input over the window t, so a decision sees the input noise
+weighted by sinc^2(pi f t), whose noise bandwidth is 1 / (2 t), 68 kHz at typical.
+measure/noise.py integrates the .noise density of the noise bench (the extracted core with its
+ladder at mid-code as a follower, 1 Hz to 10 MHz) through that weight, exactly up to 20 / t and
+at the weight's mean above. Flicker noise below the first point (1 Hz) is left out, and noise
+slower than a search is drawn afresh at every decision, which overstates its effect on one
+code. It is an estimate from .noise, since ngspice has no periodic noise analysis.
 
-- `load_temperature(FILE, degrees)` stores a parameter set, in rising temperature.
-- `set_temperature(degrees)` puts every parameter and every table entry on the straight line
-  between the two stored sets around that temperature. Outside the stored span the run stops.
+| Corner | Window t | Decision noise (rms, at the input) |
+|---|---|---|
+| typical | 7.369 us | 21.8 uV |
+| slow_cold | 7.377 us | 18.9 uV |
+| fast_hot | 7.349 us | 26.1 uV |
+
+These are from `make model-blocks` (model/blocks.py, no mismatch). The comparator's own noise
+enters divided by G and is left out. The model bench runs with the term at zero, because the
+transistor transient it is compared with carries no device noise.
+
+### Testbench options and parameter file
 
 | Plusarg | File lines | Run |
 |---|---|---|
-| +params=FILE | `name value`, `trim code d8 offset` | parameters of one corner (always needed) |
+| +params=FILE | `name value`, `trim code d8 offset`, `anchor amp code offset` | parameters of one corner (always needed) |
 | +phases=N | | null phases a draw (default 2) |
+| +seed=N | | seed of the decision noise (default 1) |
 | +draws=FILE | `vos1 vos2` (V) | one run a line |
 | +offsets=FILE | `vos1 vos2 cmp_offset` (V) | one run a line, with the comparator's offset drawn too |
 | +temperatures=FILE | `degrees FILE` | one run, temperature ramped from the first set to the last |
 
-The ramp moves linearly from the release of rst_n to the end of the last phase and is updated
-on every rising clock edge. With +temperatures each exchange line is followed by
-`draw D phase P temperature T C`. We checked that the other outputs did not change: with the
-logic bench's parameter file and a typical parameter file of the sign-off's model bench, 44
-draws of three phases gave the same 132 exchange lines before and after the additions, and
-the logic bench still reports no failure.
+The parameter file names gain, ugb, cmp_offset, cmp_delay, swing_high, swing_low, vos_mid1 and
+vos_mid2; decision_noise, signal_shift1/2, signal_slope1/2 and the anchors may be left out,
+which leaves their terms out. `load_temperature(FILE, degrees)` stores a parameter set, in
+rising temperature, and `set_temperature(degrees)` puts every parameter, the decision noise
+and every table entry on the straight line between the two stored sets around that
+temperature. Outside the stored span the run stops. The ramp moves linearly from the release
+of rst_n to the end of the last phase and is updated on every rising clock edge. With
++temperatures each exchange line is followed by `draw D phase P temperature T C`. The logic
+bench (make logic) runs the same model and still reports no failure.
+
+## Agreement with the transistors
+
+The model bench (`signoff sim signoff/alacrity.toml model`, a command bench) runs these decks
+through the sign-off's header and netlist at one corner and sample, one after the other:
+
+| Deck | Gives the model | CPU time a run |
+|---|---|---|
+| trimfast | the trim table T (opamp and rdac alone, another draw) | 3.0 to 5.3 s |
+| openloop | A at 10 Hz and the UGB | 1.0 to 1.4 s |
+| comparator | its offset and delay | 2.5 to 3.0 s |
+| modelforce | each amp's anchors and its signal role's line, from the same draw | 24 to 35 s |
+| modelcal | nothing: the transistor record that the model must predict | 71 to 106 s |
+
+The CPU times are those of the six runs below (`signoff sim ... --samples 2 --seed 1`), 111 to
+138 s a run in all.
+
+### The force sweep
+
+benches/modelforce.sp drives the macro's pins from the deck, with no controller, and gives
+both ladders the same code. Its devices are those of the decks built on harness.inc, in the
+same order (the gain network's ten rppd, the comparator's stdcell load, then the macro), and
+the kit draws mismatch in the order of the devices, so a seed and sample give it the draw of
+modelcal. As a check outside the bench, we read amp 1 at OUT over the gain over 6 to 9.9 us
+(code 128, before the controller acts) from both decks' records of each of the six runs below:
+the readings are equal to the nanovolt (for example -2109.247 uV at typical, sample 10001). Amp 2 at SENSE over the same window reads 392.67 and -755.83 uV at typical,
+where the calseek bench (the cal bench's netlist, `signoff sim ... calseek --samples 2 --seed
+1`) prints +393.0 and -756.0 uV at its 1 uV resolution.
+
+| Time | Code | Amp 1 | Amp 2 | Read over |
+|---|---|---|---|---|
+| 0 to 10 us | 128 | signal | null | 6 to 9.9 us |
+| 10 us | 127 | signal | null | the last 0.95 us before the next edge |
+| 13 us | 96 | signal | null | as above |
+| 16 us | 160 | signal | null | as above |
+| 19 us | 128 | null | signal | as above |
+| 22 us | 96 | null | signal | to 24.95 us |
+
+The null role is the follower reset, read at SENSE. The signal role is read at OUT over the
+gain of 10. Each reading settles to 0.1 uV within 2 us of its edge. Codes 128 and 96 are read
+in both roles for each amp, and the straight line through the two pairs gives shift and slope.
+Amp 2's anchors are read directly. Amp 1's at 127 and 160 come from its signal-role readings
+through its line, and are within 0.1 uV of a direct reading at sample 10001, typical. The 127/128
+step carries every bit of the ladder, and its DNL differs between draws by about 0.2 LSB, so
+the table's shape is used only within each side of it (doc/failures.md, 34).
+
+### The transistor record
+
+benches/modelcal.sp runs the cal bench's circuit from power-up through one null phase: amp 2
+is nulled from reset, the roles exchange at 127.5 us, and the record ends 4.95 us later, before
+amp 1's first follower reset opens. The bench reads amp 2's code one clock after the exchange and
+its residual at OUT over the gain from 2 to 4.85 us after the exchange (settled to 0.1 uV by
+2 us). Nothing of this record goes into the model. One null phase is what the run time allows
+(doc/failures.md, 33), so amp 1's search, which starts from the signal role, is not compared.
+
+The model runs one null phase with the decision noise at zero.
+
+| Figure | Row | Limit |
+|---|---|---|
+| code_error_lsb, the difference of amp 2's final codes | model_agreement | 2 LSB |
+| residual_error_uv, the difference of amp 2's residuals in the signal role | model_residual_agreement | 30 uV |
+
+The final codes match when the eight code bits and D8 are equal. Only then is
+residual_error_uv printed. With no matched code there is nothing to compare the residual at,
+so the bench prints no residual_error_uv, says why on its error output, and the row fails for
+want of its figure. residual2_uv and model_residual2_uv are printed in every run.
+
+| Corner, sample | Code, transistors / model | Residual, transistors | Residual, model | residual_error_uv |
+|---|---|---|---|---|
+| typical, 10001 | 125 / 125 | -48.86 uV | -49.05 uV | 0.19 uV |
+| typical, 10002 | 132 / 132 | +3.97 uV | +2.56 uV | 1.41 uV |
+| slow_cold, 10001 | 125 / 125 | +64.39 uV | +64.20 uV | 0.19 uV |
+| slow_cold, 10002 | 131 / 131 | -9.39 uV | -10.34 uV | 0.95 uV |
+| fast_hot, 10001 | 126 / 126 | -61.40 uV | -61.33 uV | 0.07 uV |
+| fast_hot, 10002 | 133 / 133 | -44.80 uV | -46.38 uV | 1.58 uV |
+
+From `signoff sim signoff/alacrity.toml model --corner C --samples 2 --seed 1`, the schematic
+macro with the extracted op-amp core: every code matched (code_error_lsb 0), and the residuals
+agree within 1.6 uV.
+
+### Planted fault
+
+tests/faults/amp2_d8_from_amp1.patch feeds amp 2's D8 level shifter from C1_8 in place of
+C2_8. The searches never set D8 and the force sweep holds both D8 pins low, so every block run
+reads the same figures as without it. Amp 2 then takes the signal role after its null phase
+with its half-LSB leg off, since amp 1's D8 is low.
+
+| Run, faulted copy | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| model: code_error_lsb | 0, 0 | 0, 0 | 0, 0 |
+| model: residual_error_uv | 85.7, 82.9 uV | 87.2, 84.9 uV | 86.1, 83.1 uV |
+| cal: residual_offset_uv | 125.2, 239.6 uV | 188.1, 85.6 uV | 137.8, 120.0 uV |
+
+model_residual_agreement misses at every corner, while model_agreement and residual_offset are
+met (`signoff sim` of the model and cal benches on a copy with the patch applied, samples 10001
+and 10002). In the cal bench's four phases the slip also turns amp 2's leg on while amp 1
+carries D8 = 1, so amp 2's residual after its third null phase lies between half and one and a
+half LSB below zero, inside the 300 uV row. From the cal runs' residuals, the exchange step
+would be at most 10 x 263 uV = 2.6 mV of the 8 mV row. The exchange bench was not run on the
+faulted copy.
 
 ## Parameters
 
 `make model-blocks` runs `signoff sim model/records.toml model_blocks` at the three corners.
-Its command bench (model/blocks.py) runs the trimfast, openloop and comparator decks through the
-sign-off's header and netlist, as model/agreement.py does, without mismatch and with the
-extracted op-amp core. It writes each corner's parameter file with zero mid-code offsets, and
-each record sets its own.
+Its command bench (model/blocks.py) runs the trimfast, openloop, comparator and noise decks
+through the sign-off's header and netlist, as model/agreement.py does, without mismatch and with
+the extracted op-amp core. It writes each corner's parameter file with zero mid-code offsets and
+no anchors, and each record sets its own offsets. The figures below are from the run of the
+records that follow; they equal those of the revision before, whose blocks did not change.
 
 | Parameter | Bench | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -74,6 +201,7 @@ each record sets its own.
 | D8 step over the local LSB | trimfast | 0.497 to 0.503 | 0.498 to 0.503 | 0.496 to 0.508 |
 | Output swing from VCM | estimate, 0.1 V from each rail | 1.55 V | 1.40 V | 1.70 V |
 | Gain at the read, G | from A, UGB and delay | 510 | 540 | 456 |
+| Decision noise | noise, through the integration window | 21.8 uV | 18.9 uV | 26.1 uV |
 
 The trim values are relative to code 128 with D8 = 0. A mid-code offset can be nulled between
 -19.32 and +24.10 mV at typical (-19.47 to +24.81 mV at slow_cold, -19.63 to +23.81 mV at
@@ -91,19 +219,30 @@ sample sigma of 4.03 mV. The comparator's offset is the corner's own plus a norm
 larger magnitude of amp 1 (its code from phase 2) and amp 2 (its code from phase 3), as in the
 specification's row.
 
-| Corner | Max | 99.9 % | 99 % | Median | Over 300 uV | Over 150 uV |
-|---|---|---|---|---|---|---|
-| typical | 93.9 uV | 90.5 uV | 86.9 uV | 60.5 uV | 0 | 0 |
-| slow_cold | 93.1 uV | 89.9 uV | 87.8 uV | 60.1 uV | 0 | 0 |
-| fast_hot | 94.6 uV | 91.6 uV | 86.4 uV | 59.9 uV | 0 | 0 |
+Each draw runs with the corner's decision noise (seed 1) and once more without it.
+
+| Corner | Decision noise | Max | 99.9 % | 99 % | Median | Over 300 uV | Over 150 uV | Codes moved by the noise |
+|---|---|---|---|---|---|---|---|---|
+| typical | 21.8 uV | 136.4 uV | 130.7 uV | 117.8 uV | 61.7 uV | 0 | 0 | 220 of 2000 |
+| slow_cold | 18.9 uV | 128.6 uV | 127.7 uV | 115.2 uV | 61.1 uV | 0 | 0 | 182 of 2000 |
+| fast_hot | 26.1 uV | 144.3 uV | 143.2 uV | 127.2 uV | 62.7 uV | 0 | 0 | 242 of 2000 |
+| typical, no noise | 0 | 93.9 uV | 90.5 uV | 86.9 uV | 60.5 uV | 0 | 0 | |
+| slow_cold, no noise | 0 | 93.1 uV | 89.9 uV | 87.8 uV | 60.1 uV | 0 | 0 | |
+| fast_hot, no noise | 0 | 94.6 uV | 91.6 uV | 86.4 uV | 59.9 uV | 0 | 0 | |
 
 From the model, no draw misses the 300 uV limit or the 150 uV stretch at any corner, and no
 draw lies beyond the trim range. The widest draw is at least 5.1 mV inside the negative end
-of the nulled span at every corner. In the model the residual is the trim's quantisation alone. The drawn comparator
-offset moves a decision by at most 4.8 uV (2.2 mV over G = 456). The largest residual, draw 681
-at typical (amp 2 at +9.29 mV, code 74), is half the local LSB (92 uV) plus the comparator term
-of that draw's comparator offset (-1.02 mV, so 2.0 uV at the input). Tables are in
-build/records/mc/CORNER/draws.csv.
+of the nulled span at every corner. Without the noise the residual is the trim's quantisation
+alone, and these figures are those of the model before the noise term. The drawn comparator
+offset moves a decision by at most 4.8 uV (2.2 mV over G = 456). The largest residual without
+noise, draw 681 at typical (amp 2 at +9.29 mV, code 74), is half the local LSB (92 uV) plus the
+comparator term of that draw's comparator offset (-1.02 mV, so 2.0 uV at the input).
+
+The noise moves the last decision of a search wherever the offset lies within about its sigma of
+a code boundary. It moved 9 to 12 % of the final codes, each by one, and the largest residual
+grows by 35 to 50 uV: at fast_hot, draw 198 ends amp 1 at code 133 with +144.3 uV where the
+noise-free run ends at 132. Tables are in build/records/mc/CORNER/draws.csv (quiet_code1,
+quiet_code2 and quiet_residual_uv are the run without noise).
 
 ![Residual histogram per corner](model_mc.png)
 
@@ -114,45 +253,46 @@ build/records/mc/CORNER/draws.csv.
 runs the reset-only calseek bench at the same temperatures with seed 1, whose samples 10001
 and 10002 are two fixed draws (`signoff sim --samples 2 --seed 1`; the sign-off's own draws,
 samples 1 and 2, are others). Each draw keeps its mismatch at every temperature. calseek gives
-each amp's offset at code 128 with D8 = 0. At 27 C, draw 10001 reads -2109.3 and +96.0 uV, and
-a `signoff sim ... model --samples 2 --seed 1` run of the model bench read -2109.2 and +95.7 uV
-for the same draw.
+each amp's offset at code 128 with D8 = 0 (amp 2's at SENSE, printed to 1 uV). At 27 C they are
+the draws of the model bench's runs at typical, whose force sweep reads -2109.25 and +392.67 uV
+for draw 10001 and +257.74 and -755.83 uV for draw 10002.
 
-| Temp | A | UGB | Comparator offset | Delay | Trim, code 0 to 255 | Draw 10001, amps 1 and 2 | Draw 10002, amps 1 and 2 |
-|---|---|---|---|---|---|---|---|
-| -40 C | 31606 | 12.90 MHz | -0.008 mV | 120 ns | -23.53 to +18.61 mV | -2086.0, +226.0 uV | +305.5, +425.0 uV |
-| 0 C | 32425 | 11.78 MHz | -0.002 mV | 126 ns | -23.88 to +18.99 mV | -2100.4, +148.0 uV | +277.6, +434.0 uV |
-| 27 C | 32657 | 11.08 MHz | +0.007 mV | 131 ns | -24.10 to +19.25 mV | -2109.3, +96.0 uV | +257.8, +438.0 uV |
-| 55 C | 32608 | 10.42 MHz | +0.017 mV | 137 ns | -24.35 to +19.54 mV | -2119.4, +42.0 uV | +236.4, +440.0 uV |
-| 85 C | 32223 | 9.78 MHz | +0.030 mV | 144 ns | -24.63 to +19.88 mV | -2132.5, -16.0 uV | +212.1, +438.0 uV |
-| 105 C | 31769 | 9.39 MHz | +0.043 mV | 149 ns | -24.83 to +20.11 mV | -2143.3, -55.0 uV | +194.7, +434.0 uV |
-| 125 C | 31147 | 9.01 MHz | +0.060 mV | 154 ns | -25.05 to +20.36 mV | -2156.7, -95.0 uV | +175.5, +428.0 uV |
+| Temp | A | UGB | Comparator offset | Delay | Decision noise | Trim, code 0 to 255 | Draw 10001, amps 1 and 2 | Draw 10002, amps 1 and 2 |
+|---|---|---|---|---|---|---|---|---|
+| -40 C | 31606 | 12.90 MHz | -0.008 mV | 120 ns | 18.3 uV | -23.53 to +18.61 mV | -2086.0, +492.0 uV | +305.5, -613.0 uV |
+| 0 C | 32425 | 11.78 MHz | -0.002 mV | 126 ns | 20.4 uV | -23.88 to +18.99 mV | -2100.4, +433.0 uV | +277.6, -698.0 uV |
+| 27 C | 32657 | 11.08 MHz | +0.007 mV | 131 ns | 21.8 uV | -24.10 to +19.25 mV | -2109.3, +393.0 uV | +257.8, -756.0 uV |
+| 55 C | 32608 | 10.42 MHz | +0.017 mV | 137 ns | 23.3 uV | -24.35 to +19.54 mV | -2119.4, +349.0 uV | +236.4, -817.0 uV |
+| 85 C | 32223 | 9.78 MHz | +0.030 mV | 144 ns | 24.9 uV | -24.63 to +19.88 mV | -2132.5, +298.0 uV | +212.2, -885.0 uV |
+| 105 C | 31769 | 9.39 MHz | +0.043 mV | 149 ns | 25.9 uV | -24.83 to +20.11 mV | -2143.3, +262.0 uV | +194.7, -932.0 uV |
+| 125 C | 31147 | 9.01 MHz | +0.060 mV | 154 ns | 26.9 uV | -25.05 to +20.36 mV | -2156.7, +224.0 uV | +175.6, -982.0 uV |
 
 The model loads the seven sets and ramps from -40 to 125 C over 165 phases, which is 1 C a
-phase. Note that this is far faster than any real ramp (165 C in 20 ms). The model is
-quasi-static, however, and the only effect of the speed is the 1 C that passes during a
-phase.
+phase, with the decision noise of each temperature (seed 1). Note that this is far faster than
+any real ramp (165 C in 20 ms). The model is quasi-static, however, and the only effect of the
+speed is the 1 C that passes during a phase.
 
-| Draw | Exchanges | Worst residual, from the model | Codes held | Over 300 uV |
-|---|---|---|---|---|
-| 10001 | 165, -39 to 125 C | -83.7 uV (amp 2, code 127, 77 C) | amp 1: 140; amp 2: 126 to 128 | 0 |
-| 10002 | 165, -39 to 125 C | -81.6 uV (amp 1, code 126, 124 C) | amp 1: 126; amp 2: 125 | 0 |
+| Draw | Exchanges | Worst residual, from the model | Codes held | Code changes (back at the next exchange) | Over 300 uV |
+|---|---|---|---|---|---|
+| 10001 | 165, -39 to 125 C | +145.4 uV (amp 2, code 127, 123 C) | amp 1: 140 to 141; amp 2: 124 to 127 | amp 1: 10 (6); amp 2: 17 (10) | 0 |
+| 10002 | 165, -39 to 125 C | -125.4 uV (amp 2, code 132, 91 C) | amp 1: 126 to 127; amp 2: 131 to 133 | amp 1: 6 (3); amp 2: 14 (5) | 0 |
 
-From the model, every exchange over the ramp stays within 84 uV, under the stretch as well. An
-amp whose code holds drifts with the mid-code offset and with the trim table's span, which
-grows by 8 % from -40 to 125 C. The drift is about 2 uV/C for amp 2 of draw 10001, mostly
-its own mid-code offset. Its code
-steps by one wherever the residual passes half an LSB. Tables are in
-build/records/temperature/sample_*/exchanges.csv.
+From the model, every exchange over the ramp stays within 146 uV, under the stretch as well.
+An amp drifts with its mid-code offset and with the trim table's span, which grows by 8 % from
+-40 to 125 C, and its code steps by one where the residual passes half an LSB. Near such a
+boundary the decision noise makes the last bit dither: the code steps away and back at the next
+exchange (24 of the 47 changes), and a residual of up to about 0.85 of the local LSB is carried
+for one exchange. Tables are in build/records/temperature/sample_*/exchanges.csv.
 
-![Residual over the ramp](model_temperature.png)
+![Residual and final codes over the ramp](model_temperature.png)
 
 ## Trim linearity
 
 `make model-linearity` sweeps amp 2's mid-code offset in 20 uV steps, under a quarter of the
 smallest LSB. The sweep runs from 3 mV beyond one end of the nulled span to 3 mV beyond the
-other, at each corner, with one null phase and amp 1 at zero. The bound inside the span is half
-the local LSB (the step from the final code to the next) plus the comparator term.
+other, at each corner, with one null phase and amp 1 at zero, and with the decision noise at
+zero so that the quantiser alone is checked. The bound inside the span is half the local LSB
+(the step from the final code to the next) plus the comparator term.
 
 | Corner | Points | Codes reached | Monotonic | Largest residual inside the span | Largest residual over its bound | Points over the bound |
 |---|---|---|---|---|---|---|
@@ -185,10 +325,10 @@ user time of the whole target, ngspice and the model included.
 
 | Target | Runs | CPU time |
 |---|---|---|
-| `make model-blocks` | 3 block runs (trimfast, openloop, comparator) | 29 s |
-| `make model-mc` | model-blocks, then 3 x 1000 draws of three phases | 562 s |
-| `make model-temperature` | 7 block runs, 14 calseek runs, 2 ramps of 165 phases | 252 s |
-| `make model-linearity` | model-blocks, then 7460 points of one phase | 466 s |
+| `make model-blocks` | 3 block runs (trimfast, openloop, comparator, noise) | 25 s |
+| `make model-mc` | model-blocks, then 3 x 1000 draws of three phases, with and without the decision noise | 1035 s |
+| `make model-temperature` | 7 block runs, 14 calseek runs, 2 ramps of 165 phases | 258 s |
+| `make model-linearity` | model-blocks, then 7460 points of one phase | 491 s |
 
 Summaries are in build/records/{mc,temperature,linearity}/summary.txt. A record with a miss
 still writes its tables and plot, then exits with an error, so `make model-linearity` fails on
