@@ -325,7 +325,7 @@ user time of the whole target, ngspice and the model included.
 
 | Target | Runs | CPU time |
 |---|---|---|
-| `make model-blocks` | 3 block runs (trimfast, openloop, comparator, noise) | 25 s |
+| `make model-blocks` | trimfast, openloop, comparator and noise at 3 corners | 25 s |
 | `make model-mc` | model-blocks, then 3 x 1000 draws of three phases, with and without the decision noise | 1035 s |
 | `make model-temperature` | 7 block runs, 14 calseek runs, 2 ramps of 165 phases | 258 s |
 | `make model-linearity` | model-blocks, then 7460 points of one phase | 491 s |
