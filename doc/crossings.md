@@ -45,7 +45,7 @@ absent and after it arrives, in both supply orders.
 ## The op-amp core after its compensation change
 
 The openloop and loop rows of the table above are from the core with a 1.18 pF Miller
-capacitor and a 1.1 k nulling resistor. With 1.02 pF and 3.7 k (doc/failures.md, 45) we ran
+capacitor and a 1.1 k nulling resistor. With 1.02 pF and 3.7 k (doc/failures.md, 35) we ran
 both benches again at each crossing with `signoff sim crossings/crossings.toml`, extracted
 core, no mismatch. The loop runs took the crossing's own supply and temperature with `--at`,
 so that the rows at 3.0 V and 125 C did not repeat them.

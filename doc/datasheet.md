@@ -110,7 +110,7 @@ equal exactly when the amp's output equals OUT, so its output and its Miller cap
 the signal level while its input pair stays near VCM. At the exchange edge it takes INP, INN
 and OUT with little to recharge. We chose this over a plain follower of OUT (AINP to OUT),
 whose input pair sits at OUT: at VCM + 0.9 V its tail source leaves saturation, and the tail
-and mirror recharge at the edge dipped OUT by 200 to 270 mV (doc/failures.md, 50 and 51). What
+and mirror recharge at the edge dipped OUT by 200 to 270 mV (doc/failures.md, 36 and 37). What
 remains at the edge is the load current, which the incoming amp starts to carry only then.
 
 ## Results

@@ -357,52 +357,31 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   reset flop sees the synchronised pin one edge later), so the code-64 reading starts 1.5 us
   after that edge.
 
-## 50. Output dip at the exchange with the incoming amp as a follower of OUT (ppswitch, attempt 1)
-- Seen: exchange bench, input at VCM + 90 mV then VCM - 90 mV, `signoff sim ... exchange` with
-  the first handover (in the half clock after the last sample the nulled amp takes its final code
-  and closes as a follower of OUT: AINP to OUT, AINN to AOUT). With OUT at VCM + 0.9 V the dip
-  was -202 mV and -29 mV us at typical and -272 mV and -37.6 mV us at slow_cold (rows at most
-  300 mV and 40 mV us, stretch 50 mV and 5 mV us); with OUT at VCM - 0.9 V, +42 mV and
-  +5.5 mV us. thdrun at typical gave -66.5 dBc (window from 100 us, see 52).
-- Cause: as a follower of OUT the pair's common mode sits at OUT. Its tail needs about 1.02 V
-  above the input (a DC sweep of the extracted core as a follower at typical), so above about
-  VCM + 0.35 V at 3.3 V the tail source leaves saturation (tail at 3.29 V with OUT at
-  VCM + 0.9 V) and the pair and mirror run at a fraction of their current. At the exchange the
-  common mode falls 0.8 V to INP, the tail and the mirror node recharge, and the charge they
-  take from the first stage moves the Miller node. Two extracted cores with ideal switches
-  gave the same -203 mV and -30 mV us.
-- Fix: see 51.
+## 33. The model bench over its run-time budget after the handover (model)
+- Seen: with the handover's devices the model bench took 207 CPU-s a run at typical (user time
+  of `signoff sim ... model --samples 2 --seed 1 -j 2` over its two runs), against 147 CPU-s
+  for the bench of the revision before, run on the same machine the same hour. Its modelcal
+  transient (reset, the force readings, two null phases, 287 us) took 11096 time points at
+  about 18 ms each; a null phase alone takes 4000 to 4400 points, the power-up about 970.
+- Tried on 60 us of that deck: `.options klu`, unfinished after 130 s where the sparse solver
+  took 41 s (stopped); a 2 us maximum step in place of 200 ns, 38.7 s against 40.9 s.
+- Fix: the model's readings of the draw move to their own deck (benches/modelforce.sp, 25 us,
+  six codes), and the calibration deck runs one null phase and ends 4.95 us after its exchange
+  (132.45 us). 111 to 138 CPU-s a run at the three corners with two draws.
+- Cost: one search a draw is compared in place of two; amp 1's search, which starts from the
+  signal role, is not.
 
-## 51. Handover through level-shift capacitors (ppswitch, attempt 2)
-- Change: two 0.3 pF cmim capacitors in each slice hold V(OUT) - V(VCM) outside the handover
-  (CP from OUT, CN from OUT through a gate, both bottom plates at VCM). In the handover their
-  bottom plates drive AINP and AINN and CN's top moves to AOUT, so the amp still follows OUT
-  (by charge conservation AINP = AINN exactly when AOUT = OUT) while its pair's common mode
-  stays near VCM. Across the exchange edge the common mode then moves by V(INP) - V(VCM) plus
-  the change of OUT during the handover, not by 0.8 V.
-- Figures, `signoff sim ... exchange --corner typical` (2 draws): OUT at VCM + 0.9 V, -61 mV
-  and -2.3 mV us; at VCM - 0.9 V, +46 mV and +6.1 mV us; step 0.07 to 0.17 mV. thdrun at
-  typical: -78.6 dBc. Two extracted cores with ideal switches had predicted -35 and +32 mV,
-  -4.6 and +4.2 mV us.
-- What is left is the load current: before the edge the incoming amp drives no load, and at
-  the edge its output stage must take the 99 uA of 10 kOhm and the 100 kOhm network at 0.9 V.
-  The stretch limits (5 mV us, 50 mV, -80 dBc) stay missed.
+## 34. The trim table's shape across the mid-scale carry (model)
+- Seen: between two of a draw's own readings, the trimfast table's shape (another draw's
+  ladder) gave the offsets 16 to 32 codes away within 0.3 to 3.5 uV, but code 127 from readings
+  at 112 and 128 was 31 to 34 uV off (both amps of sample 10001 at typical, a force sweep over
+  eight codes from 64 to 192).
+- Cause: the step from 127 to 128 switches every bit of the ladder, and its DNL differs between
+  draws by about 0.2 LSB; the smaller carries differ by a few microvolts.
+- Fix: readings at 127 and at 128, and the table's shape used only within each side of the
+  carry (96 to 127, 128 to 160).
 
-## 52. Running THD read over the first, uncalibrated phase (thdrun)
-- Seen: the first thdrun deck read its window from 100 us, as the frozen thd bench does. The
-  fit residual held a 2.6 mV step at the first exchange.
-- Cause: until the first exchange (127.5 us) amp 1 carries the signal with its reset code 128;
-  it is nulled only in the second phase.
-- Fix: the window starts at 130 us, after the first exchange, and holds the exchanges at 247.5
-  and 367.5 us. The tone's phase puts the first of them on the output's positive peak.
-
-## 53. exchange_step not judged once the step became small (exchange)
-- Seen: with the handover the step 5 us after the edge is 0.07 to 0.17 mV, and signoff did not
-  judge the row ("seems not to be printed in mV").
-- Cause: signoff takes a figure three orders under its limit as a missing unit prefix.
-- Fix: the exchange bench lists step_mv in as_printed; the post prints it in mV.
-
-## 45. Bandwidth and phase margin thin at 3.0 V and 125 C (op-amp core)
+## 35. Bandwidth and phase margin thin at 3.0 V and 125 C (op-amp core)
 - Seen: the rows at 3.0 V and 125 C at every corner, extracted core (`signoff sim
   signoff/alacrity.toml openloop` and `loop` at typical, slow_cold and fast_hot with `--at
   vdd=3.0 --at temp=125`): UGB 8.98, 8.20 and 9.88 MHz, open-loop phase margin 64.8, 67.1 and
@@ -434,26 +413,47 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   so it moves with the codes that each draw lands on: 0.03 to 0.13 mV at fast_hot with the
   old compensation (the same command on the core before the change).
 
-## 33. The model bench over its run-time budget after the handover (model)
-- Seen: with the handover's devices the model bench took 207 CPU-s a run at typical (user time
-  of `signoff sim ... model --samples 2 --seed 1 -j 2` over its two runs), against 147 CPU-s
-  for the bench of the revision before, run on the same machine the same hour. Its modelcal
-  transient (reset, the force readings, two null phases, 287 us) took 11096 time points at
-  about 18 ms each; a null phase alone takes 4000 to 4400 points, the power-up about 970.
-- Tried on 60 us of that deck: `.options klu`, unfinished after 130 s where the sparse solver
-  took 41 s (stopped); a 2 us maximum step in place of 200 ns, 38.7 s against 40.9 s.
-- Fix: the model's readings of the draw move to their own deck (benches/modelforce.sp, 25 us,
-  six codes), and the calibration deck runs one null phase and ends 4.95 us after its exchange
-  (132.45 us). 111 to 138 CPU-s a run at the three corners with two draws.
-- Cost: one search a draw is compared in place of two; amp 1's search, which starts from the
-  signal role, is not.
+## 36. Output dip at the exchange with the incoming amp as a follower of OUT (ppswitch, attempt 1)
+- Seen: exchange bench, input at VCM + 90 mV then VCM - 90 mV, `signoff sim ... exchange` with
+  the first handover (in the half clock after the last sample the nulled amp takes its final code
+  and closes as a follower of OUT: AINP to OUT, AINN to AOUT). With OUT at VCM + 0.9 V the dip
+  was -202 mV and -29 mV us at typical and -272 mV and -37.6 mV us at slow_cold (rows at most
+  300 mV and 40 mV us, stretch 50 mV and 5 mV us); with OUT at VCM - 0.9 V, +42 mV and
+  +5.5 mV us. thdrun at typical gave -66.5 dBc (window from 100 us, see 38).
+- Cause: as a follower of OUT the pair's common mode sits at OUT. Its tail needs about 1.02 V
+  above the input (a DC sweep of the extracted core as a follower at typical), so above about
+  VCM + 0.35 V at 3.3 V the tail source leaves saturation (tail at 3.29 V with OUT at
+  VCM + 0.9 V) and the pair and mirror run at a fraction of their current. At the exchange the
+  common mode falls 0.8 V to INP, the tail and the mirror node recharge, and the charge they
+  take from the first stage moves the Miller node. Two extracted cores with ideal switches
+  gave the same -203 mV and -30 mV us.
+- Fix: see 37.
 
-## 34. The trim table's shape across the mid-scale carry (model)
-- Seen: between two of a draw's own readings, the trimfast table's shape (another draw's
-  ladder) gave the offsets 16 to 32 codes away within 0.3 to 3.5 uV, but code 127 from readings
-  at 112 and 128 was 31 to 34 uV off (both amps of sample 10001 at typical, a force sweep over
-  eight codes from 64 to 192).
-- Cause: the step from 127 to 128 switches every bit of the ladder, and its DNL differs between
-  draws by about 0.2 LSB; the smaller carries differ by a few microvolts.
-- Fix: readings at 127 and at 128, and the table's shape used only within each side of the
-  carry (96 to 127, 128 to 160).
+## 37. Handover through level-shift capacitors (ppswitch, attempt 2)
+- Change: two 0.3 pF cmim capacitors in each slice hold V(OUT) - V(VCM) outside the handover
+  (CP from OUT, CN from OUT through a gate, both bottom plates at VCM). In the handover their
+  bottom plates drive AINP and AINN and CN's top moves to AOUT, so the amp still follows OUT
+  (by charge conservation AINP = AINN exactly when AOUT = OUT) while its pair's common mode
+  stays near VCM. Across the exchange edge the common mode then moves by V(INP) - V(VCM) plus
+  the change of OUT during the handover, not by 0.8 V.
+- Figures, `signoff sim ... exchange --corner typical` (2 draws): OUT at VCM + 0.9 V, -61 mV
+  and -2.3 mV us; at VCM - 0.9 V, +46 mV and +6.1 mV us; step 0.07 to 0.17 mV. thdrun at
+  typical: -78.6 dBc. Two extracted cores with ideal switches had predicted -35 and +32 mV,
+  -4.6 and +4.2 mV us.
+- What is left is the load current: before the edge the incoming amp drives no load, and at
+  the edge its output stage must take the 99 uA of 10 kOhm and the 100 kOhm network at 0.9 V.
+  The stretch limits (5 mV us, 50 mV, -80 dBc) stay missed.
+
+## 38. Running THD read over the first, uncalibrated phase (thdrun)
+- Seen: the first thdrun deck read its window from 100 us, as the frozen thd bench does. The
+  fit residual held a 2.6 mV step at the first exchange.
+- Cause: until the first exchange (127.5 us) amp 1 carries the signal with its reset code 128;
+  it is nulled only in the second phase.
+- Fix: the window starts at 130 us, after the first exchange, and holds the exchanges at 247.5
+  and 367.5 us. The tone's phase puts the first of them on the output's positive peak.
+
+## 39. exchange_step not judged once the step became small (exchange)
+- Seen: with the handover the step 5 us after the edge is 0.07 to 0.17 mV, and signoff did not
+  judge the row ("seems not to be printed in mV").
+- Cause: signoff takes a figure three orders under its limit as a missing unit prefix.
+- Fix: the exchange bench lists step_mv in as_printed; the post prints it in mV.
