@@ -2,11 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design (findings F1 to F10), again for the ladder's reference
-buffers (case C1), and the first cut was reviewed with its netlists and runs (R1 to R8). The
+buffers (case C1), the first cut was reviewed with its netlists and runs (R1 to R8), and the
+built specification with its extracted core, model, controller and datasheet (S1 to S5). The
 table keeps, for each finding, the failing case, its severity, the fix or the reason for none,
 and the run or test that covers it with its result now.
 
-Figures name their run. "CI run" is the `.ci/run` of d4ca571 on a clean clone, whose
+Figures name their run. "CI run" is the `.ci/run` of d4ca571 and "CI run of 1c16075" the one
+of that revision, each on a clean clone, whose
 `signoff run signoff/alacrity.toml` simulates the op-amp core as its extracted layout and every
 other block as its schematic; "crossings" is `make crossings` (doc/crossings.md); "sim" is
 `signoff sim signoff/alacrity.toml BENCH --corner C` with no mismatch. Figures of the real-number
@@ -176,9 +178,56 @@ or only at some corners; low, a figure outside the rows.
        failures 0. cal and exchange benches, CI run: rows met with the new timing.
    * - R8
      - Output dip at each exchange.
+     - medium (re-rated with S1: with the roles running it set THD at -47.7 dBc)
+     - The handover of S1; rows on the dip's area and peak and on the running THD.
+     - As S1.
+   * - S1
+     - Output falls toward VCM at every exchange; THD -47.7 dBc with the roles running.
+     - high
+     - In the half clock after its last sample the incoming amp takes its final code and follows
+       OUT (TRACK). A plain follower of OUT starved the pair's tail at VCM + 0.9 V (-272 mV,
+       -37.6 mV us at slow_cold, doc/failures.md, 36), so it follows through two 0.3 pF
+       capacitors that hold V(OUT) - V(VCM) and keep the pair's common mode near VCM
+       (doc/failures.md, 37). Rows exchange_dip_area (40 mV us), exchange_dip_peak (300 mV) and
+       thd_running (-70 dBc) with their stretch rows.
+     - exchange bench, CI run of 1c16075, OUT at VCM +- 0.9 V into 10 kOhm, two draws a corner:
+       area 1.72 to 8.37 mV us, peak 36.1 to 75.2 mV (stretch 5 mV us missed at typical and
+       fast_hot, 50 mV at every corner). thdrun bench, same run: -80.8 to -75.5 dBc (stretch -80 missed at
+       typical and fast_hot). The rest is the load current that the incoming amp takes only at
+       the edge. logic bench: freeze, force and rst_n in every half clock of a phase, failures 0;
+       planted fault handover_ignores_hold caught.
+   * - S2
+     - model_agreement passed by construction.
+     - high
+     - The model takes its parameters from block runs only: openloop, comparator, trimfast for
+       the table's shape, and a force sweep of the same netlist (benches/modelforce.sp, the same
+       devices in the same order, so the same draw) for each amp's offsets at four codes and its
+       null-to-signal line. The transistor null phase is only compared. New row
+       model_residual_agreement (30 uV) and a planted fault that only it catches
+       (amp2_d8_from_amp1). A seeded decision noise from .noise in the long records.
+     - model bench, CI run of 1c16075: codes 0 LSB apart, residuals 0.19 to 1.86 uV apart at
+       every corner and draw; the fault caught. The draw check: amp 1's offset at code 128 equal
+       to the nanovolt in the force and calibration records (doc/model.md). One search per run
+       is compared, not two (run time, doc/failures.md, 33).
+   * - S3
+     - Input flicker noise 18.7 uVrms in 0.1 to 10 Hz.
+     - medium
+     - Not in this revision: the input pair and MR1/MR2 grow in area with the next drawing of
+       the core, with a row on the noise bench.
+     - noise bench, `make datasheet` of this revision: 2.33 uV and 176 nV per sqrt(Hz) at
+       10 Hz and 1 kHz, unchanged (an estimate from .noise).
+   * - S4
+     - README without its block diagram.
      - low
-     - The datasheet shows the dip's peak and area at both output levels; a lower dip is a mode
-       beyond the specification.
-     - cal and exchange benches, CI run, all draws and corners: peak 24 to 130 mV and area 0.39 to
-       15.5 mV us with OUT at VCM; peak -402 to -614 mV and area -52 to -78 mV us with OUT 0.5 V
-       above VCM into 10 kOhm (doc/datasheet.md, exchange.png).
+     - The README opens with what the IP is, its block diagram and the results table; the
+       Makefile gives PDK_ROOT and PYTHON_EXE the defaults that .ci/run gives them.
+     - README.md of this revision.
+   * - S5
+     - Bandwidth and phase margin thin at the hot, low-supply crossings.
+     - medium
+     - Rows open_loop_gain_hot_low, unity_gain_bw_hot_low, phase_margin_hot_low and
+       signal_path_phase_margin_hot_low at 3.0 V and 125 C at every corner; Miller capacitor
+       1.02 pF and nulling resistor 3.7 k (doc/failures.md, 35) for a 10 % margin there.
+     - openloop and loop benches, CI run of 1c16075, at 3.0 V and 125 C: UGB 9.47 to
+       11.21 MHz, phase margin 67.1 to 74.1 deg, signal-role margin 60.6 to 67.3 deg (target
+       8.8 MHz and 60.5 deg met; the handover's capacitors on OUT took about 2 deg of it).

@@ -6,59 +6,62 @@ Miller op-amps work in ping-pong: one carries the signal inside the user's feedb
 the other is nulled open loop by an 8-step successive-approximation search that sets the gate
 VC of its trim mirror through its own 8-bit R-2R ladder. The roles swap every 24 clocks
 (120 us at 200 kHz), so the signal path never breaks and drift is nulled again every 240 us.
-The target is a residual input offset of at most 300 uV after calibration.
+In the half clock before each exchange the incoming amp already carries its final code and
+follows OUT through two level-shift capacitors, so it takes over with its output at the signal
+level. The target is a residual input offset of at most 300 uV after calibration.
 
-The technique is that of C.-G. Yu and R. L. Geiger, "An Automatic Offset Compensation Scheme
-with Ping-Pong Control for CMOS Operational Amplifiers", IEEE Journal of Solid-State Circuits,
-vol. 29, no. 5, May 1994, sections II to IV (programmable current-mirror load, ping-pong
-control). What differs here: a SAR search in place of the up/down counter, a half-LSB bit that
-centres the result, a follower reset before each decision, switches kept inside each loop,
-ladder references that track the trim device, HV devices on one 3.3 V supply, and a 1.2 V
-controller behind level shifters.
-
-Every analog block is on transistors and the controller is co-simulated. The op-amp core is
-drawn (layout/opamp.py), DRC and LVS clean, and every bench simulates its extracted netlist;
-the other blocks are simulated as schematics with estimated wire loads. A real-number model of
-the pair (model/) runs the controller's RTL for the records that are too long for transistors,
-and is held to a transistor calibration of the same mismatch draw. The controller has a
-self-checking bench with a reset test (tests/logic/) and goes through the kit's stock OpenROAD
-flow (flow/).
-
-The block diagram, the pins, the operating conditions and the main curves are in the datasheet,
-doc/datasheet.md.
+```
+   INP  INN          VCM                            OUT (sense point of the user's feedback)
+    |    |            |                              ^
+ +--v----v------------v------------------------------|---------------------------------+
+ | ppswitch k (k = 1, 2), transmission gates:                                          |
+ |   SIG=1:   AINP-INP  AINN-INN  AOUT-OUT          (signal role)                      |
+ |   TRACK=1: AINP-CP   AINN-CN   AOUT-CN's top     (handover: follower of OUT, CP     |
+ |                                                   and CN holding OUT - VCM)         |
+ |   SIG=0:   AINP-VCM  AOUT-SENSE, AINN-AOUT while RST=1 (follower reset),            |
+ |                                  AINN-VCM  while RST=0 (open-loop integration)      |
+ +--|-----|------------------------------------------^--------------------------^------+
+    v     v                                          |                          | SENSE
+ opamp 1 (VC1, VCB1) <-- rdac 1 <-- lsup x9 <-- code1[8:0] --+       comparator (INN = VCM)
+ opamp 2 (VC2, VCB2) <-- rdac 2 <-- lsup x9 <-- code2[8:0] --+             | CMP (VDDD)
+ ppswitch 1, 2 <-- lsup x6 <-- SIG1 RST1 TRACK1 SIG2 RST2 TRACK2            v
+ bias: IBIAS (10 uA) -> one sink each: opamps, comparator, rdacs     alacrity_ctrl (VDDD 1.2 V)
+                                                       clk rst_n freeze force code_in[7:0]
+```
 
 ## Results
 
 The table is the one that `signoff run signoff/alacrity.toml` wrote in the `.ci/run` of
-revision d4ca571 on a clean clone with ../shared beside it. Every bench simulates the op-amp
+revision 1c16075 on a clean clone with ../shared beside it. Every bench simulates the op-amp
 core as its extracted layout (Magic's netlist with each transistor's fingers merged,
 layout/reduce.py) and the other blocks as schematics, which is why the status says "on the
 schematic". Worst is over typical, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V,
-125 C), and over two fixed mismatch draws where the row has samples = 2. The model row compares
-the real-number model's final codes with a transistor calibration of the same draw. The
-verdict was SIGNOFF PASS, with the three planted faults of this configuration caught.
+125 C), and over two fixed mismatch draws where the row has samples = 2; rows marked "at 3.0 V
+and 125 C" run every corner again at that supply and temperature. The model rows compare the
+real-number model, fed by block runs of the same draw, with a transistor null phase. The
+verdict was SIGNOFF PASS, with the five planted faults of this configuration caught.
 `signoff run signoff/opamp.toml` in the same run also ended SIGNOFF PASS: zero DRC errors, an
 LVS match, and an extracted open-loop gain of at least 74 dB at every corner, with the planted
 layout fault caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: residual offset after the third null phase | at most 300 | 69.903 | uV | typical sample 1 | 60.723 | 69.903 | met on the schematic |
-| Residual offset, larger of the two amplifiers, after the third null phase | at most 300 | 85.088 | uV | slow_cold sample 1 | 26.381 | 85.088 | met on the schematic |
-| Residual offset, stretch | at most 150 | 85.088 | uV | slow_cold sample 1 | 26.381 | 85.088 | met on the schematic (stretch) |
+| Main function at typical: residual offset after the third null phase | at most 300 | 40.291 | uV | typical sample 1 | 19.285 | 40.291 | met on the schematic |
+| Residual offset, larger of the two amplifiers, after the third null phase | at most 300 | 79.672 | uV | slow_cold sample 1 | 19.285 | 79.672 | met on the schematic |
+| Residual offset, stretch | at most 150 | 79.672 | uV | slow_cold sample 1 | 19.285 | 79.672 | met on the schematic (stretch) |
 | Trim range, most negative input offset the trim produces (codes 0 and 255) | at most -15 | -24.208 | mV | fast_hot | -24.962 | -24.208 | met on the schematic |
 | Trim range, most positive input offset the trim produces (codes 0 and 255) | at least 15 | 19.003 | mV | typical | 19.003 | 19.248 | met on the schematic |
-| Open-loop gain into 5 pF, no resistive load | at least 74 | 89.68 | dB | slow_cold | 89.68 | 90.279 | met on the schematic |
-| Unity-gain bandwidth into 5 pF | at least 8 | 9.925 | MHz | fast_hot | 9.925 | 11.722 | met on the schematic |
-| Phase margin into 5 pF | at least 55 | 62.318 | deg | fast_hot | 62.318 | 69.26 | met on the schematic |
-| Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF | at least 55 | 59.038 | deg | fast_hot | 59.038 | 65.551 | met on the schematic |
-| THD, gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | at most -70 | -90.282 | dBc | fast_hot | -95.822 | -90.282 | met on the schematic |
-| THD, stretch | at most -80 | -90.282 | dBc | fast_hot | -95.822 | -90.282 | met on the schematic (stretch) |
-| Output step at role exchange, gain 10, DC input, 5 us after the exchange | at most 8 | 0.81684 | mV | fast_hot sample 2 | 0.082472 | 0.81684 | met on the schematic |
-| Supply power at typical, calibration running | at most 9 | 4.8968 | mW | typical | 4.8968 | 4.8968 | met on the schematic |
-| Final trim codes, real-number model against transistors | at most 2 | 1 | LSB | slow_cold sample 1 | 0 | 1 | met on the schematic |
+| Open-loop gain into 5 pF, no resistive load | at least 74 | 89.681 | dB | slow_cold | 89.681 | 90.28 | met on the schematic |
+| Unity-gain bandwidth into 5 pF | at least 8 | 11.277 | MHz | fast_hot | 11.277 | 13.972 | met on the schematic |
+| Phase margin into 5 pF | at least 55 | 67.163 | deg | fast_hot | 67.163 | 79.321 | met on the schematic |
+| Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF | at least 55 | 61.354 | deg | fast_hot | 61.354 | 72.439 | met on the schematic |
+| THD, gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | at most -70 | -90.287 | dBc | fast_hot | -95.912 | -90.287 | met on the schematic |
+| THD, stretch | at most -80 | -90.287 | dBc | fast_hot | -95.912 | -90.287 | met on the schematic (stretch) |
+| Output step at role exchange, gain 10, DC input, 5 us after the exchange | at most 8 | 0.84679 | mV | slow_cold sample 1 | 0.10025 | 0.84679 | met on the schematic |
+| Supply power at typical, calibration running | at most 9 | 4.8668 | mW | typical | 4.8668 | 4.8668 | met on the schematic |
+| Final trim codes, real-number model against transistors | at most 2 | 0 | LSB | typical sample 1 | 0 | 0 | met on the schematic |
 | Controller bench and reset test: failures | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Controller after the stock flow: worst slack at slow and fast with 5% derate | at least 0 | 0.123 | ns | typical | 0.123 | 0.123 | met |
+| Controller after the stock flow: worst slack at slow and fast with 5% derate | at least 0 | 0.127 | ns | typical | 0.127 | 0.127 | met |
 | Controller after the stock flow: routing and DRC violations | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Worst phase margin of the rdac's reference buffers (VRN and VRP), real ladder and gate loads, codes 0, 128 and 255 | at least 55 | 66.479 | deg | fast_hot | 66.479 | 95.318 | met |
 | Closed-loop output resistance of VRP and VRN at 10 Hz, worst over codes 0, 128 and 255; the bound is R/500 for the smallest ladder unit R over the corners (45.4 k at fast_hot) | at most 90 | 18.585 | Ohm | fast_hot | 12.403 | 18.585 | met |
@@ -68,25 +71,58 @@ layout fault caught.
 | Level shifters with VDDD absent (lsup at 0, lsup1 at 1), error from their rails, read from a transient | at most 50 | 0.001 | mV | fast_hot | 2.0938e-09 | 0.001 | met on the schematic |
 | VDDD-absent detector, current from VDD with VDDD up | at most 1000 | 298.07 | nA | typical | 279.8 | 298.07 | met on the schematic |
 | VDD first: ladder rails (VRP, VRN, VCB, VC) within 1 LSB of their final value after VDDD arrives, before the first SAR decision | at most 27.5 | 0 | us | typical | 0 | 0 | met on the schematic |
-| VDDD first: ladder rails (VRP, VRN, VCB, VC) within 1 LSB of their final value after VDD arrives, before the first SAR decision | at most 27.5 | 1.9312 | us | fast_hot | 1.6223 | 1.9312 | met on the schematic |
-| VDD first: shifter outputs at their reset state while VDDD is absent and after it arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3369e-08 | 0.00087088 | met on the schematic |
-| VDDD first: shifter outputs at their reset state after VDD arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3435e-08 | 0.00087088 | met on the schematic |
+| VDDD first: ladder rails (VRP, VRN, VCB, VC) within 1 LSB of their final value after VDD arrives, before the first SAR decision | at most 27.5 | 1.9312 | us | fast_hot | 1.624 | 1.9312 | met on the schematic |
+| VDD first: shifter outputs at their reset state while VDDD is absent and after it arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3364e-08 | 0.00087088 | met on the schematic |
+| VDDD first: shifter outputs at their reset state after VDD arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3452e-08 | 0.00087088 | met on the schematic |
+| Dip at the role exchange: largest area of OUT against its value 5 us after the edge, from the edge to 5 us, gain 10, OUT at VCM + 0.9 V and VCM - 0.9 V into 10 kOhm and 5 pF, both exchanges after calibration | at most 40 | 8.3744 | mV us | fast_hot sample 2 | 3.5749 | 8.3744 | met on the schematic |
+| Dip area at the role exchange, stretch | at most 5 | 8.3744 | mV us | fast_hot sample 2 | 3.5749 | 8.3744 | missed on the schematic (stretch) |
+| Dip at the role exchange: largest deviation of OUT from its value 5 us after the edge, within 5 us of the edge, same conditions | at most 300 | 75.209 | mV | fast_hot sample 1 | 55.426 | 75.209 | met on the schematic |
+| Dip peak at the role exchange, stretch | at most 50 | 75.209 | mV | fast_hot sample 1 | 55.426 | 75.209 | missed on the schematic (stretch) |
+| THD with the roles running: gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, three exchanges in the window | at most -70 | -75.519 | dBc | fast_hot | -80.798 | -75.519 | met on the schematic |
+| THD with the roles running, stretch | at most -80 | -75.519 | dBc | fast_hot | -80.798 | -75.519 | missed on the schematic (stretch) |
+| Open-loop gain into 5 pF, no resistive load, at 3.0 V and 125 C at every corner | at least 74 | 89.154 | dB | fast_hot temp=125 vdd=3.0 | 89.154 | 89.53 | met on the schematic |
+| Unity-gain bandwidth into 5 pF, at 3.0 V and 125 C at every corner | at least 8 | 9.4729 | MHz | slow_cold temp=125 vdd=3.0 | 9.4729 | 11.213 | met on the schematic |
+| Phase margin into 5 pF, at 3.0 V and 125 C at every corner | at least 55 | 67.102 | deg | fast_hot temp=125 vdd=3.0 | 67.102 | 74.1 | met on the schematic |
+| Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF, at 3.0 V and 125 C at every corner | at least 55 | 60.59 | deg | fast_hot temp=125 vdd=3.0 | 60.59 | 67.316 | met on the schematic |
+| Residual offset in the signal role of the nulled amp, model against transistors, when the model matched its final code (no figure otherwise) | at most 30 | 1.8639 | uV | typical sample 1 | 0.19152 | 1.8639 | met on the schematic |
 
-signoff/pending still lists three items that are not rows of the specification: two targets of
-the plan missed at crossings (doc/crossings.md) and the trim bench's gmin stepping
-(doc/failures.md, 25). Each is printed by `.ci/run`.
+Stretch rows missed (they gate nothing): the exchange dip's area (8.37 mV us against 5) and
+peak (75.2 mV against 50), and the running THD (-75.5 dBc against -80), all at fast_hot.
 
-Run time in the same `.ci/run`: 9.7 min on 8 cores and 70.8 CPU-minutes (user and system
-time of its process tree). A cal run took 193 to 225 s and an exchange run 198 to 230 s (limit
-5 minutes each); a model run 122 to 142 s (its transistor calibration 128 s at typical), thd
-66 to 75 s, power 121 s, loop 80 to 173 s, trim 7 to 13 s, the controller's flow 87 s and its
-bench 10 s. These are wall times of each run from its folder's file times, one thread each,
-eight at once on 8 cores. The `.ci/run` of 86e723d, with the same circuits and figures, took
-73.8 CPU-minutes: the machine's speed moves these figures by 5 to 15 % from run to run.
+signoff/pending lists four items that are not rows of the specification: two targets of the
+plan missed at crossings (doc/crossings.md), the trim bench's gmin stepping (doc/failures.md,
+25), and CI's CPU time (doc/failures.md, 40). Each is printed by `.ci/run`.
 
-The datasheet (doc/datasheet.md) gives the other figures of the same run with their sources:
-untrimmed offsets, the exchange dips, the trim step, the controller's area, and the model's
-records over 1000 draws and a temperature ramp. Mismatch beyond the two sign-off draws is in
+Run time in the same `.ci/run`: 32 min on 8 cores and 147.5 CPU-minutes (user and system time
+of its process tree), over the 100 CPU-minutes that we hold it to. A cal run took 356 to 423 s,
+an exchange run 326 to 379 s and a thdrun run 312 to 347 s, over the 5 minutes held for a
+whole-circuit run; a model run 113 to 149 s, thd 101 to 122 s, power 191 s, loop 108 to 328 s,
+trim 8 to 15 s. These are wall times of each run from its folder's file times, one thread
+each, eight at once on 8 cores. The machine was slower than in earlier runs: the cal deck of
+the revision before the handover took 263 to 291 s on it, against 193 to 225 s in that
+revision's own CI.
+
+The technique is that of C.-G. Yu and R. L. Geiger, "An Automatic Offset Compensation Scheme
+with Ping-Pong Control for CMOS Operational Amplifiers", IEEE Journal of Solid-State Circuits,
+vol. 29, no. 5, May 1994, sections II to IV (programmable current-mirror load, ping-pong
+control). What differs here: a SAR search in place of the up/down counter, a half-LSB bit that
+centres the result, a follower reset before each decision, switches kept inside each loop,
+a handover through level-shift capacitors before each exchange, ladder references that track
+the trim device, HV devices on one 3.3 V supply, and a 1.2 V controller behind level shifters.
+
+Every analog block is on transistors and the controller is co-simulated. The op-amp core is
+drawn (layout/opamp.py), DRC and LVS clean, and every bench simulates its extracted netlist;
+the other blocks are simulated as schematics with estimated wire loads. A real-number model of
+the pair (model/) runs the controller's RTL for the records that are too long for transistors.
+It takes its parameters from block runs only (a force sweep of the same mismatch draw gives
+each amp's trim and its null-to-signal difference) and is held to a transistor null phase on
+the final code and on the residual in the signal role. The controller has a self-checking
+bench with a reset test (tests/logic/) and goes through the kit's stock OpenROAD flow (flow/).
+
+The datasheet (doc/datasheet.md) gives the pins, the operating conditions, the other figures
+of the same run with their sources (untrimmed offsets, the exchange dips at both levels, the
+running THD spectrum, the trim step, the controller's area, and the model's records over 1000
+draws and a temperature ramp) and the main curves. Mismatch beyond the two sign-off draws is in
 doc/mismatch.md, the crossings in doc/crossings.md, and every finding of the reviews with its
 run in doc/design_review.rst.
 
@@ -107,7 +143,7 @@ The Python packages that the measurement code and its tests import are in requir
 
 On a fresh machine, two commands:
 
-    make cal     # the main job: the whole circuit calibrating itself at typical (about 4 min)
+    make cal     # the main job: the whole circuit calibrating itself at typical (about 6 min)
     make test    # the tests: unit tests of the measurement code, then signoff run on each
                  # configuration in signoff/
 
@@ -134,11 +170,12 @@ Other targets:
 - layout/ the op-amp core's layout script, its extraction configuration (extract.toml), the
   finger merge of the extracted netlist (reduce.py), its wire-resistance estimate and its plot
 - benches/ plain ngspice decks: openloop, core (the drawn op-amp alone), loop, trim and
-  trimfast, comparator, cal and calseek (its reset alone), exchange, thd, power, rdacloop and
-  rdacop (the reference buffers' stability and headroom), lsup, and the two power-up decks;
-  benches/harness.inc holds the controller and its bridges for the whole-circuit decks, and
-  benches/rdac_ladder.inc the ladder's first guesses for the DC decks; modelcal (the model
-  bench's two-phase calibration) and noise (the input noise estimate)
+  trimfast, comparator, cal and calseek (its reset alone), exchange, thd and thdrun (the roles
+  running), power, rdacloop and rdacop (the reference buffers' stability and headroom), lsup,
+  and the two power-up decks; benches/harness.inc holds the controller and its bridges for the
+  whole-circuit decks, and benches/rdac_ladder.inc the ladder's first guesses for the DC decks;
+  modelforce and modelcal (the model bench's force sweep and transistor null phase) and noise
+  (the input noise estimate)
 - model/ the real-number model of the pair (alacrity_pair.sv) and its testbench, the model
   bench against the transistors (agreement.py) and the long records (records.py, blocks.py,
   plots.py, records.toml)

@@ -96,7 +96,7 @@ doc/crossings.md.
 A null phase is 24 clocks, eight SAR steps of three. At the first edge of a step the trial bit
 is set and the nulled amp closes as a follower of VCM. One clock later the follower opens, both
 inputs sit at VCM, and the output ramps in the sign of the residual offset. The comparator is
-sampled on the falling edge 1.5 clocks later (7.5 us of integration, a gain of about 470 to 550)
+sampled on the falling edge 1.5 clocks later (7.5 us of integration, 2 pi UGB t of 524 to 655)
 and the bit is kept or cleared on the next rising edge. The last read lands on the exchange
 edge, where the final code is stored with D8 = 1, half an LSB up, which centres the one-sided
 SAR error. That amp takes the signal, and the other starts its own search at mid-scale.
@@ -115,7 +115,7 @@ remains at the edge is the load current, which the incoming amp starts to carry 
 
 ## Results
 
-Unless a line names another run, the figures come from the `.ci/run` of revision d4ca571 on a
+Unless a line names another run, the figures come from the `.ci/run` of revision 1c16075 on a
 clean clone: `signoff run signoff/alacrity.toml` (SIGNOFF PASS) and `signoff run
 signoff/opamp.toml` (SIGNOFF PASS). The worst is taken over typical, slow_cold and fast_hot, and
 over the sign-off's two fixed mismatch draws where a row has them. "Transistors" means the
@@ -125,14 +125,15 @@ extracted op-amp core with every other block as its schematic.
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Residual input offset after calibration | third null phase, 2 draws, 3 corners | 26.4 to 85.1 uV | 300 uV (stretch 150) | transistors, cal bench |
-| Untrimmed input offset | the same draws, code 128 | -4.15 to +1.20 mV | | transistors, cal bench |
-| Residual input offset, 1000 draws | 4 mV sigma per amp, each corner | at most 94.6 uV, none over 150 uV | 300 uV | model, `make model-mc` (doc/model.md) |
-| Residual input offset over a ramp | -40 to 125 C over 165 phases, 2 draws | at most 83.7 uV | 300 uV | model, `make model-temperature` |
+| Residual input offset after calibration | third null phase, 2 draws, 3 corners | 0.4 to 79.7 uV in magnitude | 300 uV (stretch 150) | transistors, cal bench |
+| Untrimmed input offset | the same draws, code 128 | -1.73 to +2.55 mV | | transistors, cal bench |
+| Residual input offset, 1000 draws | 4 mV sigma per amp, each corner, with the decision noise of the noise bench | at most 144.3 uV (94.6 uV without the noise), none over 150 uV | 300 uV | model, `make model-mc` (doc/model.md) |
+| Residual input offset over a ramp | -40 to 125 C over 165 phases, 2 draws, with the decision noise | at most 145.4 uV | 300 uV | model, `make model-temperature` (doc/model.md) |
 | Trim range | codes 0 and 255 | -24.96 to -24.21 mV, +19.00 to +19.25 mV | beyond -15 and +15 mV | transistors, trim bench |
 | Trim step | D8 = 0 | average 169.8 to 173.1 uV, steepest 213.0 to 224.5 uV, DNL at most 0.032 LSB | | transistors, trim bench |
 | Half-LSB bit D8 | step over the local LSB | 0.484 to 0.520 | | transistors, trim bench |
-| Model against transistors | final codes of a two-phase calibration, same draw | 0 to 1 LSB | 2 LSB | model and transistors, model bench |
+| Model against transistors | final code of a transistor null phase, same draw, parameters from block runs only | 0 LSB | 2 LSB | model and transistors, model bench |
+| Model against transistors, residual | the same phase, in the signal role | 0.19 to 1.86 uV apart | 30 uV | model and transistors, model bench |
 | Comparator offset | 20 draws each corner | sigma 0.65 to 0.69 mV | 5 mV at 3 sigma | transistors, `make mc` (doc/mismatch.md) |
 | Comparator delay | 10 mV overdrive | 119 to 156 ns | 1 us | transistors, model bench's comparator runs |
 
@@ -140,30 +141,35 @@ extracted op-amp core with every other block as its schematic.
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Open-loop gain | 5 pF, no resistive load | 89.68 to 90.28 dB | 74 dB | extracted core, openloop bench |
-| Unity-gain bandwidth | 5 pF | 9.92 to 11.72 MHz | 8 MHz | extracted core, openloop bench |
-| Phase margin | 5 pF | 62.3 to 69.3 deg | 55 deg | extracted core, openloop bench |
-| Phase margin in the signal role | unity feedback through the switches, 5 pF, each amp | 59.0 to 65.6 deg | 55 deg | transistors, loop bench |
-| THD | gain 10, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | -95.8 to -90.3 dBc | -70 dBc (stretch -80) | transistors, thd bench |
+| Open-loop gain | 5 pF, no resistive load | 89.68 to 90.28 dB; 89.15 to 89.53 dB at 3.0 V and 125 C | 74 dB | extracted core, openloop bench |
+| Unity-gain bandwidth | 5 pF | 11.28 to 13.97 MHz; 9.47 to 11.21 MHz at 3.0 V and 125 C | 8 MHz | extracted core, openloop bench |
+| Phase margin | 5 pF | 67.2 to 79.3 deg; 67.1 to 74.1 deg at 3.0 V and 125 C | 55 deg | extracted core, openloop bench |
+| Phase margin in the signal role | unity feedback through the switches, 5 pF, each amp | 61.4 to 72.4 deg; 60.6 to 67.3 deg at 3.0 V and 125 C | 55 deg | transistors, loop bench |
+| THD | gain 10, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | -95.9 to -90.3 dBc | -70 dBc (stretch -80) | transistors, thd bench |
+| THD, roles running | the same, two exchanges in the window, the first on the positive peak | -80.8 to -75.5 dBc | -70 dBc (stretch -80) | transistors, thdrun bench |
 | Input voltage noise density | 10 Hz, 1 kHz, 100 kHz, typical | 2.33 uV, 176 nV, 29.0 nV per sqrt(Hz) | | an estimate from .noise, extracted core, noise bench (`make datasheet`) |
 
 ### Role exchange
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Output step 5 us after an exchange | gain 10, DC input, after calibration | 0.08 to 0.82 mV | 8 mV | transistors, exchange bench |
-| Output dip at an exchange, OUT at VCM | peak and area against the 5 us value | 24 to 130 mV, 0.39 to 15.5 mV us | | transistors, cal bench |
-| Output dip, OUT 0.5 V above VCM into 10 kOhm | peak and area | -402 to -614 mV, -52 to -78 mV us | | transistors, exchange bench |
-| Gap between the output gates | at each exchange | 0.96 to 1.15 ns overlap | 100 ns | transistors, exchange bench |
+| Output step 5 us after an exchange | gain 10, DC input, after calibration | 0.10 to 0.85 mV | 8 mV | transistors, exchange bench |
+| Output dip, OUT at VCM + 0.9 V into 10 kOhm | peak and area against the 5 us value | -55.4 to -75.2 mV, -1.72 to -3.21 mV us | 300 mV, 40 mV us (stretch 50 mV, 5 mV us) | transistors, exchange bench |
+| Output dip, OUT at VCM - 0.9 V into 10 kOhm | peak and area | +36.1 to +68.9 mV, +3.57 to +8.37 mV us | the same | transistors, exchange bench |
+| Output dip, OUT at VCM | peak and area | 22.6 to 43.6 mV, 0.60 to 1.44 mV us | | transistors, cal bench |
+| Overlap of the output gates | at each exchange | 1.02 to 1.19 ns | 100 ns | transistors, exchange bench |
 
-The dip comes from the incoming amp, whose output leaves its open-loop integration when it takes
-OUT. It lasts under a microsecond (exchange.png); lowering it is outside this specification.
+With the handover the dip is the load current (99 uA at 0.9 V into 10 kOhm and the 100 kOhm
+network) that the incoming amp starts to carry at the edge; it lasts about half a microsecond
+(exchange.png). The handover's own start, 2.5 us before the edge, moves OUT by about 5 mV for
+a few nanoseconds. Before the handover, the dip with OUT 0.5 V above VCM was -402 to -614 mV
+and -52 to -78 mV us (the `.ci/run` of d4ca571), and the running THD at typical -47.7 dBc.
 
 ### Supplies and references
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Supply power | typical, calibration running | 4.90 mW (VDDD 0.92 uW) | 9 mW | transistors, power bench |
+| Supply power | typical, calibration running | 4.87 mW (VDDD 0.82 uW) | 9 mW | transistors, power bench |
 | Reference buffers' phase margin | real ladder, codes 0, 128, 255 | 66.5 to 95.3 deg | 55 deg | schematic, rdacloop bench |
 | Reference buffers' output resistance | 10 Hz | 12.4 to 18.6 Ohm | 90 Ohm | schematic, rdacloop bench |
 | Ladder rails settled after power-up | either supply first | within 1.93 us | 27.5 us | transistors, power-up benches |
@@ -173,13 +179,13 @@ OUT. It lasts under a microsecond (exchange.png); lowering it is outside this sp
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
 | Bench and reset test | Icarus, around the model | 0 failures | 0 | logic bench |
-| Worst slack | slow and fast, 5 % derate, timed at 20 ns | 0.123 ns (hold, fast); setup 8.41 ns | 0 ns | stock OpenROAD flow, flow bench |
+| Worst slack | slow and fast, 5 % derate, timed at 20 ns | 0.127 ns (hold, fast); setup 7.69 ns | 0 ns | stock OpenROAD flow, flow bench |
 | Routing, antenna and DRC violations | | 0 | 0 | flow bench |
-| Standard cells, area | fill excluded | 294 cells, 4245.7 um2 | | flow bench (doc/flow.md) |
+| Standard cells, area | fill excluded | 352 cells, 5009.6 um2 | | flow bench (doc/flow.md) |
 
 ### Planted faults
 
-Each is a patch in tests/faults/ that the sign-off applies to a copy; all four were caught in
+Each is a patch in tests/faults/ that the sign-off applies to a copy; all six were caught in
 the same run.
 
 | Fault | Caught by |
@@ -187,6 +193,8 @@ the same run.
 | rdac buffers' Miller capacitor a digit short | rdac_buffer_phase_margin |
 | rdac span resistor a digit short, which moves the trim slope the model reads | trim_range_high |
 | release of freeze or force resumes the search instead of restarting it | logic_bench |
+| the handover starts without the hold term, so freeze or force can raise TRACK with no exchange | logic_bench |
+| amp 2's D8 shifter reads amp 1's pin, which no block run sees | model_residual_agreement |
 | an input-pair drain strip of the op-amp core on the wrong track | LVS |
 
 ## Plots
@@ -207,15 +215,17 @@ follower reset brings it back before the next trial.
 
 ![Output at an exchange](exchange.png)
 
-The output at an exchange after calibration, against its value 5 us later, with OUT at VCM
-(cal bench) and 0.5 V above VCM into 10 kOhm (exchange bench). The incoming amp leaves its
-open-loop integration and takes OUT, so the output dips for under a microsecond. The row reads
-the step at 5 us; a user who filters the output sees this dip at the exchange rate.
+The output at the two exchanges after calibration, against its value 5 us later, with OUT at
+VCM + 0.9 V and VCM - 0.9 V into 10 kOhm (exchange bench, typical, first draw). The small mark
+2.5 us before the edge is the start of the handover.
 
 ![Output spectrum](thd.png)
 
-The fundamental and harmonics 2 to 10 of the output at typical (thd bench, coherent FFT of
-three periods); the FFT's own floor on the same time points is under -147 dBc.
+Every bin to 100 kHz of the output at typical, coherent FFT of three periods: with the roles
+frozen (thd bench) and running (thdrun bench, window from 130 us, exchanges at 247.5 and
+367.5 us). The exchange dips spread over every bin at about -88 dBc, so the running THD is
+their sum over harmonics 2 to 9. The FFT's own floor on the same time points is under
+-145 dBc.
 
 ![Loop gain](bode.png)
 

@@ -457,3 +457,22 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   judge the row ("seems not to be printed in mV").
 - Cause: signoff takes a figure three orders under its limit as a missing unit prefix.
 - Fix: the exchange bench lists step_mv in as_printed; the post prints it in mV.
+
+## 40. CI over its CPU figure (sign-off run time)
+- Seen: the `.ci/run` of 1c16075 on a clean clone took 147.5 CPU-minutes (user 8794 s, system
+  57 s, /usr/bin/time over the whole tree) and 32 min on 8 cores, against the 100 CPU-minutes
+  that we hold it to. A cal run took 356 to 423 s, an exchange run 326 to 379 s and a thdrun
+  run 312 to 347 s, eight at once, over the 5 minutes that we hold a whole-circuit run to.
+- Cause, as far as measured: the added runs (three thdrun, three loop at 3.0 V and 125 C, six
+  model runs for the new planted fault, two more logic runs) are about 2900 CPU-s. Each
+  whole-circuit run spends about 20 ms per time point on its 1100 devices, and 58 % of its
+  points sit in the 250 ns after each rising clock edge (exchange record, typical). The same
+  cal deck of the revision before the handover (d5ff8eb, two draws, typical) took 263 to 291 s
+  beside the new one's 324 to 338 s on this machine, and 193 to 225 s in that revision's own
+  CI: the machine is slower today, and the new devices and draws add about 20 %.
+- Attempts, none kept: KLU on the cal deck (first 140 us) ran over 5 min against 80 s with the
+  default solver; the loop bench's transient operating point over 20 us in place of 50 us
+  cut its run from 257 to 107 s at slow_cold but landed on a wrong operating point (UGB
+  1.08 MHz against 13.86 MHz); a 100 ns step hint for that operating point ran slower than
+  the 10 ns one.
+- Not met: listed in signoff/pending (ci_cpu_total).

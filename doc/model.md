@@ -188,6 +188,10 @@ through the sign-off's header and netlist, as model/agreement.py does, without m
 the extracted op-amp core. It writes each corner's parameter file with zero mid-code offsets and
 no anchors, and each record sets its own offsets. The figures below are from the run of the
 records that follow; they equal those of the revision before, whose blocks did not change.
+These records and the gains G above were run before the op-amp's compensation changed
+(doc/failures.md, 35: Miller capacitor 1.02 pF, nulling resistor 3.7 k), which raised the
+UGB to 12.8, 14.0 and 11.3 MHz and the model bench's integration gain (2 pi UGB times 7.5 us)
+to 524 to 655 (the `.ci/run` of 1c16075); the records were not rerun after it.
 
 | Parameter | Bench | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
