@@ -32,7 +32,8 @@ level. The target is a residual input offset of at most 300 uV after calibration
 ## Results
 
 The table is the one that `signoff run signoff/alacrity.toml` wrote in the `.ci/run` of
-revision 1c16075 on a clean clone with ../shared beside it. Every bench simulates the op-amp
+revision c1130f7 on a clean clone with ../shared beside it; the `.ci/run` of 1c16075, with the
+same circuits and benches, gave the same figures, which the datasheet and the review table cite. Every bench simulates the op-amp
 core as its extracted layout (Magic's netlist with each transistor's fingers merged,
 layout/reduce.py) and the other blocks as schematics, which is why the status says "on the
 schematic". Worst is over typical, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V,
@@ -78,7 +79,7 @@ layout fault caught.
 | Dip area at the role exchange, stretch | at most 5 | 8.3744 | mV us | fast_hot sample 2 | 3.5749 | 8.3744 | missed on the schematic (stretch) |
 | Dip at the role exchange: largest deviation of OUT from its value 5 us after the edge, within 5 us of the edge, same conditions | at most 300 | 75.209 | mV | fast_hot sample 1 | 55.426 | 75.209 | met on the schematic |
 | Dip peak at the role exchange, stretch | at most 50 | 75.209 | mV | fast_hot sample 1 | 55.426 | 75.209 | missed on the schematic (stretch) |
-| THD with the roles running: gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, three exchanges in the window | at most -70 | -75.519 | dBc | fast_hot | -80.798 | -75.519 | met on the schematic |
+| THD with the roles running: gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, two exchanges in the window, the first on the positive peak | at most -70 | -75.519 | dBc | fast_hot | -80.798 | -75.519 | met on the schematic |
 | THD with the roles running, stretch | at most -80 | -75.519 | dBc | fast_hot | -80.798 | -75.519 | missed on the schematic (stretch) |
 | Open-loop gain into 5 pF, no resistive load, at 3.0 V and 125 C at every corner | at least 74 | 89.154 | dB | fast_hot temp=125 vdd=3.0 | 89.154 | 89.53 | met on the schematic |
 | Unity-gain bandwidth into 5 pF, at 3.0 V and 125 C at every corner | at least 8 | 9.4729 | MHz | slow_cold temp=125 vdd=3.0 | 9.4729 | 11.213 | met on the schematic |
@@ -93,11 +94,11 @@ signoff/pending lists four items that are not rows of the specification: two tar
 plan missed at crossings (doc/crossings.md), the trim bench's gmin stepping (doc/failures.md,
 25), and CI's CPU time (doc/failures.md, 40). Each is printed by `.ci/run`.
 
-Run time in the same `.ci/run`: 32 min on 8 cores and 147.5 CPU-minutes (user and system time
-of its process tree), over the 100 CPU-minutes that we hold it to. A cal run took 356 to 423 s,
-an exchange run 326 to 379 s and a thdrun run 312 to 347 s, over the 5 minutes held for a
-whole-circuit run; a model run 113 to 149 s, thd 101 to 122 s, power 191 s, loop 108 to 328 s,
-trim 8 to 15 s. These are wall times of each run from its folder's file times, one thread
+Run time in the `.ci/run` of c1130f7: 30.4 min on 8 cores and 137.3 CPU-minutes (user and
+system time of its process tree), over the 100 CPU-minutes that we hold it to (147.5 in the run
+of 1c16075). A cal run took 334 to 364 s, an exchange run 307 to 326 s and a thdrun run 277 to
+320 s, over the 5 minutes held for a whole-circuit run; loop 103 to 316 s. In the run of
+1c16075 a model run took 113 to 149 s, thd 101 to 122 s, power 191 s and trim 8 to 15 s. These are wall times of each run from its folder's file times, one thread
 each, eight at once on 8 cores. The machine was slower than in earlier runs: the cal deck of
 the revision before the handover took 263 to 291 s on it, against 193 to 225 s in that
 revision's own CI.

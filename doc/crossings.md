@@ -49,6 +49,10 @@ capacitor and a 1.1 k nulling resistor. With 1.02 pF and 3.7 k (doc/failures.md,
 both benches again at each crossing with `signoff sim crossings/crossings.toml`, extracted
 core, no mismatch. The loop runs took the crossing's own supply and temperature with `--at`,
 so that the rows at 3.0 V and 125 C did not repeat them.
+These loop runs had the switch slice of the first handover (before its level-shift
+capacitors, doc/failures.md, 37); the two 0.3 pF capacitors of each slice on OUT take about
+2 deg from the signal-role margin (ff, 3.0 V, 125 C: 62.6 deg here, 60.6 deg in the `.ci/run`
+of 1c16075). The crossings were not run again with them.
 
 | Bench and figure | ss_cold_hv | ff_hot_lv | ss_hot_lv | ss_cold_bcs | ff_hot_wcs | Bound |
 |---|---|---|---|---|---|---|

@@ -475,4 +475,6 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   cut its run from 257 to 107 s at slow_cold but landed on a wrong operating point (UGB
   1.08 MHz against 13.86 MHz); a 100 ns step hint for that operating point ran slower than
   the 10 ns one.
+- The `.ci/run` of c1130f7, with the same circuits and figures, took 137.3 CPU-minutes and
+  30.4 min; its cal runs 334 to 364 s, exchange 307 to 326 s, thdrun 277 to 320 s.
 - Not met: listed in signoff/pending (ci_cpu_total).
