@@ -1,10 +1,7 @@
-import os
 import sys
 
-KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
+import pya
+from draw import Drawing, unit_width
 
 OUT_FILE = sys.argv[1] if len(sys.argv) > 1 else "build/layout/opamp.gds"
 
@@ -55,126 +52,12 @@ LEFT_COLUMNS = ["INN", "tail", "VCB", "s3", "d1"]
 RIGHT_COLUMNS = ["x", "s4", "VC", "tail", "INP", "VSS", "OUT"]
 PITCH = 1.9
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
-          "NWell": (31, 0), "ThickGateOx": (44, 0), "Via1": (19, 0), "Metal2": (10, 0),
-          "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-          "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0)}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-# cut, size, space, enclosure below, enclosure above
-CUTS = [("Via1", 0.19, 0.22, 0.05, 0.05), ("Via2", 0.19, 0.22, 0.05, 0.05),
-        ("Via3", 0.19, 0.22, 0.05, 0.05), ("Via4", 0.19, 0.22, 0.05, 0.05),
-        ("TopVia1", 0.42, 0.42, 0.1, 0.42)]
-SPACE = {"Metal1": 0.22, "Metal2": 0.24, "Metal3": 0.24, "Metal4": 0.24, "Metal5": 0.24,
-         "TopMetal1": 1.64}
-
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("opamp")
-wires = []          # (metal, net, box): every routed shape, for vias and the short check
-strips = []         # (device, net, box): source and drain strips, for the wiring estimate
-cuts = []           # (cut, net, box)
-cells = {}
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layout.layer(*LAYERS[layer])).insert(pya.DBox(x1, y1, x2, y2))
-
-
-def wire(layer, net, x1, y1, x2, y2):
-    box(layer, x1, y1, x2, y2)
-    wires.append((layer, net, pya.DBox(x1, y1, x2, y2)))
-
-
-def pcell(kind, **params):
-    key = (kind, tuple(sorted(params.items())))
-    if key not in cells:
-        cells[key] = layout.create_cell(kind, "SG13_dev", {k: str(v) for k, v in params.items()})
-    return cells[key]
-
-
-def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-
-
-def unit_width(l, ng):
-    return ng * (l + 0.38) + 0.3
-
-
-def mos(name, kind, w, l, ng, x, y, nets, gate, gate_y):
-    """One PCell, its strips left for the row's tracks and its gates strapped above."""
-    place(pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng), x, y)
-    finger = w / ng
-    pitch = l + 0.38
-    right = x + unit_width(l, ng)
-    for i, net in enumerate(nets):
-        cx = x + 0.15 + i * pitch
-        wire("Metal1", net, cx - 0.08, y, cx + 0.08, y + finger)
-        strips.append((name, net, wires[-1][2]))
-
-    # gate strap: poly across the fingers, contacted, Metal1 over it
-    top_edge = y + finger
-    box("GatPoly", x + 0.34, top_edge + 0.1, x + 0.34 + (ng - 1) * pitch + l, top_edge + 0.75)
-    for i in range(ng):
-        gx = x + 0.34 + i * pitch + l / 2
-        for k in range(max(1, int(l / 0.6))):
-            cx = gx + (k - (max(1, int(l / 0.6)) - 1) / 2) * 0.4
-            box("Cont", cx - 0.08, top_edge + 0.42, cx + 0.08, top_edge + 0.58)
-    net = nets[0] if gate == "tie" else gate
-    wire("Metal1", net, x + 0.07, top_edge + 0.32, right - 0.07, top_edge + 0.68)
-    if gate == "tie":
-        wire("Metal1", net, x + 0.07, top_edge - 0.3, x + 0.23, top_edge + 0.5)
-    else:
-        gx = x + 0.34 + l / 2
-        wire("Metal1", net, gx - 0.15, top_edge + 0.5, gx + 0.15, gate_y[gate] + 0.2)
-    return right
-
-
-def row(kind, w, l, ng, units, order, x, y, gate_y):
-    for letter in order:
-        name, nets, gate = units[letter]
-        x = mos(name, kind, w, l, ng, x, y, nets, gate, gate_y) + 1.0
-    return x - 1.0
-
-
-def tracks_across(tracks, y, x1, x2, width=0.4):
-    for net, dy in tracks:
-        wire("Metal2", net, x1, y + dy - width / 2, x2, y + dy + width / 2)
-
-
-def column(net, x, y1, y2, width=1.2):
-    wire("Metal3", net, x - width / 2, y1, x + width / 2, y2)
-
-
-def stack(net, x, y, first, last, size=0.6):
-    """Pads on every metal from first to last, so that the vias land at (x, y)."""
-    for metal in METALS[METALS.index(first):METALS.index(last) + 1]:
-        wire(metal, net, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def ring(net, x1, y1, x2, y2, ptap):
-    """Tap ring: 0.8 um of diffusion, one row of contacts, Metal1 over it."""
-    sides = [(x1, y1, x2, y1 + 0.8), (x1, y2 - 0.8, x2, y2),
-             (x1, y1, x1 + 0.8, y2), (x2 - 0.8, y1, x2, y2)]
-    for sx1, sy1, sx2, sy2 in sides:
-        box("Activ", sx1, sy1, sx2, sy2)
-        wire("Metal1", net, sx1 + 0.1, sy1 + 0.1, sx2 - 0.1, sy2 - 0.1)
-        if ptap:
-            box("pSD", sx1 - 0.1, sy1 - 0.1, sx2 + 0.1, sy2 + 0.1)
-        horizontal = sx2 - sx1 > sy2 - sy1
-        length = (sx2 - sx1) if horizontal else (sy2 - sy1)
-        margin = 0.6 if horizontal else 1.2
-        count = int((length - 2 * margin) / 0.5)
-        for k in range(count):
-            c = (sx1 if horizontal else sy1) + margin + k * 0.5 + 0.08
-            cx, cy = (c, (sy1 + sy2) / 2) if horizontal else ((sx1 + sx2) / 2, c)
-            box("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
-
-
-def port(net, layer, x, y):
-    pin = (LAYERS[layer][0], 2)
-    top.shapes(layout.layer(*pin)).insert(pya.DBox(x - 0.2, y - 0.2, x + 0.2, y + 0.2))
-    top.shapes(layout.layer(*pin)).insert(pya.DText(net, pya.DTrans(x, y)))
-
+drawing = Drawing("opamp")
+layout, top = drawing.layout, drawing.top
+wires, strips, cuts = drawing.wires, drawing.strips, drawing.cuts   # read by layout/wiring.py
+box, wire, pcell, place = drawing.box, drawing.wire, drawing.pcell, drawing.place
+mos, row, tracks_across, column = drawing.mos, drawing.row, drawing.tracks_across, drawing.column
+stack, ring, port = drawing.stack, drawing.ring, drawing.port
 
 # COLUMN POSITIONS
 left_x = {net: 2.0 + i * PITCH for i, net in enumerate(LEFT_COLUMNS)}
@@ -331,44 +214,8 @@ port("VDD", "Metal3", middle - 3.0, cell_y1 - 0.3)
 port("IB", "Metal3", middle + 3.0, cell_y1 - 0.3)
 
 
-# VIAS wherever two routed shapes of one net overlap on adjacent metals
-def vias(lower, cut, upper, size, space, below, above):
-    for la, na, a in wires:
-        if la != lower:
-            continue
-        for lb, nb, b in wires:
-            if lb != upper or nb != na or not a.overlaps(b):
-                continue
-            o = a & b
-            n_x = max(1, min(4, int((o.width() - 2 * above + space) / (size + space))))
-            n_y = max(1, min(4, int((o.height() - 2 * above + space) / (size + space))))
-            span_x = n_x * size + (n_x - 1) * space
-            span_y = n_y * size + (n_y - 1) * space
-            x0 = o.center().x - span_x / 2
-            y0 = o.center().y - span_y / 2
-            for i in range(n_x):
-                for j in range(n_y):
-                    vx = x0 + i * (size + space)
-                    vy = y0 + j * (size + space)
-                    box(cut, vx, vy, vx + size, vy + size)
-                    cuts.append((cut, na, pya.DBox(vx, vy, vx + size, vy + size)))
-            box(lower, x0 - below, y0 - below, x0 + span_x + below, y0 + span_y + below)
-            box(upper, x0 - above, y0 - above, x0 + span_x + above, y0 + span_y + above)
-
-
-for lower, (cut, size, space, below, above) in zip(METALS, CUTS):
-    vias(lower, cut, METALS[METALS.index(lower) + 1], size, space, below, above)
-
-# SHORT CHECK: shapes of two nets on one metal must keep their spacing
-for metal in METALS:
-    shapes = [(n, b) for m, n, b in wires if m == metal]
-    for i, (na, a) in enumerate(shapes):
-        grown = a.enlarged(SPACE[metal] - 0.001, SPACE[metal] - 0.001)
-        for nb, b in shapes[i + 1:]:
-            if nb != na and grown.overlaps(b):
-                raise SystemExit(f"{metal}: {na} at {a} too near {nb} at {b}")
+drawing.vias()
+drawing.check_shorts()
 
 if __name__ == "__main__":
-    os.makedirs(os.path.dirname(OUT_FILE), exist_ok=True)
-    layout.write(OUT_FILE)
-    print(f"{OUT_FILE}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+    drawing.write(OUT_FILE)
