@@ -38,15 +38,19 @@ cal: deps rtl layout
 sim: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner typical --out build/sim-$(BENCH)
 
-# The op-amp core, drawn from the kit's PCells
+# The drawn blocks, each from its own script in layout/ on the kit's PCells
+BLOCKS := opamp
 gds:
-	$(PYTHON_EXE) layout/opamp.py build/layout/opamp.gds
+	@mkdir -p build/layout
+	for block in $(BLOCKS); do $(PYTHON_EXE) layout/$$block.py build/layout/$$block.gds || exit 1; done
 
-# Magic's extraction of the core (signoff extract, layout/extract.toml), and that netlist
-# with each transistor's fingers merged, which every bench simulates
+# Magic's extraction of each drawn block (signoff extract, layout/extract.toml), and that
+# netlist with each transistor's fingers merged, which every bench simulates
 layout: gds
-	$(SIGNOFF) extract layout/extract.toml opamp
-	$(PYTHON) layout/reduce.py build/extracted/opamp.spice build/extracted/opamp_reduced.spice
+	for block in $(BLOCKS); do \
+	  $(SIGNOFF) extract layout/extract.toml $$block || exit 1; \
+	  $(PYTHON) layout/reduce.py build/extracted/$$block.spice build/extracted/$${block}_reduced.spice || exit 1; \
+	done
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
