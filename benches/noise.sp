@@ -3,7 +3,8 @@
 * sits at VCM through 100 Ohm; 5 pF at OUT. ngspice has no periodic noise analysis, so the
 * clocked null network and the ladder's switching are not in this figure: it is the amplifier's
 * own noise with the trim ladder's static noise on VC. Figures at 10 Hz, 1 kHz and 100 kHz in
-* nV/sqrt(Hz), and the density is written for the datasheet's plot.
+* nV/sqrt(Hz), the noise from 0.1 to 10 Hz in uVrms, and the density is written for the
+* datasheet's plot.
 Vdd vdd 0 {vdd}
 Vin cm0 0 {vdd/2} ac 1
 Rin cm0 inp 100
@@ -55,5 +56,11 @@ noise v(rn) vr dec 1 1k 1k
 setplot noise3
 let rn_density_nv = onoise_spectrum * 1e9
 print rn_density_nv
+* input noise from 0.1 to 10 Hz, integrated over that band (the run leaves its integrated
+* plot current)
+setplot const
+noise v(out) vin dec 50 0.1 10
+let en_lf_uvrms = inoise_total * 1e6
+print en_lf_uvrms
 .endc
 .end

@@ -1,6 +1,6 @@
 * power: supply power with calibration running, over one phase
 * The macro on transistors with the controller co-simulated, gain 10, input at VCM, no load but
-* the network. Power is read over phase 2 (127.5 to 247.5 us: amp 2 in the signal role, amp 1 in
+* the network. Power is read over phase 1 (12.5 to 127.5 us: amp 1 in the signal role, amp 2 in
 * its null search) from VDD and VDDD; VDDD feeds the stdcell drivers, the shifters' input stages
 * and the comparator's output stage (the controller's own logic is co-simulated, not in it).
 .include benches/harness.inc
@@ -18,11 +18,11 @@ Cl   out vcm 5p
 save i(vdd) i(vddd) v(vdd) v(vddd)
 * a 5 ns first step: with 20 ns the power-up stopped at 0.47 us, "timestep too small" at VCM
 * (typical, no mismatch; doc/failures.md, 28)
-tran 5n 250u 0 200n uic
+tran 5n 130u 0 200n uic
 let p_vdd = -i(vdd) * v(vdd)
 let p_vddd = -i(vddd) * v(vddd)
-meas tran pvdd avg p_vdd from=127.6u to=247.4u
-meas tran pvddd avg p_vddd from=127.6u to=247.4u
+meas tran pvdd avg p_vdd from=12.6u to=127.4u
+meas tran pvddd avg p_vddd from=12.6u to=127.4u
 let power_mw = (pvdd + pvddd) * 1e3
 let vdd_power_mw = pvdd * 1e3
 let vddd_power_uw = pvddd * 1e6

@@ -89,13 +89,13 @@ def plot_calibration(root):
 
 def plot_exchange(root):
     figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.2), sharey=False)
-    # the third exchange sees OUT at VCM + 0.9 V, the fourth at VCM - 0.9 V (benches/exchange.sp)
-    cases = ((2, "OUT at VCM + 0.9 V, 10 kOhm"), (3, "OUT at VCM - 0.9 V, 10 kOhm"))
+    # the second exchange sees OUT at VCM + 0.9 V, the third at VCM - 0.9 V (benches/exchange.sp)
+    cases = ((1, "OUT at VCM + 0.9 V, 10 kOhm"), (2, "OUT at VCM - 0.9 V, 10 kOhm"))
     folder = run_folder(root, "exchange", "typical")
     w = waves.read(os.path.join(folder, "exchange_waves.txt"), need=["v(out)", "v(sig1)"])
     t = w["time"]
     tt = np.array(t)
-    edges = phases.exchanges(t, w["v(sig1)"], VDDD["typical"] / 2, 4, 10e-6)
+    edges = phases.exchanges(t, w["v(sig1)"], VDDD["typical"] / 2, 3, 10e-6)
     for axis, (index, title) in zip(axes, cases):
         edge = edges[index]
         peak, area = offset.dip(t, w["v(out)"], edge, 5e-6)

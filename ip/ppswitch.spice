@@ -72,12 +72,12 @@ XDob_n ogb og  VSS VSS sg13_hv_nmos w=6u l=0.45u
 XDob_p ogb og  VDD VDD sg13_hv_pmos w=12u l=0.45u
 
 * --- signal role (on while SIG=1): gate st / sb ---------------------------------------------
-* input gates: no DC current; 2 kOhm at most with the op-amp's gate capacitance is a pole
-* far above 100 MHz
-XTip_n AINP st INP VSS sg13_hv_nmos w=2u l=0.45u
-XTip_p AINP sb INP VDD sg13_hv_pmos w=4u l=0.45u
-XTin_n AINN st INN VSS sg13_hv_nmos w=2u l=0.45u
-XTin_p AINN sb INN VDD sg13_hv_pmos w=4u l=0.45u
+* input gates: no DC current; about 0.5 kOhm, so that with the op-amp's 1.2 pF of pair gate
+* their pole sits near 250 MHz (2 kOhm cost the signal-role margin 6 deg at ff, 125 C)
+XTip_n AINP st INP VSS sg13_hv_nmos w=8u l=0.45u
+XTip_p AINP sb INP VDD sg13_hv_pmos w=16u l=0.45u
+XTin_n AINN st INN VSS sg13_hv_nmos w=8u l=0.45u
+XTin_p AINN sb INN VDD sg13_hv_pmos w=16u l=0.45u
 * output gate: 100 Ohm at most over VCM +- 1 V with 2 Vpp into 10 kOhm (about 0.2 mA peak);
 * NMOS and PMOS share the conduction across the swing. Fingers keep each strip short.
 XTo_n  AOUT og  OUT VSS sg13_hv_nmos w=60u l=0.45u ng=12

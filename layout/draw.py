@@ -102,23 +102,26 @@ class Drawing:
         for metal in METALS[METALS.index(first):METALS.index(last) + 1]:
             self.wire(metal, net, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
+    def tap(self, net, x1, y1, x2, y2, ptap):
+        """Tap strip: diffusion, one row of contacts, Metal1 over it."""
+        self.box("Activ", x1, y1, x2, y2)
+        self.wire("Metal1", net, x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+        if ptap:
+            self.box("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+        horizontal = x2 - x1 > y2 - y1
+        length = (x2 - x1) if horizontal else (y2 - y1)
+        margin = 0.6 if horizontal else 1.2
+        count = int((length - 2 * margin) / 0.5)
+        for k in range(count):
+            c = (x1 if horizontal else y1) + margin + k * 0.5 + 0.08
+            cx, cy = (c, (y1 + y2) / 2) if horizontal else ((x1 + x2) / 2, c)
+            self.box("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+
     def ring(self, net, x1, y1, x2, y2, ptap):
-        """Tap ring: 0.8 um of diffusion, one row of contacts, Metal1 over it."""
-        sides = [(x1, y1, x2, y1 + 0.8), (x1, y2 - 0.8, x2, y2),
-                 (x1, y1, x1 + 0.8, y2), (x2 - 0.8, y1, x2, y2)]
-        for sx1, sy1, sx2, sy2 in sides:
-            self.box("Activ", sx1, sy1, sx2, sy2)
-            self.wire("Metal1", net, sx1 + 0.1, sy1 + 0.1, sx2 - 0.1, sy2 - 0.1)
-            if ptap:
-                self.box("pSD", sx1 - 0.1, sy1 - 0.1, sx2 + 0.1, sy2 + 0.1)
-            horizontal = sx2 - sx1 > sy2 - sy1
-            length = (sx2 - sx1) if horizontal else (sy2 - sy1)
-            margin = 0.6 if horizontal else 1.2
-            count = int((length - 2 * margin) / 0.5)
-            for k in range(count):
-                c = (sx1 if horizontal else sy1) + margin + k * 0.5 + 0.08
-                cx, cy = (c, (sy1 + sy2) / 2) if horizontal else ((sx1 + sx2) / 2, c)
-                self.box("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+        """Tap ring: 0.8 um of diffusion on each side."""
+        for side in [(x1, y1, x2, y1 + 0.8), (x1, y2 - 0.8, x2, y2),
+                     (x1, y1, x1 + 0.8, y2), (x2 - 0.8, y1, x2, y2)]:
+            self.tap(net, *side, ptap)
 
     def port(self, net, layer, x, y):
         pin = (LAYERS[layer][0], 2)

@@ -6,15 +6,15 @@ from draw import Drawing, unit_width
 OUT_FILE = sys.argv[1] if len(sys.argv) > 1 else "build/layout/opamp.gds"
 
 # DEVICE UNITS (um): total width, length and fingers of one PCell
-TRIM = dict(w=4.0, l=4.0)                     # XMR1, XMR2: each drawn as two halves
-PAIR = dict(kind="pmosHV", w=10.0, l=2.0, ng=2)
+TRIM = dict(w=12.0, l=12.0)                   # XMR1, XMR2: each drawn as two halves
+PAIR = dict(kind="pmosHV", w=15.0, l=6.0, ng=2)    # a quarter of XM1 or XM2
 MIRROR = dict(kind="nmosHV", w=20.0, l=2.0, ng=2)
 SECOND = dict(kind="nmosHV", w=200.0, l=1.0, ng=20)
-RZ = dict(w=1.0, l=14.0)
-CC = dict(w=26.0, l=26.0)
+RZ = dict(w=1.0, l=34.0)
+CC = dict(w=29.0, l=29.0)
 
 # MATCHING ORDER: A and B are the two halves of a matched pair, D a dummy
-PAIR_ROWS = ["DABD", "DBAD"]
+PAIR_ROWS = ["DABD", "DBAD", "DBAD", "DABD"]
 MIRROR_ROWS = ["DABBAD", "DBAABD"]
 TRIM_ROW = "DABBAD"
 
@@ -57,12 +57,15 @@ layout, top = drawing.layout, drawing.top
 wires, strips, cuts = drawing.wires, drawing.strips, drawing.cuts   # read by layout/wiring.py
 box, wire, pcell, place = drawing.box, drawing.wire, drawing.pcell, drawing.place
 mos, row, tracks_across, column = drawing.mos, drawing.row, drawing.tracks_across, drawing.column
-stack, ring, port = drawing.stack, drawing.ring, drawing.port
+stack, ring, tap, port = drawing.stack, drawing.ring, drawing.tap, drawing.port
 
 # COLUMN POSITIONS
 left_x = {net: 2.0 + i * PITCH for i, net in enumerate(LEFT_COLUMNS)}
 array_x0 = left_x[LEFT_COLUMNS[-1]] + 1.6
-array_width = len(MIRROR_ROWS[0]) * unit_width(MIRROR["l"], MIRROR["ng"]) + len(MIRROR_ROWS[0]) - 1
+# the widest of the mirror, trim and pair rows sets the array between the channel columns
+array_width = max(len(MIRROR_ROWS[0]) * (unit_width(MIRROR["l"], MIRROR["ng"]) + 1) - 1,
+                  len(TRIM_ROW) * (unit_width(TRIM["l"], 1) + 1) - 1,
+                  len(PAIR_ROWS[0]) * (unit_width(PAIR["l"], PAIR["ng"]) + 1) - 1)
 array_x1 = array_x0 + array_width
 right_x = {net: array_x1 + 1.6 + i * PITCH for i, net in enumerate(RIGHT_COLUMNS)}
 track_x0 = left_x[LEFT_COLUMNS[0]] - 0.5
@@ -106,7 +109,7 @@ mirror_y = []
 for order in MIRROR_ROWS:
     gy = gate_tracks(["d1"], y + mirror_finger)
     row(MIRROR["kind"], MIRROR["w"], MIRROR["l"], MIRROR["ng"], MIRROR_UNITS, order,
-        array_x0, y, gy)
+        centred(len(order) * (unit_width(MIRROR["l"], MIRROR["ng"]) + 1) - 1), y, gy)
     tracks_across(MIRROR_TRACKS, y, track_x0, track_x1)
     tracks_across([("d1", gy["d1"] - y)], y, track_x0, track_x1)
     mirror_y.append(y)
@@ -130,6 +133,10 @@ for order in PAIR_ROWS:
     tracks_across([(n, g - y) for n, g in gy.items()], y, track_x0, track_x1)
     pair_y.append(y)
     y = gy["INP"] + 1.5
+    if len(pair_y) < len(PAIR_ROWS):
+        # n-well tap across, joined to the ring: no P+ diffusion more than 20 um from a tap (LU.a)
+        tap("tail", track_x0 - 1.6, y - 1.0, track_x1 + 1.6, y - 0.2, ptap=False)
+        y += 1.0
 pair_top = y + 1.0
 ring("tail", track_x0 - 2.0, pair_ring_y0, track_x1 + 2.0, pair_top, ptap=False)
 box("NWell", track_x0 - 2.7, pair_ring_y0 - 0.7, track_x1 + 2.7, pair_top + 0.7)
@@ -159,11 +166,11 @@ box("ThickGateOx", -0.5, top_ring_y0 - 0.7, cell_x1 + 0.5, top_ring_y1 + 1.0)
 
 # CHANNEL COLUMNS
 reach = {
-    "INN": (0.0, pair_y[1] + pair_finger + 1.5), "INP": (0.0, pair_y[1] + pair_finger + 2.5),
+    "INN": (0.0, pair_y[-1] + pair_finger + 1.5), "INP": (0.0, pair_y[-1] + pair_finger + 2.5),
     "tail": (pair_y[0], y + 10.0), "VCB": (0.0, trim_gate["VCB"] + 0.3),
     "VC": (0.0, trim_gate["VC"] + 0.3), "s3": (trim_y, mirror_y[1] + 3.5),
-    "s4": (trim_y, mirror_y[1] + 5.5), "d1": (mirror_y[0], pair_y[1] + 3.0),
-    "x": (second_y + 9.0, pair_y[1] + 4.5), "VSS": (0.0, mirror_y[1] + 1.5),
+    "s4": (trim_y, mirror_y[1] + 5.5), "d1": (mirror_y[0], pair_y[-1] + 3.0),
+    "x": (second_y + 9.0, pair_y[-1] + 4.5), "VSS": (0.0, mirror_y[1] + 1.5),
     "OUT": (0.0, y + 5.5),
 }
 for net, cx in list(left_x.items()) + list(right_x.items()):

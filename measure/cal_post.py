@@ -4,7 +4,8 @@ Reads cal_waves.txt in $SIGNOFF_DIR and prints, as 'name = number':
   vos1_init_uv, vos2_init_uv   offsets at code 128, D8 = 0, at the end of reset (amp 1 at OUT
                                over the gain, amp 2 in its follower reset at SENSE)
   vos1_uv                      amp 1 over the last four clocks of phase 3 (code from phase 2)
-  vos2_uv                      amp 2 over the last four clocks of phase 4 (code from phase 3)
+  vos2_uv                      amp 2 over four clocks of phase 4 (code from phase 3), from 5 us
+                               after the third exchange
   residual_offset_uv           the larger magnitude of the two
   code2_phase1, code1_phase2, code2_phase3 and their d8_*: the codes in the signal role
   dip_peak_mv, dip_area_mvus   V(OUT)'s excursion after the second and third exchanges (OUT at
@@ -28,17 +29,21 @@ def main(folder):
     t = w["time"]
     vddd = float(os.environ["SIGNOFF_VDDD"])  # the corner's logic supply, set by signoff
     level = vddd / 2
-    edges = phases.exchanges(t, w["v(sig1)"], level, 4, RESET_END)
+    edges = phases.exchanges(t, w["v(sig1)"], level, 3, RESET_END)
     figures = {}
     figures["vos1_init_uv"] = offset.input_offset(t, w["v(out)"], w["v(vcm)"], RESET_END - 4e-6, RESET_END - 0.1e-6, GAIN) * 1e6
     figures["vos2_init_uv"] = offset.input_offset(t, w["v(x1.sense)"], w["v(vcm)"], RESET_END - 4e-6, RESET_END - 0.1e-6, 1.0) * 1e6
-    # amp 1 carries the signal in phase 3 (ends at the third exchange), amp 2 in phase 4
-    for name, end in (("vos1_uv", edges[2]), ("vos2_uv", edges[3])):
-        figures[name] = offset.input_offset(t, w["v(out)"], w["v(vcm)"], end - 4 * CLOCK, end - 0.1e-6, GAIN) * 1e6
+    # amp 1 carries the signal in phase 3 (ends at the third exchange), amp 2 in phase 4 (from it)
+    windows = (("vos1_uv", edges[2] - 4 * CLOCK, edges[2] - 0.1e-6),
+               ("vos2_uv", edges[2] + CLOCK, edges[2] + 5 * CLOCK))
+    for name, start, end in windows:
+        figures[name] = offset.input_offset(t, w["v(out)"], w["v(vcm)"], start, end, GAIN) * 1e6
     figures["residual_offset_uv"] = offset.worst_magnitude([figures["vos1_uv"], figures["vos2_uv"]])
-    for name, amp, phase_end in (("code2_phase1", 2, edges[1]), ("code1_phase2", 1, edges[2]), ("code2_phase3", 2, edges[3])):
+    # each code while its amp carries the signal, with the read of its offset
+    for name, amp, when in (("code2_phase1", 2, edges[1] - CLOCK), ("code1_phase2", 1, edges[2] - CLOCK),
+                            ("code2_phase3", 2, edges[2] + 5 * CLOCK)):
         bits = [w[f"v(c{amp}_{i})"] for i in range(9)]
-        code = phases.code_at(t, bits, phase_end - CLOCK, level)
+        code = phases.code_at(t, bits, when, level)
         figures[name] = code & 0xFF
         figures["d8_" + name] = code >> 8
     dips = [offset.dip(t, w["v(out)"], edge, 5e-6) for edge in edges[1:3]]
