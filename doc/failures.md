@@ -478,3 +478,26 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
 - The `.ci/run` of c1130f7, with the same circuits and figures, took 137.3 CPU-minutes and
   30.4 min; its cal runs 334 to 364 s, exchange 307 to 326 s, thdrun 277 to 320 s.
 - Not met: listed in signoff/pending (ci_cpu_total).
+
+## 41. Phase margin lost to the quiet input pair (opamp, noise)
+- Seen: the pair grown from 20u/2u to 60u/6u and MR1/MR2 from 4u/4u to 12u/12u (nine times
+  the area at the same W/L) bring the 0.1 to 10 Hz noise from 22.3 to 7.8 uVrms at fast_hot
+  (noise bench, extracted core). On the schematic the open-loop phase margin fell from 77 to
+  60 deg at typical and to 53.2 deg at fast_hot, and the signal-role margin through the
+  switches to 46.0 deg at typical and 42.7 deg at 3.0 V and 125 C (loop bench).
+- Cause: each pair device now has 0.96 pF of Cgs and 0.21 pF of Cgb on the tail (its bulk),
+  about 2.7 pF in all. Above 2gm/C(tail), about 12 MHz, the tail no longer follows a
+  single-ended input, so the whole signal current goes through the mirror and the mirror pole
+  costs twice the phase. A 2.5 pF capacitor on the old pair's tail alone took 12.6 deg.
+  Through the switches, the 2 kOhm input gates and the 1.2 pF gate made a pole near 60 MHz.
+- Fix: Rz from 3.7 to 9 k (zero near 14 MHz), Cc from 1.02 to 1.26 pF, and the signal-role
+  input gates four times wider. Extracted core with schematic switches: signal-role margin
+  63.0 deg and UGB 9.56 MHz at the worst of 3.0 V, 125 C. Steps on the way: Rz 7.4 k alone
+  gave 54.5 deg at typical through the switches; with the wider gates 53.1 deg at fast_hot;
+  eight times wider gates added only 1 deg.
+
+## 42. Latch-up spacing in the wide pair well (opamp layout)
+- Seen: KLayout LU.a, 8 places where P+ diffusion of the pair lay more than 20 um from an
+  n-well tap, once the pair rows grew to 55 um.
+- Cause: the pair's well was tapped only by its ring.
+- Fix: an n-tap strip across the well between pair rows, joined to the ring at both ends.
