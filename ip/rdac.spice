@@ -3,8 +3,8 @@
 * REFERENCE BUFFER
 * NMOS-input OTA and a PMOS common-source output stage, Miller compensated. The NMOS pair
 * keeps its tail saturated at 3.0 V and -40 C, where a PMOS pair under a 1.4 to 1.6 V
-* reference has no room for its tail. FB is tied to OUT in rdac; only the loop-gain bench
-* opens it.
+* reference has no room for its tail. FB is tied to OUT at the level above rdac; only the
+* loop-gain bench opens it.
 .subckt rdac_buf REF FB OUT BN VDD VSS
 XNT  t    BN   VSS  VSS  sg13_hv_nmos w=10u l=2u      ; tail 5 uA, half of the bias diode
 XN1  g    REF  t    VSS  sg13_hv_nmos w=10u l=8u      ; pair 80 um2 each: 0.8 mV sigma, near weak inversion
@@ -16,8 +16,6 @@ XCc  z    OUT  cap_cmim w=38u l=38u                   ; 2.1 pF: loop UGB 1.2 to 
 XPO  OUT  g    VDD  VDD  sg13_hv_pmos w=20u l=2u ng=2 ; output 20 uA, gm 0.11 mS: closed-loop output
                                                      ; resistance 10 to 21 Ohm
 XNO  OUT  BN   VSS  VSS  sg13_hv_nmos w=40u l=2u      ; 20 uA sink, covers the ladder current returned into VRN
-Cw_g  g   VSS 5f    ; estimated wire load
-Cw_o  OUT VSS 50f   ; estimated wire load
 .ends rdac_buf
 
 * LEG SWITCH
@@ -29,9 +27,10 @@ XSP  S    db   VRP  VRP  sg13_hv_pmos w=80u l=0.45u ng=8 ; about 130 Ohm at tt
 XSN  S    db   VRN  VSS  sg13_hv_nmos w=20u l=0.45u ng=4 ; close to XSP
 .ends rdac_sw
 
-* CORE
-* The buffers' feedback inputs are ports (FBP, FBN): rdac ties them to VRP and VRN.
-.subckt rdac_core D0 D1 D2 D3 D4 D5 D6 D7 D8 VC VCB IB VDD VSS VRP VRN FBP FBN
+* LADDER, REFERENCES AND BIAS
+* The buffers' feedback inputs are pins of their own (FBP, FBN), tied to VRP and VRN at the
+* level above, so that a bench can open either loop on the drawn cell.
+.subckt rdac D0 D1 D2 D3 D4 D5 D6 D7 D8 VC VCB IB VDD VSS VRP VRN FBP FBN
 
 * bias: PMOS diode at IB and three 10 uA copies
 * Long devices at low gm/Id: a copy's current error moves its replica by dI/gm, so 80 um2
@@ -50,8 +49,6 @@ XNB  bn   bn   VSS  VSS  sg13_hv_nmos w=20u l=2u      ; NMOS bias diode for the 
 XRS  rp   rm   VSS  rppd w=1u l=49u                   ; 12.6 k, 126 mV of the 175 mV span at tt
 XMRP rm   rm   VSS  VSS  sg13_hv_nmos w=5u l=17u      ; 85 um2: 0.8 mV sigma
 XMRN rn   rn   VSS  VSS  sg13_hv_nmos w=5u l=15u      ; VRN 1.373 V at tt
-Cw_rp rp VSS 5f     ; estimated wire load
-Cw_rn rn VSS 5f     ; estimated wire load
 
 * buffers
 XBP  rp   FBP  VRP  bn   VDD  VSS  rdac_buf
@@ -119,11 +116,4 @@ XW8 D8 s8 VRP VRN VDD VSS rdac_sw
 * fixed termination leg: the same switch held low, so both 4R legs carry equal series resistance
 XWT VSS t0 VRP VRN VDD VSS rdac_sw
 
-Cw_vrp VRP VSS 100f  ; estimated wire load: VRP rail along nine switches
-Cw_vrn VRN VSS 100f  ; estimated wire load: VRN rail along ten switches
-Cw_n7  VC  VSS 10f   ; estimated wire load
-.ends rdac_core
-
-.subckt rdac D0 D1 D2 D3 D4 D5 D6 D7 D8 VC VCB IB VDD VSS
-Xcore D0 D1 D2 D3 D4 D5 D6 D7 D8 VC VCB IB VDD VSS vrp vrn vrp vrn rdac_core
 .ends rdac
