@@ -349,7 +349,7 @@ def buffer(frame, ref, fb, out):
     f.wire("Metal5", out, cap_x - 0.6, cap_y - 0.6, cap_x + CC["w"] + 0.6, cap_y + CC["l"] + 0.6)
     drawing.wires.append(("TopMetal1", z, pya.DBox(*f.rect(cap_x + 0.14, cap_y + 0.14,
                                                           cap_x + CC["w"] - 0.14, cap_y + CC["l"] - 0.14))))
-    f.wire("Metal4", out, cap_x + 30.0, 40.0, CHANNEL["OUT"] + 0.5, 41.0)
+    f.wire("Metal4", out, cap_x + 1.0, 40.0, CHANNEL["OUT"] + 0.5, 41.0)
     rz_x, rz_y = 1.0, 3.0
     f.place(pcell("rppd", w=f"{RZ['w']:g}u", l=f"{RZ['l']:g}u"), rz_x, rz_y)
     low, high = rz_y - 0.28, rz_y + RZ["l"] + 0.28
@@ -359,7 +359,7 @@ def buffer(frame, ref, fb, out):
     f.wire("Metal4", g, rz_x, low - 0.3, CHANNEL["g"] + 0.5, low + 0.3)
     f.stack(z, rz_x + 0.5, high, "Metal2", "Metal5", 1.4)
     f.wire("TopMetal1", z, rz_x - 0.5, 60.0, rz_x + 2.5, high + 0.7)
-    f.wire("TopMetal1", z, rz_x - 0.5, 60.0, cap_x + 12.0, 63.0)
+    f.wire("TopMetal1", z, rz_x - 0.5, 60.0, cap_x + 2.0, 63.0)
 
     # channel
     f.column(t, CHANNEL["t"], 3.7, 10.5)
@@ -393,13 +393,13 @@ def bias(frame):
     f.track("rm", 8.5, 1.0, 42.0)
     f.track("rn", 9.3, 42.0, CHANNEL["REF"] + 0.3)
 
-    # span resistor: rm at its foot, rp at its head
-    rs_x, rs_y = 1.0, 3.0
+    # span resistor: rm at its foot, rp at its head, which stays put whatever its length
+    rs_x, rs_y = 1.0, 52.0 - RS["l"]
     f.place(pcell("rppd", w=f"{RS['w']:g}u", l=f"{RS['l']:g}u"), rs_x, rs_y)
     low, high = rs_y - 0.28, rs_y + RS["l"] + 0.28
     f.wire("Metal1", "rm", rs_x + 0.02, low - 0.15, rs_x + 0.98, low + 0.15)
     f.wire("Metal1", "rp", rs_x + 0.02, high - 0.15, rs_x + 0.98, high + 0.15)
-    f.wire("Metal2", "rm", rs_x + 0.2, low - 0.15, rs_x + 0.8, 8.7)
+    f.wire("Metal2", "rm", rs_x + 0.2, min(low - 0.15, 4.3), rs_x + 0.8, max(low + 0.15, 8.7))
     f.stack("rp", rs_x + 0.5, high, "Metal2", "Metal4")
     f.wire("Metal4", "rp", rs_x, high - 0.3, CHANNEL["REF"] + 0.5, high + 0.3)
 
