@@ -1,7 +1,8 @@
-"""Merge the fingers of each transistor in Magic's extraction of the op-amp core.
+"""Merge the fingers of each transistor in Magic's extraction of a drawn block.
 
 usage: reduce.py EXTRACTED.spice REDUCED.spice
 """
+import os
 import re
 import sys
 
@@ -65,6 +66,63 @@ def reduce(lines):
     return result
 
 
+def schematic_devices(text, cell):
+    """The transistors of cell in a schematic, flattened: {(model, gate, bulk, {drain, source},
+    l): [path]}, with nets named as the extraction names them (x1/n is x1_n, in lower case)."""
+    body = re.sub(r"\n\+", " ", text)
+    cells, name = {}, None
+    for line in body.split("\n"):
+        fields = line.split(";")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            name = fields[1].lower()
+            cells[name] = ([port.lower() for port in fields[2:]], [])
+        elif fields[0].lower() == ".ends":
+            name = None
+        elif name:
+            cells[name][1].append(fields)
+    if cell.lower() not in cells:
+        raise ValueError(f"no subcircuit {cell} in the schematic")
+    found = {}
+
+    def walk(name, path, nets):
+        ports, lines = cells[name]
+        for fields in lines:
+            if not fields[0].upper().startswith("X"):
+                continue
+            words = [word for word in fields[1:] if "=" not in word]
+            kind = words[-1].lower()
+            local = [word.lower() for word in words[:-1]]
+            where = [nets.get(net, "_".join(path + [net])) for net in local]
+            if kind in MOS:
+                d, g, s, b = where
+                params = dict(p.lower().split("=", 1) for p in fields[1:] if "=" in p)
+                key = (kind, g, b, frozenset((d, s)), value(params["l"]))
+                found.setdefault(key, []).append(".".join(path + [fields[0].lower()]))
+            elif kind in cells:
+                walk(kind, path + [fields[0].lower()], dict(zip(cells[kind][0], where)))
+
+    walk(cell.lower(), [], {port: port for port in cells[cell.lower()][0]})
+    return found
+
+
+def named(lines, devices):
+    """Each merged transistor under the schematic path of the one device on its nets, so that
+    a bench's probe such as @n.x1.xbp.xn1.nsg13_hv_nmos[vds] reads the same in both netlists."""
+    out = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].startswith("XR") and len(fields) > 6 and fields[5] in MOS:
+            d, g, s, b, model = (field.lower() for field in fields[1:6])
+            params = dict(p.split("=", 1) for p in fields[6:])
+            paths = devices.get((model, g, b, frozenset((d, s)), value(params["l"])), [])
+            if len(paths) == 1:
+                line = " ".join([paths[0]] + fields[1:]) + "\n"
+        out.append(line)
+    return out
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
@@ -73,6 +131,11 @@ def main():
     if not any(line.startswith(".subckt") for line in lines):
         sys.exit(f"{sys.argv[1]}: no .subckt")
     reduced = reduce(lines)
+    cell = next(line.split()[1] for line in lines if line.startswith(".subckt"))
+    schematic = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "ip", f"{cell}.spice")
+    if os.path.exists(schematic):
+        with open(schematic) as f:
+            reduced = named(reduced, schematic_devices(f.read(), cell))
     with open(sys.argv[2], "w") as f:
         f.write(f"* {sys.argv[2]}: written by layout/reduce.py from {sys.argv[1]}\n")
         f.writelines(reduced)

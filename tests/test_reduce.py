@@ -1,4 +1,4 @@
-"""Short tests of the extracted netlist's finger merge: known sums, orientation, dummies, bad input."""
+"""Short tests of the extracted netlist's finger merge and naming: known sums, orientation, dummies, paths, bad input."""
 import os
 import sys
 
@@ -70,3 +70,40 @@ def test_garbled_value_fails():
 def test_no_transistor_fails():
     with pytest.raises(ValueError):
         reduce.reduce([HEAD, TAIL])
+
+
+SCHEMATIC = """* two levels
+.subckt half IN OUT VSS
+XN1  OUT  IN  VSS  VSS  sg13_hv_nmos w=5u l=2u   ; comment
+XN2  mid  IN  VSS  VSS  sg13_hv_nmos w=5u
++ l=3u
+.ends half
+.subckt core A B OUT VDD VSS
+XH   A OUT VSS half
+XT   OUT B VSS VSS sg13_hv_nmos w=1u l=1u
+XU   OUT B VSS VSS sg13_hv_nmos w=1u l=1u
+.ends core
+"""
+
+
+def test_merged_transistors_take_their_schematic_paths():
+    devices_by_nets = reduce.schematic_devices(SCHEMATIC, "core")
+    lines = reduce.reduce([HEAD,
+                           "X0 OUT A VSS VSS sg13_hv_nmos w=2.5u l=2u\n",
+                           "X1 VSS A OUT VSS sg13_hv_nmos w=2.5u l=2u\n",
+                           "X2 xh_mid A VSS VSS sg13_hv_nmos w=5u l=3u\n",
+                           TAIL])
+    names = [line.split()[0] for line in reduce.named(lines, devices_by_nets) if line[:1].upper() == "X"]
+    assert names == ["xh.xn1", "xh.xn2"]
+
+
+def test_two_schematic_devices_on_the_same_nets_keep_the_plain_name():
+    devices_by_nets = reduce.schematic_devices(SCHEMATIC, "core")
+    lines = reduce.reduce([HEAD, "X0 OUT B VSS VSS sg13_hv_nmos w=2u l=1u\n", TAIL])
+    (line,) = [line for line in reduce.named(lines, devices_by_nets) if line[:1].upper() == "X"]
+    assert line.startswith("XR")
+
+
+def test_cell_missing_from_the_schematic_fails():
+    with pytest.raises(ValueError):
+        reduce.schematic_devices(SCHEMATIC, "opamp")
