@@ -25,7 +25,7 @@ Rd5 d5 0 1k
 Rd6 d6 0 1k
 Rd7 d7 dhi 1k
 Rd8 d8 0 1k
-Xr d0 d1 d2 d3 d4 d5 d6 d7 d8 vc vcb ibr vdd 0 rdac
+Xr d0 d1 d2 d3 d4 d5 d6 d7 d8 vc vcb ibr vdd 0 vrp vrn vrp vrn rdac
 Xa inp out out vc vcb ibo vdd 0 opamp
 Cl out 0 5p
 * a lone 10 kOhm rppd on its own node: its density must read 4kTR (12.9 nV/sqrt(Hz) at 27 C),

@@ -67,14 +67,14 @@ Cw_t1 t1 0 20f
 Cw_t2 t2 0 20f
 
 * LADDER
-Xd d0 d1 d2 d3 d4 d5 d6 d7 d8 vc vcb ib_d vdd 0 rdac
+Xd d0 d1 d2 d3 d4 d5 d6 d7 d8 vc vcb ib_d vdd 0 vrp vrn vrp vrn rdac
 Cw_vc  vc  0 20f   ; estimated wire load, as in the macro
 Cw_vcb vcb 0 20f
 XM1 0 vcb 0 0 sg13_hv_nmos w=4u l=2u ng=1   ; MR1's gate
 XM2 0 vc  0 0 sg13_hv_nmos w=4u l=2u ng=1   ; MR2's gate
 
 .control
-save v(vdd) v(vddd) v(xd.vrp) v(xd.vrn) v(vcb) v(vc) v(absent)
+save v(vdd) v(vddd) v(vrp) v(vrn) v(vcb) v(vc) v(absent)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(s1) v(r1) v(s2) v(r2) v(t1) v(t2)
 tran 10n 60u 0 20n uic
 
@@ -123,8 +123,8 @@ end
 * Time until the rail stays within 1 LSB (span/256) of its final value, the mean of the
 * last 5 us: from the later supply's arrival (settle_us, against the first decision) and
 * from VDD's.
-let vrp = v(xd.vrp)
-let vrn = v(xd.vrn)
+let vrp = v(vrp)
+let vrn = v(vrn)
 meas tran vrp_end avg vrp from=$&t_tail to=$&t_end
 meas tran vrn_end avg vrn from=$&t_tail to=$&t_end
 let lsb = (vrp_end - vrn_end)/256

@@ -4,8 +4,6 @@
 * closes the loop at DC, a huge C injects the test signal, and the loop gain is -V(out)/V(fb).
 * VC carries the op-amp's MR2 gate and VCB its MR1 gate. Xz, closed, takes an AC current into
 * VRP and VRN for the closed-loop output resistance.
-.include ip/rdac.spice
-
 Vdd  vdd 0 {vdd}
 * 10 uA sunk out of each IB, with 100 MOhm of source resistance and 1 k in series
 Ip   ibp_s 0 10u
@@ -46,7 +44,7 @@ Rb7 b7s b7 1k
 Rb8 b8 0 1k
 
 * --- VRP loop open
-Xp b0 b1 b2 b3 b4 b5 b6 b7 b8 vcp vcbp ibp vdd 0 vrpp vrnp fbpp vrnp rdac_core
+Xp b0 b1 b2 b3 b4 b5 b6 b7 b8 vcp vcbp ibp vdd 0 vrpp vrnp fbpp vrnp rdac
 XMLp1 gl1 vcbp 0 0 sg13_hv_nmos w=4u l=4u ng=1      ; MR1's gate load
 XMLp2 gl2 vcp  0 0 sg13_hv_nmos w=4u l=4u ng=1      ; MR2's gate load
 Vgl1 gl1 0 0.08
@@ -56,7 +54,7 @@ Cbp  injp fbpp 1
 Vacp injp 0 dc 0 ac 1
 
 * --- VRN loop open
-Xn b0 b1 b2 b3 b4 b5 b6 b7 b8 vcn vcbn ibn vdd 0 vrpn vrnn vrpn fbnn rdac_core
+Xn b0 b1 b2 b3 b4 b5 b6 b7 b8 vcn vcbn ibn vdd 0 vrpn vrnn vrpn fbnn rdac
 XMLn1 gn1 vcbn 0 0 sg13_hv_nmos w=4u l=4u ng=1      ; MR1's gate load
 XMLn2 gn2 vcn  0 0 sg13_hv_nmos w=4u l=4u ng=1      ; MR2's gate load
 Vgn1 gn1 0 0.08
@@ -66,7 +64,7 @@ Cbn  injn fbnn 1
 Vacn injn 0 dc 0 ac 1
 
 * --- both loops closed: output resistance
-Xz b0 b1 b2 b3 b4 b5 b6 b7 b8 vcz vcbz ibz vdd 0 vrpz vrnz vrpz vrnz rdac_core
+Xz b0 b1 b2 b3 b4 b5 b6 b7 b8 vcz vcbz ibz vdd 0 vrpz vrnz vrpz vrnz rdac
 XMLz1 gz1 vcbz 0 0 sg13_hv_nmos w=4u l=4u ng=1      ; MR1's gate load
 XMLz2 gz2 vcz  0 0 sg13_hv_nmos w=4u l=4u ng=1      ; MR2's gate load
 Vgz1 gz1 0 0.08

@@ -1,8 +1,6 @@
 * rdacop: saturation margin of the rdac's reference path at codes 0, 128 and 255
 * Margin is Vds - Vdsat (magnitudes for PMOS) from an operating point, over the bias copies,
 * the replicas and every device of both reference buffers; margin_mv is the smallest.
-.include ip/rdac.spice
-
 Vdd  vdd 0 {vdd}
 * 10 uA sunk out of IB, with 100 MOhm of source resistance and 1 k in series
 Ib   ib_s 0 10u
@@ -14,7 +12,7 @@ Vd7 b7s 0 0
 Rb0 b0s b0 1k
 Rb7 b7s b7 1k
 Rb8 b8 0 1k
-X1 b0 b0 b0 b0 b0 b0 b0 b7 b8 vc vcb ib vdd 0 rdac
+X1 b0 b0 b0 b0 b0 b0 b0 b7 b8 vc vcb ib vdd 0 vrp vrn vrp vrn rdac
 XMl1 gl1 vcb 0 0 sg13_hv_nmos w=4u l=4u ng=1      ; MR1's gate load
 XMl2 gl2 vc  0 0 sg13_hv_nmos w=4u l=4u ng=1      ; MR2's gate load
 Vgl1 gl1 0 0.15
@@ -39,14 +37,14 @@ foreach code 0 128 255
 
   * bias copies and replicas
   foreach dev xpb xprp xprn xpnb
-    let m = abs(@n.x1.xcore.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.x1.xcore.{$dev}.nsg13_hv_pmos[vdss])
+    let m = abs(@n.x1.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.x1.{$dev}.nsg13_hv_pmos[vdss])
     if m < worst
       let worst = m
       set where = "{$dev} at code $code"
     end
   end
   foreach dev xnb xmrp xmrn
-    let m = @n.x1.xcore.{$dev}.nsg13_hv_nmos[vds] - @n.x1.xcore.{$dev}.nsg13_hv_nmos[vdss]
+    let m = @n.x1.{$dev}.nsg13_hv_nmos[vds] - @n.x1.{$dev}.nsg13_hv_nmos[vdss]
     if m < worst
       let worst = m
       set where = "{$dev} at code $code"
@@ -56,14 +54,14 @@ foreach code 0 128 255
   * reference buffers
   foreach buf xbp xbn
     foreach dev xnt xn1 xn2 xno
-      let m = @n.x1.xcore.{$buf}.{$dev}.nsg13_hv_nmos[vds] - @n.x1.xcore.{$buf}.{$dev}.nsg13_hv_nmos[vdss]
+      let m = @n.x1.{$buf}.{$dev}.nsg13_hv_nmos[vds] - @n.x1.{$buf}.{$dev}.nsg13_hv_nmos[vdss]
       if m < worst
         let worst = m
         set where = "{$buf}.{$dev} at code $code"
       end
     end
     foreach dev xp3 xp4 xpo
-      let m = abs(@n.x1.xcore.{$buf}.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.x1.xcore.{$buf}.{$dev}.nsg13_hv_pmos[vdss])
+      let m = abs(@n.x1.{$buf}.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.x1.{$buf}.{$dev}.nsg13_hv_pmos[vdss])
       if m < worst
         let worst = m
         set where = "{$buf}.{$dev} at code $code"

@@ -51,7 +51,7 @@ XL5 a5 d5 vdd vddd 0 absent lsup
 XL6 a6 d6 vdd vddd 0 absent lsup
 XL7 a7 d7 vdd vddd 0 absent lsup1
 XL8 a8 d8 vdd vddd 0 absent lsup
-Xr d0 d1 d2 d3 d4 d5 d6 d7 d8 vc vcb ibr vdd 0 rdac
+Xr d0 d1 d2 d3 d4 d5 d6 d7 d8 vc vcb ibr vdd 0 vrp vrn vrp vrn rdac
 Cw_vc  vc  0 20f   ; estimated wire load, as in the macro
 Cw_vcb vcb 0 20f   ; estimated wire load, as in the macro
 Xa inp out out vc vcb ibo vdd 0 opamp
@@ -62,10 +62,10 @@ Cl out 0 5p
 * ladder near their values (benches/rdac_ladder.inc). From the all-zero guess every leg switch is off and the ladder
 * floats (a singular matrix at ss, 3.0 V, -40 C). KLU refuses a .nodeset on the ladder's
 * nodes, so this deck keeps the default solver (doc/failures.md, 27).
-.nodeset v(xr.xcore.xw0.db)={vdd} v(xr.xcore.xw1.db)={vdd} v(xr.xcore.xw2.db)={vdd}
-+ v(xr.xcore.xw3.db)={vdd} v(xr.xcore.xw4.db)={vdd} v(xr.xcore.xw5.db)={vdd}
-+ v(xr.xcore.xw6.db)={vdd} v(xr.xcore.xw7.db)={vdd} v(xr.xcore.xw8.db)={vdd}
-+ v(xr.xcore.xwt.db)={vdd} v(xr.vrp)=1.55 v(xr.vrn)=1.37
+.nodeset v(xr.xw0.db)={vdd} v(xr.xw1.db)={vdd} v(xr.xw2.db)={vdd}
++ v(xr.xw3.db)={vdd} v(xr.xw4.db)={vdd} v(xr.xw5.db)={vdd}
++ v(xr.xw6.db)={vdd} v(xr.xw7.db)={vdd} v(xr.xw8.db)={vdd}
++ v(xr.xwt.db)={vdd} v(vrp)=1.55 v(vrn)=1.37
 + v(xl0.xc.qb)={vdd} v(xl1.xc.qb)={vdd} v(xl2.xc.qb)={vdd} v(xl3.xc.qb)={vdd}
 + v(xl4.xc.qb)={vdd} v(xl5.xc.qb)={vdd} v(xl6.xc.qb)={vdd} v(xl7.xc.qb)={vdd} v(xl8.xc.qb)={vdd}
 + v(xl0.xc.ab)={vddd} v(xl1.xc.ab)={vddd} v(xl2.xc.ab)={vddd} v(xl3.xc.ab)={vddd}

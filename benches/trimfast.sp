@@ -34,7 +34,7 @@ Rd5 d5s d5 1k
 Rd6 d6s d6 1k
 Rd7 d7s d7 1k
 Rd8 d8s d8 1k
-Xr d0 d1 d2 d3 d4 d5 d6 d7 d8 vc vcb ibr vdd 0 rdac
+Xr d0 d1 d2 d3 d4 d5 d6 d7 d8 vc vcb ibr vdd 0 vrp vrn vrp vrn rdac
 Cw_vc  vc  0 20f   ; estimated wire load, as in the macro
 Cw_vcb vcb 0 20f   ; estimated wire load, as in the macro
 Xa inp out out vc vcb ibo vdd 0 opamp
@@ -42,10 +42,10 @@ Cl out 0 5p
 
 * the first point from the state that the bits set: each leg switch's local inverter high and
 * the references near their values; from the all-zero guess the ladder floats
-.nodeset v(xr.xcore.xw0.db)={vdd} v(xr.xcore.xw1.db)={vdd} v(xr.xcore.xw2.db)={vdd}
-+ v(xr.xcore.xw3.db)={vdd} v(xr.xcore.xw4.db)={vdd} v(xr.xcore.xw5.db)={vdd}
-+ v(xr.xcore.xw6.db)={vdd} v(xr.xcore.xw7.db)={vdd} v(xr.xcore.xw8.db)={vdd}
-+ v(xr.xcore.xwt.db)={vdd} v(xr.vrp)=1.55 v(xr.vrn)=1.37
+.nodeset v(xr.xw0.db)={vdd} v(xr.xw1.db)={vdd} v(xr.xw2.db)={vdd}
++ v(xr.xw3.db)={vdd} v(xr.xw4.db)={vdd} v(xr.xw5.db)={vdd}
++ v(xr.xw6.db)={vdd} v(xr.xw7.db)={vdd} v(xr.xw8.db)={vdd}
++ v(xr.xwt.db)={vdd} v(vrp)=1.55 v(vrn)=1.37
 
 .control
 save v(out) v(inp) v(vc) v(vcb) v(code)

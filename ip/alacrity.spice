@@ -10,7 +10,7 @@ Cw_abs absent VSS 50f  $ estimated wire load: ABSENT along the 24 shifters
 
 * --- amplifier 1 -------------------------------------------------------------------
 XA1 ainp1 ainn1 aout1 vc1 vcb1 ib_a1 VDD VSS opamp
-XD1 d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 d1_7 d1_8 vc1 vcb1 ib_d1 VDD VSS rdac
+XD1 d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 d1_7 d1_8 vc1 vcb1 ib_d1 VDD VSS vrp1 vrn1 vrp1 vrn1 rdac
 XS1 ainp1 ainn1 aout1 INP INN OUT VCM sense sig1h rst1h trk1h VDD VSS ppswitch
 XL_sig1 SIG1 sig1h VDD VDDD VSS absent lsup1
 XL_rst1 RST1 rst1h VDD VDDD VSS absent lsup
@@ -31,7 +31,7 @@ Cw_in1  ainn1 VSS 10f $ estimated wire load
 
 * --- amplifier 2 -------------------------------------------------------------------
 XA2 ainp2 ainn2 aout2 vc2 vcb2 ib_a2 VDD VSS opamp
-XD2 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d2_8 vc2 vcb2 ib_d2 VDD VSS rdac
+XD2 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d2_8 vc2 vcb2 ib_d2 VDD VSS vrp2 vrn2 vrp2 vrn2 rdac
 XS2 ainp2 ainn2 aout2 INP INN OUT VCM sense sig2h rst2h trk2h VDD VSS ppswitch
 XL_sig2 SIG2 sig2h VDD VDDD VSS absent lsup
 XL_rst2 RST2 rst2h VDD VDDD VSS absent lsup1
