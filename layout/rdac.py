@@ -230,17 +230,17 @@ def switch_row(side):
         row.device("nmosHV", SW_N["w"], SW_N["l"], SW_N["ng"], x - 1.81, 2.0,
                    ["VRN", s_name, "VRN", s_name, "VRN"], db)
         row.track(s_name, 3.0, x - 2.3, x + 2.3)
-        row.track("VRN", 5.5, x - 2.3, x + 2.3)
+        row.track("VRN", 5.5, x - 2.6, x + 2.3, 1.2)
         row.track(db, 7.5, x - 1.81, x + 5.9, 0.3)
-        row.stack("VRN", x - 1.66, 5.5, "Metal2", "Metal5")
+        row.stack("VRN", x - 1.66, 5.5, "Metal2", "Metal5", 1.4)
         row.device("pmosHV", SW_P["w"], SW_P["l"], SW_P["ng"], x - 3.47, 10.0,
                    ["VRP" if i % 2 == 0 else s_name for i in range(9)], db)
         row.track(s_name, 12.0, x - 3.47, x + 3.47)
-        row.track("VRP", 15.0, x - 3.47, x + 3.47)
-        row.track("VRP", 18.0, x - 3.47, x + 3.47)
+        row.track("VRP", 15.0, x - 3.47, x + 3.47, 1.2)
+        row.track("VRP", 18.0, x - 3.47, x + 3.47, 1.2)
         row.track(db, 20.5, x - 3.47, x + 5.9, 0.3)
-        row.stack("VRP", x - 1.66, 15.0, "Metal2", "TopMetal1")
-        row.stack("VRP", x + 1.66, 18.0, "Metal2", "TopMetal1")
+        row.stack("VRP", x - 1.66, 15.0, "Metal2", "TopMetal1", 1.4)
+        row.stack("VRP", x + 1.66, 18.0, "Metal2", "TopMetal1", 1.4)
         row.column(s_name, x, 2.8, 12.3, 0.6)
 
         # inverter: XNI on the substrate, XPI on the VDD well, gates facing each other
