@@ -34,10 +34,10 @@ Rsig2 sig2_s sig2 100
 * SIGNAL PATH
 Xbias ibias ib_a1 ib_a2 ib_cmp ib_d1 ib_d2 vdd 0 bias
 XA1 ainp1 ainn1 aout1 vc1 vcb1 ib_a1 vdd 0 opamp
-XD1 lo lo lo lo lo lo lo hi lo vc1 vcb1 ib_d1 vdd 0 rdac
+XD1 lo lo lo lo lo lo lo hi lo vc1 vcb1 ib_d1 vdd 0 vrp1 vrn1 vrp1 vrn1 rdac
 XS1 ainp1 ainn1 aout1 inp inn out vcm sense sig1 lo lo vdd 0 ppswitch
 XA2 ainp2 ainn2 aout2 vc2 vcb2 ib_a2 vdd 0 opamp
-XD2 lo lo lo lo lo lo lo hi lo vc2 vcb2 ib_d2 vdd 0 rdac
+XD2 lo lo lo lo lo lo lo hi lo vc2 vcb2 ib_d2 vdd 0 vrp2 vrn2 vrp2 vrn2 rdac
 XS2 ainp2 ainn2 aout2 inp inn out vcm sense sig2 lo lo vdd 0 ppswitch
 XC sense vcm ib_cmp cmp vdd vddd 0 comparator
 X_cmpbuf cmp_d cmp vddd 0 sg13g2_buf_1
