@@ -21,8 +21,8 @@ Bd8 b8 0 V = v(vdd)*(floor(v(code)/256) - 2*floor(v(code)/512))
 
 * the buffers' feedback pins on their outputs, as at the level above
 X1 b0 b1 b2 b3 b4 b5 b6 b7 b8 vc vcb ib vdd 0 vrp vrn vrp vrn rdac
-XMl1 gl1 vcb 0 0 sg13_hv_nmos w=4u l=4u ng=1      ; MR1's gate load
-XMl2 gl2 vc  0 0 sg13_hv_nmos w=4u l=4u ng=1      ; MR2's gate load
+XMl1 gl1 vcb 0 0 sg13_hv_nmos w=12u l=12u ng=1    ; MR1's gate load
+XMl2 gl2 vc  0 0 sg13_hv_nmos w=12u l=12u ng=1    ; MR2's gate load
 Vgl1 gl1 0 0.08
 Vgl2 gl2 0 0.08
 
