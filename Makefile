@@ -39,7 +39,7 @@ sim: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner typical --out build/sim-$(BENCH)
 
 # The drawn blocks, each from its own script in layout/ on the kit's PCells
-BLOCKS := opamp
+BLOCKS := opamp ppswitch
 gds:
 	@mkdir -p build/layout
 	for block in $(BLOCKS); do $(PYTHON_EXE) layout/$$block.py build/layout/$$block.gds || exit 1; done

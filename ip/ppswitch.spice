@@ -118,13 +118,4 @@ XTnh_p AINN hndb cnb VDD sg13_hv_pmos w=4u l=0.45u
 XTth_n AOUT hnd  cnt VSS sg13_hv_nmos w=2u l=0.45u
 XTth_p AOUT hndb cnt VDD sg13_hv_pmos w=4u l=0.45u
 
-* --- estimated wire loads --------------------------------------------------------------------
-Cw_out  OUT   VSS 30f   $ estimated wire load: output bus to the pad side
-Cw_aout AOUT  VSS 20f   $ estimated wire load: op-amp output to the gates
-Cw_sen  SENSE VSS 15f   $ estimated wire load: run to the comparator
-Cw_og   og    VSS 10f   $ estimated wire load
-Cw_ogb  ogb   VSS 10f   $ estimated wire load
-Cw_cpb  cpb   VSS 5f    $ estimated wire load
-Cw_cnb  cnb   VSS 5f    $ estimated wire load
-Cw_cnt  cnt   VSS 5f    $ estimated wire load
 .ends ppswitch
