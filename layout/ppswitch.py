@@ -19,7 +19,7 @@ OUTPUT_P = (160.0, 32)          # XTo_p
 CAP = 14.0                      # XCp, XCn: side of the square cmim
 FINGER = 4.0                    # longest finger of the small devices
 
-# ROW: each entry is one NMOS above the VSS rail and one PMOS at the same x, each given as
+# ROW: each entry is an NMOS in the lower row and a PMOS above it at the same x, each given as
 # (width, source, drain, gate); "|net" is an M3 column in the gap after the entry
 ROW = [
     "|SIG", "|RST", "|TRACK",
