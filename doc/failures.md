@@ -501,3 +501,52 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   n-well tap, once the pair rows grew to 55 um.
 - Cause: the pair's well was tapped only by its ring.
 - Fix: an n-tap strip across the well between pair rows, joined to the ring at both ends.
+
+## 43. Comparator delay doubled once drawn (comparator layout)
+- Seen: the first drawing gave 0.293 us of delay at 10 mV overdrive at typical against
+  0.132 us on the schematic (comparator_delay bench).
+- Cause: Metal2 tracks ran across the whole cell and loaded S1 with about 55 fF and X2 with
+  about 42 fF; the S1 and X2 gate tracks and columns ran side by side, 4.2 fF of coupling
+  that the second stage multiplies as a Miller capacitance.
+- Fix: each track runs only from its column to the farthest strip it serves, signal columns
+  are 0.6 um wide, the VSS column runs between S1 and X2 and their gate tracks sit 1.6 um
+  apart (1.5 fF). 0.172 us at typical, 0.198 us at fast_hot.
+
+## 44. Overlapping vias on the comparator's Z route (comparator layout)
+- Seen: KLayout V1.a, V1.b and M2.c1 at one place.
+- Cause: the Metal2 route of Z crossed the Metal1 of the thin-oxide gate row, and a landing
+  pad on Z added a second overlap, so two vias were drawn over each other.
+- Fix: the pad went, the gate row moved up 0.5 um, and the script stops if the route could
+  overlap it again.
+
+## 45. The rdac buffers' loops could not be opened on the drawn cell (rdacloop)
+- Seen: rdacloop simulated the schematic rdac_core from its own include; with the feedback tie
+  drawn inside the cell, the extracted rdac had no input to break.
+- Fix: the drawn cell takes the core's pins (VRP, VRN, FBP, FBN); ip/alacrity.spice and the
+  decks tie FBP to VRP and FBN to VRN, and rdacloop opens them on the extracted cell.
+
+## 46. rdac faults that no longer reached the simulated netlist (planted faults)
+- Seen: once the rdac was extracted, the patches of ip/rdac.spice alone (buffer capacitor,
+  span resistor) changed nothing that the benches simulate, and the span patch no longer
+  applied (its context held a removed wire-load line).
+- Fix: both patches change the schematic and the layout alike and the faults build with
+  `make layout`.
+
+## 47. rdacop's device probes unresolved on the extracted rdac (layout/reduce.py)
+- Seen: rdacop reads Vds - Vdsat of named devices; the merged transistors of the extraction
+  were numbered XR n.
+- Fix: reduce.py names each merged transistor after its schematic device where nets, model and
+  length single it out.
+
+## 48. Single-cut vias on the rdac's reference rails (rdac layout)
+- Seen: by estimate from sheet and cut resistance, each leg switch saw about 27 Ohm on VRN and
+  15 Ohm on VRP, against the 67 Ohm by which each link is lengthened to match a switch.
+- Fix: 3 x 3 via arrays to every switch, about 4 and 3 Ohm.
+
+## 49. Rule failures of the first drawings (rdac and ppswitch layouts)
+- Seen, rdac: NW.e1 (tap 0.60 um from the well edge, rule 0.62), TGO.a at the row ends, V2.a
+  (offset cut grids under one pad), TM1.a (a 1.4 um TopMetal1 riser, rule 1.64), Pin.e (VC pin
+  on a 0.3 um head), V1.b, and V2/V3/V4.b1 on 4 x 4 via arrays. ppswitch: V4.b1, 34 times, on
+  the 4 x 4 Via4 arrays under each capacitor's bottom plate.
+- Fix: each moved or resized in the scripts; the capacitor straps are 1.2 um tall (4 x 3
+  arrays).
