@@ -1,4 +1,5 @@
-"""Merge the fingers of each transistor in Magic's extraction of a drawn block.
+"""Merge the fingers of each transistor in Magic's extraction of a drawn block, and its small
+coupling capacitors into ground capacitors.
 
 usage: reduce.py EXTRACTED.spice REDUCED.spice
 """
@@ -66,6 +67,47 @@ def reduce(lines):
     return result
 
 
+# couplings under this go to ground at both ends
+COUPLING_FLOOR = 1e-15
+GROUND = ("VSS", "0")
+
+
+def capacitors(lines, floor=COUPLING_FLOOR):
+    """Capacitors on the same pair of nets summed into one, and coupling capacitors under floor
+    moved to ground at both ends. Each capacitor is a matrix stamp in every Newton iteration:
+    the four drawn blocks carried about 1000 each, two thirds of them couplings under 1 fF that
+    sum to under 2 % of the capacitance, and they made a whole-circuit run a third slower.
+    Every node keeps its total capacitance."""
+    out, total = [], {}
+    for line in lines:
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("C") or len(fields) != 4:
+            out.append(line)
+            continue
+        a, b, c = fields[1], fields[2], value(fields[3])
+        a, b = (GROUND[0] if a in GROUND else a), (GROUND[0] if b in GROUND else b)
+        if a == b:
+            continue
+        if GROUND[0] not in (a, b) and c < floor:
+            pairs = [(a, GROUND[0]), (b, GROUND[0])]
+        else:
+            pairs = [(a, b)]
+        for pair in pairs:
+            key = tuple(sorted(pair))
+            if key not in total:
+                total[key] = 0.0
+                out.append(key)
+            total[key] += c
+    result, n = [], 0
+    for item in out:
+        if isinstance(item, tuple):
+            result.append(f"C{n} {item[0]} {item[1]} {total[item]:.6g}\n")
+            n += 1
+        else:
+            result.append(item)
+    return result
+
+
 def schematic_devices(text, cell):
     """The transistors of cell in a schematic, flattened: {(model, gate, bulk, {drain, source},
     l): [path]}, with nets named as the extraction names them (x1/n is x1_n, in lower case)."""
@@ -130,7 +172,7 @@ def main():
         lines = f.readlines()
     if not any(line.startswith(".subckt") for line in lines):
         sys.exit(f"{sys.argv[1]}: no .subckt")
-    reduced = reduce(lines)
+    reduced = capacitors(reduce(lines))
     cell = next(line.split()[1] for line in lines if line.startswith(".subckt"))
     schematic = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "ip", f"{cell}.spice")
     if os.path.exists(schematic):

@@ -65,10 +65,57 @@ def cpu_seconds():
 RUN_TIMES = {}  # CPU seconds of each deck run by this process
 
 
+def flat_nets(netlist):
+    """{cell: its nets} for each subcircuit of the netlist that holds no instance of another
+    subcircuit (an extraction, flat, where the schematic's x1/n is the net x1_n)."""
+    with open(netlist) as handle:
+        text = re.sub(r"\n\+", " ", handle.read())
+    bodies, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1].lower()
+            bodies[name] = [[w.lower() for w in words[2:]]]
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name:
+            bodies[name].append([w.lower() for w in words if "=" not in w])
+    cells = {}
+    for name, (ports, *lines) in bodies.items():
+        if any(words[0][0] == "x" and words[-1] in bodies for words in lines):
+            continue
+        cells[name] = set(ports).union(*(words[1:] for words in lines))
+    return cells
+
+
+def flattened(lines, cells):
+    """The deck's probes of nets inside an extracted cell, as the extraction names them: with
+    instance xr of an extracted rdac, v(xr.xw0.db) becomes v(xr.xw0_db). signoff renames them
+    so in its own runs; these decks run without it."""
+    instances = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            nodes = [w for w in words[1:] if "=" not in w]
+            if nodes:
+                instances[words[0].lower()] = nodes[-1].lower()
+
+    def rename(match):
+        parts = match.group(1).lower().split(".")
+        nets = cells.get(instances.get(parts[0], ""), set())
+        if len(parts) > 2 and "_".join(parts[1:]) in nets:
+            return f"v({parts[0]}.{'_'.join(parts[1:])})"
+        return match.group(0)
+
+    return [re.sub(r"v\(([^()\s]+)\)", rename, line, flags=re.IGNORECASE) for line in lines]
+
+
 def run_deck(bench, folder):
     """Run benches/BENCH.sp with signoff's header and netlist in folder; returns its output."""
     os.makedirs(folder, exist_ok=True)
-    body = expand(f"benches/{bench}.sp")
+    body = flattened(expand(f"benches/{bench}.sp"), flat_nets(os.environ["SIGNOFF_NETLIST"]))
     deck = [body[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     for line in body[1:]:
         if COSIM in line:

@@ -107,3 +107,35 @@ def test_two_schematic_devices_on_the_same_nets_keep_the_plain_name():
 def test_cell_missing_from_the_schematic_fails():
     with pytest.raises(ValueError):
         reduce.schematic_devices(SCHEMATIC, "opamp")
+
+
+def caps(lines):
+    return {tuple(sorted(line.split()[1:3])): reduce.value(line.split()[3])
+            for line in lines if line.startswith("C")}
+
+
+def test_small_couplings_go_to_ground_at_both_ends_and_pairs_add():
+    lines = [HEAD,
+             "C1 A VSS 2e-15\n",
+             "C2 B A 0.4e-15\n",            # under the floor: to ground at A and at B
+             "C3 OUT A 3e-15\n",            # kept as a coupling
+             "C4 A OUT 1e-15\n",            # the same pair in the other order adds to it
+             "C5 VSS B 0.5e-15\n",
+             "C6 B B 9e-15\n",              # on one net: nothing
+             ".ends core\n"]
+    got = caps(reduce.capacitors(lines))
+    assert got == {("A", "VSS"): pytest.approx(2.4e-15), ("B", "VSS"): pytest.approx(0.9e-15),
+                   ("A", "OUT"): pytest.approx(4e-15)}
+
+
+def test_a_node_keeps_its_total_capacitance():
+    lines = [HEAD, "C1 A B 0.3e-15\n", "C2 A OUT 0.2e-15\n", "C3 A 0 5e-15\n", ".ends core\n"]
+    got = caps(reduce.capacitors(lines))
+    assert got[("A", "VSS")] == pytest.approx(5.5e-15)
+    assert got[("B", "VSS")] == pytest.approx(0.3e-15)
+    assert got[("OUT", "VSS")] == pytest.approx(0.2e-15)
+
+
+def test_garbled_capacitor_value_fails():
+    with pytest.raises(ValueError):
+        reduce.capacitors([HEAD, "C1 A B 3x\n", ".ends core\n"])
