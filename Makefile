@@ -184,11 +184,13 @@ logic:
 	iverilog -g2012 -Wall -o build/logic/logic.vvp $(LOGIC_SOURCES)
 	vvp -n build/logic/logic.vvp +params=tests/cases/logic_params.txt
 
-# The datasheet's plots (doc/*.png but the model's and the layout's) from the outputs of the
-# last `make test` in build/signoff/alacrity, with the noise bench run here (it has no row).
+# The datasheet's plots (doc/*.png but the model's) from the outputs of the last `make test` in
+# build/signoff/alacrity, and the drawn blocks from build/layout.
 datasheet: deps rtl layout
-	$(SIGNOFF) sim $(CONFIG) noise --corner typical --out build/noise
-	$(PYTHON) doc/plots.py build/signoff/alacrity build/noise
+	$(PYTHON) doc/plots.py build/signoff/alacrity
+	for block in $(BLOCKS); do \
+	  $(PYTHON_EXE) layout/plot.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 clean:
 	rm -rf build
