@@ -9,6 +9,11 @@
 * macro's level shifters. The comparator output is loaded by a kit stdcell input, as the
 * controller's input pin would load it.
 
+* The whole-circuit decks take reltol 2e-4 over the sign-off's 1e-4: a fifth fewer Newton
+* iterations, and the cal bench's offsets and codes at typical agreed with 1e-4 within 1 nV and
+* to the code in both draws (doc/failures.md, 50).
+.options reltol=2e-4
+
 * the macro; signoff supplies its leaf cells
 .include ip/alacrity.spice
 

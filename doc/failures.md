@@ -550,3 +550,25 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   the 4 x 4 Via4 arrays under each capacitor's bottom plate.
 - Fix: each moved or resized in the scripts; the capacitor straps are 1.2 um tall (4 x 3
   arrays).
+
+## 50. CI over its CPU figure with four drawn blocks (sign-off run time)
+- Seen: the `.ci/run` of 4c952f8 (all four blocks drawn and extracted) passed in 30.2 min on 8
+  cores with 118.5 CPU-minutes (user 7048 s, system 63 s), over the 115 held for it.
+- Cause, as far as measured: whole-circuit runs are about 102 of those minutes (cal six runs,
+  exchange six, thdrun three, model twelve with the planted fault's reruns). A whole-circuit
+  run spends 80 % of its time loading devices, at 3.6 Newton iterations a time point, and the
+  extraction's capacitors had first made each run a third slower (cal at typical, first 60 us:
+  64.1 s against 47.8 s with no parasitic capacitors).
+- Attempts before that run, all kept: the loop bench on the analog path with its role pins as
+  sources (benches/signalpath.inc), 15.3 to 0.7 min in all; the thd bench the same way from its
+  operating point, 4.5 to 2.9 min; the exchange bench ends after the third exchange (375 us
+  against 495), the cal bench reads amp 2 in the first clocks of phase 4 (395 us against 490)
+  and the power bench reads phase 1 (130 us against 250); layout/reduce.py moves coupling
+  capacitors under 1 fF to ground at both ends (64.1 to 47.2 s on the 60 us case).
+- Not kept: a larger time-step limit (500 ns and 1 us against 200 ns, 1 to 3 % fewer points:
+  the points sit at the clock edges); method=trap (a fifth fewer iterations, but gear is what
+  cured the kit's "timestep too small" stops).
+- Fix: reltol 2e-4 in the whole-circuit decks (benches/harness.inc), a fifth fewer
+  iterations on the 60 us case (11557 to 9214). The cal bench at typical with both draws gave
+  the same codes and offsets within 1 nV of the 1e-4 run of 4c952f8's CI; the dips moved by
+  0.04 mV in peak.
