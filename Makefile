@@ -38,11 +38,18 @@ cal: deps rtl layout
 sim: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner typical --out build/sim-$(BENCH)
 
-# The drawn blocks, each from its own script in layout/ on the kit's PCells
+# The drawn blocks, each from its own script in layout/ on the kit's PCells. The kit's PCell
+# library writes each of its modules, preprocessed, under a fixed name in the temp folder, loads
+# it and deletes it, so two drawings at once (the sign-off builds its planted faults side by
+# side) can delete each other's file: each drawing gets a temp folder of its own.
 BLOCKS := opamp comparator rdac ppswitch
 gds:
 	@mkdir -p build/layout
-	for block in $(BLOCKS); do $(PYTHON_EXE) layout/$$block.py build/layout/$$block.gds || exit 1; done
+	for block in $(BLOCKS); do \
+	  scratch=$$(mktemp -d) || exit 1; \
+	  TMPDIR=$$scratch $(PYTHON_EXE) layout/$$block.py build/layout/$$block.gds; status=$$?; \
+	  rm -rf $$scratch; test $$status -eq 0 || exit 1; \
+	done
 
 # Magic's extraction of each drawn block (signoff extract, layout/extract.toml), and that
 # netlist with each transistor's fingers merged, which every bench simulates

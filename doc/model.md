@@ -35,9 +35,9 @@ the runs named beside it.
 
 The SAR decision therefore flips where the nulled amp's offset equals the comparator's offset
 divided by the gain G that the amp reaches by the read, G = A (1 - e^(-t/tau)) + A/(1 + A)
-e^(-t/tau) with t = 7.5 us less the comparator's delay. G is 510 at typical, 540 at slow_cold
-and 456 at fast_hot, so the comparator's offset enters the residual divided by about 500. We
-call that quotient the comparator term.
+e^(-t/tau) with t = 7.5 us less the comparator's delay. G is 633 at typical, 887 at slow_cold
+and 492 at fast_hot (the parameters below), so the comparator's offset enters the residual
+divided by 500 or more. We call that quotient the comparator term.
 
 ### Decision noise
 
@@ -51,11 +51,13 @@ code. It is an estimate from .noise, since ngspice has no periodic noise analysi
 
 | Corner | Window t | Decision noise (rms, at the input) |
 |---|---|---|
-| typical | 7.369 us | 21.8 uV |
-| slow_cold | 7.377 us | 18.9 uV |
-| fast_hot | 7.349 us | 26.1 uV |
+| typical | 7.330 us | 10.4 uV |
+| slow_cold | 7.340 us | 9.1 uV |
+| fast_hot | 7.306 us | 12.4 uV |
 
-These are from `make model-blocks` (model/blocks.py, no mismatch). The comparator's own noise
+These are from `make model-blocks` of revision 4c952f8 (model/blocks.py, no mismatch, the four
+drawn blocks extracted). With the earlier 20u/2u input pair they were 21.8, 18.9 and 26.1 uV;
+the 60u/6u pair cut the flicker part (doc/failures.md, 41). The comparator's own noise
 enters divided by G and is left out. The model bench runs with the term at zero, because the
 transistor transient it is compared with carries no device noise.
 
@@ -185,30 +187,26 @@ faulted copy.
 `make model-blocks` runs `signoff sim model/records.toml model_blocks` at the three corners.
 Its command bench (model/blocks.py) runs the trimfast, openloop, comparator and noise decks
 through the sign-off's header and netlist, as model/agreement.py does, without mismatch and with
-the extracted op-amp core. It writes each corner's parameter file with zero mid-code offsets and
-no anchors, and each record sets its own offsets. The figures below are from the run of the
-records that follow; they equal those of the revision before, whose blocks did not change.
-These records and the gains G above were run before the op-amp's compensation changed
-(doc/failures.md, 35: Miller capacitor 1.02 pF, nulling resistor 3.7 k), which raised the
-UGB to 12.8, 14.0 and 11.3 MHz and the model bench's integration gain (2 pi UGB times 7.5 us)
-to 524 to 655 (the `.ci/run` of 1c16075); the records were not rerun after it.
+the four drawn blocks extracted. It writes each corner's parameter file with zero mid-code
+offsets and no anchors, and each record sets its own offsets. The figures below are from that
+run of revision 4c952f8, which the 1000-draw record below uses.
 
 | Parameter | Bench | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Open-loop gain A (10 Hz) | openloop | 90.28 dB | 89.68 dB | 90.00 dB |
-| UGB | openloop | 11.08 MHz | 11.72 MHz | 9.93 MHz |
-| Comparator offset | comparator | +0.007 mV | -0.004 mV | +0.056 mV |
-| Comparator delay (10 mV overdrive) | comparator | 131 ns | 123 ns | 151 ns |
-| Trim at code 0, D8 = 0 | trimfast | -24.10 mV | -24.81 mV | -23.82 mV |
-| Trim at code 255, D8 = 1 | trimfast | +19.25 mV | +19.40 mV | +19.56 mV |
-| LSB, smallest to largest | trimfast | 135.3 to 216.4 uV | 135.1 to 224.5 uV | 138.2 to 213.0 uV |
-| D8 step over the local LSB | trimfast | 0.497 to 0.503 | 0.498 to 0.503 | 0.496 to 0.508 |
+| Open-loop gain A (10 Hz) | openloop | 90.56 dB | 90.00 dB | 90.32 dB |
+| UGB | openloop | 13.85 MHz | 19.50 MHz | 10.78 MHz |
+| Comparator offset | comparator | +0.018 mV | +0.008 mV | +0.065 mV |
+| Comparator delay (10 mV overdrive) | comparator | 170 ns | 160 ns | 194 ns |
+| Trim at code 0, D8 = 0 | trimfast | -23.96 mV | -24.97 mV | -23.41 mV |
+| Trim at code 255, D8 = 1 | trimfast | +19.30 mV | +19.67 mV | +19.40 mV |
+| LSB, smallest to largest | trimfast | 136.0 to 214.1 uV | 137.2 to 225.0 uV | 137.5 to 208.0 uV |
+| D8 step over the local LSB | trimfast | 0.488 to 0.512 | 0.490 to 0.510 | 0.484 to 0.517 |
 | Output swing from VCM | estimate, 0.1 V from each rail | 1.55 V | 1.40 V | 1.70 V |
-| Gain at the read, G | from A, UGB and delay | 510 | 540 | 456 |
-| Decision noise | noise, through the integration window | 21.8 uV | 18.9 uV | 26.1 uV |
+| Gain at the read, G | from A, UGB and delay | 633 | 887 | 492 |
+| Decision noise | noise, through the integration window | 10.4 uV | 9.1 uV | 12.4 uV |
 
 The trim values are relative to code 128 with D8 = 0. A mid-code offset can be nulled between
--19.32 and +24.10 mV at typical (-19.47 to +24.81 mV at slow_cold, -19.63 to +23.81 mV at
+-19.37 and +23.96 mV at typical (-19.74 to +24.97 mV at slow_cold, -19.47 to +23.40 mV at
 fast_hot). These are the offsets that codes 255 and 0 with D8 = 1 null, widened by half an end
 LSB, and we call this the nulled span.
 
@@ -227,26 +225,26 @@ Each draw runs with the corner's decision noise (seed 1) and once more without i
 
 | Corner | Decision noise | Max | 99.9 % | 99 % | Median | Over 300 uV | Over 150 uV | Codes moved by the noise |
 |---|---|---|---|---|---|---|---|---|
-| typical | 21.8 uV | 136.4 uV | 130.7 uV | 117.8 uV | 61.7 uV | 0 | 0 | 220 of 2000 |
-| slow_cold | 18.9 uV | 128.6 uV | 127.7 uV | 115.2 uV | 61.1 uV | 0 | 0 | 182 of 2000 |
-| fast_hot | 26.1 uV | 144.3 uV | 143.2 uV | 127.2 uV | 62.7 uV | 0 | 0 | 242 of 2000 |
-| typical, no noise | 0 | 93.9 uV | 90.5 uV | 86.9 uV | 60.5 uV | 0 | 0 | |
-| slow_cold, no noise | 0 | 93.1 uV | 89.9 uV | 87.8 uV | 60.1 uV | 0 | 0 | |
-| fast_hot, no noise | 0 | 94.6 uV | 91.6 uV | 86.4 uV | 59.9 uV | 0 | 0 | |
+| typical | 10.4 uV | 109.2 uV | 107.9 uV | 97.4 uV | 60.1 uV | 0 | 0 | 110 of 2000 |
+| slow_cold | 9.1 uV | 108.1 uV | 104.0 uV | 97.7 uV | 61.5 uV | 0 | 0 | 78 of 2000 |
+| fast_hot | 12.4 uV | 109.9 uV | 108.5 uV | 102.3 uV | 58.9 uV | 0 | 0 | 120 of 2000 |
+| typical, no noise | 0 | 92.8 uV | | | 60.0 uV | 0 | 0 | |
+| slow_cold, no noise | 0 | 94.3 uV | | | 61.5 uV | 0 | 0 | |
+| fast_hot, no noise | 0 | 87.2 uV | | | 58.7 uV | 0 | 0 | |
 
-From the model, no draw misses the 300 uV limit or the 150 uV stretch at any corner, and no
-draw lies beyond the trim range. The widest draw is at least 5.1 mV inside the negative end
-of the nulled span at every corner. Without the noise the residual is the trim's quantisation
-alone, and these figures are those of the model before the noise term. The drawn comparator
-offset moves a decision by at most 4.8 uV (2.2 mV over G = 456). The largest residual without
-noise, draw 681 at typical (amp 2 at +9.29 mV, code 74), is half the local LSB (92 uV) plus the
-comparator term of that draw's comparator offset (-1.02 mV, so 2.0 uV at the input).
+These are from `make model-mc` of revision 4c952f8 (the model, with the parameters above);
+the record's own summary gives no 99.9 % and 99 % points for the runs without noise. From the
+model, no draw misses the 300 uV limit or the 150 uV stretch at any corner, and no draw lies
+beyond the trim range. Without the noise the residual is the trim's quantisation and the
+comparator term: the largest, draw 63 at typical (amp 1 at +10.19 mV, code 70), is 92.8 uV.
 
-The noise moves the last decision of a search wherever the offset lies within about its sigma of
-a code boundary. It moved 9 to 12 % of the final codes, each by one, and the largest residual
-grows by 35 to 50 uV: at fast_hot, draw 198 ends amp 1 at code 133 with +144.3 uV where the
-noise-free run ends at 132. Tables are in build/records/mc/CORNER/draws.csv (quiet_code1,
-quiet_code2 and quiet_residual_uv are the run without noise).
+The noise moves the last decision of a search wherever the offset lies within about its sigma
+of a code boundary. It moved 4 to 6 % of the final codes, each by one, and the largest
+residual grows by 14 to 23 uV: at fast_hot, draw 926 ends amp 2 at code 121 with +109.9 uV
+where the noise-free run ends at 120 with 57.7 uV. With the earlier input pair (decision noise
+18.9 to 26.1 uV) the same record gave at most 144.3 uV and moved 9 to 12 % of the codes.
+Tables are in build/records/mc/CORNER/draws.csv (quiet_code1, quiet_code2 and
+quiet_residual_uv are the run without noise).
 
 ![Residual histogram per corner](model_mc.png)
 
