@@ -111,7 +111,7 @@ def plot_exchange(root):
 
 def plot_thd(root):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
-    cases = (("thd", 100e-6, "roles frozen"), ("thdrun", 130e-6, "roles running"))
+    cases = (("thd", 20e-6, "roles frozen"), ("thdrun", 130e-6, "roles running"))  # the benches' windows
     for axis, (bench, start, title) in zip(axes, cases):
         folder = run_folder(root, bench, "typical")
         w = waves.read(os.path.join(folder, "thd_waves.txt"), need=["v(out)", "v(vcm)"])

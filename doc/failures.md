@@ -572,3 +572,14 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   iterations on the 60 us case (11557 to 9214). The cal bench at typical with both draws gave
   the same codes and offsets within 1 nV of the 1e-4 run of 4c952f8's CI; the dips moved by
   0.04 mV in peak.
+
+## 51. A planted fault's build broken by a drawing beside it (make gds)
+- Seen: in the `.ci/run` of 976b486 the fault rdac_buffer_cap failed to build ("the fault's
+  build failed, which is no catch"): the kit's PCell library could not find
+  via_stack_code.py in the temp folder while rdac.py drew. The run of 4c952f8 had built the
+  same faults.
+- Cause: the library writes each of its modules, preprocessed, under a fixed name in the temp
+  folder, loads it and deletes it; the sign-off builds the two rdac faults side by side, so one
+  drawing deleted the other's file.
+- Fix: `make gds` gives each drawing a temp folder of its own (TMPDIR). Six rdac drawings at
+  once then all passed.
