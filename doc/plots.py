@@ -53,7 +53,7 @@ def plot_trim(root):
         axis.plot(codes, [table[(c, 0)][0] / 1e3 for c in codes], label=corner)
     axis.set_xlabel("code (D8 = 0)")
     axis.set_ylabel("input offset (mV)")
-    axis.set_title("Trim characteristic, trim bench (schematic rdac, extracted core)", fontsize=9)
+    axis.set_title("Trim characteristic, trim bench (extracted rdac and core)", fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     save(figure, "trim.png")

@@ -32,76 +32,83 @@ level. The target is a residual input offset of at most 300 uV after calibration
 ## Results
 
 The table is the one that `signoff run signoff/alacrity.toml` wrote in the `.ci/run` of
-revision c1130f7 on a clean clone with ../shared beside it; the `.ci/run` of 1c16075, with the
-same circuits and benches, gave the same figures, which the datasheet and the review table cite. Every bench simulates the op-amp
-core as its extracted layout (Magic's netlist with each transistor's fingers merged,
-layout/reduce.py) and the other blocks as schematics, which is why the status says "on the
+revision 2cef8d3 on a clean clone with ../shared beside it, which the datasheet and the review
+table cite. Every bench simulates the op-amp core, the rdac, the switch slice and the comparator
+as their extracted layouts (Magic's netlists with each transistor's fingers merged and coupling
+capacitors under 1 fF moved to ground, layout/reduce.py); the bias mirror, the level shifters
+and the detector are not drawn, which is why the status of the rows that hold them says "on the
 schematic". Worst is over typical, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V,
 125 C), and over two fixed mismatch draws where the row has samples = 2; rows marked "at 3.0 V
 and 125 C" run every corner again at that supply and temperature. The model rows compare the
 real-number model, fed by block runs of the same draw, with a transistor null phase. The
 verdict was SIGNOFF PASS, with the five planted faults of this configuration caught.
-`signoff run signoff/opamp.toml` in the same run also ended SIGNOFF PASS: zero DRC errors, an
-LVS match, and an extracted open-loop gain of at least 74 dB at every corner, with the planted
-layout fault caught.
+
+In the same run the four configurations of kind analog also ended SIGNOFF PASS, each with zero
+DRC errors, an LVS match and its row on the block alone, extracted, at every corner: the op-amp
+core's open-loop gain 89.66 dB at worst (at least 74, signoff/opamp.toml), the rdac's ladder
+DNL 0.034 LSB (at most 0.25, signoff/rdac.toml), the slice's output gate 77.1 Ohm over VCM
++- 1 V (at most 100, signoff/ppswitch.toml) and the comparator's delay at 10 mV overdrive
+0.198 us (at most 1, signoff/comparator.toml). Their planted layout faults (an op-amp pair
+drain strip on the wrong track, a ladder unit drawn to the wrong node) were caught by LVS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: residual offset after the third null phase | at most 300 | 40.291 | uV | typical sample 1 | 19.285 | 40.291 | met on the schematic |
-| Residual offset, larger of the two amplifiers, after the third null phase | at most 300 | 79.672 | uV | slow_cold sample 1 | 19.285 | 79.672 | met on the schematic |
-| Residual offset, stretch | at most 150 | 79.672 | uV | slow_cold sample 1 | 19.285 | 79.672 | met on the schematic (stretch) |
-| Trim range, most negative input offset the trim produces (codes 0 and 255) | at most -15 | -24.208 | mV | fast_hot | -24.962 | -24.208 | met on the schematic |
-| Trim range, most positive input offset the trim produces (codes 0 and 255) | at least 15 | 19.003 | mV | typical | 19.003 | 19.248 | met on the schematic |
-| Open-loop gain into 5 pF, no resistive load | at least 74 | 89.681 | dB | slow_cold | 89.681 | 90.28 | met on the schematic |
-| Unity-gain bandwidth into 5 pF | at least 8 | 11.277 | MHz | fast_hot | 11.277 | 13.972 | met on the schematic |
-| Phase margin into 5 pF | at least 55 | 67.163 | deg | fast_hot | 67.163 | 79.321 | met on the schematic |
-| Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF | at least 55 | 61.354 | deg | fast_hot | 61.354 | 72.439 | met on the schematic |
-| THD, gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | at most -70 | -90.287 | dBc | fast_hot | -95.912 | -90.287 | met on the schematic |
-| THD, stretch | at most -80 | -90.287 | dBc | fast_hot | -95.912 | -90.287 | met on the schematic (stretch) |
-| Output step at role exchange, gain 10, DC input, 5 us after the exchange | at most 8 | 0.84679 | mV | slow_cold sample 1 | 0.10025 | 0.84679 | met on the schematic |
-| Supply power at typical, calibration running | at most 9 | 4.8668 | mW | typical | 4.8668 | 4.8668 | met on the schematic |
+| Main function at typical: residual offset after the third null phase | at most 300 | 72.527 | uV | typical sample 2 | 27.731 | 72.527 | met on the schematic |
+| Residual offset, larger of the two amplifiers, after the third null phase | at most 300 | 72.969 | uV | slow_cold sample 1 | 27.436 | 72.969 | met on the schematic |
+| Residual offset, stretch | at most 150 | 72.969 | uV | slow_cold sample 1 | 27.436 | 72.969 | met on the schematic (stretch) |
+| Trim range, most negative input offset the trim produces (codes 0 and 255) | at most -15 | -23.715 | mV | fast_hot | -25.084 | -23.715 | met on the schematic |
+| Trim range, most positive input offset the trim produces (codes 0 and 255) | at least 15 | 19.093 | mV | fast_hot | 19.093 | 19.557 | met on the schematic |
+| Open-loop gain into 5 pF, no resistive load | at least 74 | 90.002 | dB | slow_cold | 90.002 | 90.558 | met |
+| Unity-gain bandwidth into 5 pF | at least 8 | 10.779 | MHz | fast_hot | 10.779 | 19.495 | met |
+| Phase margin into 5 pF | at least 55 | 72.477 | deg | fast_hot | 72.477 | 84.869 | met |
+| Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF | at least 55 | 64.276 | deg | fast_hot | 64.276 | 72.414 | met on the schematic |
+| THD, gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | at most -70 | -89.803 | dBc | fast_hot | -95.053 | -89.803 | met on the schematic |
+| THD, stretch | at most -80 | -89.803 | dBc | fast_hot | -95.053 | -89.803 | met on the schematic (stretch) |
+| Output step at role exchange, gain 10, DC input, 5 us after the exchange | at most 8 | 1.4373 | mV | typical sample 2 | 0.086184 | 1.4373 | met on the schematic |
+| Supply power at typical, calibration running | at most 9 | 4.9129 | mW | typical | 4.9129 | 4.9129 | met on the schematic |
 | Final trim codes, real-number model against transistors | at most 2 | 0 | LSB | typical sample 1 | 0 | 0 | met on the schematic |
 | Controller bench and reset test: failures | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Controller after the stock flow: worst slack at slow and fast with 5% derate | at least 0 | 0.127 | ns | typical | 0.127 | 0.127 | met |
 | Controller after the stock flow: routing and DRC violations | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Worst phase margin of the rdac's reference buffers (VRN and VRP), real ladder and gate loads, codes 0, 128 and 255 | at least 55 | 66.479 | deg | fast_hot | 66.479 | 95.318 | met |
-| Closed-loop output resistance of VRP and VRN at 10 Hz, worst over codes 0, 128 and 255; the bound is R/500 for the smallest ladder unit R over the corners (45.4 k at fast_hot) | at most 90 | 18.585 | Ohm | fast_hot | 12.403 | 18.585 | met |
-| Smallest Vds - Vdsat over the rdac's bias copies, replicas and reference buffers, codes 0, 128 and 255 | at least 100 | 278.84 | mV | slow_cold vdd=3.0 | 278.84 | 347.41 | met on the schematic |
+| Worst phase margin of the rdac's reference buffers (VRN and VRP), real ladder and gate loads, codes 0, 128 and 255 | at least 55 | 63.462 | deg | fast_hot | 63.462 | 93.273 | met |
+| Closed-loop output resistance of VRP and VRN at 10 Hz, worst over codes 0, 128 and 255; the bound is R/500 for the smallest ladder unit R over the corners (45.4 k at fast_hot) | at most 90 | 18.819 | Ohm | fast_hot | 12.666 | 18.819 | met |
+| Smallest Vds - Vdsat over the rdac's bias copies, replicas and reference buffers, codes 0, 128 and 255 | at least 100 | 277.11 | mV | slow_cold vdd=3.0 | 277.11 | 344.35 | met |
 | Level shifter, rise delay minus fall delay, A at VDDD/2 to Y at VDD/2 | at least -5, at most 5 | -1.371 | ns | fast_hot | -1.371 | -1.04 | met on the schematic |
 | Level shifter, idle current from VDD and VDDD, the larger of A high and A low | at most 100 | 15.547 | nA | fast_hot | 0.0023171 | 15.547 | met on the schematic |
 | Level shifters with VDDD absent (lsup at 0, lsup1 at 1), error from their rails, read from a transient | at most 50 | 0.001 | mV | fast_hot | 2.0938e-09 | 0.001 | met on the schematic |
 | VDDD-absent detector, current from VDD with VDDD up | at most 1000 | 298.07 | nA | typical | 279.8 | 298.07 | met on the schematic |
 | VDD first: ladder rails (VRP, VRN, VCB, VC) within 1 LSB of their final value after VDDD arrives, before the first SAR decision | at most 27.5 | 0 | us | typical | 0 | 0 | met on the schematic |
-| VDDD first: ladder rails (VRP, VRN, VCB, VC) within 1 LSB of their final value after VDD arrives, before the first SAR decision | at most 27.5 | 1.9312 | us | fast_hot | 1.624 | 1.9312 | met on the schematic |
-| VDD first: shifter outputs at their reset state while VDDD is absent and after it arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3364e-08 | 0.00087088 | met on the schematic |
-| VDDD first: shifter outputs at their reset state after VDD arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3452e-08 | 0.00087088 | met on the schematic |
-| Dip at the role exchange: largest area of OUT against its value 5 us after the edge, from the edge to 5 us, gain 10, OUT at VCM + 0.9 V and VCM - 0.9 V into 10 kOhm and 5 pF, both exchanges after calibration | at most 40 | 8.3744 | mV us | fast_hot sample 2 | 3.5749 | 8.3744 | met on the schematic |
-| Dip area at the role exchange, stretch | at most 5 | 8.3744 | mV us | fast_hot sample 2 | 3.5749 | 8.3744 | missed on the schematic (stretch) |
-| Dip at the role exchange: largest deviation of OUT from its value 5 us after the edge, within 5 us of the edge, same conditions | at most 300 | 75.209 | mV | fast_hot sample 1 | 55.426 | 75.209 | met on the schematic |
-| Dip peak at the role exchange, stretch | at most 50 | 75.209 | mV | fast_hot sample 1 | 55.426 | 75.209 | missed on the schematic (stretch) |
-| THD with the roles running: gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, two exchanges in the window, the first on the positive peak | at most -70 | -75.519 | dBc | fast_hot | -80.798 | -75.519 | met on the schematic |
-| THD with the roles running, stretch | at most -80 | -75.519 | dBc | fast_hot | -80.798 | -75.519 | missed on the schematic (stretch) |
-| Open-loop gain into 5 pF, no resistive load, at 3.0 V and 125 C at every corner | at least 74 | 89.154 | dB | fast_hot temp=125 vdd=3.0 | 89.154 | 89.53 | met on the schematic |
-| Unity-gain bandwidth into 5 pF, at 3.0 V and 125 C at every corner | at least 8 | 9.4729 | MHz | slow_cold temp=125 vdd=3.0 | 9.4729 | 11.213 | met on the schematic |
-| Phase margin into 5 pF, at 3.0 V and 125 C at every corner | at least 55 | 67.102 | deg | fast_hot temp=125 vdd=3.0 | 67.102 | 74.1 | met on the schematic |
-| Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF, at 3.0 V and 125 C at every corner | at least 55 | 60.59 | deg | fast_hot temp=125 vdd=3.0 | 60.59 | 67.316 | met on the schematic |
-| Residual offset in the signal role of the nulled amp, model against transistors, when the model matched its final code (no figure otherwise) | at most 30 | 1.8639 | uV | typical sample 1 | 0.19152 | 1.8639 | met on the schematic |
+| VDDD first: ladder rails (VRP, VRN, VCB, VC) within 1 LSB of their final value after VDD arrives, before the first SAR decision | at most 27.5 | 2.0029 | us | fast_hot | 1.6337 | 2.0029 | met on the schematic |
+| VDD first: shifter outputs at their reset state while VDDD is absent and after it arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3325e-08 | 0.00087088 | met on the schematic |
+| VDDD first: shifter outputs at their reset state after VDD arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3282e-08 | 0.00087088 | met on the schematic |
+| Dip at the role exchange: largest area of OUT against its value 5 us after the edge, from the edge to 5 us, gain 10, OUT at VCM + 0.9 V and VCM - 0.9 V into 10 kOhm and 5 pF, both exchanges after calibration | at most 40 | 9.4627 | mV us | fast_hot sample 2 | 3.8348 | 9.4627 | met on the schematic |
+| Dip area at the role exchange, stretch | at most 5 | 9.4627 | mV us | fast_hot sample 2 | 3.8348 | 9.4627 | missed on the schematic (stretch) |
+| Dip at the role exchange: largest deviation of OUT from its value 5 us after the edge, within 5 us of the edge, same conditions | at most 300 | 74.574 | mV | fast_hot sample 1 | 41.632 | 74.574 | met on the schematic |
+| Dip peak at the role exchange, stretch | at most 50 | 74.574 | mV | fast_hot sample 1 | 41.632 | 74.574 | missed on the schematic (stretch) |
+| THD with the roles running: gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, two exchanges in the window, the first on the positive peak | at most -70 | -74.24 | dBc | fast_hot | -79.788 | -74.24 | met on the schematic |
+| THD with the roles running, stretch | at most -80 | -74.24 | dBc | fast_hot | -79.788 | -74.24 | missed on the schematic (stretch) |
+| Open-loop gain into 5 pF, no resistive load, at 3.0 V and 125 C at every corner | at least 74 | 89.584 | dB | fast_hot temp=125 vdd=3.0 | 89.584 | 90.08 | met |
+| Unity-gain bandwidth into 5 pF, at 3.0 V and 125 C at every corner | at least 8 | 9.5652 | MHz | slow_cold temp=125 vdd=3.0 | 9.5652 | 10.701 | met |
+| Phase margin into 5 pF, at 3.0 V and 125 C at every corner | at least 55 | 72.36 | deg | fast_hot temp=125 vdd=3.0 | 72.36 | 84.138 | met |
+| Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF, at 3.0 V and 125 C at every corner | at least 55 | 63.262 | deg | fast_hot temp=125 vdd=3.0 | 63.262 | 74.623 | met on the schematic |
+| Input voltage noise of the op-amp in its signal role, 0.1 to 10 Hz, .noise on the extracted core with its rdac at mid-code (the bench also prints the density at 10 Hz and 1 kHz) | at most 8 | 7.7752 | uV | fast_hot | 5.8424 | 7.7752 | met |
+| Residual offset in the signal role of the nulled amp, model against transistors, when the model matched its final code (no figure otherwise) | at most 30 | 0.071881 | uV | slow_cold sample 1 | 0.0070189 | 0.071881 | met on the schematic |
 
-Stretch rows missed (they gate nothing): the exchange dip's area (8.37 mV us against 5) and
-peak (75.2 mV against 50), and the running THD (-75.5 dBc against -80), all at fast_hot.
+Stretch rows missed (they gate nothing): the exchange dip's area (9.46 mV us against 5) and
+peak (74.6 mV against 50), and the running THD (-74.2 dBc against -80), all at fast_hot.
 
-signoff/pending lists four items that are not rows of the specification: two targets of the
-plan missed at crossings (doc/crossings.md), the trim bench's gmin stepping (doc/failures.md,
-25), and CI's CPU time (doc/failures.md, 40). Each is printed by `.ci/run`.
+signoff/pending lists two items that are not rows of the specification: a target of the plan
+missed at one crossing (the trim range's high end at ss, 3.0 V, -40 C with bcs passives,
++17.61 mV against +18; doc/crossings.md) and the trim bench's gmin stepping (doc/failures.md,
+25). Each is printed by `.ci/run`.
 
-Run time in the `.ci/run` of c1130f7: 30.4 min on 8 cores and 137.3 CPU-minutes (user and
-system time of its process tree), over the 100 CPU-minutes that we hold it to (147.5 in the run
-of 1c16075). A cal run took 334 to 364 s, an exchange run 307 to 326 s and a thdrun run 277 to
-320 s, over the 5 minutes held for a whole-circuit run; loop 103 to 316 s. In the run of
-1c16075 a model run took 113 to 149 s, thd 101 to 122 s, power 191 s and trim 8 to 15 s. These are wall times of each run from its folder's file times, one thread
-each, eight at once on 8 cores. The machine was slower than in earlier runs: the cal deck of
-the revision before the handover took 263 to 291 s on it, against 193 to 225 s in that
-revision's own CI.
+Run time in the `.ci/run` of 2cef8d3: 24.3 min on 8 cores and 87.6 CPU-minutes (user 5203 s
+and system 55 s of its process tree), within the 115 CPU-minutes that we hold it to (118.5 in
+the run of 4c952f8, before the whole-circuit decks took reltol 2e-4; doc/failures.md, 50). A
+cal run took 203 to 216 s, an exchange run 175 to 201 s, a thdrun run 220 to 267 s, a model
+run about 100 s of CPU (its transistor null phase 58 to 66 s), thd 29 to 55 s, power 84 s and
+loop 4 to 11 s. These are wall times of each run from its folder's file times, one thread
+each, eight at once on 8 cores.
 
 The technique is that of C.-G. Yu and R. L. Geiger, "An Automatic Offset Compensation Scheme
 with Ping-Pong Control for CMOS Operational Amplifiers", IEEE Journal of Solid-State Circuits,
@@ -147,7 +154,7 @@ The Python packages that the measurement code and its tests import are in requir
 
 On a fresh machine, two commands:
 
-    make cal     # the main job: the whole circuit calibrating itself at typical (about 6 min)
+    make cal     # the main job: the whole circuit calibrating itself at typical (about 4 min)
     make test    # the tests: unit tests of the measurement code, then signoff run on each
                  # configuration in signoff/
 

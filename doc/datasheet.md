@@ -116,64 +116,91 @@ remains at the edge is the load current, which the incoming amp starts to carry 
 
 ## Results
 
-Unless a line names another run, the figures come from the `.ci/run` of revision 1c16075 on a
-clean clone: `signoff run signoff/alacrity.toml` (SIGNOFF PASS) and `signoff run
-signoff/opamp.toml` (SIGNOFF PASS). The worst is taken over typical, slow_cold and fast_hot, and
-over the sign-off's two fixed mismatch draws where a row has them. "Transistors" means the
-extracted op-amp core with every other block as its schematic.
+Unless a line names another run, the figures come from the `.ci/run` of revision 2cef8d3 on a
+clean clone: `signoff run signoff/alacrity.toml` and the four block configurations, each SIGNOFF
+PASS. The worst is taken over typical, slow_cold and fast_hot, and over the sign-off's two
+fixed mismatch draws where a row has them. "Transistors" means the four drawn blocks (op-amp
+core, rdac, switch slice, comparator) as their extracted layouts, with the bias mirror, the
+level shifters and the detector as schematics.
 
 ### Precision
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Residual input offset after calibration | third null phase, 2 draws, 3 corners | 0.4 to 79.7 uV in magnitude | 300 uV (stretch 150) | transistors, cal bench |
-| Untrimmed input offset | the same draws, code 128 | -1.73 to +2.55 mV | | transistors, cal bench |
-| Residual input offset, 1000 draws | 4 mV sigma per amp, each corner, with the decision noise of the noise bench | at most 144.3 uV (94.6 uV without the noise), none over 150 uV | 300 uV | model, `make model-mc` (doc/model.md) |
-| Residual input offset over a ramp | -40 to 125 C over 165 phases, 2 draws, with the decision noise | at most 145.4 uV | 300 uV | model, `make model-temperature` (doc/model.md) |
-| Trim range | codes 0 and 255 | -24.96 to -24.21 mV, +19.00 to +19.25 mV | beyond -15 and +15 mV | transistors, trim bench |
-| Trim step | D8 = 0 | average 169.8 to 173.1 uV, steepest 213.0 to 224.5 uV, DNL at most 0.032 LSB | | transistors, trim bench |
-| Half-LSB bit D8 | step over the local LSB | 0.484 to 0.520 | | transistors, trim bench |
+| Residual input offset after calibration | third null phase, 2 draws, 3 corners | 27.4 to 73.0 uV in magnitude | 300 uV (stretch 150) | transistors, cal bench |
+| Untrimmed input offset | the same draws, code 128 | -1.09 to +0.50 mV | | transistors, cal bench |
+| Residual input offset, 1000 draws | 4 mV sigma per amp, each corner, with the decision noise of the noise bench | at most 109.9 uV (94.3 uV without the noise), none over 150 uV | 300 uV | model, `make model-mc` of 4c952f8 (doc/model.md) |
+| Input noise, 0.1 to 10 Hz | signal role, rdac at mid-code | 5.84 to 7.78 uVrms | 8 uVrms | an estimate from .noise, extracted core, noise bench |
+| Trim range | codes 0 and 255 | -25.08 to -23.72 mV, +19.09 to +19.56 mV | beyond -15 and +15 mV | transistors, trim bench |
+| Trim step | D8 = 0 | average 167.6 to 174.8 uV, steepest 208.0 to 225.0 uV, DNL at most 0.032 LSB | | transistors, trim bench |
+| Half-LSB bit D8 | step over the local LSB | 0.484 to 0.521 | | transistors, trim bench |
 | Model against transistors | final code of a transistor null phase, same draw, parameters from block runs only | 0 LSB | 2 LSB | model and transistors, model bench |
-| Model against transistors, residual | the same phase, in the signal role | 0.19 to 1.86 uV apart | 30 uV | model and transistors, model bench |
-| Comparator offset | 20 draws each corner | sigma 0.65 to 0.69 mV | 5 mV at 3 sigma | transistors, `make mc` (doc/mismatch.md) |
-| Comparator delay | 10 mV overdrive | 119 to 156 ns | 1 us | transistors, model bench's comparator runs |
+| Model against transistors, residual | the same phase, in the signal role | 0.007 to 0.072 uV apart | 30 uV | model and transistors, model bench |
+| Comparator delay | 10 mV overdrive, the comparator alone | 161 to 198 ns | 1 us | extracted comparator, comparator configuration |
+
+The residual over a temperature ramp in doc/model.md and the mismatch records in
+doc/mismatch.md were made before the larger input pair and the drawn rdac, slice and
+comparator, and were not run again.
+
+### Residual offset budget
+
+What is left of an amp's input offset in its signal role, per amp, worst corner:
+
+| Term | Size | Source |
+|---|---|---|
+| Trim quantisation after the D8 centring | half the local LSB, at most 112.5 uV (steepest LSB 225.0 uV; 236.8 uV at the ff, 125 C, wcs crossing) | trim bench; doc/crossings.md |
+| Comparator offset over the gain at the read | 0.69 mV sigma over G of 492 to 887, under 5 uV | model parameters (doc/model.md) |
+| Decision noise, the input noise in the 68 kHz decision bandwidth | 9.1 to 12.4 uV rms: moves the last bit near a code boundary, up to +23 uV on the worst draw | model, `make model-mc` |
+| Null role against signal role | a shift of -2.08 to +0.23 uV and a slope of -0.24 to -0.52 % of the offset, from the model bench's force sweeps | model bench |
+| Low-frequency noise, 0.1 to 10 Hz | 7.78 uVrms (about 50 uV peak to peak) on top of the held code, which no code can null | noise bench |
+
+A 2 mV/V bridge at 3.3 V gives 6.6 mV full scale; the low-frequency noise is about 0.8 % of it
+peak to peak, against 1.8 % with the earlier 20u/2u pair (18.7 uVrms, about 120 uV peak to
+peak, at typical).
 
 ### Amplifier
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Open-loop gain | 5 pF, no resistive load | 89.68 to 90.28 dB; 89.15 to 89.53 dB at 3.0 V and 125 C | 74 dB | extracted core, openloop bench |
-| Unity-gain bandwidth | 5 pF | 11.28 to 13.97 MHz; 9.47 to 11.21 MHz at 3.0 V and 125 C | 8 MHz | extracted core, openloop bench |
-| Phase margin | 5 pF | 67.2 to 79.3 deg; 67.1 to 74.1 deg at 3.0 V and 125 C | 55 deg | extracted core, openloop bench |
-| Phase margin in the signal role | unity feedback through the switches, 5 pF, each amp | 61.4 to 72.4 deg; 60.6 to 67.3 deg at 3.0 V and 125 C | 55 deg | transistors, loop bench |
-| THD | gain 10, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | -95.9 to -90.3 dBc | -70 dBc (stretch -80) | transistors, thd bench |
-| THD, roles running | the same, two exchanges in the window, the first on the positive peak | -80.8 to -75.5 dBc | -70 dBc (stretch -80) | transistors, thdrun bench |
-| Input voltage noise density | 10 Hz, 1 kHz, 100 kHz, typical | 2.33 uV, 176 nV, 29.0 nV per sqrt(Hz) | | an estimate from .noise, extracted core, noise bench (`make datasheet`) |
+| Open-loop gain | 5 pF, no resistive load | 90.00 to 90.56 dB; 89.58 to 90.08 dB at 3.0 V and 125 C | 74 dB | extracted core, openloop bench |
+| Open-loop gain of the core alone | 5 pF, VC and VCB from the bench | 89.66 to 89.78 dB | 74 dB | extracted core, opamp configuration |
+| Unity-gain bandwidth | 5 pF | 10.78 to 19.50 MHz; 9.57 to 10.70 MHz at 3.0 V and 125 C | 8 MHz | extracted core, openloop bench |
+| Phase margin | 5 pF | 72.5 to 84.9 deg; 72.4 to 84.1 deg at 3.0 V and 125 C | 55 deg | extracted core, openloop bench |
+| Phase margin in the signal role | unity feedback through the switches, 5 pF, each amp | 64.3 to 72.4 deg; 63.3 to 74.6 deg at 3.0 V and 125 C | 55 deg | transistors, loop bench |
+| THD | gain 10, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | -95.1 to -89.8 dBc | -70 dBc (stretch -80) | transistors, thd bench |
+| THD, roles running | the same, two exchanges in the window, the first on the positive peak | -79.8 to -74.2 dBc | -70 dBc (stretch -80) | transistors, thdrun bench |
+| Input voltage noise density | 10 Hz, 1 kHz, 100 kHz, typical | 850 nV, 73.0 nV, 26.9 nV per sqrt(Hz) | | an estimate from .noise, extracted core, noise bench |
+| Input voltage noise density at 10 Hz | fast_hot | 993 nV per sqrt(Hz) | | the same |
 
 ### Role exchange
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Output step 5 us after an exchange | gain 10, DC input, after calibration | 0.10 to 0.85 mV | 8 mV | transistors, exchange bench |
-| Output dip, OUT at VCM + 0.9 V into 10 kOhm | peak and area against the 5 us value | -55.4 to -75.2 mV, -1.72 to -3.21 mV us | 300 mV, 40 mV us (stretch 50 mV, 5 mV us) | transistors, exchange bench |
-| Output dip, OUT at VCM - 0.9 V into 10 kOhm | peak and area | +36.1 to +68.9 mV, +3.57 to +8.37 mV us | the same | transistors, exchange bench |
-| Output dip, OUT at VCM | peak and area | 22.6 to 43.6 mV, 0.60 to 1.44 mV us | | transistors, cal bench |
-| Overlap of the output gates | at each exchange | 1.02 to 1.19 ns | 100 ns | transistors, exchange bench |
+| Output step 5 us after an exchange | gain 10, DC input, after calibration | 0.06 to 1.44 mV | 8 mV | transistors, exchange bench |
+| Output dip, OUT at VCM + 0.9 V into 10 kOhm | peak and area against the 5 us value | -39.0 to -53.2 mV, -2.07 to -4.02 mV us | 300 mV, 40 mV us (stretch 50 mV, 5 mV us) | transistors, exchange bench |
+| Output dip, OUT at VCM - 0.9 V into 10 kOhm | peak and area | +41.6 to +74.6 mV, +3.83 to +9.46 mV us | the same | transistors, exchange bench |
+| Output dip, OUT at VCM | peak and area | 11.0 to 26.5 mV, 0.55 to 1.35 mV us | | transistors, cal bench |
+| Overlap of the output gates | at each exchange | 1.05 to 1.22 ns | 100 ns | transistors, exchange bench |
+| Output gate resistance | the slice alone, OUT from VCM - 1 V to VCM + 1 V | 47.7 to 77.1 Ohm | 100 Ohm | extracted slice, ppswitch configuration |
 
 With the handover the dip is the load current (99 uA at 0.9 V into 10 kOhm and the 100 kOhm
 network) that the incoming amp starts to carry at the edge; it lasts about half a microsecond
-(exchange.png). The handover's own start, 2.5 us before the edge, moves OUT by about 5 mV for
-a few nanoseconds. Before the handover, the dip with OUT 0.5 V above VCM was -402 to -614 mV
-and -52 to -78 mV us (the `.ci/run` of d4ca571), and the running THD at typical -47.7 dBc.
+(exchange.png). The handover's own start, 2.5 us before the edge, moves OUT by about 10 mV for
+a few nanoseconds. The drawn slice's larger capacitance on OUT and AOUT, and the larger pair,
+made the dip at VCM - 0.9 V larger than with the schematic slice (8.37 mV us at most in the
+`.ci/run` of c1130f7); the stretch rows of 5 mV us and 50 mV stay missed. Before the handover,
+the dip with OUT 0.5 V above VCM was -402 to -614 mV and -52 to -78 mV us (the `.ci/run` of
+d4ca571).
 
 ### Supplies and references
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Supply power | typical, calibration running | 4.87 mW (VDDD 0.82 uW) | 9 mW | transistors, power bench |
-| Reference buffers' phase margin | real ladder, codes 0, 128, 255 | 66.5 to 95.3 deg | 55 deg | schematic, rdacloop bench |
-| Reference buffers' output resistance | 10 Hz | 12.4 to 18.6 Ohm | 90 Ohm | schematic, rdacloop bench |
-| Ladder rails settled after power-up | either supply first | within 1.93 us | 27.5 us | transistors, power-up benches |
+| Supply power | typical, calibration running | 4.91 mW (VDDD 0.63 uW) | 9 mW | transistors, power bench |
+| Reference buffers' phase margin | real ladder, codes 0, 128, 255 | 63.5 to 93.3 deg | 55 deg | extracted rdac, rdacloop bench |
+| Reference buffers' output resistance | 10 Hz | 12.7 to 18.8 Ohm | 90 Ohm | extracted rdac, rdacloop bench |
+| Ladder DNL | VC over codes 0 to 255, D8 = 0, the rdac alone | at most 0.034 LSB | 0.25 LSB | extracted rdac, rdac configuration |
+| Ladder rails settled after power-up | either supply first | within 2.00 us | 27.5 us | transistors, power-up benches |
 
 ### Controller
 
@@ -184,24 +211,40 @@ and -52 to -78 mV us (the `.ci/run` of d4ca571), and the running THD at typical 
 | Routing, antenna and DRC violations | | 0 | 0 | flow bench |
 | Standard cells, area | fill excluded | 352 cells, 5009.6 um2 | | flow bench (doc/flow.md) |
 
+### Layout
+
+Each block is drawn by one KLayout script in layout/ on the kit's PCells, DRC clean in the
+kit's KLayout deck (antennas and density aside) and matched by LVS; Magic extracts its
+capacitance, and layout/reduce.py merges the fingers of each transistor and moves coupling
+capacitors under 1 fF to ground at both ends.
+
+| Block | Size | Extracted wiring | Matching |
+|---|---|---|---|
+| opamp | 143.5 x 137.4 um (19720 um2) | 806 fF | input pair in four common-centroid rows with dummies and n-well taps between them; mirror and trim devices interdigitated with dummies |
+| rdac | 240.9 x 458.6 um (110467 um2) | 4934 fF | 39 rppd columns side by side with two dummies at each end, each leg reached by the same wire; buffer pairs in common centroid |
+| ppswitch | 138.0 x 40.3 um (5568 um2) | 555 fF | output gate in 12 and 32 fingers with wide straps; CP and CN alike in size, feed and surroundings |
+| comparator | 107.8 x 61.1 um (6585 um2) | 208 fF | input pair in common centroid, mirror side by side, bias copies in one row, all with dummies; the VDDD stage apart on thin oxide |
+
 ### Planted faults
 
-Each is a patch in tests/faults/ that the sign-off applies to a copy; all six were caught in
+Each is a patch in tests/faults/ that the sign-off applies to a copy; all seven were caught in
 the same run.
 
 | Fault | Caught by |
 |---|---|
-| rdac buffers' Miller capacitor a digit short | rdac_buffer_phase_margin |
-| rdac span resistor a digit short, which moves the trim slope the model reads | trim_range_high |
+| rdac buffers' Miller capacitor a digit short, schematic and layout | rdac_buffer_phase_margin |
+| rdac span resistor a digit short, schematic and layout, which moves the trim slope the model reads | trim_range_high |
 | release of freeze or force resumes the search instead of restarting it | logic_bench |
 | the handover starts without the hold term, so freeze or force can raise TRACK with no exchange | logic_bench |
 | amp 2's D8 shifter reads amp 1's pin, which no block run sees | model_residual_agreement |
-| an input-pair drain strip of the op-amp core on the wrong track | LVS |
+| an input-pair drain strip of the op-amp core on the wrong track | LVS (opamp configuration) |
+| a ladder unit of the rdac drawn to the wrong node | LVS (rdac configuration) |
 
 ## Plots
 
-Made by doc/plots.py from the outputs of the `.ci/run` named above (and of `signoff sim ...
-noise` for the noise), and by model/plots.py from the model's records (doc/model.md).
+Made by doc/plots.py from the outputs of the `.ci/run` named above, by model/plots.py from the
+model's records (doc/model.md), and by layout/plot.py from the drawn blocks (`make
+datasheet`).
 
 ![Trim characteristic](trim.png)
 
@@ -216,9 +259,10 @@ follower reset brings it back before the next trial.
 
 ![Output at an exchange](exchange.png)
 
-The output at the two exchanges after calibration, against its value 5 us later, with OUT at
-VCM + 0.9 V and VCM - 0.9 V into 10 kOhm (exchange bench, typical, first draw). The small mark
-2.5 us before the edge is the start of the handover.
+The output at the second and third exchanges, the first two after which both amps hold codes
+of their own searches, against its value 5 us later, with OUT at VCM + 0.9 V and VCM - 0.9 V
+into 10 kOhm (exchange bench, typical, first draw). The small mark 2.5 us before the edge is
+the start of the handover.
 
 ![Output spectrum](thd.png)
 
@@ -237,8 +281,17 @@ Each amplifier in its signal role through the switches, unity feedback, 5 pF.
 The input voltage noise density is an estimate from .noise: ngspice has no periodic noise
 analysis and its devices are silent in transient, so the null network's switching is not in it.
 A lone 10 kOhm rppd in the same deck reads 12.85 nV per sqrt(Hz), its 4kTR, so the kit's
-resistors do make noise in .noise. Which devices dominate was not broken down.
+resistors do make noise in .noise. From 0.1 to 10 Hz the input pair gives 78 to 80 % of the
+noise power, the mirror M3/M4 14 to 20 % and MR1/MR2 4 to 6 % (ngspice's per-device summary
+of the noise bench's deck at each corner, schematic core with the 60u/6u pair, run once outside
+the sign-off). With the 20u/2u pair the pair gave 92 %.
 
 ![Residual offset over the model's draws](model_mc.png)
 
 ![Layout of the op-amp core](opamp_layout.png)
+
+![Layout of the rdac](rdac_layout.png)
+
+![Layout of the switch slice](ppswitch_layout.png)
+
+![Layout of the comparator](comparator_layout.png)
