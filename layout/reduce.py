@@ -108,6 +108,25 @@ def capacitors(lines, floor=COUPLING_FLOOR):
     return result
 
 
+# a floating island's path to ground (see islands)
+ISLAND_OHMS = 1e9
+
+
+def islands(lines, ohms=ISLAND_OHMS):
+    """The resistors that the extraction gives each floating island (an rppd's poly body, which
+    Magic leaves apart from the resistor's terminals) take 1 GOhm in place of 1e15. Beside the
+    openloop bench's 1 F coupling capacitor, 1e15 left ngspice's sparse solver with a loop gain
+    of 66 dB at 1 MHz at typical and -40 C, where the same bench on 1 GOhm gives 23 dB as with the
+    schematic rdac. 1 GOhm with an island's 0.1 pF is a 0.1 ms time constant."""
+    out = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) == 4 and fields[0].startswith("Rfloat") and fields[2] in GROUND:
+            line = f"{fields[0]} {fields[1]} {fields[2]} {ohms:g}\n"
+        out.append(line)
+    return out
+
+
 def schematic_devices(text, cell):
     """The transistors of cell in a schematic, flattened: {(model, gate, bulk, {drain, source},
     l): [path]}, with nets named as the extraction names them (x1/n is x1_n, in lower case)."""
@@ -172,7 +191,7 @@ def main():
         lines = f.readlines()
     if not any(line.startswith(".subckt") for line in lines):
         sys.exit(f"{sys.argv[1]}: no .subckt")
-    reduced = capacitors(reduce(lines))
+    reduced = islands(capacitors(reduce(lines)))
     cell = next(line.split()[1] for line in lines if line.startswith(".subckt"))
     schematic = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "ip", f"{cell}.spice")
     if os.path.exists(schematic):

@@ -139,3 +139,11 @@ def test_a_node_keeps_its_total_capacitance():
 def test_garbled_capacitor_value_fails():
     with pytest.raises(ValueError):
         reduce.capacitors([HEAD, "C1 A B 3x\n", ".ends core\n"])
+
+
+def test_floating_islands_get_one_gigaohm_and_other_resistors_stay():
+    lines = [HEAD, "Rfloat0 net_1_2 0 1e15\n", "Rfloat1 net_3_4 VSS 1e15\n", "R5 A B 1e15\n",
+             ".ends core\n"]
+    got = [line.split() for line in reduce.islands(lines) if line.startswith("R")]
+    assert got == [["Rfloat0", "net_1_2", "0", "1e+09"], ["Rfloat1", "net_3_4", "VSS", "1e+09"],
+                   ["R5", "A", "B", "1e15"]]

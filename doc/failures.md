@@ -586,3 +586,15 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   drawing deleted the other's file.
 - Fix: `make gds` gives each drawing a temp folder of its own (TMPDIR). Six rdac drawings at
   once then all passed.
+
+## 52. A loop gain of 66 dB at 1 MHz from the solver, not the circuit (openloop, extraction)
+- Seen: `make model-temperature` stopped at -40 C: the openloop bench at typical process and
+  -40 C found no unity-gain crossing below 1 GHz; its gain rose from 44 dB at 100 kHz to 66 dB
+  at 1 MHz, and VC and VCB moved 1.3 V for 1 V at INN. The loop bench at the same point gave
+  69.7 deg and 17.7 MHz, and the sign-off's corners were all sane.
+- Cause: Magic leaves each rppd's poly body as a floating net, which the extraction ties to
+  ground with 1e15 Ohm. With the bench's 1 F coupling capacitor and 1 MH loop break, the sparse
+  solver's result at that point was numerical: with the rdac or the core as its schematic, or
+  with those resistors at 1 GOhm, the same deck gives 18.9 MHz and 80.9 deg.
+- Fix: layout/reduce.py gives the floating islands 1 GOhm (a 0.1 ms time constant on their
+  0.1 pF). The bench at typical and -40 C: 90.22 dB, 18.90 MHz, 80.9 deg.
