@@ -8,9 +8,9 @@ table keeps, for each finding, the failing case, its severity, the fix or the re
 and the run or test that covers it with its result now.
 
 Figures name their run. "CI run" is the `.ci/run` of d4ca571 and "CI run of 1c16075" and "CI
-run of 2cef8d3" the ones of those revisions, each on a clean clone, whose
+run of d1b5791" the ones of those revisions, each on a clean clone, whose
 `signoff run signoff/alacrity.toml` simulates the op-amp core as its extracted layout and every
-other block as its schematic (from 2cef8d3 on, the rdac, the switch slice and the comparator
+other block as its schematic (from d1b5791 on, the rdac, the switch slice and the comparator
 too as their extracted layouts); "crossings" is `make crossings` (doc/crossings.md); "sim" is
 `signoff sim signoff/alacrity.toml BENCH --corner C` with no mismatch. Figures of the real-number
 model say so.
@@ -218,7 +218,7 @@ or only at some corners; low, a figure outside the rows.
        2.7 pF on the tail cost phase margin; Rz 9 k, Cc 1.26 pF and four times wider input
        gates restored it (doc/failures.md, 41). Noise term in the datasheet's residual budget;
        the model's decision noise follows the new .noise.
-     - noise bench, CI run of 2cef8d3: 5.84 to 7.78 uVrms (fast_hot worst), 850 nV and 73 nV
+     - noise bench, CI run of d1b5791: 5.84 to 7.78 uVrms (fast_hot worst), 850 nV and 73 nV
        per sqrt(Hz) at 10 Hz and 1 kHz at typical (an estimate from .noise). Model, `make
        model-mc` of 4c952f8: decision noise 9.1 to 12.4 uV, residual at most 109.9 uV over
        1000 draws (144.3 uV before).
@@ -237,5 +237,5 @@ or only at some corners; low, a figure outside the rows.
      - openloop and loop benches, CI run of 1c16075, at 3.0 V and 125 C: UGB 9.47 to
        11.21 MHz, phase margin 67.1 to 74.1 deg, signal-role margin 60.6 to 67.3 deg (target
        8.8 MHz and 60.5 deg met; the handover's capacitors on OUT took about 2 deg of it).
-       CI run of 2cef8d3, with the quieter pair and Rz 9 k, Cc 1.26 pF: UGB 9.57 to
+       CI run of d1b5791, with the quieter pair and Rz 9 k, Cc 1.26 pF: UGB 9.57 to
        10.70 MHz, phase margin 72.4 to 84.1 deg, signal-role margin 63.3 to 74.6 deg.

@@ -32,7 +32,7 @@ level. The target is a residual input offset of at most 300 uV after calibration
 ## Results
 
 The table is the one that `signoff run signoff/alacrity.toml` wrote in the `.ci/run` of
-revision 2cef8d3 on a clean clone with ../shared beside it, which the datasheet and the review
+revision d1b5791 on a clean clone with ../shared beside it, which the datasheet and the review
 table cite. Every bench simulates the op-amp core, the rdac, the switch slice and the comparator
 as their extracted layouts (Magic's netlists with each transistor's fingers merged and coupling
 capacitors under 1 fF moved to ground, layout/reduce.py); the bias mirror, the level shifters
@@ -79,20 +79,20 @@ drain strip on the wrong track, a ladder unit drawn to the wrong node) were caug
 | VDDD-absent detector, current from VDD with VDDD up | at most 1000 | 298.07 | nA | typical | 279.8 | 298.07 | met on the schematic |
 | VDD first: ladder rails (VRP, VRN, VCB, VC) within 1 LSB of their final value after VDDD arrives, before the first SAR decision | at most 27.5 | 0 | us | typical | 0 | 0 | met on the schematic |
 | VDDD first: ladder rails (VRP, VRN, VCB, VC) within 1 LSB of their final value after VDD arrives, before the first SAR decision | at most 27.5 | 2.0029 | us | fast_hot | 1.6337 | 2.0029 | met on the schematic |
-| VDD first: shifter outputs at their reset state while VDDD is absent and after it arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3325e-08 | 0.00087088 | met on the schematic |
-| VDDD first: shifter outputs at their reset state after VDD arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3282e-08 | 0.00087088 | met on the schematic |
+| VDD first: shifter outputs at their reset state while VDDD is absent and after it arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3323e-08 | 0.00087088 | met on the schematic |
+| VDDD first: shifter outputs at their reset state after VDD arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3316e-08 | 0.00087088 | met on the schematic |
 | Dip at the role exchange: largest area of OUT against its value 5 us after the edge, from the edge to 5 us, gain 10, OUT at VCM + 0.9 V and VCM - 0.9 V into 10 kOhm and 5 pF, both exchanges after calibration | at most 40 | 9.4627 | mV us | fast_hot sample 2 | 3.8348 | 9.4627 | met on the schematic |
 | Dip area at the role exchange, stretch | at most 5 | 9.4627 | mV us | fast_hot sample 2 | 3.8348 | 9.4627 | missed on the schematic (stretch) |
 | Dip at the role exchange: largest deviation of OUT from its value 5 us after the edge, within 5 us of the edge, same conditions | at most 300 | 74.574 | mV | fast_hot sample 1 | 41.632 | 74.574 | met on the schematic |
 | Dip peak at the role exchange, stretch | at most 50 | 74.574 | mV | fast_hot sample 1 | 41.632 | 74.574 | missed on the schematic (stretch) |
-| THD with the roles running: gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, two exchanges in the window, the first on the positive peak | at most -70 | -74.24 | dBc | fast_hot | -79.788 | -74.24 | met on the schematic |
-| THD with the roles running, stretch | at most -80 | -74.24 | dBc | fast_hot | -79.788 | -74.24 | missed on the schematic (stretch) |
+| THD with the roles running: gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, two exchanges in the window, the first on the positive peak | at most -70 | -74.241 | dBc | fast_hot | -79.788 | -74.241 | met on the schematic |
+| THD with the roles running, stretch | at most -80 | -74.241 | dBc | fast_hot | -79.788 | -74.241 | missed on the schematic (stretch) |
 | Open-loop gain into 5 pF, no resistive load, at 3.0 V and 125 C at every corner | at least 74 | 89.584 | dB | fast_hot temp=125 vdd=3.0 | 89.584 | 90.08 | met |
 | Unity-gain bandwidth into 5 pF, at 3.0 V and 125 C at every corner | at least 8 | 9.5652 | MHz | slow_cold temp=125 vdd=3.0 | 9.5652 | 10.701 | met |
 | Phase margin into 5 pF, at 3.0 V and 125 C at every corner | at least 55 | 72.36 | deg | fast_hot temp=125 vdd=3.0 | 72.36 | 84.138 | met |
 | Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF, at 3.0 V and 125 C at every corner | at least 55 | 63.262 | deg | fast_hot temp=125 vdd=3.0 | 63.262 | 74.623 | met on the schematic |
 | Input voltage noise of the op-amp in its signal role, 0.1 to 10 Hz, .noise on the extracted core with its rdac at mid-code (the bench also prints the density at 10 Hz and 1 kHz) | at most 8 | 7.7752 | uV | fast_hot | 5.8424 | 7.7752 | met |
-| Residual offset in the signal role of the nulled amp, model against transistors, when the model matched its final code (no figure otherwise) | at most 30 | 0.071881 | uV | slow_cold sample 1 | 0.0070189 | 0.071881 | met on the schematic |
+| Residual offset in the signal role of the nulled amp, model against transistors, when the model matched its final code (no figure otherwise) | at most 30 | 0.070883 | uV | slow_cold sample 1 | 0.0070185 | 0.070883 | met on the schematic |
 
 Stretch rows missed (they gate nothing): the exchange dip's area (9.46 mV us against 5) and
 peak (74.6 mV against 50), and the running THD (-74.2 dBc against -80), all at fast_hot.
@@ -102,13 +102,14 @@ missed at one crossing (the trim range's high end at ss, 3.0 V, -40 C with bcs p
 +17.61 mV against +18; doc/crossings.md) and the trim bench's gmin stepping (doc/failures.md,
 25). Each is printed by `.ci/run`.
 
-Run time in the `.ci/run` of 2cef8d3: 24.3 min on 8 cores and 87.6 CPU-minutes (user 5203 s
-and system 55 s of its process tree), within the 115 CPU-minutes that we hold it to (118.5 in
-the run of 4c952f8, before the whole-circuit decks took reltol 2e-4; doc/failures.md, 50). A
-cal run took 203 to 216 s, an exchange run 175 to 201 s, a thdrun run 220 to 267 s, a model
-run about 100 s of CPU (its transistor null phase 58 to 66 s), thd 29 to 55 s, power 84 s and
-loop 4 to 11 s. These are wall times of each run from its folder's file times, one thread
-each, eight at once on 8 cores.
+Run time in the `.ci/run` of d1b5791: 23.1 min on 8 cores and 86.3 CPU-minutes (user 5125 s
+and system 52 s of its process tree), within the 115 CPU-minutes that we hold it to (87.6 in
+the run of 2cef8d3, and 118.5 in that of 4c952f8, before the whole-circuit decks took reltol
+2e-4; doc/failures.md, 50). A cal run took 229 to 250 s, an exchange run 201 to 229 s, a
+thdrun run 225 to 271 s, a model run about 100 s of CPU (its transistor null phase 59 to
+66 s), thd 34 to 60 s, power 90 s and loop 4 to 13 s. These are wall times of each run from
+its folder's file times, one thread each, eight at once on 8 cores, with the model's long
+records running beside them.
 
 The technique is that of C.-G. Yu and R. L. Geiger, "An Automatic Offset Compensation Scheme
 with Ping-Pong Control for CMOS Operational Amplifiers", IEEE Journal of Solid-State Circuits,

@@ -7,7 +7,8 @@ ca92a33, with the op-amp core, the rdac, the switch slice and the comparator as 
 layouts and the bias, shifters and detector as schematics. No mismatch was drawn (`signoff
 sim` without samples). That revision's netlists carry every coupling capacitor of the
 extraction; revision 3aeae78 moves those under 1 fF to ground at both ends (layout/reduce.py),
-which leaves every node's capacitance as it was.
+which leaves every node's capacitance as it was, and d1b5791 ties the extraction's floating
+islands to ground through 1 GOhm in place of 1e15 Ohm (doc/failures.md, 52).
 
 | Crossing | Process | VDD | Temp | Passives | VDDD |
 |---|---|---|---|---|---|

@@ -116,7 +116,7 @@ remains at the edge is the load current, which the incoming amp starts to carry 
 
 ## Results
 
-Unless a line names another run, the figures come from the `.ci/run` of revision 2cef8d3 on a
+Unless a line names another run, the figures come from the `.ci/run` of revision d1b5791 on a
 clean clone: `signoff run signoff/alacrity.toml` and the four block configurations, each SIGNOFF
 PASS. The worst is taken over typical, slow_cold and fast_hot, and over the sign-off's two
 fixed mismatch draws where a row has them. "Transistors" means the four drawn blocks (op-amp
@@ -135,12 +135,13 @@ level shifters and the detector as schematics.
 | Trim step | D8 = 0 | average 167.6 to 174.8 uV, steepest 208.0 to 225.0 uV, DNL at most 0.032 LSB | | transistors, trim bench |
 | Half-LSB bit D8 | step over the local LSB | 0.484 to 0.521 | | transistors, trim bench |
 | Model against transistors | final code of a transistor null phase, same draw, parameters from block runs only | 0 LSB | 2 LSB | model and transistors, model bench |
-| Model against transistors, residual | the same phase, in the signal role | 0.007 to 0.072 uV apart | 30 uV | model and transistors, model bench |
+| Model against transistors, residual | the same phase, in the signal role | 0.007 to 0.071 uV apart | 30 uV | model and transistors, model bench |
 | Comparator delay | 10 mV overdrive, the comparator alone | 161 to 198 ns | 1 us | extracted comparator, comparator configuration |
 
-The residual over a temperature ramp in doc/model.md and the mismatch records in
-doc/mismatch.md were made before the larger input pair and the drawn rdac, slice and
-comparator, and were not run again.
+Over a -40 to 125 C ramp of 165 phases with two fixed draws, the model's residual stays
+within 98.4 uV at every exchange (`make model-temperature` of d1b5791, doc/model.md). The
+mismatch records in doc/mismatch.md were made before the larger input pair and the drawn rdac,
+slice and comparator, and were not run again.
 
 ### Residual offset budget
 

@@ -574,7 +574,7 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   0.04 mV in peak.
 - Result: the `.ci/run` of 2cef8d3 (with fix 51) passed in 24.3 min on 8 cores with
   87.6 CPU-minutes (user 5203 s, system 55 s); a cal run took 203 to 216 s and an exchange run
-  175 to 201 s, eight at once.
+  175 to 201 s, eight at once. That of d1b5791 (with fix 52) took 86.3 CPU-minutes.
 
 ## 51. A planted fault's build broken by a drawing beside it (make gds)
 - Seen: in the `.ci/run` of 976b486 the fault rdac_buffer_cap failed to build ("the fault's

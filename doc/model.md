@@ -256,18 +256,20 @@ runs the reset-only calseek bench at the same temperatures with seed 1, whose sa
 and 10002 are two fixed draws (`signoff sim --samples 2 --seed 1`; the sign-off's own draws,
 samples 1 and 2, are others). Each draw keeps its mismatch at every temperature. calseek gives
 each amp's offset at code 128 with D8 = 0 (amp 2's at SENSE, printed to 1 uV). At 27 C they are
-the draws of the model bench's runs at typical, whose force sweep reads -2109.25 and +392.67 uV
-for draw 10001 and +257.74 and -755.83 uV for draw 10002.
+the draws of the model bench's runs at typical with the same seed. These figures are from
+`make model-temperature` of revision d1b5791, with the four drawn blocks extracted; the draws
+differ from those of earlier revisions, because the extracted netlists hold the devices in
+another order.
 
 | Temp | A | UGB | Comparator offset | Delay | Decision noise | Trim, code 0 to 255 | Draw 10001, amps 1 and 2 | Draw 10002, amps 1 and 2 |
 |---|---|---|---|---|---|---|---|---|
-| -40 C | 31606 | 12.90 MHz | -0.008 mV | 120 ns | 18.3 uV | -23.53 to +18.61 mV | -2086.0, +492.0 uV | +305.5, -613.0 uV |
-| 0 C | 32425 | 11.78 MHz | -0.002 mV | 126 ns | 20.4 uV | -23.88 to +18.99 mV | -2100.4, +433.0 uV | +277.6, -698.0 uV |
-| 27 C | 32657 | 11.08 MHz | +0.007 mV | 131 ns | 21.8 uV | -24.10 to +19.25 mV | -2109.3, +393.0 uV | +257.8, -756.0 uV |
-| 55 C | 32608 | 10.42 MHz | +0.017 mV | 137 ns | 23.3 uV | -24.35 to +19.54 mV | -2119.4, +349.0 uV | +236.4, -817.0 uV |
-| 85 C | 32223 | 9.78 MHz | +0.030 mV | 144 ns | 24.9 uV | -24.63 to +19.88 mV | -2132.5, +298.0 uV | +212.2, -885.0 uV |
-| 105 C | 31769 | 9.39 MHz | +0.043 mV | 149 ns | 25.9 uV | -24.83 to +20.11 mV | -2143.3, +262.0 uV | +194.7, -932.0 uV |
-| 125 C | 31147 | 9.01 MHz | +0.060 mV | 154 ns | 26.9 uV | -25.05 to +20.36 mV | -2156.7, +224.0 uV | +175.6, -982.0 uV |
+| -40 C | 32427 | 18.90 MHz | +0.005 mV | 155 ns | 8.8 uV | -23.64 to +18.84 mV | -177.5, +225.0 uV | -205.5, -9.0 uV |
+| 0 C | 33365 | 15.56 MHz | +0.012 mV | 164 ns | 9.8 uV | -23.83 to +19.11 mV | -262.2, +162.0 uV | -216.1, -28.0 uV |
+| 27 C | 33722 | 13.93 MHz | +0.018 mV | 170 ns | 10.4 uV | -23.96 to +19.30 mV | -320.7, +120.0 uV | -223.3, -39.0 uV |
+| 55 C | 33823 | 12.56 MHz | +0.027 mV | 178 ns | 11.1 uV | -24.12 to +19.53 mV | -382.5, +75.0 uV | -231.9, -52.0 uV |
+| 85 C | 33605 | 11.38 MHz | +0.040 mV | 188 ns | 11.8 uV | -24.32 to +19.80 mV | -450.2, +26.0 uV | -243.2, -66.0 uV |
+| 105 C | 33258 | 10.72 MHz | +0.053 mV | 194 ns | 12.2 uV | -24.48 to +20.01 mV | -496.9, -8.0 uV | -252.7, -76.0 uV |
+| 125 C | 32729 | 10.11 MHz | +0.070 mV | 201 ns | 12.7 uV | -24.66 to +20.22 mV | -546.1, -42.0 uV | -265.2, -88.0 uV |
 
 The model loads the seven sets and ramps from -40 to 125 C over 165 phases, which is 1 C a
 phase, with the decision noise of each temperature (seed 1). Note that this is far faster than
@@ -276,15 +278,16 @@ speed is the 1 C that passes during a phase.
 
 | Draw | Exchanges | Worst residual, from the model | Codes held | Code changes (back at the next exchange) | Over 300 uV |
 |---|---|---|---|---|---|
-| 10001 | 165, -39 to 125 C | +145.4 uV (amp 2, code 127, 123 C) | amp 1: 140 to 141; amp 2: 124 to 127 | amp 1: 10 (6); amp 2: 17 (10) | 0 |
-| 10002 | 165, -39 to 125 C | -125.4 uV (amp 2, code 132, 91 C) | amp 1: 126 to 127; amp 2: 131 to 133 | amp 1: 6 (3); amp 2: 14 (5) | 0 |
+| 10001 | 165, -39 to 125 C | +98.1 uV (amp 2, code 128, 93 C) | amp 1: 129 to 131; amp 2: 126 to 128 | amp 1: 6 (3); amp 2: 8 (5) | 0 |
+| 10002 | 165, -39 to 125 C | -98.4 uV (amp 2, code 127, -31 C) | amp 1: 129; amp 2: 127 to 128 | amp 1: 0; amp 2: 2 (1) | 0 |
 
-From the model, every exchange over the ramp stays within 146 uV, under the stretch as well.
-An amp drifts with its mid-code offset and with the trim table's span, which grows by 8 % from
+From the model, every exchange over the ramp stays within 99 uV, under the stretch as well.
+An amp drifts with its mid-code offset and with the trim table's span, which grows by 6 % from
 -40 to 125 C, and its code steps by one where the residual passes half an LSB. Near such a
 boundary the decision noise makes the last bit dither: the code steps away and back at the next
-exchange (24 of the 47 changes), and a residual of up to about 0.85 of the local LSB is carried
-for one exchange. Tables are in build/records/temperature/sample_*/exchanges.csv.
+exchange (9 of the 16 changes). With the earlier input pair and its decision noise of 18 to
+27 uV, the same record reached 145.4 uV. Tables are in
+build/records/temperature/sample_*/exchanges.csv.
 
 ![Residual and final codes over the ramp](model_temperature.png)
 
@@ -298,25 +301,34 @@ zero so that the quantiser alone is checked. The bound inside the span is half t
 
 | Corner | Points | Codes reached | Monotonic | Largest residual inside the span | Largest residual over its bound | Points over the bound |
 |---|---|---|---|---|---|---|
-| typical | 2472 | 256 of 256 | yes | 104.7 uV | 1.001 | 2 |
-| slow_cold | 2515 | 256 of 256 | yes | 108.4 uV | 1.000 | 0 |
-| fast_hot | 2473 | 256 of 256 | yes | 105.9 uV | 1.003 | 2 |
+| typical | 2468 | 256 of 256 | yes | 103.2 uV | 0.999 | 0 |
+| slow_cold | 2536 | 256 of 256 | yes | 107.0 uV | 1.004 | 6 |
+| fast_hot | 2445 | 256 of 256 | yes | 97.7 uV | 1.004 | 5 |
 
-From the model, every code is reached and the code falls monotonically as the offset rises at
-every corner. Four points exceed the bound, by 0.04 to 0.33 uV, and are listed as misses:
+These are from `make model-linearity` of revision d1b5791, with the parameters of its own
+model-blocks run (the four drawn blocks extracted). From the model, every code is reached and
+the code falls monotonically as the offset rises at every corner. Eleven points exceed the
+bound, by at most 0.5 uV, and are listed as misses:
 
-| Corner | Offset | Code | Residual | Bound | D8 step over the local LSB |
-|---|---|---|---|---|---|
-| typical | -14.421 mV | 220 | -71.30 uV | 71.26 uV | 0.498 |
-| typical | +3.579 mV | 107 | +86.62 uV | 86.54 uV | 0.501 |
-| fast_hot | +7.814 mV | 83 | +89.58 uV | 89.37 uV | 0.502 |
-| fast_hot | +18.354 mV | 27 | +97.10 uV | 96.77 uV | 0.504 |
+| Corner | Offset | Code | Residual | Bound |
+|---|---|---|---|---|
+| slow_cold | -15.637 mV | 226 | -72.0 uV | 71.9 uV |
+| slow_cold | -15.057 mV | 222 | -73.0 uV | 72.9 uV |
+| slow_cold | +1.563 mV | 119 | +87.5 uV | 87.4 uV |
+| slow_cold | +2.443 mV | 114 | +88.5 uV | 88.4 uV |
+| slow_cold | +17.303 mV | 36 | +103.8 uV | 103.6 uV |
+| slow_cold | +22.563 mV | 11 | +107.0 uV | 106.5 uV |
+| fast_hot | -19.332 mV | 255 | +70.1 uV | 70.0 uV |
+| fast_hot | -16.352 mV | 233 | -72.3 uV | 72.3 uV |
+| fast_hot | +11.308 mV | 63 | +89.3 uV | 89.2 uV |
+| fast_hot | +14.828 mV | 44 | +95.4 uV | 95.3 uV |
+| fast_hot | +19.228 mV | 21 | +97.0 uV | 96.6 uV |
 
 Each lies at the edge of its code's interval, where the code's D8 step differs from half its
-LSB. The residual's true bound is the larger of the D8 step and the LSB less the D8 step, not
-half the LSB. The point at code 220 exceeds its bound by less than the trim table's 0.1 uV
-resolution at that code, and the other three by more than theirs. Beyond the nulled span the code stays at 0 or 255 and the residual grows one for
-one with the offset, up to 3.1 mV at the sweep's ends (about 300 points a corner).
+LSB (0.484 to 0.517 of it, Parameters above). The residual's true bound is the larger of the D8
+step and the LSB less the D8 step, not half the LSB. Beyond the nulled span the code stays at 0
+or 255 and the residual grows one for one with the offset, up to 3.1 mV at the sweep's ends
+(about 300 points a corner). The earlier core gave four such points, by 0.04 to 0.33 uV.
 
 ![Final code and residual against the offset](model_linearity.png)
 
@@ -327,11 +339,13 @@ user time of the whole target, ngspice and the model included.
 
 | Target | Runs | CPU time |
 |---|---|---|
-| `make model-blocks` | trimfast, openloop, comparator and noise at 3 corners | 25 s |
-| `make model-mc` | model-blocks, then 3 x 1000 draws of three phases, with and without the decision noise | 1035 s |
-| `make model-temperature` | 7 block runs, 14 calseek runs, 2 ramps of 165 phases | 258 s |
-| `make model-linearity` | model-blocks, then 7460 points of one phase | 491 s |
+| `make model-mc` | model-blocks (trimfast, openloop, comparator and noise at 3 corners), then 3 x 1000 draws of three phases, with and without the decision noise | 1310 s |
+| `make model-temperature` | 7 block runs, 14 calseek runs, 2 ramps of 165 phases | 341 s |
+| `make model-linearity` | model-blocks, then 7449 points of one phase | 554 s |
+
+These are the user times of the runs of 4c952f8 (model-mc) and d1b5791 (the other two), each
+beside a `.ci/run` on the same 8 cores.
 
 Summaries are in build/records/{mc,temperature,linearity}/summary.txt. A record with a miss
 still writes its tables and plot, then exits with an error, so `make model-linearity` fails on
-the four points above. model/plots.py draws the three plots from the tables.
+the eleven points above. model/plots.py draws the three plots from the tables.
