@@ -98,9 +98,10 @@ XTv_n  AINN itg VCM VSS sg13_hv_nmos w=2u l=0.45u
 XTv_p  AINN itn VCM VDD sg13_hv_pmos w=4u l=0.45u
 
 * --- handover: level-shift capacitors ---------------------------------------------------------
-* 0.3 pF each: 3x the op-amp's input and gate-switch load, so the follower's loop keeps 3/4 of
-* its gain; CP and CN see the same load, so the shift cancels between the two inputs. Their
-* MINUS plates (the larger parasitic) sit on the driven side, OUT and cnt.
+* 0.3 pF each, against about 1.2 pF of the op-amp's pair gate and its switches on each input:
+* the follower's loop keeps about a fifth of the amp's 90 dB, ample for the half clock, and CP
+* and CN see the same load, so the shift cancels between the two inputs. Their MINUS plates
+* (the larger parasitic) sit on the driven side, OUT and cnt.
 XCp    cpb OUT cap_cmim w=14u l=14u
 XCn    cnb cnt cap_cmim w=14u l=14u
 * at rest (hndb): cpb and cnb at VCM, cnt at OUT

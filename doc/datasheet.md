@@ -97,7 +97,7 @@ doc/crossings.md.
 A null phase is 24 clocks, eight SAR steps of three. At the first edge of a step the trial bit
 is set and the nulled amp closes as a follower of VCM. One clock later the follower opens, both
 inputs sit at VCM, and the output ramps in the sign of the residual offset. The comparator is
-sampled on the falling edge 1.5 clocks later (7.5 us of integration, 2 pi UGB t of 524 to 655)
+sampled on the falling edge 1.5 clocks later (7.5 us of integration, 2 pi UGB t of 509 to 935)
 and the bit is kept or cleared on the next rising edge. The last read lands on the exchange
 edge, where the final code is stored with D8 = 1, half an LSB up, which centres the one-sided
 SAR error. That amp takes the signal, and the other starts its own search at mid-scale.
