@@ -1,6 +1,3 @@
-"""Drawing primitives shared by the block scripts in layout/: boxes and named wires on the
-kit's layers, the kit's PCells, MOS rows with strapped gates, tap rings, ports, and the vias
-and short check at the end. No placement or routing is decided here."""
 import os
 import sys
 

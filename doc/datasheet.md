@@ -193,6 +193,13 @@ made the dip at VCM - 0.9 V larger than with the schematic slice (8.37 mV us at 
 the dip with OUT 0.5 V above VCM was -402 to -614 mV and -52 to -78 mV us (the `.ci/run` of
 d4ca571).
 
+Between exchanges the nulled amp's search also reaches OUT. In the cal record of the `.ci/run`
+of f6fc84f (typical, first draw, transistors, OUT at VCM, gain 10), each release of the nulled
+amp's follower reset, every 15 us, moves OUT by 1.1 to 5.4 mV for 2 to 260 ns. Averaged over
+1 us, OUT stays within -0.56 to +0.16 mV of its median through phase 3, and its mean over the
+phase lies 0.1 mV (10 uV at the input) from the median. A user's filter at 10 kHz or below sees
+that mean as part of the offset; no row holds it yet.
+
 ### Supplies and references
 
 | Parameter | Condition | Value | Limit | Source |
