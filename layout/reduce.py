@@ -73,12 +73,13 @@ GROUND = ("VSS", "0")
 
 
 def capacitors(lines, floor=COUPLING_FLOOR):
-    """Capacitors on the same pair of nets summed into one, and coupling capacitors under floor
+    """Capacitors on the same pair of nets summed into one, then coupling capacitors under floor
     moved to ground at both ends. Each capacitor is a matrix stamp in every Newton iteration:
     the four drawn blocks carried about 1000 each, two thirds of them couplings under 1 fF that
     sum to under 2 % of the capacitance, and they made a whole-circuit run a third slower.
-    Every node keeps its total capacitance."""
-    out, total = [], {}
+    Parallel pieces are summed before the floor is applied, so a coupling drawn as several small
+    pieces stays a coupling. Every node keeps its total capacitance."""
+    out, pair_total = [], {}
     for line in lines:
         fields = line.split()
         if not fields or not fields[0].upper().startswith("C") or len(fields) != 4:
@@ -88,18 +89,31 @@ def capacitors(lines, floor=COUPLING_FLOOR):
         a, b = (GROUND[0] if a in GROUND else a), (GROUND[0] if b in GROUND else b)
         if a == b:
             continue
-        if GROUND[0] not in (a, b) and c < floor:
-            pairs = [(a, GROUND[0]), (b, GROUND[0])]
+        key = tuple(sorted((a, b)))
+        if key not in pair_total:
+            pair_total[key] = 0.0
+            out.append(key)
+        pair_total[key] += c
+
+    # small couplings to ground, each ground capacitor at the place of its net's first entry
+    merged, total = [], {}
+    for item in out:
+        if not isinstance(item, tuple):
+            merged.append(item)
+            continue
+        c = pair_total[item]
+        if GROUND[0] not in item and c < floor:
+            pairs = [(item[0], GROUND[0]), (item[1], GROUND[0])]
         else:
-            pairs = [(a, b)]
+            pairs = [item]
         for pair in pairs:
             key = tuple(sorted(pair))
             if key not in total:
                 total[key] = 0.0
-                out.append(key)
+                merged.append(key)
             total[key] += c
     result, n = [], 0
-    for item in out:
+    for item in merged:
         if isinstance(item, tuple):
             result.append(f"C{n} {item[0]} {item[1]} {total[item]:.6g}\n")
             n += 1

@@ -128,6 +128,18 @@ def test_small_couplings_go_to_ground_at_both_ends_and_pairs_add():
                    ("A", "OUT"): pytest.approx(4e-15)}
 
 
+def test_parallel_pieces_add_before_the_floor():
+    lines = [HEAD,
+             "C1 A B 0.6e-15\n",              # two pieces of one coupling, 1.2 fF in all:
+             "C2 B A 0.6e-15\n",              # kept as a coupling
+             "C3 A OUT 0.3e-15\n",            # 0.9 fF in all: to ground at both ends
+             "C4 OUT A 0.6e-15\n",
+             ".ends core\n"]
+    got = caps(reduce.capacitors(lines))
+    assert got == {("A", "B"): pytest.approx(1.2e-15), ("A", "VSS"): pytest.approx(0.9e-15),
+                   ("OUT", "VSS"): pytest.approx(0.9e-15)}
+
+
 def test_a_node_keeps_its_total_capacitance():
     lines = [HEAD, "C1 A B 0.3e-15\n", "C2 A OUT 0.2e-15\n", "C3 A 0 5e-15\n", ".ends core\n"]
     got = caps(reduce.capacitors(lines))
