@@ -42,7 +42,10 @@ sim: deps rtl layout
 # library writes each of its modules, preprocessed, under a fixed name in the temp folder, loads
 # it and deletes it, so two drawings at once (the sign-off builds its planted faults side by
 # side) can delete each other's file: each drawing gets a temp folder of its own.
+# The macro (layout/alacrity.py) places the drawn blocks and wires them; its abstract for place
+# and route (layout/lef.py) is built from that drawing.
 BLOCKS := opamp comparator rdac ppswitch
+MACRO := alacrity
 gds:
 	@mkdir -p build/layout
 	for block in $(BLOCKS); do \
@@ -50,11 +53,13 @@ gds:
 	  TMPDIR=$$scratch $(PYTHON_EXE) layout/$$block.py build/layout/$$block.gds; status=$$?; \
 	  rm -rf $$scratch; test $$status -eq 0 || exit 1; \
 	done
+	$(PYTHON_EXE) layout/$(MACRO).py build/layout/$(MACRO).gds
+	$(PYTHON_EXE) layout/lef.py build/layout/$(MACRO).gds build/layout/$(MACRO).lef
 
 # Magic's extraction of each drawn block (signoff extract, layout/extract.toml), and that
 # netlist with each transistor's fingers merged, which every bench simulates
 layout: gds
-	for block in $(BLOCKS); do \
+	for block in $(BLOCKS) $(MACRO); do \
 	  $(SIGNOFF) extract layout/extract.toml $$block || exit 1; \
 	  $(PYTHON) layout/reduce.py build/extracted/$$block.spice build/extracted/$${block}_reduced.spice || exit 1; \
 	done
@@ -195,7 +200,7 @@ logic:
 # build/signoff/alacrity, and the drawn blocks from build/layout.
 datasheet: deps rtl layout
 	$(PYTHON) doc/plots.py build/signoff/alacrity
-	for block in $(BLOCKS); do \
+	for block in $(BLOCKS) $(MACRO); do \
 	  $(PYTHON_EXE) layout/plot.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
 	done
 

@@ -1,22 +1,21 @@
 * loop: stability of each amplifier in its signal role, through the ping-pong switches
-* The macro's analog path (benches/signalpath.inc) with the role pins of the slices at VDD
-* levels from sources, both rdacs at code 128. Two operating points
-* and AC runs: first amp 1 in the signal role, then amp 2 (the role sources are altered
-* between the runs). The other amp sits in its open-loop integration (SIG = 0, RST = 0), so
+* The macro (benches/roles.inc) with its role pins at VDDD levels from sources, both rdacs at
+* code 128. Two operating points and AC runs: first amp 1 in the signal role, then amp 2 (the
+* role sources are altered between the runs). The other amp sits in its open-loop integration (SIG = 0, RST = 0), so
 * its output and the comparator rest saturated: in its follower reset SENSE would sit within
 * the offset of VCM and the comparator's two open-loop stages at their trip point. Unity
 * feedback from OUT to INN, 5 pF at OUT to VCM, no resistive load.
 * The test signal is a voltage in series with the feedback at INN (Middlebrook): INN is a
 * switch into an op-amp gate, far above OUT's impedance at the crossover, so the loop gain is
 * -V(OUT)/V(INN). pm_deg is printed once for each amplifier.
-.include benches/signalpath.inc
+.include benches/roles.inc
 
 * ROLES
-* each SIG pin from its own source (0 or 1, scaled to VDD by B sources); RST and TRACK low
+* each SIG pin from its own source (0 or 1, scaled to VDDD by B sources); RST and TRACK low
 Vsel1 sel1 0 1
 Vsel2 sel2 0 0
-Bsig1 sig1_s 0 V = v(sel1)*v(vdd)
-Bsig2 sig2_s 0 V = v(sel2)*v(vdd)
+Bsig1 sig1_s 0 V = v(sel1)*v(vddd)
+Bsig2 sig2_s 0 V = v(sel2)*v(vddd)
 Rsig1 sig1_s sig1 100
 Rsig2 sig2_s sig2 100
 Rrst1 rst1 0 100

@@ -1,18 +1,18 @@
 * thd: gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, roles frozen
 * Roles frozen: with freeze high from the start the controller holds amp 1 in the signal role at
 * code 128 (D8 = 0) and parks amp 2 in its follower reset, and nothing switches. The deck holds
-* those levels as sources on the macro's analog path (benches/signalpath.inc).
+* those levels as sources on the macro's logic pins (benches/roles.inc).
 * Input: 0.2 Vpp at 10 kHz on VCM through 1 kOhm (2 Vpp at OUT). The run starts from the
 * operating point, so 20 us settle it; then 3 whole periods.
 * The FFT (measure/thd_post.py) prints thd_dbc and the numerical floor of the same path.
-.include benches/signalpath.inc
+.include benches/roles.inc
 
 * ROLES: amp 1 in the signal role, amp 2 in its follower reset, as freeze holds them
-Rsig1 sig1 vdd 100
+Rsig1 sig1 vddd 100
 Rrst1 rst1 0 100
 Rtrk1 trk1 0 100
 Rsig2 sig2 0 100
-Rrst2 rst2 vdd 100
+Rrst2 rst2 vddd 100
 Rtrk2 trk2 0 100
 
 * gain 10: Rf = 9 units, Rg = 1 unit of the same rppd (10 kOhm each), Rg returned to VCM

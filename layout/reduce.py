@@ -3,6 +3,7 @@ coupling capacitors into ground capacitors.
 
 usage: reduce.py EXTRACTED.spice REDUCED.spice
 """
+import glob
 import os
 import re
 import sys
@@ -207,10 +208,13 @@ def main():
         sys.exit(f"{sys.argv[1]}: no .subckt")
     reduced = islands(capacitors(reduce(lines)))
     cell = next(line.split()[1] for line in lines if line.startswith(".subckt"))
-    schematic = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "ip", f"{cell}.spice")
-    if os.path.exists(schematic):
-        with open(schematic) as f:
-            reduced = named(reduced, schematic_devices(f.read(), cell))
+    # the schematics of every block, so that a macro's devices are named through its blocks
+    text = ""
+    for path in sorted(glob.glob(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "ip", "*.spice"))):
+        with open(path) as f:
+            text += f.read() + "\n"
+    if re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.MULTILINE | re.IGNORECASE):
+        reduced = named(reduced, schematic_devices(text, cell))
     with open(sys.argv[2], "w") as f:
         f.write(f"* {sys.argv[2]}: written by layout/reduce.py from {sys.argv[1]}\n")
         f.writelines(reduced)
