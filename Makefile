@@ -42,7 +42,7 @@ sim: deps rtl layout
 # library writes each of its modules, preprocessed, under a fixed name in the temp folder, loads
 # it and deletes it, so two drawings at once (the sign-off builds its planted faults side by
 # side) can delete each other's file: each drawing gets a temp folder of its own.
-BLOCKS := opamp comparator rdac ppswitch
+BLOCKS := opamp comparator rdac ppswitch bias vdddet
 gds:
 	@mkdir -p build/layout
 	for block in $(BLOCKS); do \
