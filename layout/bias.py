@@ -27,7 +27,7 @@ box, wire, place, pcell = drawing.box, drawing.wire, drawing.place, drawing.pcel
 mos, stack, ring, port = drawing.mos, drawing.stack, drawing.ring, drawing.port
 
 
-def bottom_device(x, y, nets, gate, gate_y):
+def bottom_device(x, y, nets, gate):
     """The long bottom device with its gate strap stopped short of the drain strip, so that
     the drain strip runs straight up on Metal1 to the cascode's source strip above it."""
     l, width = BOTTOM["l"], unit_width(BOTTOM["l"], 1)
@@ -49,7 +49,7 @@ def bottom_device(x, y, nets, gate, gate_y):
     if gate == "tie":
         wire("Metal1", net, x + 0.07, top - 0.3, x + 0.23, top + 0.5)
     else:
-        wire("Metal1", net, gx - 0.15, top + 0.5, gx + 0.15, gate_y + 0.2)
+        wire("Metal1", net, gx - 0.15, top + 0.5, gx + 0.15, gate_low + 0.2)
     return x + width
 
 
@@ -71,7 +71,7 @@ channel = [gate_high + 1.0, gate_high + 2.0]
 ring_y1 = channel[-1] + 1.0 + 0.8
 cell_y1 = ring_y1 + EDGE
 
-# cascode centred so that its last source strip lies over the bottom device's drain strip
+# cascode right-aligned, so that its last source strip lies over the bottom device's drain strip
 cascode_dx = unit_width(BOTTOM["l"], 1) - unit_width(CASCODE["l"], CASCODE["ng"])
 pitch = CASCODE["l"] + 0.38
 column_dx = cascode_dx + 0.15 + 2 * pitch   # middle strip of the cascode: the leg's column
@@ -84,7 +84,7 @@ for key, x in leg_x.items():
         source, drain, gate = "VSS", "VSS", "tie"
     else:
         source, drain, gate = "X" + letter, OUTPUT[letter], "IBIAS"
-    bottom_device(x, bottom_y, ["VSS", source], gate, {"IBIAS": gate_low}.get(gate, 0.0))
+    bottom_device(x, bottom_y, ["VSS", source], gate)
     drain_x = x + 0.15 + BOTTOM["l"] + 0.38
     wire("Metal1", source, drain_x - 0.08, bottom_y + FINGER, drain_x + 0.08, cascode_y)
 
@@ -156,9 +156,10 @@ frame = drawing.top.dbbox()
 EDGES = {"IB1": "left", "IB4": "left", "IB2": "right", "IB5": "right", "IB3": "top",
          "IBIAS": "top", "VSS": "bottom", "VDD": "bottom"}
 for net, side in EDGES.items():
-    reach = {"left": lambda b: b.left <= frame.left, "right": lambda b: b.right >= frame.right,
-             "top": lambda b: b.top >= frame.top, "bottom": lambda b: b.bottom <= frame.bottom}
-    if not any(m == "Metal3" and n == net and reach[side](b) for m, n, b in drawing.wires):
+    ends = [{"left": b.left - frame.left, "right": frame.right - b.right,
+             "top": frame.top - b.top, "bottom": b.bottom - frame.bottom}[side]
+            for metal, n, b in drawing.wires if metal == "Metal3" and n == net]
+    if min(ends, default=1.0) > 0.0:
         raise SystemExit(f"the {net} stub does not reach the {side} edge")
 
 if __name__ == "__main__":

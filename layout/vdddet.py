@@ -9,9 +9,8 @@ L = 0.5
 NMOS = [("XND", 1.0, ["VSS", "S"], "VDDD"),
         ("XNB", 1.0, ["VSS", "SB"], "S"),
         ("XNA", 2.0, ["VSS", "ABSENT"], "SB")]
-PMOS = [(None, 0.0, None, None),
-        ("XPB", 2.0, ["VDD", "SB"], "S"),
-        ("XPA", 4.0, ["VDD", "ABSENT"], "SB")]
+PMOS = {1: ("XPB", 2.0, ["VDD", "SB"], "S"),       # by slot, over XNB and XNA
+        2: ("XPA", 4.0, ["VDD", "ABSENT"], "SB")}
 PULLUP = dict(w=0.3, l=100.0)     # XPU: one long device along the top
 
 # COLUMNS (Metal3): one after each slot for its drains, then the rails' columns
@@ -77,11 +76,10 @@ ring("VSS", ring_x0, ring_y0, ring_x1, nmos_ring_y1, ptap=True)
 # PMOS BAND: buffer devices under the pull-up, in the n-well tapped by its ring
 pmos_ring_y0 = nmos_ring_y1 + 1.5
 pmos_y = pmos_ring_y0 + 2.5
-pmos_top = pmos_y + max(w for _, w, _, _ in PMOS)
+pmos_top = pmos_y + max(w for _, w, _, _ in PMOS.values())
 pmos_gate = {net: pmos_top + 1.3 + 0.8 * k for k, net in enumerate(["S", "SB"])}
-for (name, w, nets, gate), x in zip(PMOS, slot_x):
-    if name is None:
-        continue
+for slot, (name, w, nets, gate) in PMOS.items():
+    x = slot_x[slot]
     mos(name, "pmosHV", w, L, 1, x, pmos_y, nets, gate, pmos_gate)
     sx = x + 0.15
     wire("Metal1", "VDD", sx - 0.08, pmos_ring_y0 + 0.1, sx + 0.08, pmos_y)
