@@ -9,11 +9,11 @@ BOTTOM = dict(kind="nmosHV", w=4.0, l=8.0, ng=1)      # XMBk
 CASCODE = dict(kind="nmosHV", w=16.0, l=1.0, ng=4)    # XMCk
 FINGER = 4.0
 
-# MATCHING ORDER: 0 the reference leg, 1 to 5 the sinks IB1 to IB5, D a dummy leg.
-# IB1/IB2 (the op-amps) and IB4/IB5 (the rdacs) sit symmetrically about the reference.
+# MATCHING ORDER: 0 the reference leg, 1 to 5 the sinks IB1 to IB5, D a dummy leg. The
+# op-amps' pair IB1/IB2 and the rdacs' pair IB4/IB5 have their centroid on the reference.
 ORDER = "D410253D"
 OUTPUT = {"0": "IBIAS", "1": "IB1", "2": "IB2", "3": "IB3", "4": "IB4", "5": "IB5"}
-LEFT_PORTS = ["IB1", "IB4"]      # channel tracks, lower first; IB2 and IB5 mirror them on the right
+LEFT_PORTS = ["IB1", "IB4"]      # channel tracks, lower first, mirrored by IB2 and IB5
 RIGHT_PORTS = ["IB2", "IB5"]
 
 # PITCHES (um)
@@ -130,8 +130,8 @@ for net in RIGHT_PORTS:
     wire("Metal2", net, column_x[net] - 0.4, y - 0.2, cell_x1 - 0.4, y + 0.2)
     wire("Metal3", net, cell_x1 - 1.4, y - STUB / 2, cell_x1, y + STUB / 2)
 
-# SUPPLY STUBS: VSS from the ring to the bottom edge; VDD has no device here, and its stub
-# only gives the macro's VDD track a labelled landing
+# SUPPLY STUBS: VSS from the ring to the bottom edge. No device here uses VDD, so its stub
+# only gives the macro's VDD track a labelled landing.
 vss_x = column_x["IBIAS"]
 stack("VSS", vss_x, ring_y0 + 0.4, "Metal1", "Metal3")
 wire("Metal3", "VSS", vss_x - STUB / 2, 0.0, vss_x + STUB / 2, ring_y0 + 0.7)

@@ -85,7 +85,7 @@ for slot, (name, w, nets, gate) in PMOS.items():
     wire("Metal1", "VDD", sx - 0.08, pmos_ring_y0 + 0.1, sx + 0.08, pmos_y)
     track(nets[1], pmos_y + 0.5, [drain_x(x), column_x[nets[1]]])
 
-# pull-up: drain S at its left end, down to the S gate track; gate VSS by a head at that end
+# pull-up with its drain S at the left end, where a poly head takes its gate to VSS
 pullup_y = pmos_gate["SB"] + 1.7
 pullup_top = pullup_y + PULLUP["w"]
 place(pcell("pmosHV", w=f"{PULLUP['w']:g}u", l=f"{PULLUP['l']:g}u", ng=1), pullup_x, pullup_y)
