@@ -44,7 +44,7 @@ sim: deps rtl layout
 # side) can delete each other's file: each drawing gets a temp folder of its own.
 # The macro (layout/alacrity.py) places the drawn blocks and wires them; its abstract for place
 # and route (layout/lef.py) is built from that drawing.
-BLOCKS := opamp comparator rdac ppswitch
+BLOCKS := opamp comparator rdac ppswitch bias vdddet
 MACRO := alacrity
 gds:
 	@mkdir -p build/layout
