@@ -32,6 +32,10 @@ Rc2_6 c2_6 0 500
 Rc2_7 c2_7 vddd 500
 Rc2_8 c2_8 0 500
 
+* VDDD is up, so the detector holds ABSENT low. Newton's first guess put the shifters' rest
+* devices against their inputs, and at typical every way to the operating point failed
+* (4.5 min of gmin, source and transient stepping) until ABSENT was given its level.
+.nodeset v(x1.absent)=0
 X1 vdd 0 vddd inp inn out vcm ibias sig1 rst1 sig2 rst2 trk1 trk2
 + c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c1_7 c1_8 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 c2_6 c2_7 c2_8 cmp alacrity
 X_cmpbuf cmp_d cmp vddd 0 sg13g2_buf_1

@@ -6,7 +6,6 @@
 * bias: one 10 uA sink per consumer (two op-amps, comparator, two rdacs)
 Xbias IBIAS ib_a1 ib_a2 ib_cmp ib_d1 ib_d2 VDD VSS bias
 Xdet VDDD absent VDD VSS vdddet  $ rest states of the 24 shifters while VDDD is absent
-Cw_abs absent VSS 50f  $ estimated wire load: ABSENT along the 24 shifters
 
 * --- amplifier 1 -------------------------------------------------------------------
 XA1 ainp1 ainn1 aout1 vc1 vcb1 ib_a1 VDD VSS opamp
@@ -24,10 +23,6 @@ XL_c1_5 C1_5 d1_5 VDD VDDD VSS absent lsup
 XL_c1_6 C1_6 d1_6 VDD VDDD VSS absent lsup
 XL_c1_7 C1_7 d1_7 VDD VDDD VSS absent lsup1
 XL_c1_8 C1_8 d1_8 VDD VDDD VSS absent lsup
-Cw_vc1  vc1  VSS 20f  $ estimated wire load: ladder output to the trim gate
-Cw_vcb1 vcb1 VSS 20f  $ estimated wire load: replica to MR1's gate
-Cw_ip1  ainp1 VSS 10f $ estimated wire load
-Cw_in1  ainn1 VSS 10f $ estimated wire load
 
 * --- amplifier 2 -------------------------------------------------------------------
 XA2 ainp2 ainn2 aout2 vc2 vcb2 ib_a2 VDD VSS opamp
@@ -45,13 +40,7 @@ XL_c2_5 C2_5 d2_5 VDD VDDD VSS absent lsup
 XL_c2_6 C2_6 d2_6 VDD VDDD VSS absent lsup
 XL_c2_7 C2_7 d2_7 VDD VDDD VSS absent lsup1
 XL_c2_8 C2_8 d2_8 VDD VDDD VSS absent lsup
-Cw_vc2  vc2  VSS 20f  $ estimated wire load: ladder output to the trim gate
-Cw_vcb2 vcb2 VSS 20f  $ estimated wire load: replica to MR1's gate
-Cw_ip2  ainp2 VSS 10f $ estimated wire load
-Cw_in2  ainn2 VSS 10f $ estimated wire load
 
 * comparator: SENSE against VCM, output at VDDD levels to the controller
 XC sense VCM ib_cmp CMP VDD VDDD VSS comparator
-Cw_sense sense VSS 30f  $ estimated wire load: SENSE run between the two slices and the comparator
-Cw_vcm   VCM   VSS 50f  $ estimated wire load: VCM distribution
 .ends alacrity

@@ -88,6 +88,10 @@ SIZE = {name: cell.dbbox() for name, (cell, _) in CELLS.items()}
 placed = []          # (block, amplifier, box, pins as (port, net, metal, point, edge))
 
 
+def snap(value, grid=0.005):
+    return round(value / grid) * grid
+
+
 def place(name, amp, x1, y1, turn=False, mirror=False):
     """A block with its lower-left corner at (x1, y1), turned by 180 degrees and mirrored
     about the vertical as asked; its pins come back in macro coordinates."""
@@ -96,7 +100,7 @@ def place(name, amp, x1, y1, turn=False, mirror=False):
     if mirror:
         base = pya.DTrans(pya.DTrans.M90) * base
     box = SIZE[name].transformed(base)
-    trans = pya.DTrans(pya.DVector(x1 - box.left, y1 - box.bottom)) * base
+    trans = pya.DTrans(pya.DVector(snap(x1 - box.left), snap(y1 - box.bottom))) * base
     top.insert(pya.DCellInstArray(cell.cell_index(), trans))
     box = SIZE[name].transformed(trans)
     out = []
@@ -120,8 +124,8 @@ height = {name: SIZE[name].height() for name in SIZE}
 inner_w = max(width["opamp"], width["ppswitch"])
 centre_w = max(width["comparator"], width["bias"], width["vdddet"])
 half_w = EDGE + width["rdac"] + GAP + inner_w + GAP + centre_w / 2
-AXIS = half_w
-TOTAL_W = 2 * half_w
+AXIS = snap(half_w, 0.01)
+TOTAL_W = 2 * AXIS
 tile_w = width["lsup"]
 row_w = 24 * tile_w
 if row_w + 2 * ROW_GAP + 40.0 > TOTAL_W:
@@ -139,7 +143,7 @@ c0 = (row_top + 1.0, row_top + 1.0 + C0_H)
 zone_y = c0[1]
 block_top = zone_y + height["rdac"]
 ctop = (block_top, block_top + TOP_H)
-TOTAL_H = ctop[1] + 2.0
+TOTAL_H = snap(ctop[1] + 2.0, 0.01)
 
 
 def mirrored(box):
@@ -339,7 +343,8 @@ def pack(items, low, high, key):
                 out[net] = t["centre"]
                 break
         else:
-            position = (tracks[-1]["edge"] if tracks else low) + 0.4 + w / 2 + (0.4 if w > SIGNAL else 0)
+            position = snap((tracks[-1]["edge"] if tracks else low) + 0.4 + w / 2
+                            + (0.4 if w > SIGNAL else 0), 0.01)
             edge = position + w / 2 + (0.4 if w > SIGNAL else 0) + 0.1
             if edge > high:
                 raise SystemExit(f"tracks run out at {position:.1f} (to {high:.1f})")
@@ -366,7 +371,7 @@ for gap, box in gaps.items():
     toward_axis = box.center().x < AXIS
     offsets = pack(items, 0.0, box.width(), key=lambda item: (-item[3], item[1], item[0]))
     for net, offset in offsets.items():
-        trunk_x[(net, gap)] = box.right - offset if toward_axis else box.left + offset
+        trunk_x[(net, gap)] = snap(box.right - offset if toward_axis else box.left + offset)
 
 # LANES: each net a Metal4 lane in each of its channels
 lane_span = {}
@@ -412,14 +417,21 @@ for net, entry in nets.items():
     for point, edge, metal in entry["direct"]:
         wire("Metal3", net, point.x - DROP / 2, 0.0, point.x + DROP / 2, point.y)
 
-# MACRO PINS on Metal3 at the boundary
+# MACRO PINS on Metal3 at the boundary, each as wide as its track
+def macro_pin(net, x, y, width):
+    pin = top.shapes(layout.layer(LAYERS["Metal3"][0], 2))
+    low = 0.0 if y == 0.0 else TOTAL_H - 0.5
+    pin.insert(pya.DBox(x - width / 2, low, x + width / 2, low + 0.5))
+    pin.insert(pya.DText(net, pya.DTrans(x, low + 0.25)))
+
+
 for net in TOP_PINS:
-    drawing.port(net, "Metal3", pin_x[net], TOTAL_H - 0.3)
+    macro_pin(net, pin_x[net], TOTAL_H, min(width_of(net), 2.0))
 for net in BOTTOM_SIDE_PINS:
-    drawing.port(net, "Metal3", pin_x[net], 0.3)
+    macro_pin(net, pin_x[net], 0.0, min(width_of(net), 2.0))
 for net, entry in nets.items():
     for point, edge, metal in entry["direct"]:
-        drawing.port(net, "Metal3", point.x, 0.3)
+        macro_pin(net, point.x, 0.0, DROP)
 
 drawing.vias()
 drawing.check_shorts()
@@ -439,6 +451,9 @@ for metal, net, box in drawing.wires:
         if not own:
             raise SystemExit(f"{metal} {net} at {box} meets a block's shape at "
                              f"{polygon.bbox().to_dtype(0.001)}")
+
+# the outline for place and route
+top.shapes(layout.layer(189, 0)).insert(pya.DBox(0, 0, TOTAL_W, TOTAL_H))
 
 if __name__ == "__main__":
     drawing.write(OUT_FILE)

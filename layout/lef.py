@@ -21,7 +21,7 @@ def abstract(layout, cell):
     outline = boundary.bbox().to_dtype(dbu)
     if outline.left != 0 or outline.bottom != 0:
         raise ValueError(f"{cell.name}: the prBoundary starts at {outline.p1}, not at the origin")
-    if not outline.contains(cell.dbbox()):
+    if (outline + cell.dbbox()) != outline:
         raise ValueError(f"{cell.name}: shapes lie outside the prBoundary")
 
     pins = {}
