@@ -42,12 +42,14 @@ sim: deps rtl layout
 # library writes each of its modules, preprocessed, under a fixed name in the temp folder, loads
 # it and deletes it, so two drawings at once (the sign-off builds its planted faults side by
 # side) can delete each other's file: each drawing gets a temp folder of its own.
-BLOCKS := opamp comparator rdac ppswitch
+# Each script takes the cell's name after its GDS; layout/lsup.py draws lsup1 too.
+BLOCKS := opamp comparator rdac ppswitch lsup lsup1
 gds:
 	@mkdir -p build/layout
 	for block in $(BLOCKS); do \
+	  script=layout/$$block.py; test $$block != lsup1 || script=layout/lsup.py; \
 	  scratch=$$(mktemp -d) || exit 1; \
-	  TMPDIR=$$scratch $(PYTHON_EXE) layout/$$block.py build/layout/$$block.gds; status=$$?; \
+	  TMPDIR=$$scratch $(PYTHON_EXE) $$script build/layout/$$block.gds $$block; status=$$?; \
 	  rm -rf $$scratch; test $$status -eq 0 || exit 1; \
 	done
 
@@ -192,10 +194,10 @@ logic:
 	vvp -n build/logic/logic.vvp +params=tests/cases/logic_params.txt
 
 # The datasheet's plots (doc/*.png but the model's) from the outputs of the last `make test` in
-# build/signoff/alacrity, and the drawn blocks from build/layout.
+# build/signoff/alacrity, and the drawn blocks from build/layout (lsup1 is drawn as lsup).
 datasheet: deps rtl layout
 	$(PYTHON) doc/plots.py build/signoff/alacrity
-	for block in $(BLOCKS); do \
+	for block in $(filter-out lsup1,$(BLOCKS)); do \
 	  $(PYTHON_EXE) layout/plot.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
 	done
 
