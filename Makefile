@@ -43,14 +43,16 @@ sim: deps rtl layout
 # it and deletes it, so two drawings at once (the sign-off builds its planted faults side by
 # side) can delete each other's file: each drawing gets a temp folder of its own.
 # The macro (layout/alacrity.py) places the drawn blocks and wires them; its abstract for place
-# and route (layout/lef.py) is built from that drawing.
-BLOCKS := opamp comparator rdac ppswitch bias vdddet
+# and route (layout/lef.py) is built from that drawing. Each block's script takes the cell's name
+# after its GDS; layout/lsup.py draws lsup1 too.
+BLOCKS := opamp comparator rdac ppswitch bias vdddet lsup lsup1
 MACRO := alacrity
 gds:
 	@mkdir -p build/layout
 	for block in $(BLOCKS); do \
+	  script=layout/$$block.py; test $$block != lsup1 || script=layout/lsup.py; \
 	  scratch=$$(mktemp -d) || exit 1; \
-	  TMPDIR=$$scratch $(PYTHON_EXE) layout/$$block.py build/layout/$$block.gds; status=$$?; \
+	  TMPDIR=$$scratch $(PYTHON_EXE) $$script build/layout/$$block.gds $$block; status=$$?; \
 	  rm -rf $$scratch; test $$status -eq 0 || exit 1; \
 	done
 	$(PYTHON_EXE) layout/$(MACRO).py build/layout/$(MACRO).gds
@@ -197,10 +199,10 @@ logic:
 	vvp -n build/logic/logic.vvp +params=tests/cases/logic_params.txt
 
 # The datasheet's plots (doc/*.png but the model's) from the outputs of the last `make test` in
-# build/signoff/alacrity, and the drawn blocks from build/layout.
+# build/signoff/alacrity, and the drawn blocks from build/layout (lsup1 is drawn as lsup).
 datasheet: deps rtl layout
 	$(PYTHON) doc/plots.py build/signoff/alacrity
-	for block in $(BLOCKS) $(MACRO); do \
+	for block in $(filter-out lsup1,$(BLOCKS)) $(MACRO); do \
 	  $(PYTHON_EXE) layout/plot.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
 	done
 
