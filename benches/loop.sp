@@ -1,7 +1,7 @@
 * loop: stability of each amplifier in its signal role, through the ping-pong switches
 * The macro (benches/roles.inc) with its role pins at VDDD levels from sources, both rdacs at
 * code 128. Two operating points and AC runs: first amp 1 in the signal role, then amp 2 (the
-* role sources are altered between the runs). The other amp sits in its open-loop integration (SIG = 0, RST = 0), so
+* role parameters are altered between the runs). The other amp sits in its open-loop integration (SIG = 0, RST = 0), so
 * its output and the comparator rest saturated: in its follower reset SENSE would sit within
 * the offset of VCM and the comparator's two open-loop stages at their trip point. Unity
 * feedback from OUT to INN, 5 pF at OUT to VCM, no resistive load.
@@ -12,8 +12,12 @@
 
 * ROLES
 * each SIG pin from its own source (0 or 1, scaled to VDDD by B sources); RST and TRACK low
-Vsel1 sel1 0 1
-Vsel2 sel2 0 0
+.param role1=1 role2=0
+Vsel1 sel1 0 {role1}
+Vsel2 sel2 0 {role2}
+* the shifted role levels as first guesses: without them Newton found no operating point with
+* amp 2 in the signal role (doc/failures.md, 53)
+.nodeset v(x1.sig1h)={vdd*role1} v(x1.sig2h)={vdd*role2}
 Bsig1 sig1_s 0 V = v(sel1)*v(vddd)
 Bsig2 sig2_s 0 V = v(sel2)*v(vddd)
 Rsig1 sig1_s sig1 100
@@ -46,8 +50,10 @@ let pm_deg = pm_amp1_deg
 print pm_deg
 * amp 2 in the signal role; a failed measure must not leave the first run's value
 destroy all
-alter vsel1 dc = 0
-alter vsel2 dc = 1
+* The second operating point starts afresh, with the role shifters' outputs given their levels
+alterparam role1 = 0
+alterparam role2 = 1
+reset
 ac dec 40 10 1g
 let lg = -v(out)/v(inn)
 let lgdb = db(lg)

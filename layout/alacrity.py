@@ -12,7 +12,7 @@ SOURCE = sys.argv[2] if len(sys.argv) > 2 else os.path.dirname(OUT_FILE) or "."
 # halves see the same gradients and the same SENSE, OUT and VCM wiring. Blocks sit apart;
 # Metal4 runs along the channels between block rows and Metal5 down the gaps between block
 # columns, and nothing of the macro's wiring crosses a block.
-EDGE = 6.0          # boundary to the outer blocks
+EDGE = 16.0         # boundary to the outer blocks: a gap for the references' feedback ties
 GAP = 36.0          # width of a gap between block columns
 ROW_GAP = 16.0      # width of a gap at each end of the shifter row
 SIGNAL = 0.6        # lane and trunk width of a signal
@@ -170,6 +170,8 @@ for amp, mirror in ((1, False), (2, True)):
     outer = pya.DBox(EDGE + width["rdac"], c0[0], x_inner, ctop[1])
     inner = pya.DBox(x_inner + inner_w, c0[0], x_inner + inner_w + GAP, ctop[1])
     span = pya.DBox(outer.left, 0, inner.right, 0)
+    edge = pya.DBox(0.0, c0[0], EDGE, ctop[1])
+    gaps[f"edge{amp}"] = mirrored(edge) if mirror else edge
     gaps[f"out{amp}"] = mirrored(outer) if mirror else outer
     gaps[f"in{amp}"] = mirrored(inner) if mirror else inner
     for key, (y0, y1) in ((f"c1_{amp}", (c1_y0, c1_y1)), (f"c2_{amp}", c2)):
@@ -272,7 +274,7 @@ for k, net in enumerate(BOTTOM_SIDE_PINS):
     nets[net]["drops"].append(("c0", pya.DPoint(pin_x[net], 0.0), "Metal3", "bottom"))
     nets[net]["regions"].add("c0")
 for net in ("VDD", "VSS"):
-    nets[net]["regions"] |= set(channels) | set(gaps)
+    nets[net]["regions"] |= set(channels) | {g for g in gaps if not g.startswith("edge")}
 
 
 # REGION GRAPH: a net's regions are joined through the fewest others
@@ -413,7 +415,8 @@ for net, entry in nets.items():
         x = trunk_x[(net, gap)]
         w = DROP if metal != "Metal2" else 0.8
         wire(metal, net, min(point.x, x - 0.3), point.y - w / 2, max(point.x, x + 0.3), point.y + w / 2)
-        stack(net, x, point.y, metal, "Metal5")
+        # pads from the metal above the stub's to Metal4, so each cut is placed once
+        stack(net, x, point.y, METALS[METALS.index(metal) + 1], "Metal4")
     for point, edge, metal in entry["direct"]:
         wire("Metal3", net, point.x - DROP / 2, 0.0, point.x + DROP / 2, point.y)
 
@@ -425,15 +428,20 @@ def macro_pin(net, x, y, width):
     pin.insert(pya.DText(net, pya.DTrans(x, low + 0.25)))
 
 
+def drop_width(net):
+    return DROP if width_of(net) == SIGNAL else min(width_of(net), 2.0)
+
+
 for net in TOP_PINS:
-    macro_pin(net, pin_x[net], TOTAL_H, min(width_of(net), 2.0))
+    macro_pin(net, pin_x[net], TOTAL_H, drop_width(net))
 for net in BOTTOM_SIDE_PINS:
-    macro_pin(net, pin_x[net], 0.0, min(width_of(net), 2.0))
+    macro_pin(net, pin_x[net], 0.0, drop_width(net))
 for net, entry in nets.items():
     for point, edge, metal in entry["direct"]:
         macro_pin(net, point.x, 0.0, DROP)
 
-drawing.vias()
+# Via arrays of more than three cuts both ways need a wider cut space (V3.b1, V4.b1)
+drawing.vias(limit=3)
 drawing.check_shorts()
 
 # every track against the blocks' metal: it may touch only the shape of its own pin

@@ -126,8 +126,9 @@ class Drawing:
         shapes.insert(pya.DBox(x - 0.2, y - 0.2, x + 0.2, y + 0.2))
         shapes.insert(pya.DText(net, pya.DTrans(x, y)))
 
-    def vias(self):
-        """Vias wherever two routed shapes of one net overlap on adjacent metals."""
+    def vias(self, limit=4):
+        """Vias wherever two routed shapes of one net overlap on adjacent metals, with at most
+        limit cuts a side."""
         for lower, (cut, size, space, below, above) in zip(METALS, CUTS):
             upper = METALS[METALS.index(lower) + 1]
             for la, na, a in self.wires:
@@ -137,8 +138,8 @@ class Drawing:
                     if lb != upper or nb != na or not a.overlaps(b):
                         continue
                     o = a & b
-                    n_x = max(1, min(4, int((o.width() - 2 * above + space) / (size + space))))
-                    n_y = max(1, min(4, int((o.height() - 2 * above + space) / (size + space))))
+                    n_x = max(1, min(limit, int((o.width() - 2 * above + space) / (size + space))))
+                    n_y = max(1, min(limit, int((o.height() - 2 * above + space) / (size + space))))
                     span_x = n_x * size + (n_x - 1) * space
                     span_y = n_y * size + (n_y - 1) * space
                     x0 = o.center().x - span_x / 2
