@@ -1,3 +1,4 @@
+import os
 import sys
 
 import pya
@@ -24,31 +25,55 @@ SW_N = dict(w=20.0, l=0.45, ng=4)                      # XSN
 INV_N = dict(w=0.5, l=0.45)                            # XNI
 INV_P = dict(w=1.5, l=0.45)                            # XPI
 
-# LADDER ARRAY: unit, net at its top head, net at its bottom head; D is a dummy at VSS.
-# n0 sits at the top, so the even nodes, their legs' switches and the termination are
-# reached from above and the odd ones from below; every leg meets its switch the same way.
-COLUMNS = [("D", "VSS", "VSS"), ("D", "VSS", "VSS"),
-           ("XUd", "s8", "ua3"), ("XUc", "ua2", "ua3"), ("XUb", "ua2", "ua1"), ("XUa", "n0", "ua1"),
-           ("XTa", "n0", "ta1"), ("XTb", "ta2", "ta1"), ("XTc", "ta2", "ta3"), ("XTd", "t0", "ta3"),
-           ("XRC1", "VRP", "c1"), ("XRC2", "VCB", "c1"), ("XRC3", "VCB", "c2"), ("XRC4", "VRN", "c2")]
+# LADDER ARRAY
+# A linear gradient of sheet resistance cancels in mirrored pairs, so XL6 sits in the middle of
+# the ladder and each leg's two units, each pair of links and each half of the termination legs
+# lie mirrored about it. The VCB string follows in ABBA order, and dummies close both ends.
+# Which unit of a pair goes left spreads the leg switches at least four columns apart.
+CENTRE = "XL6"
+PAIRS = [("XG7a", "XG7b"), ("XL5", "XL4"), ("XG6a", "XG6b"), ("XG5b", "XG5a"), ("XL3", "XL2"),
+         ("XG4b", "XG4a"), ("XG3a", "XG3b"), ("XL1", "XL0"), ("XG2a", "XG2b"), ("XG1b", "XG1a"),
+         ("XG0b", "XG0a"), ("XTa", "XTb"), ("XUb", "XUa"), ("XTc", "XTd"), ("XUd", "XUc")]
+STRING = ["XRC1", "XRC3", "XRC4", "XRC2"]
+ladder = [CENTRE]
+for left, right in PAIRS:
+    ladder = [left] + ladder + [right]
+ORDER = ["D", "D"] + ladder + STRING + ["D", "D"]
+
+# the two nets of every unit
+UNITS = {"XRC1": ("VRP", "c1"), "XRC2": ("c1", "VCB"), "XRC3": ("VCB", "c2"), "XRC4": ("c2", "VRN")}
 for bit in range(8):
     node = f"n{bit}" if bit < 7 else "VC"
-    near, far = (node, f"g{bit}"), (f"s{bit}", f"g{bit}")
-    if bit % 2:
-        near, far = near[::-1], far[::-1]
-    COLUMNS += [(f"XG{bit}a", *near), (f"XG{bit}b", *far)]
+    UNITS[f"XG{bit}a"] = (node, f"g{bit}")
+    UNITS[f"XG{bit}b"] = (f"g{bit}", f"s{bit}")
     if bit < 7:
-        following = f"n{bit + 1}" if bit < 6 else "VC"
-        COLUMNS.append((f"XL{bit}", node, following) if bit % 2 == 0 else (f"XL{bit}", following, node))
-COLUMNS += [("D", "VSS", "VSS"), ("D", "VSS", "VSS")]
+        UNITS[f"XL{bit}"] = (node, f"n{bit + 1}" if bit < 6 else "VC")
+for leg, end in (("T", "t0"), ("U", "s8")):
+    chain = ["n0", f"{leg.lower()}a1", f"{leg.lower()}a2", f"{leg.lower()}a3", end]
+    for i, letter in enumerate("abcd"):
+        UNITS[f"X{leg}{letter}"] = (chain[i], chain[i + 1])
+
+# Every unit has one head on each side. The links alternate, so n1, n3, n5 and VC are reached
+# from above and n0, n2, n4 and n6 from below, and every leg meets its switch on its node's side.
+TOP_NETS = {"n1", "n3", "n5", "VC", "VRP", "VCB", "VRN", "ta1", "ta3", "ua1", "ua3",
+            "g0", "g2", "g4", "g6", "s1", "s3", "s5", "s7"}
+COLUMNS = []
+for name in ORDER:
+    if name == "D":
+        COLUMNS.append(("D", "VSS", "VSS"))
+        continue
+    first, second = UNITS[name]
+    COLUMNS.append((name, first, second) if first in TOP_NETS else (name, second, first))
+    assert (COLUMNS[-1][1] in TOP_NETS) != (COLUMNS[-1][2] in TOP_NETS), name
 PITCH = 3.2
 
-# LEG SWITCHES: the switch's bit, its S net and the column of the unit that it drives
-SWITCHES = {"top": [("D8", "s8", "XUd"), ("VSS", "t0", "XTd"), ("D0", "s0", "XG0b"),
-                    ("D2", "s2", "XG2b"), ("D4", "s4", "XG4b"), ("D6", "s6", "XG6b")],
-            "bottom": [("D1", "s1", "XG1b"), ("D3", "s3", "XG3b"), ("D5", "s5", "XG5b"),
-                       ("D7", "s7", "XG7b")]}
-SWITCH_GAP = 3.0         # from a head row to the switch row's edge
+# LEG SWITCHES: the switch's bit, its S net and the unit that it drives, on its S net's side
+DRIVEN = {"D0": ("s0", "XG0b"), "D1": ("s1", "XG1b"), "D2": ("s2", "XG2b"), "D3": ("s3", "XG3b"),
+          "D4": ("s4", "XG4b"), "D5": ("s5", "XG5b"), "D6": ("s6", "XG6b"), "D7": ("s7", "XG7b"),
+          "D8": ("s8", "XUd"), "VSS": ("t0", "XTd")}
+SWITCHES = {"top": [], "bottom": []}
+for bit, (net, unit) in DRIVEN.items():
+    SWITCHES["top" if net in TOP_NETS else "bottom"].append((bit, net, unit))
 
 drawing = Drawing("rdac")
 layout, top = drawing.layout, drawing.top
@@ -150,10 +175,49 @@ VRP_TRUNK = (96.0, 102.0)
 VRN_TRUNK = (104.0, 110.0)
 ARRAY_X = 114.0
 ARRAY_Y = 50.0
-column_x = {name: ARRAY_X + k * PITCH for k, (name, _, _) in enumerate(COLUMNS) if name != "D"}
 array_x1 = ARRAY_X + len(COLUMNS) * PITCH
+EDGE_X = array_x1 + 6.0        # right edge: only the ports' Metal3 stubs reach it
+LEFT_EDGE = -1.0
 head_top = ARRAY_Y + UNIT["l"] + 0.28
 head_bottom = ARRAY_Y - 0.28
+
+
+def head_x(k):
+    return ARRAY_X + k * PITCH + 1.0
+
+
+# CHANNELS between the heads and the switch rows
+# Heads of one net side by side join on Metal1; the others drop Metal2 stubs onto a Metal3 track
+# of their own. VCB and VC run out to the right edge in the upper channel, VC next to the VSS
+# shield at the row's edge, and IB in the lower one.
+TRACK_PITCH = 0.8
+members = {"top": {}, "bottom": {}}
+for k, (name, top_net, bottom_net) in enumerate(COLUMNS):
+    if name != "D":
+        members["top"].setdefault(top_net, []).append(k)
+        members["bottom"].setdefault(bottom_net, []).append(k)
+tracks = {"top": {}, "bottom": {}}     # net -> (level, x1, x2)
+for side, outward in (("top", ["VCB", "VC"]), ("bottom", ["IB"])):
+    ends = []
+    spans = sorted((head_x(cols[0]) - 0.3, head_x(cols[-1]) + 0.3, net)
+                   for net, cols in members[side].items()
+                   if net not in outward and cols != list(range(cols[0], cols[-1] + 1)))
+    for x1, x2, net in spans:
+        level = next((i for i, end in enumerate(ends) if end + 1.0 < x1), len(ends))
+        ends[level:level + 1] = [x2]
+        tracks[side][net] = (level, x1, x2)
+    for net in outward:
+        x1 = head_x(members[side][net][0]) - 0.3 if net in members[side] else ARRAY_X - 1.0
+        tracks[side][net] = (len(ends), x1, EDGE_X)
+        ends.append(EDGE_X)
+LEVELS = max(level for side in tracks.values() for level, _, _ in side.values()) + 1
+SWITCH_GAP = 1.0 + TRACK_PITCH * (LEVELS - 1) + 0.6
+
+
+def track_y(side, level):
+    y = head_top + 1.0 + TRACK_PITCH * level if side == "top" else head_bottom - 1.0 - TRACK_PITCH * level
+    return round(y, 3)
+
 
 # LADDER UNITS: the links centred on the others, so each of their heads sticks out 0.26 um
 heads = {}   # (column, "top" or "bottom") -> (x centre, y centre, net)
@@ -166,24 +230,28 @@ for k, (name, top_net, bottom_net) in enumerate(COLUMNS):
         wire("Metal1", net, x + 0.02, hy - 0.15, x + 1.98, hy + 0.15)
         heads[(k, side)] = (x + 1.0, hy, net)
 
-# joins at the heads: neighbours on Metal1, the rest through Metal3 straps
+# joins at the heads and down to the tracks
 for side in ("top", "bottom"):
-    members = {}
-    for k in range(len(COLUMNS)):
-        members.setdefault(heads[(k, side)][2], []).append(k)
-    for net, cols in members.items():
-        if len(cols) < 2 or net == "VSS":
-            continue
-        if cols == list(range(cols[0], cols[-1] + 1)):
-            for k in cols[:-1]:
+    for net, cols in members[side].items():
+        for k in cols[:-1]:
+            if k + 1 in cols and net not in tracks[side]:
                 y = heads[(k, side)][1]
                 wire("Metal1", net, heads[(k, side)][0], y - 0.15, heads[(k + 1, side)][0], y + 0.15)
+        if net not in tracks[side]:
             continue
-        ys = [heads[(k, side)][1] for k in cols]
+        level, x1, x2 = tracks[side][net]
+        ty = track_y(side, level)
+        wire("Metal3", net, x1, ty - 0.2, x2, ty + 0.2)
         for k in cols:
-            stack(net, heads[(k, side)][0], heads[(k, side)][1], "Metal2", "Metal3")
-        wire("Metal3", net, heads[(cols[0], side)][0] - 0.3, min(ys) - 0.3,
-             heads[(cols[-1], side)][0] + 0.3, max(ys) + 0.3)
+            hx, hy, _ = heads[(k, side)]
+            wire("Metal2", net, hx - 0.3, min(hy - 0.15, ty - 0.2), hx + 0.3, max(hy + 0.15, ty + 0.2))
+ib_level, ib_x1, _ = tracks["bottom"]["IB"]
+ib_y = track_y("bottom", ib_level)
+wire("Metal3", "IB", ib_x1, ib_y - 0.2, EDGE_X, ib_y + 0.2)
+for side, net in (("top", "VCB"), ("top", "VC"), ("bottom", "IB")):
+    port(net, "Metal3", EDGE_X - 0.2, track_y(side, tracks[side][net][0]))
+
+unit_x = {name: head_x(k) for k, (name, _, _) in enumerate(COLUMNS) if name != "D"}
 
 # SWITCH ROWS: mirror images above and below the array, on row-long wells, taps and rails.
 # Local y: 0 at the row's inner edge; x: 0 on the column of the unit that the switch drives.
@@ -195,7 +263,6 @@ def switch_row(side):
     sign = 1 if side == "top" else -1
     oy = head_top + SWITCH_GAP if side == "top" else head_bottom - SWITCH_GAP
     row = Frame(ARRAY_X, oy, sign)
-    head_y = -SWITCH_GAP       # local height of the head row
 
     # wells, taps and rails along the row
     row.box("ThickGateOx", ROW_X0, -0.5, ROW_X1 + 0.6, 34.0)
@@ -256,15 +323,33 @@ def switch_row(side):
         row.track(db, 29.75, x + a + 0.83, x + 5.9, 0.3)
         row.column(db, x + 5.6, 7.35, 29.9, 0.6)
         row.stack(bit, x + 2.6, 27.95, "Metal1", "Metal3")
-        if bit != "VSS":
+        if bit == "VSS":
+            row.column(bit, x + 2.6, 24.6, 28.25, 0.6)   # the fixed leg's switch held low
+        elif side == "bottom":
             row.column(bit, x + 2.6, 27.65, 34.0, 0.6)
             row.port(bit, "Metal3", x + 2.6, 33.6)
         else:
-            row.column(bit, x + 2.6, 24.6, 28.25, 0.6)   # the fixed leg's switch held low
+            # over the row and down the bundle left of the array to the bottom edge
+            i = BUNDLE.index(bit)
+            bend = 35.0 + 0.8 * i
+            row.column(bit, x + 2.6, 27.65, bend + 0.2, 0.6)
+            row.wire("Metal2", bit, BUNDLE_X[i] - 0.2 - ARRAY_X, bend - 0.2, x + 2.9, bend + 0.2)
     return row
 
 
+BUNDLE = [bit for bit, _, _ in SWITCHES["top"]]
+BUNDLE_X = [104.4 + 1.2 * i for i in range(len(BUNDLE))]
 rows = {side: switch_row(side) for side in ("top", "bottom")}
+top_row, bottom_row = rows["top"], rows["bottom"]
+for bit, x in zip(BUNDLE, BUNDLE_X):
+    wire("Metal3", bit, x - 0.2, bottom_row.y(34.0), x + 0.2, top_row.y(35.2 + 0.8 * BUNDLE.index(bit)))
+    port(bit, "Metal3", x, bottom_row.y(33.6))
+
+# VSS shield along the upper row's edge, under VC and VCB; VDD and VSS out at the lower row's end
+top_row.wire("Metal3", "VSS", -1.0, 0.2, ROW_X1, 1.0)
+for net, y in (("VSS", 25.0), ("VDD", 32.0)):
+    bottom_row.wire("Metal3", net, ROW_X1 - 1.7, y - 0.3, EDGE_X - ARRAY_X, y + 0.3)
+    bottom_row.port(net, "Metal3", EDGE_X - ARRAY_X - 0.2, y)
 
 # dummies at the ends of the array: both heads to the row's substrate tap
 for k, (name, _, _) in enumerate(COLUMNS):
@@ -275,28 +360,15 @@ for k, (name, _, _) in enumerate(COLUMNS):
         edge = head_top + SWITCH_GAP + 0.6 if side == "top" else head_bottom - SWITCH_GAP - 0.6
         wire("Metal1", "VSS", x - 0.8, min(y, edge), x + 0.8, max(y, edge))
 
-# VCB string ends to the rails of the top row, VCB out to the left
-top_row = rows["top"]
+# VCB string ends to the rails of the top row
 for unit, net, last in (("XRC1", "VRP", "TopMetal1"), ("XRC4", "VRN", "Metal5")):
     k = [name for name, _, _ in COLUMNS].index(unit)
     x, y, _ = heads[(k, "top")]
-    wire("Metal1", net, x - 0.3, y, x + 0.3, y + 2.7)
-    stack(net, x, y + 2.4, "Metal1", last)
+    stack(net, x, y, "Metal1", last)
     rail = (11.0, 23.6) if net == "VRP" else (2.0, 8.0)
-    wire(last, net, x - 1.0, y + 1.7, x + 1.0, top_row.y(rail[0] + 1.0))
-k = [name for name, _, _ in COLUMNS].index("XRC2")
-vcb_x, vcb_y = (heads[(k, "top")][0] + heads[(k + 1, "top")][0]) / 2, heads[(k, "top")][1]
-wire("Metal1", "VCB", vcb_x - 0.3, vcb_y, vcb_x + 0.3, vcb_y + 1.7)
-stack("VCB", vcb_x, vcb_y + 1.4, "Metal1", "Metal4")
-wire("Metal4", "VCB", ARRAY_X + 4.0, vcb_y + 1.1, vcb_x + 0.3, vcb_y + 1.7)
-port("VCB", "Metal4", ARRAY_X + 4.4, vcb_y + 1.4)
-k = [name for name, _, _ in COLUMNS].index("XG7a")
-vc_x, vc_y = heads[(k, "bottom")][0] - PITCH / 2, heads[(k - 1, "bottom")][1]   # on the bridge from XL6
-stack("VC", vc_x, vc_y, "Metal1", "Metal2")
-port("VC", "Metal2", vc_x, vc_y)
+    wire(last, net, x - 1.0, y - 0.7, x + 1.0, top_row.y(rail[0] + 1.0))
 
 # VRP AND VRN TRUNKS from the bottom row's rails to the top row's
-bottom_row = rows["bottom"]
 wire("TopMetal1", "VRP", VRP_TRUNK[0], bottom_row.y(23.6), VRP_TRUNK[1], top_row.y(23.6))
 wire("TopMetal1", "VRN", VRN_TRUNK[0], bottom_row.y(8.0), VRN_TRUNK[1], top_row.y(8.0))
 
@@ -366,9 +438,14 @@ def buffer(frame, ref, fb, out):
     f.column(g, CHANNEL["g"], low - 0.3, 31.7)
     f.column(a, CHANNEL["a"], 12.5, 26.5)
     f.column(out, CHANNEL["OUT"], 5.0, 41.0)
-    f.column(fb, CHANNEL["FB"], 16.6, 20.0)
+    f.column(fb, CHANNEL["FB"], 16.6, 42.0)
     f.column(ref, CHANNEL["REF"], -1.0, 16.2)
-    f.port(fb, "Metal3", CHANNEL["FB"], 19.6)
+
+    # output and feedback side by side at the left edge
+    f.wire("Metal3", out, LEFT_EDGE, 38.6, CHANNEL["OUT"], 39.0)
+    f.wire("Metal3", fb, LEFT_EDGE, 41.6, CHANNEL["FB"], 42.0)
+    f.port(out, "Metal3", LEFT_EDGE + 0.2, 38.8)
+    f.port(fb, "Metal3", LEFT_EDGE + 0.2, 41.8)
     return f
 
 
@@ -427,7 +504,6 @@ def bias(frame):
     f.column("rn", CHANNEL["REF"], -1.0, 24.4)
     f.column("rp", CHANNEL["REF"], 25.2, BIAS_H + 1.0)
     f.column("IB", CHANNEL["IB"], 22.8, 29.7)
-    f.port("IB", "Metal3", CHANNEL["IB"], 26.0)
 
 
 mid = ARRAY_Y + UNIT["l"] / 2
@@ -440,17 +516,22 @@ column = Frame(0.0, 0.0)
 column.column("VSS", CHANNEL["VSS"], bottom_row.y(25.8), top_row.y(25.8))
 column.column("VDD", CHANNEL["VDD"], bottom_row.y(32.8), top_row.y(32.8))
 column.column("bn", CHANNEL["bn"], mid - BIAS_H / 2 - 9.0, mid + BIAS_H / 2 + 9.0)
-port("VSS", "Metal3", CHANNEL["VSS"], mid)
-port("VDD", "Metal3", CHANNEL["VDD"], mid)
+
+# IB down the channel to the lower track, under the bundle on Metal2, then out to the right edge
+column.column("IB", CHANNEL["IB"], ib_y - 0.2, mid - BIAS_H / 2 + 29.7)
+wire("Metal2", "IB", CHANNEL["IB"] - 0.3, ib_y - 0.2, ARRAY_X - 0.6, ib_y + 0.2)
 
 # buffer outputs into the trunks
 for out, y, trunk in (("VRP", mid + BIAS_H / 2 + 42.0, VRP_TRUNK), ("VRN", mid - BIAS_H / 2 - 42.0, VRN_TRUNK)):
     wire("Metal4", out, CHANNEL["OUT"] - 0.5, y - 1.0, trunk[1] - 1.0, y + 1.0)
     stack(out, (trunk[0] + trunk[1]) / 2, y, "Metal4", "TopMetal1", 1.4)
-    port(out, "Metal4", CHANNEL["OUT"] + 4.0, y)
 
 drawing.vias()
 drawing.check_shorts()
 
 if __name__ == "__main__":
     drawing.write(OUT_FILE)
+    # unit centres along the array, which the DNL bench reads to lay a gradient on the extracted ladder
+    with open(os.path.splitext(OUT_FILE)[0] + "_units.csv", "w") as table:
+        table.write("unit,x_um\n")
+        table.writelines(f"{name},{x:.2f}\n" for name, x in unit_x.items())
