@@ -1,6 +1,10 @@
 * rdac_dnl: differential nonlinearity of the rdac's VC over codes 0 to 255 (D8 = 0)
 * One DC sweep of a code source: point k is code k for k < 256, and point 256 is code 0 with
 * D8 = 1. The sweep runs on half-integers so that no bit sits on a floor() edge.
+* measure/rdac_dnl.py places the cell ahead of this deck with every ladder unit's length scaled
+* by 1 + gradient x (its x - the array's centre) / the array's span, positions from the layout
+* script. The sweep runs at +1 %, -1 % and without the gradient.
+.param gradient = 0
 Vdd  vdd 0 {vdd}
 * 10 uA sunk out of IB, with 100 MOhm of source resistance and 1 k in series
 Ib   ib_s 0 10u
@@ -29,16 +33,39 @@ Vgl2 gl2 0 0.08
 .nodeset v(vrp)=1.55 v(vrn)=1.37 v(vc)=1.46 v(vcb)=1.46
 
 .control
+set num_threads=1
 save v(vc)
+
+* gradient rising along the array, falling, and none
+alterparam gradient = 0.01
+reset
 dc vcode 0.5 256.5 1
 let vc = v(vc)
 let lsb = (vc[255] - vc[0])/255
 let steps = vc[1,255] - vc[0,254]
-let dnl_lsb = vecmax(abs(steps/lsb - 1))
+let dnl = vecmax(abs(steps/lsb - 1))
+echo "dnl_rising_lsb = $&dnl"
+
+alterparam gradient = -0.01
+reset
+dc vcode 0.5 256.5 1
+let vc = v(vc)
+let lsb = (vc[255] - vc[0])/255
+let steps = vc[1,255] - vc[0,254]
+let dnl = vecmax(abs(steps/lsb - 1))
+echo "dnl_falling_lsb = $&dnl"
+
+alterparam gradient = 0
+reset
+dc vcode 0.5 256.5 1
+let vc = v(vc)
+let lsb = (vc[255] - vc[0])/255
+let steps = vc[1,255] - vc[0,254]
+let dnl = vecmax(abs(steps/lsb - 1))
 let lsb_uv = lsb*1e6
-let d8_step_lsb = (vc[256] - vc[0])/lsb
-print dnl_lsb
-print lsb_uv
-print d8_step_lsb
+let d8_step = (vc[256] - vc[0])/lsb
+echo "dnl_flat_lsb = $&dnl"
+echo "lsb_uv = $&lsb_uv"
+echo "d8_step_lsb = $&d8_step"
 .endc
 .end

@@ -371,3 +371,36 @@ def test_read_density_good_and_garbled(tmp_path):
             noise.read_density(str(path))
     with pytest.raises(noise.NoiseError):
         noise.read_density(str(tmp_path / "missing.txt"))
+
+
+# --- rdac ladder units ------------------------------------------------------------------------
+def schematic_rdac():
+    from measure import rdac_dnl
+    with open(os.path.join(os.path.dirname(__file__), "..", "ip", "rdac.spice")) as handle:
+        lines = rdac_dnl.joined(handle.readlines())
+    first, last = rdac_dnl.subcircuit(lines)
+    return rdac_dnl, lines[first + 1:last]
+
+
+def test_ladder_units_named_from_their_chains():
+    rdac_dnl, body = schematic_rdac()
+    named = rdac_dnl.ladder_units(body)
+    assert len(named) == 35
+    for name, index in named.items():
+        assert body[index].split()[0] == name
+
+
+def test_gradient_scales_length_by_position():
+    rdac_dnl, body = schematic_rdac()
+    named = rdac_dnl.ladder_units(body)
+    positions = {name: float(k) for k, name in enumerate(sorted(named))}
+    lines = rdac_dnl.with_gradient(body, named, positions)
+    first = sorted(named)[0]
+    assert lines[named[first]].endswith("l={3.840000e-04*(1+gradient*(-0.50000))}")
+
+
+def test_ladder_with_a_unit_on_the_wrong_node_is_refused():
+    rdac_dnl, body = schematic_rdac()
+    broken = [line.replace("XUc  ua2 ua3", "XUc  ua2 ua1") for line in body]
+    with pytest.raises(rdac_dnl.BenchError):
+        rdac_dnl.ladder_units(broken)
