@@ -1,10 +1,11 @@
 * noise: input voltage noise density of the op-amp in its signal role, an estimate from .noise
-* The extracted op-amp core with its rdac at mid-code as a unity follower of the input, which
-* sits at VCM through 100 Ohm; 5 pF at OUT. ngspice has no periodic noise analysis, so the
-* clocked null network and the ladder's switching are not in this figure: it is the amplifier's
-* own noise with the trim ladder's static noise on VC. Figures at 10 Hz, 1 kHz and 100 kHz in
-* nV/sqrt(Hz), the noise from 0.1 to 10 Hz in uVrms, and the density is written for the
-* datasheet's plot.
+* The extracted op-amp core with its rdac as a unity follower of the input, which sits at VCM
+* through 100 Ohm; 5 pF at OUT. ngspice has no periodic noise analysis, so the clocked null
+* network and the ladder's switching are not in this figure: it is the amplifier's own noise
+* with the trim ladder's static noise on VC. Away from mid-code the noise of VRP and VRN no
+* longer enters VC and VCB alike, so the noise from 0.1 to 10 Hz (uVrms) is read at codes 0,
+* 64, 128, 192 and 255 and the worst is en_lf_uvrms. The density at mid-code (nV/sqrt(Hz) at
+* 10 Hz, 1 kHz and 100 kHz) is printed and written for the datasheet's plot.
 Vdd vdd 0 {vdd}
 Vin cm0 0 {vdd/2} ac 1
 Rin cm0 inp 100
@@ -15,16 +16,24 @@ Rop_s ibo ibo_s 1k
 Ird ibr_s 0 10u
 Rrd_p ibr_s 0 100meg
 Rrd_s ibr ibr_s 1k
-* rdac at mid-code: D7 at vdd, all other bits (D8 included) at 0, each through 1 k
-Vdhi dhi 0 {vdd}
-Rd0 d0 0 1k
-Rd1 d1 0 1k
-Rd2 d2 0 1k
-Rd3 d3 0 1k
-Rd4 d4 0 1k
-Rd5 d5 0 1k
-Rd6 d6 0 1k
-Rd7 d7 dhi 1k
+* rdac code bits (D8 at 0), each through 1 k
+.param code = 128
+Vd0 d0s 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+Vd1 d1s 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vd2 d2s 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+Vd3 d3s 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+Vd4 d4s 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+Vd5 d5s 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+Vd6 d6s 0 {vdd*(floor(code/64) - 2*floor(code/128))}
+Vd7 d7s 0 {vdd*(floor(code/128) - 2*floor(code/256))}
+Rd0 d0 d0s 1k
+Rd1 d1 d1s 1k
+Rd2 d2 d2s 1k
+Rd3 d3 d3s 1k
+Rd4 d4 d4s 1k
+Rd5 d5 d5s 1k
+Rd6 d6 d6s 1k
+Rd7 d7 d7s 1k
 Rd8 d8 0 1k
 Xr d0 d1 d2 d3 d4 d5 d6 d7 d8 vc vcb ibr vdd 0 vrp vrn vrp vrn rdac
 Xa inp out out vc vcb ibo vdd 0 opamp
@@ -56,11 +65,18 @@ noise v(rn) vr dec 1 1k 1k
 setplot noise3
 let rn_density_nv = onoise_spectrum * 1e9
 print rn_density_nv
-* input noise from 0.1 to 10 Hz, integrated over that band (the run leaves its integrated
-* plot current)
-setplot const
-noise v(out) vin dec 50 0.1 10
-let en_lf_uvrms = inoise_total * 1e6
-print en_lf_uvrms
+* input noise from 0.1 to 10 Hz at each code, integrated over that band
+set worst = 0
+foreach level 0 64 128 192 255
+  alterparam code = $level
+  reset
+  noise v(out) vin dec 50 0.1 10
+  let en = inoise_total * 1e6
+  echo "en_lf_code$level = $&en"
+  if en > $worst
+    set worst = "$&en"
+  end
+end
+echo "en_lf_uvrms = $worst"
 .endc
 .end
