@@ -32,13 +32,20 @@ XSN  S    db   VRN  VSS  sg13_hv_nmos w=20u l=0.45u ng=4 ; close to XSP
 * level above, so that a bench can open either loop on the drawn cell.
 .subckt rdac D0 D1 D2 D3 D4 D5 D6 D7 D8 VC VCB IB VDD VSS VRP VRN FBP FBN
 
-* bias: PMOS diode at IB and three 10 uA copies
+* bias: PMOS diode at IB and three 10 uA copies, each source on a rppd of its own
 * Long devices at low gm/Id: a copy's current error moves its replica by dI/gm, so 80 um2
-* and gm/Id 2.2 keep each reference within about 0.5 mV.
-XPB  IB   IB   VDD  VDD  sg13_hv_pmos w=8u l=10u
-XPRP rp   IB   VDD  VDD  sg13_hv_pmos w=8u l=10u
-XPRN rn   IB   VDD  VDD  sg13_hv_pmos w=8u l=10u
-XPNB bn   IB   VDD  VDD  sg13_hv_pmos w=8u l=10u
+* and gm/Id 2.2 keep each reference within about 0.5 mV. The copies' flicker current reaches
+* VRP and VRN through the replicas' 1/gm (45 k) and was the largest noise of the reference
+* path away from mid-code. 25.6 k under each source (gm R 0.4 to 0.6) cuts that current
+* noise by a third, at 0.26 V less on IB (0.93 V left at ss, 3.0 V, -40 C).
+XPB  IB   IB   sb   VDD  sg13_hv_pmos w=8u l=10u
+XPRP rp   IB   sp   VDD  sg13_hv_pmos w=8u l=10u
+XPRN rn   IB   sn   VDD  sg13_hv_pmos w=8u l=10u
+XPNB bn   IB   snb  VDD  sg13_hv_pmos w=8u l=10u
+XDB  VDD  sb   VSS  rppd w=0.5u l=50u
+XDP  VDD  sp   VSS  rppd w=0.5u l=50u
+XDN  VDD  sn   VSS  rppd w=0.5u l=50u
+XDNB VDD  snb  VSS  rppd w=0.5u l=50u
 XNB  bn   bn   VSS  VSS  sg13_hv_nmos w=20u l=2u      ; NMOS bias diode for the buffers' tails and sinks
 
 * replicas of the trim device, source at VSS as MR1 and MR2

@@ -24,6 +24,7 @@ SW_P = dict(w=80.0, l=0.45, ng=8)                      # XSP
 SW_N = dict(w=20.0, l=0.45, ng=4)                      # XSN
 INV_N = dict(w=0.5, l=0.45)                            # XNI
 INV_P = dict(w=1.5, l=0.45)                            # XPI
+SOURCE_R = dict(w=0.5, l=50.0)                         # XDB, XDP, XDN, XDNB
 
 # LADDER ARRAY
 # A linear gradient of sheet resistance cancels in mirrored pairs, so XL6 sits in the middle of
@@ -109,6 +110,8 @@ class Frame:
     def place(self, cell, x, y, flip=False, rotate=False):
         mirror = (self.sign < 0) != flip
         code = pya.DTrans.M0 if mirror else pya.DTrans.R0
+        if rotate:
+            code = pya.DTrans.M45 if mirror else pya.DTrans.R90
         top.insert(pya.DCellInstArray(cell.cell_index(),
                                       pya.DTrans(code, self.ox + x, self.y(y))))
 
@@ -490,8 +493,8 @@ def bias(frame):
 
     # PMOS copies of IB in one row, dummies at both ends
     f.box("NWell", 3.2, 19.9, 76.8, 32.5)
-    copies = [(["VDD", "VDD"], "tie"), (["VDD", "IB"], "IB"), (["VDD", "rp"], "IB"),
-              (["VDD", "rn"], "IB"), (["VDD", "bn"], "IB"), (["VDD", "VDD"], "tie")]
+    copies = [(["VDD", "VDD"], "tie"), (["sb", "IB"], "IB"), (["sp", "rp"], "IB"),
+              (["sn", "rn"], "IB"), (["snb", "bn"], "IB"), (["VDD", "VDD"], "tie")]
     f.row("pmosHV", COPY["w"], COPY["l"], 5.0, 21.0, copies)
     f.track("VDD", 21.8, 5.0, CHANNEL["VDD"] + 0.3)
     f.track("IB", 23.0, 5.0, CHANNEL["IB"] + 0.3)
@@ -500,6 +503,20 @@ def bias(frame):
     f.track("bn", 26.6, 5.0, CHANNEL["bn"] + 0.3)
     f.track("IB", 29.5, 5.0, CHANNEL["IB"] + 0.3, 0.3)
     f.tap("VDD", 4.0, 31.0, 76.0, 31.8, ptap=False, metal_x2=CHANNEL["VDD"] + 0.5)
+
+    # source resistors lying across the block above the copies, VDD at their right heads
+    right = 61.0
+    for k, net in enumerate(["sb", "sp", "sn", "snb"]):
+        sx = 5.0 + (k + 1) * (unit_width(COPY["l"], 1) + 1.0) + 0.15
+        ry = 34.0 + 3.0 * k
+        f.place(pcell("rppd", w=f"{SOURCE_R['w']:g}u", l=f"{SOURCE_R['l']:g}u"), right, ry, rotate=True)
+        left = right - SOURCE_R["l"] - 0.28
+        f.wire("Metal1", net, left - 0.15, ry + 0.02, left + 0.15, ry + SOURCE_R["w"] - 0.02)
+        f.wire("Metal1", "VDD", right + 0.13, ry + 0.02, right + 0.43, ry + SOURCE_R["w"] - 0.02)
+        f.stack(net, sx, 28.0, "Metal1", "Metal3")
+        f.wire("Metal3", net, sx - 0.2, 27.7, sx + 0.2, ry + 0.45)
+        f.wire("Metal2", net, left - 0.15, ry + 0.05, sx + 0.2, ry + 0.45)
+    f.wire("Metal1", "VDD", right + 0.1, 31.2, right + 0.46, ry + SOURCE_R["w"])
 
     f.column("rn", CHANNEL["REF"], -1.0, 24.4)
     f.column("rp", CHANNEL["REF"], 25.2, BIAS_H + 1.0)
