@@ -72,7 +72,7 @@ foreach level 0 64 128 192 255
   reset
   noise v(out) vin dec 50 0.1 10
   let en = inoise_total * 1e6
-  echo "en_lf_code$level = $&en"
+  echo "en_lf_uvrms_code$level = $&en"
   if en > $worst
     set worst = "$&en"
   end
