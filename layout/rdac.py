@@ -111,7 +111,8 @@ class Frame:
         mirror = (self.sign < 0) != flip
         code = pya.DTrans.M0 if mirror else pya.DTrans.R0
         if rotate:
-            code = pya.DTrans.M45 if mirror else pya.DTrans.R90
+            assert not mirror, "a rotated device is placed in an upright frame only"
+            code = pya.DTrans.R90
         top.insert(pya.DCellInstArray(cell.cell_index(),
                                       pya.DTrans(code, self.ox + x, self.y(y))))
 
