@@ -2,7 +2,8 @@
 * The macro's logic pins sit where the controller's reset puts them (amp 1 in the signal role,
 * amp 2 in its follower reset, both ladders at code 128 with D8 = 0), each behind 500 Ohm as the
 * controller's drivers. Amp 1 is a unity follower of VCM into 5 pF. Every node starts at 0 V
-* and the supplies rise in 1 us; the current is the mean from 15 to 20 us.
+* and the supplies rise in 1 us; the current is the mean from 15 to 20 us, with the 10 uA that
+* the bias source draws from VDD.
 Vdd   vdd  0 pwl(0 0 1u {vdd})
 Vddd  vddd 0 pwl(0 0 1u {vddd})
 Vcm   vcm_s 0 pwl(0 0 1u {vdd/2})
@@ -49,8 +50,11 @@ X_cmpbuf cmp_d cmp vddd 0 sg13g2_buf_1
 save i(vdd) v(out) v(vcm)
 tran 20n 20u 0 100n uic
 meas tran idd_avg avg i(vdd) from=15u to=20u
-meas tran out_error_v avg par('v(out)-v(vcm)') from=15u to=20u
+meas tran out_avg avg v(out) from=15u to=20u
+meas tran vcm_avg avg v(vcm) from=15u to=20u
+* the follower's output against VCM shows that amp 1 is in its signal role and settled
 let idd_ma = -idd_avg * 1e3
-print idd_ma out_error_v
+let out_error_mv = (out_avg - vcm_avg) * 1e3
+print idd_ma out_error_mv
 .endc
 .end
