@@ -598,3 +598,57 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   with those resistors at 1 GOhm, the same deck gives 18.9 MHz and 80.9 deg.
 - Fix: layout/reduce.py gives the floating islands 1 GOhm (a 0.1 ms time constant on their
   0.1 pF). The bench at typical and -40 C: 90.22 dB, 18.90 MHz, 80.9 deg.
+
+## 53. No operating point for the loop bench on the whole macro (loop)
+- Seen: with the loop and thd benches on the whole macro (benches/roles.inc, the shifters and
+  the detector in the circuit) the loop bench at typical found no operating point: dynamic and
+  true gmin stepping, source stepping and ngspice's transient fallback all failed after 4.5 min
+  of CPU. At 3.0 V and 125 C it converged. With ABSENT given its level, amp 1's point converged
+  at once but amp 2's, after the role sources were altered, failed the same way.
+- Cause: Newton's first guess puts ABSENT and the role shifters' latches where the shifters'
+  rest devices and pull-downs fight. A copy of the deck with the detector's output replaced by a
+  1 Ohm tie to VSS converged in 10 s; with the detector alone and its output left free, the same.
+- Fix: roles.inc sets `.nodeset v(x1.absent)=0` (VDDD is up), and the loop bench gives the
+  role shifters' outputs their levels as nodesets from the role parameters, with a `reset` before
+  the second role. Both roles converge at once: 71.56 and 71.56 deg at typical on the schematic
+  shifters, 12 s for the whole deck.
+
+## 54. Rule failures of the first macro drawing (layout/alacrity.py)
+- Seen: the kit's deck on the first drawing, with a stand-in for the rdac, gave V3.b1 (34) and
+  V4.b1 (935), Pin.f_M3 (12) and V3.b (2).
+- Cause: draw.py's vias() puts up to 4 x 4 cuts where two wide tracks cross, and the 4 um supply
+  rails made such arrays, which need a wider cut space; the macro's signal pins were 0.6 um
+  wide on 0.4 um tracks; at each side stub a pad stack from Metal3 to Metal5 and the stub itself
+  each got a Via3 at nearly the same place.
+- Fix: vias() takes a limit (3 for the macro, 4 as before for the blocks); each pin is as wide as
+  its track; a stub's pads start one metal above the stub. The deck then found nothing.
+
+## 55. First drawing of the shifter tile: 9 rule failures (layout/lsup.py)
+- Seen: V1.a 1, V1.b 2, NW.e1 2, pSD.b 2 and M1.d 2 in lsup and lsup1 alone.
+- Cause: vias() cut a Via1 wherever a source strip crossed the VSS rail beside the tap's own, and
+  two same-net overlaps at one place merged into a 0.29 um cut; the VDD tap sat 0.3 um from the
+  side edges, where NW.e1 asks 0.62 um of n-well around it and the cell's edge ends the well; the
+  three PMOS PCells' pSD left slivers of 0.04 and 0.12 um; a contacted gate head of 0.29 um square
+  is 0.084 um2 of Metal1 (0.09 asked).
+- Fix: source strips drawn onto their taps outside the routed shapes, one Metal1 shape a via
+  site, the VDD tap 0.7 um from the edges, one pSD over the PMOS row, taller gate heads. No
+  error in either cell, in the 16 abutted pairs of both cells in both flips, and in a mixed row
+  of 24.
+
+## 56. The kit buffer simulated from its netlist while listed with its layout (configurations)
+- Seen: with sg13g2_buf_1 listed with the kit's layout, the comparator bench gave the same delay
+  as with its netlist (170.37 ns), and ngspice logged "redefinition of .subckt sg13g2_buf_1,
+  ignored". The same warning stood in every earlier run.
+- Cause: the kit's standard-cell netlist in [spice] include is read before the cells that signoff
+  supplies, and ngspice keeps the first definition of a subcircuit.
+- Fix: the include is gone from every configuration; the buffer is a [[cell]] with the kit's
+  layout and netlist, and the model bench lists it. The delay is then 170.36 ns.
+
+## 57. The ladder's legs in bit order under a gradient (rdac layout)
+- Seen: with a 1 % sheet-resistance gradient along the drawn array, applied to the extracted
+  units by their positions, the DNL was 0.108 / 0.110 / 0.125 LSB at typical / slow_cold /
+  fast_hot (0.023 / 0.021 / 0.034 without it).
+- Cause: in bit order a linear gradient lands on the 127/128 carry.
+- Fix: XL6 in the middle and each leg's two units, the link pairs and the termination halves
+  mirrored about it; the VCB string in ABBA order. With the gradient in either direction: 0.029 /
+  0.027 / 0.043 LSB (signoff/rdac.toml).
