@@ -205,6 +205,7 @@ datasheet: deps rtl layout
 	for block in $(filter-out lsup1,$(BLOCKS)) $(MACRO); do \
 	  $(PYTHON_EXE) layout/plot.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
 	done
+	$(PYTHON) layout/floorplan.py build/layout/$(MACRO).gds doc/$(MACRO)_floorplan.png
 
 clean:
 	rm -rf build
