@@ -27,7 +27,10 @@ set wr_vecnames
 set wr_singlescale
 save v(out) v(vcm) v(sig1) v(sig2) v(trk1) v(trk2) v(x1.xs1.og) v(x1.xs2.og)
 tran 20n 375u 0 200n uic
-* the steps, dips and the gap are read from this record by measure/exchange_post.py
-wrdata exchange_waves.txt v(out) v(vcm) v(sig1) v(sig2) v(trk1) v(trk2) v(x1.xs1.og) v(x1.xs2.og)
+* the steps, dips and the gap are read from this record by measure/exchange_post.py; the output
+* gates get names of their own, since an extraction names the nets x1.xs1_og
+let og1 = v(x1.xs1.og)
+let og2 = v(x1.xs2.og)
+wrdata exchange_waves.txt v(out) v(vcm) v(sig1) v(sig2) v(trk1) v(trk2) og1 og2
 .endc
 .end

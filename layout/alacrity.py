@@ -13,12 +13,13 @@ SOURCE = sys.argv[2] if len(sys.argv) > 2 else os.path.dirname(OUT_FILE) or "."
 # Metal4 runs along the channels between block rows and Metal5 down the gaps between block
 # columns, and nothing of the macro's wiring crosses a block.
 EDGE = 16.0         # boundary to the outer blocks: a gap for the references' feedback ties
-GAP = 36.0          # width of a gap between block columns
-ROW_GAP = 16.0      # width of a gap at each end of the shifter row
+GAP = 40.0          # width of a gap between block columns
+ROW_GAP = 24.0      # width of a gap at each end of the shifter row
 SIGNAL = 0.6        # lane and trunk width of a signal
 DROP = 0.4          # Metal3 from a pin to its lane: pins of a slice sit 0.7 um apart
 PITCH = 1.1         # lane and trunk pitch of signals
 MARGIN = 2.0        # between a channel's edge and its first lane
+CLASS_GAP = 4.0     # between classes of nets in a channel or gap (see net_class)
 # Supplies: the macro draws about 1.5 mA from VDD (4.9 mW at 3.3 V); Metal4 and Metal5 carry
 # 2 mA per um of width, so a 4 um rail carries 8 mA and each half's 0.75 mA leaves a wide margin.
 WIDTH = {"VDD": 4.0, "VSS": 4.0, "VDDD": 2.0}
@@ -132,10 +133,10 @@ if row_w + 2 * ROW_GAP + 40.0 > TOTAL_W:
     raise SystemExit("the shifter row is wider than the macro")
 
 # CHANNEL HEIGHTS from the lanes they carry (estimates; the lanes are checked to fit below)
-C0_H = 34 * PITCH + 2 * 4.0 + 4 * MARGIN
-TOP_H = 16 * PITCH + 2 * 4.0 + 4 * MARGIN
-INNER_H = 10 * PITCH + 2 * 4.0 + 4 * MARGIN
-CENTRE_H = 6 * PITCH + 2 * 4.0 + 4 * MARGIN
+C0_H = 34 * PITCH + 2 * 4.0 + 3 * CLASS_GAP + 4 * MARGIN
+TOP_H = 16 * PITCH + 2 * 4.0 + 3 * CLASS_GAP + 4 * MARGIN
+INNER_H = 10 * PITCH + 2 * 4.0 + 3 * CLASS_GAP + 4 * MARGIN
+CENTRE_H = 6 * PITCH + 2 * 4.0 + 3 * CLASS_GAP + 4 * MARGIN
 
 row_y = 12.0
 row_top = row_y + height["lsup"]
@@ -334,23 +335,46 @@ def width_of(net):
 
 
 # TRUNKS: each net a Metal5 trunk in each of its gaps, packed from the gap's side nearer the axis
-def pack(items, low, high, key):
-    """Interval packing: items (net, start, end, width) onto tracks from low; returns
+# NET CLASSES, packed apart in this order: quiet analog (inputs, trim gates, bias), the supplies
+# as a shield, outputs that swing rail to rail in the null role (SENSE, each amp's output), and
+# logic
+SWINGING = ("sense", "aout")
+LOGIC = ("CMP", "VDDD", "absent", "d1_", "d2_", "sig", "rst", "trk")
+
+
+def net_class(net):
+    if net in ("VDD", "VSS"):
+        return 1
+    if net.startswith(SWINGING):
+        return 2
+    if net.startswith(LOGIC):
+        return 3
+    return 0
+
+
+def pack(items, low, high):
+    """Interval packing: items (net, start, end, width) onto tracks from low, class by class
+    with CLASS_GAP between classes; a track is shared only within a class. Returns
     {net: centre}, raising if the tracks pass high."""
     tracks, out = [], {}
-    for net, start, end, w in sorted(items, key=key):
+    for net, start, end, w in sorted(items, key=lambda i: (net_class(i[0]), -i[3], i[1], i[0])):
+        group = net_class(net)
         for t in tracks:
-            if all(end + 1.0 < s or start - 1.0 > e for s, e in t["spans"]) and t["w"] >= w:
+            if t["group"] == group and t["w"] >= w \
+                    and all(end + 1.0 < s or start - 1.0 > e for s, e in t["spans"]):
                 t["spans"].append((start, end))
                 out[net] = t["centre"]
                 break
         else:
-            position = snap((tracks[-1]["edge"] if tracks else low) + 0.4 + w / 2
-                            + (0.4 if w > SIGNAL else 0), 0.01)
+            base = tracks[-1]["edge"] if tracks else low
+            if tracks and tracks[-1]["group"] != group:
+                base += CLASS_GAP
+            position = snap(base + 0.4 + w / 2 + (0.4 if w > SIGNAL else 0), 0.01)
             edge = position + w / 2 + (0.4 if w > SIGNAL else 0) + 0.1
             if edge > high:
-                raise SystemExit(f"tracks run out at {position:.1f} (to {high:.1f})")
-            tracks.append({"centre": position, "edge": edge, "w": w, "spans": [(start, end)]})
+                raise SystemExit(f"tracks run out at {position:.1f} (to {high:.1f}): {sorted(out)}")
+            tracks.append({"centre": position, "edge": edge, "w": w, "spans": [(start, end)],
+                           "group": group})
             out[net] = position
     return out
 
@@ -371,7 +395,7 @@ for gap, box in gaps.items():
             low, high = channel_range(net, gap)
             items.append((net, low - 10.0, high + 10.0, width_of(net)))
     toward_axis = box.center().x < AXIS
-    offsets = pack(items, 0.0, box.width(), key=lambda item: (-item[3], item[1], item[0]))
+    offsets = pack(items, 0.0, box.width())
     for net, offset in offsets.items():
         trunk_x[(net, gap)] = snap(box.right - offset if toward_axis else box.left + offset)
 
@@ -388,8 +412,7 @@ for channel, box in channels.items():
 lane_y = {}
 for channel, box in channels.items():
     items = [(net, *lane_span[(net, c)], width_of(net)) for net, c in lane_span if c == channel]
-    ys = pack(items, box.bottom + MARGIN, box.top - MARGIN,
-              key=lambda item: (-item[3], item[0]))
+    ys = pack(items, box.bottom + MARGIN, box.top - MARGIN)
     for net, y in ys.items():
         lane_y[(net, channel)] = y
 

@@ -26,13 +26,13 @@ AFTER = 5e-6
 
 def main(folder):
     w = waves.read(os.path.join(folder, "exchange_waves.txt"),
-                   need=["v(out)", "v(sig1)", "v(x1.xs1.og)", "v(x1.xs2.og)"])
+                   need=["v(out)", "v(sig1)", "og1", "og2"])
     t = w["time"]
     vddd = float(os.environ["SIGNOFF_VDDD"])  # the corner's logic supply, set by signoff
     vdd = float(os.environ["SIGNOFF_VDD"])
     edges = phases.exchanges(t, w["v(sig1)"], vddd / 2, 3, RESET_END)
-    gate1 = phases.crossings(t, w["v(x1.xs1.og)"], vdd / 2)
-    gate2 = phases.crossings(t, w["v(x1.xs2.og)"], vdd / 2)
+    gate1 = phases.crossings(t, w["og1"], vdd / 2)
+    gate2 = phases.crossings(t, w["og2"], vdd / 2)
     figures = {}
     for k, edge in ((2, edges[1]), (3, edges[2])):
         figures[f"step{k}_mv"] = offset.step(t, w["v(out)"], edge, CLOCK, AFTER) * 1e3
