@@ -10,6 +10,12 @@
 * -V(OUT)/V(INN). pm_deg is printed once for each amplifier.
 .include benches/roles.inc
 
+* 100 MOhm from every node to ground: on the extracted macro the operating point of one role or
+* the other failed without it (every stepping method, 2.5 min), and with 1 GOhm at one corner.
+* It lowers the loop gain at 10 Hz by about 1.4 dB and moves a margin by 0.05 deg
+* (doc/failures.md, 53).
+.options rshunt=1e8
+
 * ROLES
 * each SIG pin from its own source (0 or 1, scaled to VDDD by B sources); RST and TRACK low
 .param role1=1 role2=0

@@ -36,10 +36,6 @@ Rc2_8 c2_8 0 500
 * devices against their inputs, and at typical every way to the operating point failed
 * (4.5 min of gmin, source and transient stepping) until ABSENT was given its level.
 .nodeset v(x1.absent)=0
-* 1 GOhm from every node to ground, as the extraction already gives the ladder's poly islands:
-* on the extracted macro the operating point of either role failed without it (every stepping
-* method, 2.5 min) and converges with it; it moves amp 1's margin by 0.02 deg (doc/failures.md, 53)
-.options rshunt=1e9
 X1 vdd 0 vddd inp inn out vcm ibias sig1 rst1 sig2 rst2 trk1 trk2
 + c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c1_7 c1_8 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 c2_6 c2_7 c2_8 cmp alacrity
 X_cmpbuf cmp_d cmp vddd 0 sg13g2_buf_1

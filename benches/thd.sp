@@ -7,6 +7,10 @@
 * The FFT (measure/thd_post.py) prints thd_dbc and the numerical floor of the same path.
 .include benches/roles.inc
 
+* 1 GOhm from every node to ground: the extracted macro's operating point failed without it
+* at typical (doc/failures.md, 53); 100 MOhm cost 1.4 dB of THD through the first stage's gain.
+.options rshunt=1e9
+
 * ROLES: amp 1 in the signal role, amp 2 in its follower reset, as freeze holds them
 Rsig1 sig1 vddd 100
 Rrst1 rst1 0 100

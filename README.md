@@ -119,13 +119,16 @@ centres the result, a follower reset before each decision, switches kept inside 
 a handover through level-shift capacitors before each exchange, ladder references that track
 the trim device, HV devices on one 3.3 V supply, and a 1.2 V controller behind level shifters.
 
-Every analog block is on transistors and the controller is co-simulated. The op-amp core,
-the rdac, the switch slice and the comparator are drawn, one KLayout script each
-(layout/opamp.py, rdac.py, ppswitch.py, comparator.py), DRC and LVS clean, each with its own
-configuration of kind analog and one row on that block alone; every bench of the macro
-simulates their extracted netlists. The bias mirror, the level shifters and the detector are
-simulated as schematics. A real-number model of
-the pair (model/) runs the controller's RTL for the records that are too long for transistors.
+Every analog block is on transistors and the controller is co-simulated. Every block is
+drawn, one KLayout script each (layout/opamp.py, rdac.py, ppswitch.py, comparator.py,
+bias.py, vdddet.py, and lsup.py for both level shifters), DRC and LVS clean, each with its own
+configuration of kind analog and one row on that block alone. The macro itself is a hard block:
+layout/alacrity.py places the seven blocks and the 24 shifters on a fixed plan and wires them
+with straight tracks, layout/lef.py writes its abstract (build/layout/alacrity.lef), and
+signoff/macro.toml checks its rules, its match, its LEF and one row on the extracted macro.
+Every bench that holds the macro simulates its extraction, the wiring between the blocks
+included; a bench that holds one block simulates that block's extraction. A real-number model
+of the pair (model/) runs the controller's RTL for the records that are too long for transistors.
 It takes its parameters from block runs only (a force sweep of the same mismatch draw gives
 each amp's trim and its null-to-signal difference) and is held to a transistor null phase on
 the final code and on the residual in the signal role. The controller has a self-checking
@@ -164,14 +167,14 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make sim BENCH=trim` | one bench at typical while designing |
-| `make gds` | draws the four blocks into build/layout/BLOCK.gds |
-| `make layout` | the drawings, Magic's extraction (layout/extract.toml) and the merged netlists that the benches simulate (build/extracted/BLOCK_reduced.spice) |
+| `make gds` | draws every block into build/layout/BLOCK.gds, then the macro (alacrity.gds) and its LEF (alacrity.lef) |
+| `make layout` | the drawings, Magic's extraction of each block and of the macro (layout/extract.toml) and the merged netlists that the benches simulate (build/extracted/CELL_reduced.spice) |
 | `make crossings` | each block's shortest bench at five crossings (doc/crossings.md) |
 | `make mc` | 20 mismatch draws of the trim and comparator benches and 4 of the cal bench at each corner (doc/mismatch.md) |
 | `make logic` | the controller's self-checking bench and reset test in Icarus (prints failures) |
 | `make flow` | the controller through the stock OpenROAD flow into build/flow (doc/flow.md); `make flow-bench` adds the figures |
 | `make model-mc`, `make model-temperature`, `make model-linearity` | the model's long records: 1000 offset draws at each corner, a -40 to 125 C ramp, every trim code (doc/model.md) |
-| `make datasheet` | the datasheet's plots from the last `make test`, and each block's layout plot |
+| `make datasheet` | the datasheet's plots from the last `make test`, each block's layout plot, and the macro's layout and floor plan |
 | `make caloffset` | the large-offset cal case: the first seed whose draw gives an initial offset over 3 mV (calseek bench), then the cal bench at that seed (doc/mismatch.md) |
 
 `.ci/run` is what CI runs: it checks the tools, calls `make test`, and prints signoff/pending.
@@ -179,17 +182,19 @@ Other targets:
 ## Files
 
 - ip/ one block a file; rtl/ the controller and its d_cosim wrapper
-- layout/ one script a drawn block (opamp, rdac, ppswitch, comparator) on the shared drawing
-  primitives (draw.py), their extraction configuration (extract.toml), the finger and
+- layout/ one script a drawn block (opamp, rdac, ppswitch, comparator, bias, vdddet, lsup) on
+  the shared drawing primitives (draw.py), the macro's placement and wiring (alacrity.py) and
+  its LEF writer (lef.py), their extraction configuration (extract.toml), the finger and
   small-coupling merge of the extracted netlists (reduce.py), the op-amp's wire-resistance
-  estimate (wiring.py) and the layout plot (plot.py)
+  estimate (wiring.py), the layout plot (plot.py) and the macro's floor plan (floorplan.py)
 - benches/ plain ngspice decks: openloop, core (the drawn op-amp alone), loop, trim and
   trimfast, comparator, cal and calseek (its reset alone), exchange, thd and thdrun (the roles
   running), power, rdacloop and rdacop (the reference buffers' stability and headroom), lsup,
-  the two power-up decks, and one short deck for each drawn block's own row (rdac_dnl,
-  ppswitch_ron, comparator_delay); benches/harness.inc holds the controller and its bridges
-  for the whole-circuit decks, benches/signalpath.inc the macro's analog path with its role
-  pins as sources (loop, thd), and benches/rdac_ladder.inc the ladder's first guesses;
+  the two power-up decks, and one short deck for each drawn block's own row (rdac_dnl, with
+  measure/rdac_dnl.py applying the sheet gradient, ppswitch_ron, comparator_delay, bias_copy,
+  vdddet_iq, lsup_skew, macro_iq); benches/harness.inc holds the controller and its bridges
+  for the whole-circuit decks, benches/roles.inc the macro with its logic pins held as sources
+  (loop, thd), and benches/rdac_ladder.inc the ladder's first guesses;
   modelforce and modelcal (the model bench's force sweep and transistor null phase) and noise
   (the input noise estimate)
 - model/ the real-number model of the pair (alacrity_pair.sv) and its testbench, the model
@@ -199,8 +204,9 @@ Other targets:
 - measure/ Python measurement code (offset, THD by FFT, trim table, phase bookkeeping) and the
   benches' post scripts; tests/ their tests and those of layout/reduce.py, tests/cases/ the
   inputs they use, tests/logic/ the controller's bench, tests/faults/ the planted faults
-- signoff/ the locked limits' copies, the configurations alacrity.toml (kind models) and
-  opamp.toml, rdac.toml, ppswitch.toml and comparator.toml (kind analog, one a drawn block),
+- signoff/ the locked limits' copies, the configurations alacrity.toml (kind models),
+  opamp.toml, rdac.toml, ppswitch.toml, comparator.toml, bias.toml, vdddet.toml and lsup.toml
+  (kind analog, one a drawn block) and macro.toml (kind analog, the drawn macro with its LEF),
   and pending; crossings/ the crossings' configuration
 - doc/ the datasheet (datasheet.md) and its plots with their script (plots.py), the review
   table (design_review.rst), the design failures met with cause and fix (failures.md),

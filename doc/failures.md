@@ -610,8 +610,16 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   1 Ohm tie to VSS converged in 10 s; with the detector alone and its output left free, the same.
 - Fix: roles.inc sets `.nodeset v(x1.absent)=0` (VDDD is up), and the loop bench gives the
   role shifters' outputs their levels as nodesets from the role parameters, with a `reset` before
-  the second role. Both roles converge at once: 71.56 and 71.56 deg at typical on the schematic
-  shifters, 12 s for the whole deck.
+  the second role. Both roles converged at once on the schematic shifters: 71.56 and 71.56 deg at
+  typical, 12 s for the whole deck.
+- Seen again on the extracted macro: in a whole `signoff run` the loop bench lost one role's
+  operating point at typical and, once that was mended, at typical with 3.0 V and 125 C; thd lost
+  its operating point at typical. Nodesets on the shifters' inner nodes, KLU, gmin 1e-10 and
+  other transient-op settings each failed somewhere.
+- Fix: a shunt from every node to ground (ngspice's rshunt), 100 MOhm in the loop bench and
+  1 GOhm in thd. Every corner of both converged, 35 s of CPU a loop run. The loop gain at 10 Hz
+  falls by about 1.4 dB and the margins move by at most 0.05 deg; 100 MOhm cost thd 1.4 dB at
+  fast_hot, and 1 GOhm about 0.15 dB (-89.65 against -89.80 dBc with the schematic shifters).
 
 ## 54. Rule failures of the first macro drawing (layout/alacrity.py)
 - Seen: the kit's deck on the first drawing, with a stand-in for the rdac, gave V3.b1 (34) and
@@ -652,3 +660,28 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
 - Fix: XL6 in the middle and each leg's two units, the link pairs and the termination halves
   mirrored about it; the VCB string in ABBA order. With the gradient in either direction: 0.029 /
   0.027 / 0.043 LSB (signoff/rdac.toml).
+
+## 58. Input noise over its row away from mid-code (noise, rdac and op-amp)
+- Seen: the noise bench at codes 0, 64, 128, 192 and 255 gives its worst at code 0: 8.81 /
+  8.03 / 9.99 uVrms at typical / slow_cold / fast_hot (limit 8), against 6.62 / 5.84 / 7.77 at
+  code 128; 10.52 at code 0 at a fast-NMOS slow-PMOS corner at 3.0 V and 125 C (a scratch
+  configuration, not kept).
+- Cause, from the .noise contributions at typical, code 0: the rdac gives 3.9 uV, mostly the
+  PMOS bias copies' flicker current (XPRN 2.0, XPRP 1.9 uV) through the replicas' 1/gm of 45 k;
+  the op-amp gives 7.9 uV, the input pair about 4.2 uV each, the bias diode XMB 3.9 uV and the
+  tail XMT 2.0 uV. XMB and XMT reach the input because at code 0 the trimmed mirror is far from
+  balance. A noiseless rdac would still leave 7.89 / 8.87 uV at typical / fast_hot.
+- Attempt 1 (kept): a 25.6 k rppd under the source of each PMOS bias copy of the rdac: 8.52 /
+  7.77 / 9.65 uVrms on the extracted rdac. 36 k (tried first, 8.43 / 7.69 / 9.55 on the
+  schematic) left IB at 0.77 V at slow_cold 3.0 V, too near the bias sink's floor.
+- Attempt 2: attempt 1 with the buffers' pairs at 20u/8u: 8.27 / 7.55 / 9.37, but the buffers'
+  phase margin at fast_hot fell from 65.5 to 58.8 deg; with their loads at 8u/20u too, 8.18 /
+  7.47 / 9.27 and 49.4 deg. Not taken.
+- Attempt 3: the op-amp's XMB and XMT four times longer at the same current density (XM7 to 50
+  fingers), drawn (signoff/opamp.toml passed): 7.37 / 6.50 / 8.66 uVrms, every open-loop row met.
+  Not taken: with it one of the two cal runs at typical stopped with "timestep too small" at
+  246.8 us, at an exchange. A larger input pair (84u/8.4u, or 74u/7.4u with Rz 5.7 k) met the
+  noise (6.14 / 5.44 / 7.17) but no choice of Rz and Cc kept slow_cold's gain margin, fast_hot's
+  phase margin (47.1 deg in the signal role) and the hot, low-supply bandwidth together.
+- Open: the row stays listed in signoff/pending with 9.65 uVrms at fast_hot. Meeting it needs a
+  larger input pair with the compensation reworked, and the tail chain of attempt 3.
