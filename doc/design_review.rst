@@ -3,15 +3,17 @@ Design review
 
 The plan was reviewed before design (findings F1 to F10), again for the ladder's reference
 buffers (case C1), the first cut was reviewed with its netlists and runs (R1 to R8), and the
-built specification with its extracted core, model, controller and datasheet (S1 to S5). The
+built specification with its extracted core, model, controller and datasheet (S1 to S5), and
+the four drawn blocks with their handover and quieter pair (D1 to D4). The
 table keeps, for each finding, the failing case, its severity, the fix or the reason for none,
 and the run or test that covers it with its result now.
 
 Figures name their run. "CI run" is the `.ci/run` of d4ca571 and "CI run of 1c16075" and "CI
-run of d1b5791" the ones of those revisions, each on a clean clone, whose
+run of d1b5791" and "CI run of 11a1e93" the ones of those revisions, each on a clean clone, whose
 `signoff run signoff/alacrity.toml` simulates the op-amp core as its extracted layout and every
 other block as its schematic (from d1b5791 on, the rdac, the switch slice and the comparator
-too as their extracted layouts); "crossings" is `make crossings` (doc/crossings.md); "sim" is
+too as their extracted layouts, and from 11a1e93 on the whole macro as its extraction);
+"crossings" is `make crossings` (doc/crossings.md); "sim" is
 `signoff sim signoff/alacrity.toml BENCH --corner C` with no mismatch. Figures of the real-number
 model say so.
 
@@ -239,3 +241,39 @@ or only at some corners; low, a figure outside the rows.
        8.8 MHz and 60.5 deg met; the handover's capacitors on OUT took about 2 deg of it).
        CI run of d1b5791, with the quieter pair and Rz 9 k, Cc 1.26 pF: UGB 9.57 to
        10.70 MHz, phase margin 72.4 to 84.1 deg, signal-role margin 63.3 to 74.6 deg.
+   * - D1
+     - The noise row read only code 128, where the VRP and VRN noise enters VC and VCB alike
+       and cancels; off mid-code it missed 8 uVrms (9.99 uVrms at fast_hot, code 0; 10.52 at
+       a fast-NMOS slow-PMOS corner at 3.0 V and 125 C).
+     - high
+     - The noise bench runs codes 0, 64, 128, 192 and 255 and the row holds the worst. A
+       25.6 k rppd under each PMOS bias copy of the rdac lowers the reference noise by a third.
+       The row is still missed and listed in signoff/pending: most of what is left is the
+       op-amp's input pair and tail chain, which the trimmed mirror converts away from
+       mid-code; three attempts are recorded (doc/failures.md, 58).
+     - noise bench, CI run of 11a1e93: 7.77 to 9.65 uVrms at the worst code (code 0), 5.84 to 7.77 at
+       code 128; a noiseless rdac would leave 8.87 uVrms at fast_hot (.noise contributions).
+   * - D2
+     - The ladder's legs lay in bit order, so a linear gradient landed on the 127/128 carry,
+       and the DNL row on an extraction without mismatch could only equal the schematic.
+     - medium
+     - Legs, links and termination halves mirrored about XL6 so that a linear gradient cancels
+       at the MSB, dummies kept. The DNL bench (measure/rdac_dnl.py) scales each extracted
+       ladder unit by a 1 % sheet gradient from its centre in the drawing's placement table,
+       in both directions (doc/failures.md, 57).
+     - signoff/rdac.toml, CI run of 11a1e93: 0.043 LSB at worst with the gradient (0.034 without); the
+       bit-order drawing gave 0.125 LSB with the same gradient.
+   * - D3
+     - reduce.py moved each coupling capacitor under 1 fF to ground before summing the ones
+       between the same two nets.
+     - low
+     - capacitors() sums the pieces of each pair of nets first, then applies the floor.
+     - tests/test_reduce.py, test_parallel_pieces_add_before_the_floor; the four drawn blocks'
+       reduced netlists were unchanged by it.
+   * - D4
+     - The SAR's last bit dithers between null phases near a code boundary (model: 89 searches
+       at 128 and 111 at 129 of 200), about 2.8 uVrms in 0.1 to 10 Hz from one amp.
+     - medium
+     - Not mended in this revision: the controller's rule (a one-LSB change taken only when two
+       searches agree) is the controller's next change.
+     - none yet.

@@ -278,6 +278,27 @@ for net in ("VDD", "VSS"):
     nets[net]["regions"] |= set(channels) | {g for g in gaps if not g.startswith("edge")}
 
 
+# NET CLASSES, packed apart in this order: quiet analog (inputs, trim gates, bias), the supplies
+# as a shield, outputs that swing (SENSE and each amp's output, rail to rail in the null role,
+# and OUT), logic, and the shifters' rest line
+SWINGING = ("sense", "aout", "OUT")
+LOGIC = ("CMP", "VDDD", "d1_", "d2_", "sig", "rst", "trk")
+
+
+def net_class(net):
+    if net in ("VDD", "VSS"):
+        return 1
+    if net.startswith(SWINGING):
+        return 2
+    if net.startswith(LOGIC):
+        return 3
+    if net == "absent":
+        return 4    # the shifters' rest line, apart from the role lines that switch beside it
+    if net.startswith("ainn"):
+        return 0.5  # an amp's INN follows its output in the follower reset: apart from VC and VCB
+    return 0
+
+
 # REGION GRAPH: a net's regions are joined through the fewest others
 def touching(a, b):
     box_a = channels.get(a, gaps.get(a))
@@ -300,6 +321,14 @@ def reach(start, regions):
     return seen
 
 
+def preference(net, region):
+    """Logic and swinging nets take the inner gaps, quiet ones the outer gaps, to keep the two
+    apart; the edge gaps serve only the nets whose pins face them."""
+    order = (["c", "top", "in", "row", "out", "edge"] if net_class(net) >= 2
+             else ["c", "top", "out", "in", "row", "edge"])
+    return next(k for k, prefix in enumerate(order) if region.startswith(prefix))
+
+
 def join(net, regions):
     regions = set(regions)
     for pattern, side in GAP_OF.items():
@@ -316,8 +345,8 @@ def join(net, regions):
             a = queue.pop(0)
             if a in regions and a not in joined:
                 break
-            for b in neighbours[a]:
-                if b not in parent:
+            for b in sorted(neighbours[a], key=lambda r: preference(net, r)):
+                if b not in parent and (not b.startswith("edge") or b in regions):
                     parent[b] = a
                     queue.append(b)
         while a not in joined:
@@ -335,29 +364,18 @@ def width_of(net):
 
 
 # TRUNKS: each net a Metal5 trunk in each of its gaps, packed from the gap's side nearer the axis
-# NET CLASSES, packed apart in this order: quiet analog (inputs, trim gates, bias), the supplies
-# as a shield, outputs that swing rail to rail in the null role (SENSE, each amp's output), and
-# logic
-SWINGING = ("sense", "aout")
-LOGIC = ("CMP", "VDDD", "absent", "d1_", "d2_", "sig", "rst", "trk")
-
-
-def net_class(net):
-    if net in ("VDD", "VSS"):
-        return 1
-    if net.startswith(SWINGING):
-        return 2
-    if net.startswith(LOGIC):
-        return 3
-    return 0
-
-
 def pack(items, low, high):
     """Interval packing: items (net, start, end, width) onto tracks from low, class by class
     with CLASS_GAP between classes; a track is shared only within a class. Returns
     {net: centre}, raising if the tracks pass high."""
     tracks, out = [], {}
-    for net, start, end, w in sorted(items, key=lambda i: (net_class(i[0]), -i[3], i[1], i[0])):
+    def order(item):
+        net, start, end, w = item
+        return (net_class(net), -w, round(min(abs(start - AXIS), abs(end - AXIS)), 2),
+                net.rstrip("12"), net)
+
+    # packed from the axis outward, so that both halves' nets take mirrored tracks
+    for net, start, end, w in sorted(items, key=order):
         group = net_class(net)
         for t in tracks:
             if t["group"] == group and t["w"] >= w \
@@ -436,10 +454,13 @@ for net, entry in nets.items():
              max(point.y, y + 0.3))
     for gap, point, metal, edge in entry["stubs"]:
         x = trunk_x[(net, gap)]
-        w = DROP if metal != "Metal2" else 0.8
-        wire(metal, net, min(point.x, x - 0.3), point.y - w / 2, max(point.x, x + 0.3), point.y + w / 2)
+        # supplies on 1.2 um stubs, the row's rails as wide as they are, pads of 2 x 2 cuts
+        w = 0.8 if metal == "Metal2" else 1.2 if net in ("VDD", "VSS", "VDDD") else DROP
+        pad = max(0.6, w)
+        wire(metal, net, min(point.x, x - pad / 2), point.y - w / 2, max(point.x, x + pad / 2),
+             point.y + w / 2)
         # pads from the metal above the stub's to Metal4, so each cut is placed once
-        stack(net, x, point.y, METALS[METALS.index(metal) + 1], "Metal4")
+        stack(net, x, point.y, METALS[METALS.index(metal) + 1], "Metal4", pad)
     for point, edge, metal in entry["direct"]:
         wire("Metal3", net, point.x - DROP / 2, 0.0, point.x + DROP / 2, point.y)
 
@@ -482,6 +503,12 @@ for metal, net, box in drawing.wires:
         if not own:
             raise SystemExit(f"{metal} {net} at {box} meets a block's shape at "
                              f"{polygon.bbox().to_dtype(0.001)}")
+
+# Every cell under the top gets the macro's prefix: the kit's PCells and the blocks carry
+# generic names (nmosHV, opamp), and a chip's GDS merge joins cells of the same name.
+for cell in layout.each_cell():
+    if cell.cell_index() != top.cell_index():
+        cell.name = "alacrity_" + cell.name
 
 # the outline for place and route
 top.shapes(layout.layer(189, 0)).insert(pya.DBox(0, 0, TOTAL_W, TOTAL_H))

@@ -27,7 +27,7 @@ def main():
                                  fill=False, linewidth=1.0))
     blocks = 0
     for instance in top.each_inst():
-        name = instance.cell.name.split("$")[0]
+        name = instance.cell.name.split("$")[0].removeprefix(top.name + "_")
         box = instance.dbbox()
         axes.add_patch(plt.Rectangle((box.left, box.bottom), box.width(), box.height(),
                                      facecolor=COLOURS.get(name, "#eeeeee"), edgecolor="black",
