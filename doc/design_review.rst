@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design (findings F1 to F10), again for the ladder's reference
 buffers (case C1), the first cut was reviewed with its netlists and runs (R1 to R8), and the
 built specification with its extracted core, model, controller and datasheet (S1 to S5), and
-the four drawn blocks with their handover and quieter pair (D1 to D4). The
+the four drawn blocks with their handover and quieter pair (D1 to D4), and the drawn macro's
+top level (M1 to M6). The
 table keeps, for each finding, the failing case, its severity, the fix or the reason for none,
 and the run or test that covers it with its result now.
 
@@ -277,3 +278,50 @@ or only at some corners; low, a figure outside the rows.
      - Not mended in this revision: the controller's rule (a one-LSB change taken only when two
        searches agree) is the controller's next change.
      - none yet.
+   * - M1
+     - The macro's 3.3 V supply pin is named VDD, as the kit flow's 1.2 V core net, whose
+       global connection rule joins them; its supply pins are 2 um Metal3 pins on the top edge,
+       which the stock power grid (Metal1 rails, TopMetal1 and TopMetal2) cannot reach through
+       the full obstruction; there is no Liberty view for timing CMP.
+     - high
+     - Not mended in this revision: the datasheet says that a chip flow must connect the pins
+       by name. Supply pins on the top metals, a renamed analog supply and a Liberty view
+       for the logic pins are listed in signoff/pending.
+     - OpenROAD's pdngen on a test top level with the macro (a scratch run, not kept):
+       u0/VDD joined the core net VDD, u0/VDDD left unconnected.
+   * - M2
+     - The GDS's cells carried generic names (nmosHV, opamp, lsup): reading alacrity.gds
+       and comparator.gds into one layout, as the flow's GDS merge does, put the comparator's
+       devices into the macro's cells of the same name.
+     - high
+     - Every cell under the macro's top takes the prefix alacrity_.
+     - tests/test_lef.py, test_drawn_macro_cells_carry_its_prefix; signoff/macro.toml DRC and
+       LVS on the renamed drawing, CI run of 17c3878.
+   * - M3
+     - The two halves' lanes were not mirrored: in amp 2's channel INN ran 0.5 um beside VCB
+       (14.1 fF against 1.9 fF in amp 1's), so each follower reset kicked VCB2 alone.
+     - medium
+     - Lanes and trunks are packed from the axis outward, and each amp's INN is packed apart
+       from VC and VCB.
+     - extraction of 17c3878: VCB to INN 1.46 fF in both halves, VC to INN 0.27 fF in both.
+   * - M4
+     - CMP and VDDD went down the edge gap (CMP about 1.4 mm, 27 fF to d1_1), and ABSENT ran
+       0.5 um beside RST1 for 318 um (32.6 fF).
+     - low
+     - Regions are joined through the inner gaps for logic and swinging nets and through the
+       outer ones for quiet nets, never through an edge gap that no pin faces; ABSENT is a
+       class of its own.
+     - extraction of 17c3878: CMP to d1_1 0.08 fF, ABSENT to RST1 0.21 fF.
+   * - M5
+     - The rdacs' supplies and the shifter row's rails were fed through single cuts, and no
+       bench sees wire resistance (parasitics = "c").
+     - low
+     - Supply stubs 1.2 um wide with pads of 2 x 2 cuts or more, the rails' stubs 2 x 2.
+       An extraction with resistance was not run.
+     - signoff/macro.toml DRC, CI run of 17c3878.
+   * - M6
+     - OUT was packed with the quiet nets, 0.5 um from INN (32.6 fF across the user's
+       feedback resistor) and VCM (31.1 fF).
+     - low
+     - OUT is packed with the swinging nets, behind the supply rails.
+     - extraction of 17c3878: OUT to INN 0.19 fF, OUT to VCM 0.23 fF.

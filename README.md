@@ -32,84 +32,93 @@ level. The target is a residual input offset of at most 300 uV after calibration
 ## Results
 
 The table is the one that `signoff run signoff/alacrity.toml` wrote in the `.ci/run` of
-revision d1b5791 on a clean clone with ../shared beside it, which the datasheet and the review
-table cite. Every bench simulates the op-amp core, the rdac, the switch slice and the comparator
-as their extracted layouts (Magic's netlists with each transistor's fingers merged and coupling
-capacitors under 1 fF moved to ground, layout/reduce.py); the bias mirror, the level shifters
-and the detector are not drawn, which is why the status of the rows that hold them says "on the
-schematic". Worst is over typical, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V,
+revision 17c3878 on a clean clone with ../shared beside it, which the datasheet and the review
+table cite. Every bench that holds the macro simulates its extraction: Magic's netlist of the
+whole drawn macro, every block and the wiring between them, with each transistor's fingers
+merged and coupling capacitors under 1 fF moved to ground (layout/reduce.py); a bench that holds
+one block simulates that block's extraction, and the kit's buffer that loads CMP is the kit's
+layout, extracted. Worst is over typical, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V,
 125 C), and over two fixed mismatch draws where the row has samples = 2; rows marked "at 3.0 V
-and 125 C" run every corner again at that supply and temperature. The model rows compare the
-real-number model, fed by block runs of the same draw, with a transistor null phase. The
-verdict was SIGNOFF PASS, with the five planted faults of this configuration caught.
+and 125 C" run every corner again at that supply and temperature. The extracted macro holds
+its devices in another order than the schematic, so its two draws are other offsets than
+those of earlier runs. The model rows compare the real-number model, fed by block runs of the
+same draw, with a transistor null phase. Every row was met but the input noise at its worst
+code, which stands in signoff/pending. In that run the planted fault amp2_d8_from_amp1 did not
+apply (its context had moved), so the configuration ended SIGNOFF FAIL on its faults check; the
+patch was then redrawn for the macro's netlist and drawing alike, and the `.ci/run` of the
+final revision below ends SIGNOFF OPEN with only listed misses.
 
-In the same run the four configurations of kind analog also ended SIGNOFF PASS, each with zero
-DRC errors, an LVS match and its row on the block alone, extracted, at every corner: the op-amp
-core's open-loop gain 89.66 dB at worst (at least 74, signoff/opamp.toml), the rdac's ladder
-DNL 0.034 LSB (at most 0.25, signoff/rdac.toml), the slice's output gate 77.1 Ohm over VCM
-+- 1 V (at most 100, signoff/ppswitch.toml) and the comparator's delay at 10 mV overdrive
-0.198 us (at most 1, signoff/comparator.toml). Their planted layout faults (an op-amp pair
-drain strip on the wrong track, a ladder unit drawn to the wrong node) were caught by LVS.
+In the same run the eight configurations of kind analog ended SIGNOFF PASS, each with zero DRC
+errors, an LVS match and its row on the block alone, extracted, at every corner: the op-amp
+core's open-loop gain (signoff/opamp.toml), the rdac's ladder DNL with a 1 % sheet gradient
+(signoff/rdac.toml), the slice's output gate (signoff/ppswitch.toml), the comparator's delay
+(signoff/comparator.toml), the bias mirror's copy error (signoff/bias.toml), the detector's
+current (signoff/vdddet.toml), the shifter's skew (signoff/lsup.toml) and the whole macro's
+quiescent current with its LEF checked (signoff/macro.toml). Their planted layout faults (an
+op-amp pair drain strip on the wrong track, a ladder unit drawn to the wrong node, VC and VCB
+crossed between an rdac and its op-amp) were caught by LVS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: residual offset after the third null phase | at most 300 | 72.527 | uV | typical sample 2 | 27.731 | 72.527 | met on the schematic |
-| Residual offset, larger of the two amplifiers, after the third null phase | at most 300 | 72.969 | uV | slow_cold sample 1 | 27.436 | 72.969 | met on the schematic |
-| Residual offset, stretch | at most 150 | 72.969 | uV | slow_cold sample 1 | 27.436 | 72.969 | met on the schematic (stretch) |
-| Trim range, most negative input offset the trim produces (codes 0 and 255) | at most -15 | -23.715 | mV | fast_hot | -25.084 | -23.715 | met on the schematic |
-| Trim range, most positive input offset the trim produces (codes 0 and 255) | at least 15 | 19.093 | mV | fast_hot | 19.093 | 19.557 | met on the schematic |
-| Open-loop gain into 5 pF, no resistive load | at least 74 | 90.002 | dB | slow_cold | 90.002 | 90.558 | met |
-| Unity-gain bandwidth into 5 pF | at least 8 | 10.779 | MHz | fast_hot | 10.779 | 19.495 | met |
-| Phase margin into 5 pF | at least 55 | 72.477 | deg | fast_hot | 72.477 | 84.869 | met |
-| Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF | at least 55 | 64.276 | deg | fast_hot | 64.276 | 72.414 | met on the schematic |
-| THD, gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | at most -70 | -89.803 | dBc | fast_hot | -95.053 | -89.803 | met on the schematic |
-| THD, stretch | at most -80 | -89.803 | dBc | fast_hot | -95.053 | -89.803 | met on the schematic (stretch) |
-| Output step at role exchange, gain 10, DC input, 5 us after the exchange | at most 8 | 1.4373 | mV | typical sample 2 | 0.086184 | 1.4373 | met on the schematic |
-| Supply power at typical, calibration running | at most 9 | 4.9129 | mW | typical | 4.9129 | 4.9129 | met on the schematic |
-| Final trim codes, real-number model against transistors | at most 2 | 0 | LSB | typical sample 1 | 0 | 0 | met on the schematic |
+| Main function at typical: residual offset after the third null phase | at most 300 | 55.109 | uV | typical sample 1 | 53.015 | 55.109 | met |
+| Residual offset, larger of the two amplifiers, after the third null phase | at most 300 | 90.915 | uV | fast_hot sample 2 | 46.781 | 90.915 | met |
+| Residual offset, stretch | at most 150 | 90.915 | uV | fast_hot sample 2 | 46.781 | 90.915 | met (stretch) |
+| Trim range, most negative input offset the trim produces (codes 0 and 255) | at most -15 | -23.726 | mV | fast_hot | -25.093 | -23.726 | met |
+| Trim range, most positive input offset the trim produces (codes 0 and 255) | at least 15 | 19.101 | mV | fast_hot | 19.101 | 19.563 | met |
+| Open-loop gain into 5 pF, no resistive load | at least 74 | 90.007 | dB | slow_cold | 90.007 | 90.564 | met |
+| Unity-gain bandwidth into 5 pF | at least 8 | 10.77 | MHz | fast_hot | 10.77 | 19.474 | met |
+| Phase margin into 5 pF | at least 55 | 72.508 | deg | fast_hot | 72.508 | 84.936 | met |
+| Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF | at least 55 | 64.161 | deg | fast_hot | 64.161 | 72.97 | met |
+| THD, gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | at most -70 | -89.651 | dBc | fast_hot | -94.939 | -89.651 | met |
+| THD, stretch | at most -80 | -89.651 | dBc | fast_hot | -94.939 | -89.651 | met (stretch) |
+| Output step at role exchange, gain 10, DC input, 5 us after the exchange | at most 8 | 0.84258 | mV | typical sample 1 | 0.092509 | 0.84258 | met |
+| Supply power at typical, calibration running | at most 9 | 4.9119 | mW | typical | 4.9119 | 4.9119 | met |
+| Final trim codes, real-number model against transistors | at most 2 | 0 | LSB | typical sample 1 | 0 | 0 | met |
 | Controller bench and reset test: failures | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Controller after the stock flow: worst slack at slow and fast with 5% derate | at least 0 | 0.127 | ns | typical | 0.127 | 0.127 | met |
 | Controller after the stock flow: routing and DRC violations | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Worst phase margin of the rdac's reference buffers (VRN and VRP), real ladder and gate loads, codes 0, 128 and 255 | at least 55 | 63.462 | deg | fast_hot | 63.462 | 93.273 | met |
-| Closed-loop output resistance of VRP and VRN at 10 Hz, worst over codes 0, 128 and 255; the bound is R/500 for the smallest ladder unit R over the corners (45.4 k at fast_hot) | at most 90 | 18.819 | Ohm | fast_hot | 12.666 | 18.819 | met |
-| Smallest Vds - Vdsat over the rdac's bias copies, replicas and reference buffers, codes 0, 128 and 255 | at least 100 | 277.11 | mV | slow_cold vdd=3.0 | 277.11 | 344.35 | met |
-| Level shifter, rise delay minus fall delay, A at VDDD/2 to Y at VDD/2 | at least -5, at most 5 | -1.371 | ns | fast_hot | -1.371 | -1.04 | met on the schematic |
-| Level shifter, idle current from VDD and VDDD, the larger of A high and A low | at most 100 | 15.547 | nA | fast_hot | 0.0023171 | 15.547 | met on the schematic |
-| Level shifters with VDDD absent (lsup at 0, lsup1 at 1), error from their rails, read from a transient | at most 50 | 0.001 | mV | fast_hot | 2.0938e-09 | 0.001 | met on the schematic |
-| VDDD-absent detector, current from VDD with VDDD up | at most 1000 | 298.07 | nA | typical | 279.8 | 298.07 | met on the schematic |
-| VDD first: ladder rails (VRP, VRN, VCB, VC) within 1 LSB of their final value after VDDD arrives, before the first SAR decision | at most 27.5 | 0 | us | typical | 0 | 0 | met on the schematic |
-| VDDD first: ladder rails (VRP, VRN, VCB, VC) within 1 LSB of their final value after VDD arrives, before the first SAR decision | at most 27.5 | 2.0029 | us | fast_hot | 1.6337 | 2.0029 | met on the schematic |
-| VDD first: shifter outputs at their reset state while VDDD is absent and after it arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3323e-08 | 0.00087088 | met on the schematic |
-| VDDD first: shifter outputs at their reset state after VDD arrives, error from their rails | at most 50 | 0.00087088 | mV | fast_hot | 2.3316e-08 | 0.00087088 | met on the schematic |
-| Dip at the role exchange: largest area of OUT against its value 5 us after the edge, from the edge to 5 us, gain 10, OUT at VCM + 0.9 V and VCM - 0.9 V into 10 kOhm and 5 pF, both exchanges after calibration | at most 40 | 9.4627 | mV us | fast_hot sample 2 | 3.8348 | 9.4627 | met on the schematic |
-| Dip area at the role exchange, stretch | at most 5 | 9.4627 | mV us | fast_hot sample 2 | 3.8348 | 9.4627 | missed on the schematic (stretch) |
-| Dip at the role exchange: largest deviation of OUT from its value 5 us after the edge, within 5 us of the edge, same conditions | at most 300 | 74.574 | mV | fast_hot sample 1 | 41.632 | 74.574 | met on the schematic |
-| Dip peak at the role exchange, stretch | at most 50 | 74.574 | mV | fast_hot sample 1 | 41.632 | 74.574 | missed on the schematic (stretch) |
-| THD with the roles running: gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, two exchanges in the window, the first on the positive peak | at most -70 | -74.241 | dBc | fast_hot | -79.788 | -74.241 | met on the schematic |
-| THD with the roles running, stretch | at most -80 | -74.241 | dBc | fast_hot | -79.788 | -74.241 | missed on the schematic (stretch) |
-| Open-loop gain into 5 pF, no resistive load, at 3.0 V and 125 C at every corner | at least 74 | 89.584 | dB | fast_hot temp=125 vdd=3.0 | 89.584 | 90.08 | met |
-| Unity-gain bandwidth into 5 pF, at 3.0 V and 125 C at every corner | at least 8 | 9.5652 | MHz | slow_cold temp=125 vdd=3.0 | 9.5652 | 10.701 | met |
-| Phase margin into 5 pF, at 3.0 V and 125 C at every corner | at least 55 | 72.36 | deg | fast_hot temp=125 vdd=3.0 | 72.36 | 84.138 | met |
-| Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF, at 3.0 V and 125 C at every corner | at least 55 | 63.262 | deg | fast_hot temp=125 vdd=3.0 | 63.262 | 74.623 | met on the schematic |
-| Input voltage noise of the op-amp in its signal role, 0.1 to 10 Hz, .noise on the extracted core with its rdac at mid-code (the bench also prints the density at 10 Hz and 1 kHz) | at most 8 | 7.7752 | uV | fast_hot | 5.8424 | 7.7752 | met |
-| Residual offset in the signal role of the nulled amp, model against transistors, when the model matched its final code (no figure otherwise) | at most 30 | 0.070883 | uV | slow_cold sample 1 | 0.0070185 | 0.070883 | met on the schematic |
+| Worst phase margin of the rdac's reference buffers (VRN and VRP), real ladder and gate loads, codes 0, 128 and 255 | at least 55 | 63.19 | deg | fast_hot | 63.19 | 93.107 | met |
+| Closed-loop output resistance of VRP and VRN at 10 Hz, worst over codes 0, 128 and 255; the bound is R/500 for the smallest ladder unit R over the corners (45.4 k at fast_hot) | at most 90 | 18.828 | Ohm | fast_hot | 12.67 | 18.828 | met |
+| Smallest Vds - Vdsat over the rdac's bias copies, replicas and reference buffers, codes 0, 128 and 255 | at least 100 | 277.04 | mV | slow_cold vdd=3.0 | 277.04 | 344.18 | met |
+| Level shifter, rise delay minus fall delay, A at VDDD/2 to Y at VDD/2 | at least -5, at most 5 | -1.622 | ns | fast_hot | -1.622 | -1.416 | met |
+| Level shifter, idle current from VDD and VDDD, the larger of A high and A low | at most 100 | 15.54 | nA | fast_hot | 0.0020536 | 15.54 | met |
+| Level shifters with VDDD absent (lsup at 0, lsup1 at 1), error from their rails, read from a transient | at most 50 | 0.001 | mV | fast_hot | 2.0857e-09 | 0.001 | met |
+| VDDD-absent detector, current from VDD with VDDD up | at most 1000 | 298.07 | nA | typical | 279.8 | 298.07 | met |
+| VDD first: ladder rails (VRP, VRN, VCB, VC) within 1 LSB of their final value after VDDD arrives, before the first SAR decision | at most 27.5 | 0 | us | typical | 0 | 0 | met |
+| VDDD first: ladder rails (VRP, VRN, VCB, VC) within 1 LSB of their final value after VDD arrives, before the first SAR decision | at most 27.5 | 2.049 | us | fast_hot | 1.585 | 2.049 | met |
+| VDD first: shifter outputs at their reset state while VDDD is absent and after it arrives, error from their rails | at most 50 | 0.00087352 | mV | fast_hot | 2.9706e-06 | 0.00087352 | met |
+| VDDD first: shifter outputs at their reset state after VDD arrives, error from their rails | at most 50 | 0.00087305 | mV | fast_hot | 2.4485e-06 | 0.00087305 | met |
+| Dip at the role exchange: largest area of OUT against its value 5 us after the edge, from the edge to 5 us, gain 10, OUT at VCM + 0.9 V and VCM - 0.9 V into 10 kOhm and 5 pF, both exchanges after calibration | at most 40 | 9.8341 | mV us | fast_hot sample 1 | 2.2806 | 9.8341 | met |
+| Dip area at the role exchange, stretch | at most 5 | 9.8341 | mV us | fast_hot sample 1 | 2.2806 | 9.8341 | missed (stretch) |
+| Dip at the role exchange: largest deviation of OUT from its value 5 us after the edge, within 5 us of the edge, same conditions | at most 300 | 80.01 | mV | fast_hot sample 1 | 50.84 | 80.01 | met |
+| Dip peak at the role exchange, stretch | at most 50 | 80.01 | mV | fast_hot sample 1 | 50.84 | 80.01 | missed (stretch) |
+| THD with the roles running: gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, two exchanges in the window, the first on the positive peak | at most -70 | -72.797 | dBc | fast_hot | -81.475 | -72.797 | met |
+| THD with the roles running, stretch | at most -80 | -72.797 | dBc | fast_hot | -81.475 | -72.797 | missed (stretch) |
+| Open-loop gain into 5 pF, no resistive load, at 3.0 V and 125 C at every corner | at least 74 | 89.588 | dB | fast_hot temp=125 vdd=3.0 | 89.588 | 90.086 | met |
+| Unity-gain bandwidth into 5 pF, at 3.0 V and 125 C at every corner | at least 8 | 9.5559 | MHz | slow_cold temp=125 vdd=3.0 | 9.5559 | 10.692 | met |
+| Phase margin into 5 pF, at 3.0 V and 125 C at every corner | at least 55 | 72.391 | deg | fast_hot temp=125 vdd=3.0 | 72.391 | 84.162 | met |
+| Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF, at 3.0 V and 125 C at every corner | at least 55 | 63.142 | deg | fast_hot temp=125 vdd=3.0 | 63.142 | 74.502 | met |
+| Input voltage noise of the op-amp in its signal role, 0.1 to 10 Hz, .noise on the extracted core with its rdac, worst of codes 0, 64, 128, 192 and 255 (the bench also prints each code and the density at mid-code) | at most 8 | 9.6518 | uV | fast_hot | 7.7736 | 9.6518 | missed |
+| Residual offset in the signal role of the nulled amp, model against transistors, when the model matched its final code (no figure otherwise) | at most 30 | 0.27594 | uV | slow_cold sample 1 | 0.0088701 | 0.27594 | met |
 
-Stretch rows missed (they gate nothing): the exchange dip's area (9.46 mV us against 5) and
-peak (74.6 mV against 50), and the running THD (-74.2 dBc against -80), all at fast_hot.
+Stretch rows missed (they gate nothing): the exchange dip's area (9.83 mV us against 5) and
+peak (80.0 mV against 50), and the running THD (-72.8 dBc against -80), all at fast_hot.
 
-signoff/pending lists two items that are not rows of the specification: a target of the plan
-missed at one crossing (the trim range's high end at ss, 3.0 V, -40 C with bcs passives,
-+17.61 mV against +18; doc/crossings.md) and the trim bench's gmin stepping (doc/failures.md,
-25). Each is printed by `.ci/run`.
+signoff/pending lists one row of the specification's configuration that is missed, the input
+noise at its worst code (9.65 uVrms at fast_hot, code 0, against 8; doc/failures.md, 58), and
+three items that are not rows: a target of the plan missed at one crossing (the trim range's
+high end at ss, 3.0 V, -40 C with bcs passives, +17.61 mV against +18; doc/crossings.md), the
+trim bench's gmin stepping (doc/failures.md, 25), and what the macro still lacks for a chip's
+power grid and timing (supply straps on the top metals, a supply name apart from the kit flow's
+core net, a Liberty view; doc/design_review.rst, M1). Each is printed by `.ci/run`.
 
-Run time in the `.ci/run` of d1b5791: 23.1 min on 8 cores and 86.3 CPU-minutes (user 5125 s
-and system 52 s of its process tree), within the 115 CPU-minutes that we hold it to (87.6 in
-the run of 2cef8d3, and 118.5 in that of 4c952f8, before the whole-circuit decks took reltol
-2e-4; doc/failures.md, 50). A cal run took 229 to 250 s, an exchange run 201 to 229 s, a
-thdrun run 225 to 271 s, a model run about 100 s of CPU (its transistor null phase 59 to
-66 s), thd 34 to 60 s, power 90 s and loop 4 to 13 s. These are wall times of each run from
-its folder's file times, one thread each, eight at once on 8 cores, with the model's long
-records running beside them.
+Run time in the `.ci/run` of 17c3878: 18.0 min on 8 cores and 99.2 CPU-minutes (user 5874 s
+and system 76 s of its process tree), within the 130 CPU-minutes that we hold it to (86.3 in
+the run of d1b5791 with four drawn blocks). A cal run took 191 to 245 s, an exchange run 214 to
+260 s, a thdrun run 262 to 332 s, a model run 77 to 103 s, power 106 s, thd 60 to 71 s and loop
+16 to 49 s: wall times of each run from its folder's file times, one thread each, eight at
+once on 8 cores. The longest, thdrun at 5.5 min, is within the 6 minutes that a whole-circuit
+run on the extracted macro is held to.
 
 The technique is that of C.-G. Yu and R. L. Geiger, "An Automatic Offset Compensation Scheme
 with Ping-Pong Control for CMOS Operational Amplifiers", IEEE Journal of Solid-State Circuits,

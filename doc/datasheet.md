@@ -15,10 +15,9 @@ Operational Amplifiers" (IEEE JSSC, May 1994), sections II to IV, with a SAR sea
 the up/down counter, a half-LSB bit that centres the result, and a follower reset before each
 decision.
 
-Every figure below names the run that made it and what it was simulated on: the four drawn
-blocks extracted (Magic's netlists of the op-amp core, the rdac, the switch slice and the
-comparator, with the bias, the shifters and the detector as schematics), the schematic, or the
-real-number model.
+Every figure below names the run that made it and what it was simulated on: the drawn macro
+extracted (Magic's netlist of every block and the wiring between them), a drawn block extracted
+alone, the schematic, or the real-number model.
 
 ## Block diagram
 
@@ -116,26 +115,27 @@ remains at the edge is the load current, which the incoming amp starts to carry 
 
 ## Results
 
-Unless a line names another run, the figures come from the `.ci/run` of revision d1b5791 on a
-clean clone: `signoff run signoff/alacrity.toml` and the four block configurations, each SIGNOFF
-PASS. The worst is taken over typical, slow_cold and fast_hot, and over the sign-off's two
-fixed mismatch draws where a row has them. "Transistors" means the four drawn blocks (op-amp
-core, rdac, switch slice, comparator) as their extracted layouts, with the bias mirror, the
-level shifters and the detector as schematics.
+Unless a line names another run, the figures come from the `.ci/run` of revision 17c3878 on a
+clean clone: `signoff run signoff/alacrity.toml`, every row met but the input noise at its
+worst code (listed in signoff/pending), and the eight configurations of kind analog, each
+SIGNOFF PASS. The worst is taken over typical, slow_cold and fast_hot, and over the sign-off's
+two fixed mismatch draws where a row has them. "Transistors" means the drawn macro as its
+extraction. Its device order differs from the schematic's, so the two draws are other offsets
+than those of the runs before it.
 
 ### Precision
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Residual input offset after calibration | third null phase, 2 draws, 3 corners | 27.4 to 73.0 uV in magnitude | 300 uV (stretch 150) | transistors, cal bench |
-| Untrimmed input offset | the same draws, code 128 | -1.09 to +0.50 mV | | transistors, cal bench |
+| Residual input offset after calibration | third null phase, 2 draws, 3 corners | 46.8 to 90.9 uV in magnitude | 300 uV (stretch 150) | transistors, cal bench |
+| Untrimmed input offset | the same draws, code 128 | -0.95 to +0.20 mV | | transistors, cal bench |
 | Residual input offset, 1000 draws | 4 mV sigma per amp, each corner, with the decision noise of the noise bench | at most 109.9 uV (94.3 uV without the noise), none over 150 uV | 300 uV | model, `make model-mc` of 4c952f8 (doc/model.md) |
-| Input noise, 0.1 to 10 Hz | signal role, rdac at mid-code | 5.84 to 7.78 uVrms | 8 uVrms | an estimate from .noise, extracted core, noise bench |
-| Trim range | codes 0 and 255 | -25.08 to -23.72 mV, +19.09 to +19.56 mV | beyond -15 and +15 mV | transistors, trim bench |
-| Trim step | D8 = 0 | average 167.6 to 174.8 uV, steepest 208.0 to 225.0 uV, DNL at most 0.032 LSB | | transistors, trim bench |
+| Input noise, 0.1 to 10 Hz | signal role, worst of codes 0, 64, 128, 192, 255 (always code 0) | 7.77 to 9.65 uVrms, missed at typical and fast_hot; 5.84 to 7.77 uVrms at code 128 | 8 uVrms | an estimate from .noise, extracted core and rdac, noise bench |
+| Trim range | codes 0 and 255 | -25.09 to -23.73 mV, +19.10 to +19.56 mV | beyond -15 and +15 mV | transistors, trim bench |
+| Trim step | D8 = 0 | average 167.7 to 174.8 uV, steepest 208.2 to 225.0 uV, DNL at most 0.032 LSB | | transistors, trim bench |
 | Half-LSB bit D8 | step over the local LSB | 0.484 to 0.521 | | transistors, trim bench |
 | Model against transistors | final code of a transistor null phase, same draw, parameters from block runs only | 0 LSB | 2 LSB | model and transistors, model bench |
-| Model against transistors, residual | the same phase, in the signal role | 0.007 to 0.071 uV apart | 30 uV | model and transistors, model bench |
+| Model against transistors, residual | the same phase, in the signal role | 0.009 to 0.276 uV apart | 30 uV | model and transistors, model bench |
 | Comparator delay | 10 mV overdrive, the comparator alone | 161 to 198 ns | 1 us | extracted comparator, comparator configuration |
 
 Over a -40 to 125 C ramp of 165 phases with two fixed draws, the model's residual stays
@@ -153,7 +153,7 @@ What is left of an amp's input offset in its signal role, per amp, worst corner:
 | Comparator offset over the gain at the read | 0.69 mV sigma over G of 492 to 887, under 5 uV | model parameters (doc/model.md) |
 | Decision noise, the input noise in the 68 kHz decision bandwidth | 9.1 to 12.4 uV rms: moves the last bit near a code boundary, up to +23 uV on the worst draw | model, `make model-mc` |
 | Null role against signal role | a shift of -2.08 to +0.23 uV and a slope of -0.24 to -0.52 % of the offset, from the model bench's force sweeps | model bench |
-| Low-frequency noise, 0.1 to 10 Hz | 7.78 uVrms (about 50 uV peak to peak) on top of the held code, which no code can null | noise bench |
+| Low-frequency noise, 0.1 to 10 Hz | 7.77 uVrms at mid-code (about 50 uV peak to peak) and 9.65 uVrms at code 0, on top of the held code, which no code can null | noise bench |
 
 A 2 mV/V bridge at 3.3 V gives 6.6 mV full scale; the low-frequency noise is about 0.8 % of it
 peak to peak, against 1.8 % with the earlier 20u/2u pair (18.7 uVrms, about 120 uV peak to
@@ -163,13 +163,13 @@ peak, at typical).
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Open-loop gain | 5 pF, no resistive load | 90.00 to 90.56 dB; 89.58 to 90.08 dB at 3.0 V and 125 C | 74 dB | extracted core, openloop bench |
+| Open-loop gain | 5 pF, no resistive load | 90.01 to 90.56 dB; 89.59 to 90.09 dB at 3.0 V and 125 C | 74 dB | extracted core, openloop bench |
 | Open-loop gain of the core alone | 5 pF, VC and VCB from the bench | 89.66 to 89.78 dB | 74 dB | extracted core, opamp configuration |
-| Unity-gain bandwidth | 5 pF | 10.78 to 19.50 MHz; 9.57 to 10.70 MHz at 3.0 V and 125 C | 8 MHz | extracted core, openloop bench |
-| Phase margin | 5 pF | 72.5 to 84.9 deg; 72.4 to 84.1 deg at 3.0 V and 125 C | 55 deg | extracted core, openloop bench |
-| Phase margin in the signal role | unity feedback through the switches, 5 pF, each amp | 64.3 to 72.4 deg; 63.3 to 74.6 deg at 3.0 V and 125 C | 55 deg | transistors, loop bench |
-| THD | gain 10, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | -95.1 to -89.8 dBc | -70 dBc (stretch -80) | transistors, thd bench |
-| THD, roles running | the same, two exchanges in the window, the first on the positive peak | -79.8 to -74.2 dBc | -70 dBc (stretch -80) | transistors, thdrun bench |
+| Unity-gain bandwidth | 5 pF | 10.77 to 19.47 MHz; 9.56 to 10.69 MHz at 3.0 V and 125 C | 8 MHz | extracted core, openloop bench |
+| Phase margin | 5 pF | 72.5 to 84.9 deg; 72.4 to 84.2 deg at 3.0 V and 125 C | 55 deg | extracted core, openloop bench |
+| Phase margin in the signal role | unity feedback through the switches, 5 pF, each amp | 64.2 to 73.0 deg; 63.1 to 74.5 deg at 3.0 V and 125 C | 55 deg | transistors, loop bench |
+| THD | gain 10, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | -94.9 to -89.7 dBc | -70 dBc (stretch -80) | transistors, thd bench |
+| THD, roles running | the same, two exchanges in the window, the first on the positive peak | -81.5 to -72.8 dBc | -70 dBc (stretch -80) | transistors, thdrun bench |
 | Input voltage noise density | 10 Hz, 1 kHz, 100 kHz, typical | 850 nV, 73.0 nV, 26.9 nV per sqrt(Hz) | | an estimate from .noise, extracted core, noise bench |
 | Input voltage noise density at 10 Hz | fast_hot | 993 nV per sqrt(Hz) | | the same |
 
@@ -177,11 +177,11 @@ peak, at typical).
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Output step 5 us after an exchange | gain 10, DC input, after calibration | 0.06 to 1.44 mV | 8 mV | transistors, exchange bench |
-| Output dip, OUT at VCM + 0.9 V into 10 kOhm | peak and area against the 5 us value | -39.0 to -53.2 mV, -2.07 to -4.02 mV us | 300 mV, 40 mV us (stretch 50 mV, 5 mV us) | transistors, exchange bench |
-| Output dip, OUT at VCM - 0.9 V into 10 kOhm | peak and area | +41.6 to +74.6 mV, +3.83 to +9.46 mV us | the same | transistors, exchange bench |
-| Output dip, OUT at VCM | peak and area | 11.0 to 26.5 mV, 0.55 to 1.35 mV us | | transistors, cal bench |
-| Overlap of the output gates | at each exchange | 1.05 to 1.22 ns | 100 ns | transistors, exchange bench |
+| Output step 5 us after an exchange | gain 10, DC input, after calibration | 0.09 to 0.84 mV | 8 mV | transistors, exchange bench |
+| Output dip, OUT at VCM + 0.9 V into 10 kOhm | peak and area against the 5 us value | -44.7 to -55.0 mV, -1.61 to -4.83 mV us | 300 mV, 40 mV us (stretch 50 mV, 5 mV us) | transistors, exchange bench |
+| Output dip, OUT at VCM - 0.9 V into 10 kOhm | peak and area | +50.8 to +80.0 mV, +2.28 to +9.83 mV us | the same | transistors, exchange bench |
+| Output dip, OUT at VCM | peak and area | 14.2 to 27.5 mV, 0.21 to 1.07 mV us | | transistors, cal bench |
+| Overlap of the output gates | at each exchange | 0.59 to 1.09 ns | 100 ns | transistors, exchange bench |
 | Output gate resistance | the slice alone, OUT from VCM - 1 V to VCM + 1 V | 47.7 to 77.1 Ohm | 100 Ohm | extracted slice, ppswitch configuration |
 
 With the handover the dip is the load current (99 uA at 0.9 V into 10 kOhm and the 100 kOhm
@@ -193,22 +193,27 @@ made the dip at VCM - 0.9 V larger than with the schematic slice (8.37 mV us at 
 the dip with OUT 0.5 V above VCM was -402 to -614 mV and -52 to -78 mV us (the `.ci/run` of
 d4ca571).
 
-Between exchanges the nulled amp's search also reaches OUT. In the cal record of the `.ci/run`
-of f6fc84f (typical, first draw, transistors, OUT at VCM, gain 10), each release of the nulled
-amp's follower reset, every 15 us, moves OUT by 1.1 to 5.4 mV for 2 to 260 ns. Averaged over
-1 us, OUT stays within -0.56 to +0.16 mV of its median through phase 3, and its mean over the
-phase lies 0.1 mV (10 uV at the input) from the median. A user's filter at 10 kHz or below sees
-that mean as part of the offset; no row holds it yet.
+Between exchanges the nulled amp's search also reaches OUT. In the cal records of the same run
+(every corner and draw, transistors, OUT at VCM, gain 10), each release of the nulled amp's
+follower reset, every 15 us, moves OUT by up to 5.7 to 7.3 mV for about 0.1 to 0.4 us.
+Averaged over 1 us, OUT stays within -0.84 to +0.62 mV of each phase's median. With the four
+leaf blocks drawn and the wiring between them estimated (the `.ci/run` of f6fc84f, typical,
+first draw) the same kicks were 1.1 to 5.4 mV and the 1 us averages -0.56 to +0.16 mV: the
+macro's wiring adds to them, through the couplings of doc/design_review.rst, M3 to M6, that
+remain. A user's filter at 10 kHz or below sees their mean as part of the offset; no row holds
+it yet.
 
 ### Supplies and references
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Supply power | typical, calibration running | 4.91 mW (VDDD 0.63 uW) | 9 mW | transistors, power bench |
-| Reference buffers' phase margin | real ladder, codes 0, 128, 255 | 63.5 to 93.3 deg | 55 deg | extracted rdac, rdacloop bench |
+| Supply power | typical, calibration running | 4.91 mW | 9 mW | transistors, power bench |
+| Quiescent current from VDD | the macro alone at its reset levels, amp 1 a follower | 1.556 to 1.571 mA | 2.5 mA | transistors, macro configuration |
+| Reference buffers' phase margin | real ladder, codes 0, 128, 255 | 63.2 to 93.1 deg | 55 deg | extracted rdac, rdacloop bench |
 | Reference buffers' output resistance | 10 Hz | 12.7 to 18.8 Ohm | 90 Ohm | extracted rdac, rdacloop bench |
-| Ladder DNL | VC over codes 0 to 255, D8 = 0, the rdac alone | at most 0.034 LSB | 0.25 LSB | extracted rdac, rdac configuration |
-| Ladder rails settled after power-up | either supply first | within 2.00 us | 27.5 us | transistors, power-up benches |
+| Ladder DNL | VC over codes 0 to 255, D8 = 0, the rdac alone, a 1 % sheet gradient along the array either way | at most 0.043 LSB (0.034 without the gradient) | 0.25 LSB | extracted rdac, rdac configuration |
+| Bias copy error | each sink against IBIAS, VDD 3.0 and 3.6 V, the mirror alone | at most 0.38 %; 2.01 % at worst over 20 mismatch draws at slow_cold and 3.6 V | 2 % (without mismatch) | extracted bias, bias configuration; `signoff sim signoff/bias.toml copy --samples 20 --seed 1` for the draws |
+| Ladder rails settled after power-up | either supply first | within 2.05 us | 27.5 us | transistors, power-up benches |
 
 ### Controller
 
@@ -224,19 +229,63 @@ that mean as part of the offset; no row holds it yet.
 Each block is drawn by one KLayout script in layout/ on the kit's PCells, DRC clean in the
 kit's KLayout deck (antennas and density aside) and matched by LVS; Magic extracts its
 capacitance, and layout/reduce.py merges the fingers of each transistor and moves coupling
-capacitors under 1 fF to ground at both ends.
+capacitors under 1 fF to ground at both ends, after summing the pieces between the same nets.
 
 | Block | Size | Extracted wiring | Matching |
 |---|---|---|---|
 | opamp | 143.5 x 137.4 um (19720 um2) | 806 fF | input pair in four common-centroid rows with dummies and n-well taps between them; mirror and trim devices interdigitated with dummies |
-| rdac | 240.9 x 458.6 um (110467 um2) | 4934 fF | 39 rppd columns side by side with two dummies at each end, each leg reached by the same wire; buffer pairs in common centroid |
+| rdac | 245.8 x 478.6 um (117630 um2) | 5400 fF | ladder units in mirrored pairs about the MSB link, so that a linear gradient cancels at the 127/128 carry, with dummies at both ends; buffer pairs in common centroid |
 | ppswitch | 138.0 x 40.3 um (5568 um2) | 555 fF | output gate in 12 and 32 fingers with wide straps; CP and CN alike in size, feed and surroundings |
 | comparator | 107.8 x 61.1 um (6585 um2) | 208 fF | input pair in common centroid, mirror side by side, bias copies in one row, all with dummies; the VDDD stage apart on thin oxide |
+| bias | 85.0 x 21.4 um (1820 um2) | 91 fF | one row of composite legs with dummies at both ends; the op-amps' sinks and the rdacs' sinks each in common centroid about the reference |
+| vdddet | 107.7 x 28.1 um (3026 um2) | 38 fF | |
+| lsup, lsup1 | 8.8 x 15.6 um (137 um2) | 16 fF | one tile for both; VDD, VDDD, VSS and ABSENT run as Metal2 rails across it, so tiles abut in any order and flip |
+
+The macro (layout/alacrity.py) places these blocks and the 24 shifters on a fixed plan and
+wires them with straight tracks: Metal4 lanes along the channels between block rows, Metal5
+trunks down the gaps between block columns, Metal3 from each pin to its lane or trunk, and no
+track over a block. It is 1078.3 x 620.2 um (668743 um2) with 16.6 pF of extracted wiring in
+all, of which about 2.4 pF is the wiring between the blocks.
+
+![Floor plan](alacrity_floorplan.png)
+
+- Amplifier 1's half (rdac, op-amp, switch slice) is drawn left of the axis and amplifier 2's
+  is its mirror image, so both see the same gradients; the lanes are packed from the axis
+  outward, so the two halves' wiring is mirrored too. The comparator, the bias mirror and the
+  detector sit on the axis, the comparator facing the channel that carries SENSE, OUT and VCM.
+- Nets are packed by class, 4 um apart: quiet analog (INP, VCM, INN, VC, VCB, the bias lines),
+  the supplies as a shield, the nets that swing (SENSE, each amp's output, OUT), the logic, and
+  the shifters' rest line. Quiet nets take the gaps beside the rdacs and logic the gaps beside
+  the comparator. The largest couplings of the extraction between classes are SENSE to INN,
+  1.6 fF (1.2 fF of it inside a slice), and VCB to its amp's INN, 1.5 fF; OUT to INN is 0.2 fF.
+- VC and VCB run from each rdac's right edge down the gap beside it to its op-amp, about 110
+  and 200 um, with no logic in that gap or channel.
+- The shifter row lies along the bottom edge, which faces the controller, under its own pins,
+  about 550 um from the analog pins at the top. Of the VDDD logic only CMP and the comparator's
+  VDDD reach the top channel, in its logic class.
+- VDD and VSS run as 4 um rails in every channel and gap: the macro draws 1.57 mA at most
+  (macro_quiescent_current) and Metal4 and Metal5 carry 2 mA per um, so each rail carries 8 mA.
+  Every supply tap of a block has at least 2 x 2 cuts (0.4 mA a cut).
+
+| Edge | Pins, left to right | Metal |
+|---|---|---|
+| top (analog) | VDD, VSS, INP, INN, OUT, VCM, IBIAS, 6 um apart about the axis | Metal3 |
+| bottom (logic) | CMP, VDDD, then SIG1, RST1, TRACK1, C1_0 to C1_8, SIG2, RST2, TRACK2, C2_0 to C2_8 at the shifter pitch of 8.8 um | Metal3 |
+
+`make gds` writes the macro's abstract, build/layout/alacrity.lef, from the drawing
+(layout/lef.py): CLASS BLOCK, the prBoundary as its size, each pin's shape on Metal3 and an
+obstruction over the whole macro on Metal1 to TopMetal1. signoff/macro.toml checks it against
+the drawing. A chip flow must connect the pins by name: VDD here is the 3.3 V supply, which a
+flow's global connection rule for a 1.2 V core net of the same name would join by mistake. All
+the macro's cells but the top carry the prefix alacrity_, so a chip's GDS merge does not join
+them with cells of the same name.
 
 ### Planted faults
 
-Each is a patch in tests/faults/ that the sign-off applies to a copy; all seven were caught in
-the same run.
+Each is a patch in tests/faults/ that the sign-off applies to a copy. In the `.ci/run` of
+17c3878 seven of the eight were caught; amp2_d8_from_amp1 did not apply there, and was then
+redrawn for the macro's netlist and drawing alike, and caught in the final run (signoff/pending
+and the README name it).
 
 | Fault | Caught by |
 |---|---|
@@ -244,9 +293,10 @@ the same run.
 | rdac span resistor a digit short, schematic and layout, which moves the trim slope the model reads | trim_range_high |
 | release of freeze or force resumes the search instead of restarting it | logic_bench |
 | the handover starts without the hold term, so freeze or force can raise TRACK with no exchange | logic_bench |
-| amp 2's D8 shifter reads amp 1's pin, which no block run sees | model_residual_agreement |
+| amp 2's ladder takes its D8 from amp 1's shifter, in the netlist and the drawing, which no block run sees | model_residual_agreement |
 | an input-pair drain strip of the op-amp core on the wrong track | LVS (opamp configuration) |
 | a ladder unit of the rdac drawn to the wrong node | LVS (rdac configuration) |
+| each rdac's VC and VCB crossed on their way to the op-amp in the macro | LVS (macro configuration) |
 
 ## Plots
 

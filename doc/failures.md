@@ -685,3 +685,34 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   phase margin (47.1 deg in the signal role) and the hot, low-supply bandwidth together.
 - Open: the row stays listed in signoff/pending with 9.65 uVrms at fast_hot. Meeting it needs a
   larger input pair with the compensation reworked, and the tail chain of attempt 3.
+
+## 59. Running THD over its row with the first wiring of the macro (thdrun)
+- Seen: in the first whole `signoff run` on the extracted macro, thd_running read -68.64 dBc at
+  fast_hot (limit -70; -74.24 with the leaf blocks) and -73.39 at typical. The record at
+  fast_hot showed OUT kicked by 2 to 11 mV at each release of the nulled amp's follower reset,
+  every 15 us, more in the phases where amp 1 was nulled.
+- Cause: the macro's first wiring packed each channel's lanes in order of their start, so SENSE
+  ran 1.1 um from VCM and RST1, each amp's output beside INN, and CMP among the analog lanes
+  of the top channel; the nulled amp's rail-to-rail output reached OUT through them.
+- Fix: the nets are packed by class (quiet analog, the supplies as a shield, swinging outputs,
+  logic), 4 um apart; then OUT, each amp's INN and the rest line were moved after the macro's
+  review (doc/design_review.rst, M3, M4, M6). The whole run of 11a1e93, with the classes alone,
+  gave -73.05 dBc at fast_hot.
+
+## 60. Margins that the drawn macro took from rows (whole-circuit benches)
+- Seen, in the `.ci/run` of 17c3878 against that of d1b5791 (four leaf blocks drawn, the
+  wiring between them estimated): signal-role phase margin 64.16 against 64.28 deg (63.14
+  against 63.26 at 3.0 V and 125 C); running THD -72.80 against -74.24 dBc; exchange dip 9.83
+  against 9.46 mV us and 80.0 against 74.6 mV; frozen THD -89.65 against -89.80 dBc; shifter
+  skew -1.62 against -1.37 ns; ladder rails settled in 2.05 against 2.00 us; buffer margin
+  63.19 against 63.46 deg; reference headroom 277.04 against 277.11 mV; unity-gain bandwidth
+  10.770 against 10.779 MHz (9.556 against 9.565 at 3.0 V and 125 C); model residual agreement
+  0.28 against 0.07 uV; residual offset 90.9 against 73.0 uV.
+- Cause: the macro's own wiring (about 2.4 pF in all) on OUT, each amp's output and inputs and
+  SENSE, and its couplings from the nulled amp's rail-to-rail output (failures 59); the drawn
+  shifter tile's slower fall (skew); the rdac's new ladder order and bias resistors (buffer
+  margin, headroom, bandwidth and settling, each by a fraction of a percent); the extracted
+  macro's device order, which draws other mismatch (residual and model agreement; the residual
+  is the SAR's quantisation of another offset, and stays within the budget's 210 uV).
+- Fix: none needed for a limit; each row keeps at least 4 % of margin (running THD, 2.8 dB).
+  The noise row, which now reads its worst code, is missed (failures 58).
