@@ -141,7 +141,9 @@ than those of the runs before it.
 Over a -40 to 125 C ramp of 165 phases with two fixed draws, the model's residual stays
 within 98.4 uV at every exchange (`make model-temperature` of d1b5791, doc/model.md). The
 mismatch records in doc/mismatch.md were made before the larger input pair and the drawn rdac,
-slice and comparator, and were not run again.
+slice and comparator, and were not run again. Neither the model's long records (doc/model.md)
+nor the crossings (doc/crossings.md) were run again with the rdac's new ladder order and bias
+resistors or with the drawn macro.
 
 ### Residual offset budget
 
