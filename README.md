@@ -45,8 +45,9 @@ those of earlier runs. The model rows compare the real-number model, fed by bloc
 same draw, with a transistor null phase. Every row was met but the input noise at its worst
 code, which stands in signoff/pending. In that run the planted fault amp2_d8_from_amp1 did not
 apply (its context had moved), so the configuration ended SIGNOFF FAIL on its faults check; the
-patch was then redrawn for the macro's netlist and drawing alike, and the `.ci/run` of the
-final revision below ends SIGNOFF OPEN with only listed misses.
+patch was then redrawn for the macro's netlist and drawing alike. The `.ci/run` of 91c71f7 on a
+clean clone caught all five of this configuration's planted faults and ended SIGNOFF OPEN with
+only the listed noise row open (20.9 min on 8 cores, 85.1 CPU-minutes).
 
 In the same run the eight configurations of kind analog ended SIGNOFF PASS, each with zero DRC
 errors, an LVS match and its row on the block alone, extracted, at every corner: the op-amp

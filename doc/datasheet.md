@@ -286,8 +286,8 @@ them with cells of the same name.
 
 Each is a patch in tests/faults/ that the sign-off applies to a copy. In the `.ci/run` of
 17c3878 seven of the eight were caught; amp2_d8_from_amp1 did not apply there, and was then
-redrawn for the macro's netlist and drawing alike, and caught in the final run (signoff/pending
-and the README name it).
+redrawn for the macro's netlist and drawing alike. In the `.ci/run` of 91c71f7 all eight were
+caught.
 
 | Fault | Caught by |
 |---|---|
