@@ -24,11 +24,16 @@ $(DEPS): requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-# The controller, compiled for ngspice's d_cosim (Icarus).
-rtl: $(VVP)
+# The controller, compiled for ngspice's d_cosim (Icarus): one pair, and two pairs for the
+# bench of two macros on one controller.
+VVP_PAIRS := build/alacrity_cosim_pairs2.vvp
+rtl: $(VVP) $(VVP_PAIRS)
 $(VVP): $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $(RTL)
+$(VVP_PAIRS): $(RTL)
+	@mkdir -p build
+	iverilog -g2012 -Wall -Palacrity_cosim.NPAIRS=2 -o $@ $(RTL)
 
 # The main job: the whole circuit calibrating itself at the typical corner.
 cal: deps rtl layout

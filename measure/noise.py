@@ -70,3 +70,27 @@ def decision_noise(frequency, density, window):
         tail = numpy.geomspace(top, f[-1], 2000)
         total += numpy.trapezoid(power(tail) / (2 * (math.pi * tail * window) ** 2), tail)
     return math.sqrt(total)
+
+
+def band_rms(values, interval, low, high):
+    """RMS of a record's content from `low` to `high` Hz: a series sampled every `interval`
+    seconds, its mean removed, from its one-sided periodogram with no window. The record must
+    be long enough for a bin to fall at or below `low`, and `high` must be under Nyquist."""
+    x = numpy.asarray(values, dtype=float)
+    if x.ndim != 1 or len(x) < 4:
+        raise NoiseError("the record is not a series of at least four values")
+    if not numpy.all(numpy.isfinite(x)):
+        raise NoiseError("the record holds a value that is not finite")
+    if not interval > 0 or not 0 < low < high:
+        raise NoiseError(f"interval {interval} and band {low} to {high} Hz are not positive and rising")
+    n = len(x)
+    resolution = 1 / (n * interval)
+    if resolution > low:
+        raise NoiseError(f"a record of {n * interval:.3g} s has bins {resolution:.3g} Hz apart, coarser than {low} Hz")
+    if high >= 1 / (2 * interval):
+        raise NoiseError(f"{high} Hz is not under the record's Nyquist frequency {1 / (2 * interval):.6g} Hz")
+    spectrum = numpy.fft.rfft(x - x.mean())
+    frequency = numpy.arange(len(spectrum)) * resolution
+    power = 2 * numpy.abs(spectrum) ** 2 / n ** 2  # one-sided: below Nyquist every bin counts twice
+    band = (frequency >= low) & (frequency <= high)
+    return math.sqrt(power[band].sum())

@@ -16,6 +16,11 @@ module alacrity_model_tb;
       .track1(), .track2(),  // the handover's transient is not modelled
       .code1(code1), .code2(code2)
   );
+  // +define+AGREE=N compiles the controller with that rule for its last bit (1: every search kept)
+`ifdef AGREE
+  defparam u_ctrl.AGREE = `AGREE;
+`endif
+
   alacrity_pair u_pair (
       .sig1(sig1), .rst1(rst1), .sig2(sig2), .rst2(rst2),
       .code1(code1), .code2(code2), .cmp(cmp)
@@ -32,8 +37,17 @@ module alacrity_model_tb;
     end
   end
 
+  // SAMPLED COMPARATOR
+  // The controller reads CMP on the falling edge: the comparator decides 1 ns before it.
+  always @(posedge clk)
+    if (u_pair.sampled) begin
+      #(CLOCK / 2 - 1.0);
+      u_pair.decide();
+    end
+
   // RUN
   // +params=FILE   block-run parameters of one corner
+  // +sampled       the comparator decided at each read only (long records)
   // +phases=N      null phases per draw (default 2)
   // +draws=FILE    lines "vos1 vos2" (V) replacing the file's mid-code offsets, one run each
   // +seed=N        seed of the decision noise (default 1)
@@ -94,6 +108,7 @@ module alacrity_model_tb;
     if (!$value$plusargs("params=%s", params)) $fatal(1, "no +params=FILE");
     if (!$value$plusargs("phases=%d", phases)) phases = 2;
     if (!$value$plusargs("seed=%d", u_pair.noise_seed)) u_pair.noise_seed = 1;
+    u_pair.sampled = $test$plusargs("sampled");
     u_pair.load_parameters(params);
     if ($value$plusargs("temperatures=%s", temperatures)) begin
       fd = $fopen(temperatures, "r");

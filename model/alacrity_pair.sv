@@ -98,15 +98,31 @@ module alacrity_pair (
   end
 
   // SENSE AND THE COMPARATOR
-  // SENSE is the nulled amp's output; the comparator follows it after its delay
+  // SENSE is the nulled amp's output; the comparator follows it after its delay, seen every
+  // step_ns. With sampled set the loop stops and the bench calls decide() just before each
+  // read instead, which runs long records some thousand times faster.
   real sense;
+  bit  sampled = 1'b0;
   initial cmp = 1'b0;
   always begin
     #(step_ns);
-    if (!sig1) sense = output_of(1, sig1, rst1, code1, $realtime);
-    else sense = output_of(2, sig2, rst2, code2, $realtime);
-    cmp <= #(cmp_delay) (sense > cmp_offset);
+    if (sampled) wait (!sampled);
+    else begin
+      if (!sig1) sense = output_of(1, sig1, rst1, code1, $realtime);
+      else sense = output_of(2, sig2, rst2, code2, $realtime);
+      cmp <= #(cmp_delay) (sense > cmp_offset);
+    end
   end
+
+  // The comparator's output now: SENSE as it was one comparator delay ago. The state of the
+  // switches and codes must not have moved within that delay.
+  task automatic decide();
+    realtime seen;
+    seen = $realtime - cmp_delay;
+    if (!sig1) sense = output_of(1, sig1, rst1, code1, seen);
+    else sense = output_of(2, sig2, rst2, code2, seen);
+    cmp = (sense > cmp_offset);
+  endtask
 
   // LOADING
   // The parameter file holds lines "name value", "trim code d8 offset" and "anchor amp code

@@ -404,3 +404,41 @@ def test_ladder_with_a_unit_on_the_wrong_node_is_refused():
     broken = [line.replace("XUc  ua2 ua3", "XUc  ua2 ua1") for line in body]
     with pytest.raises(rdac_dnl.BenchError):
         rdac_dnl.ladder_units(broken)
+
+
+# BAND RMS OF A RECORD
+def test_band_rms_of_a_tone_in_band_is_its_rms():
+    interval = 120e-6
+    t = np.arange(100000) * interval
+    tone = 3.0 * np.sin(2 * np.pi * 2.5 * t) + 0.7  # 2.5 Hz sits on a bin; the mean goes
+    assert noise.band_rms(tone, interval, 0.1, 10) == pytest.approx(3.0 / math.sqrt(2), rel=1e-6)
+
+
+def test_band_rms_leaves_out_a_tone_beyond_the_band():
+    interval = 120e-6
+    t = np.arange(100000) * interval
+    inside = np.sin(2 * np.pi * 5.0 * t)
+    outside = 10.0 * np.sin(2 * np.pi * 50.0 * t)
+    assert noise.band_rms(inside + outside, interval, 0.1, 10) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+    assert noise.band_rms(outside, interval, 0.1, 10) < 1e-9
+
+
+def test_band_rms_of_white_noise_scales_with_the_band():
+    interval = 1e-3
+    generator = np.random.default_rng(1)
+    record = generator.normal(0.0, 1.0, 400000)
+    # white noise of unit variance spreads evenly to Nyquist (500 Hz): 100 of 500 Hz hold a fifth
+    assert noise.band_rms(record, interval, 50, 150) == pytest.approx(math.sqrt(0.2), rel=0.03)
+
+
+@pytest.mark.parametrize("values, interval, low, high", [
+    ([], 1e-3, 0.1, 10),
+    ([1.0, 2.0, float("nan"), 1.0, 2.0], 1.0, 0.1, 0.2),
+    (np.zeros(1000), 120e-6, 0.1, 10),       # 0.12 s: its bins are 8.3 Hz apart
+    (np.zeros(100000), 120e-6, 0.1, 5000),   # past Nyquist (4167 Hz)
+    (np.zeros(100000), 120e-6, 10, 0.1),     # band upside down
+    (np.zeros(100000), 0.0, 0.1, 10),
+])
+def test_band_rms_refuses_bad_input(values, interval, low, high):
+    with pytest.raises(noise.NoiseError):
+        noise.band_rms(values, interval, low, high)

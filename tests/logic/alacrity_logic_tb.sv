@@ -117,6 +117,9 @@ module alacrity_logic_tb;
   bit   ref_exchange;   // this edge ended a search
   int   ref_exchanges;
   logic [8:0] expected[1:2];  // each amp's register
+  logic [7:0] ref_found[1:2]; // each amp's last search result
+  int   ref_agreeing[1:2];    // searches in a row that found it
+  int   agree;                // the controller's own AGREE, read at the start
   logic prev_sig1;
   logic [8:0] frozen_code;
   bit   frozen;
@@ -137,6 +140,10 @@ module alacrity_logic_tb;
     ref_exchange = 1'b0;
     expected[1] = MID;
     expected[2] = MID;
+    ref_found[1] = MID[7:0];
+    ref_found[2] = MID[7:0];
+    ref_agreeing[1] = 0;
+    ref_agreeing[2] = 0;
     prev_sig1 = 1'b1;
     frozen = 1'b0;
     ref_track[1] = 1'b0;
@@ -183,6 +190,23 @@ module alacrity_logic_tb;
   always @(negedge clk)
     if (rst_n && ref_release[1] && ref_position == PHASE - 1 && !(ref_freeze[1] | ref_force[1]))
       ref_track[ref_role ? 1 : 2] = 1'b1;
+
+  // LAST-BIT REFERENCE
+  // Each amp keeps the code of its last search and how many searches in a row found it; a move
+  // of its register by one LSB waits for AGREE of them, any other result is kept at once, and
+  // so is the first search after reset (D8 still 0).
+
+  function automatic logic [8:0] rule_kept(input int amp, input logic [7:0] best);
+    logic [8:0] held;
+    int agreeing, distance;
+    held = expected[amp];
+    agreeing = best != ref_found[amp] ? 1 : ref_agreeing[amp] < agree ? ref_agreeing[amp] + 1 : agree;
+    distance = int'(best) - int'(held[7:0]);
+    ref_found[amp] = best;
+    ref_agreeing[amp] = agreeing;
+    if (held[8] === 1'b1 && (distance == 1 || distance == -1) && agreeing != agree) return held;
+    return {1'b1, best};
+  endfunction
 
   // CHECKS
   function automatic string outputs_text();
@@ -262,7 +286,7 @@ module alacrity_logic_tb;
     logic [8:0] signal_code, null_code;
     logic null_reset;
     logic [7:0] best;
-    logic [8:0] carried;
+    logic [8:0] carried, kept;
     bit tie, in_step;
     real closest;
 
@@ -292,13 +316,17 @@ module alacrity_logic_tb;
       if (tie) begin
         miss($sformatf("amp %0d: a trial within the tie band, the draw cannot be judged", signal));
         expected[signal] = signal_code;
+        ref_found[signal] = signal == 1 ? u_ctrl.found1[0] : u_ctrl.found2[0];
+        ref_agreeing[signal] = signal == 1 ? u_ctrl.agree1[0] : u_ctrl.agree2[0];
       end else if (ref_force[1]) begin
-        expected[signal] = {1'b1, best};  // judged when force ends
+        expected[signal] = rule_kept(signal, best);  // judged when force ends
       end else begin
         judged++;
-        if (signal_code !== {1'b1, best})
-          miss($sformatf("amp %0d ended its null phase on %0d D8 %b, the SAR reference on %0d D8 1",
-                         signal, signal_code[7:0], signal_code[8], best));
+        kept = rule_kept(signal, best);
+        if (signal_code !== kept)
+          miss($sformatf({"amp %0d ended its null phase on %0d D8 %b, the reference on %0d D8 %b ",
+                          "(SAR %0d, found %0d times in a row)"}, signal, signal_code[7:0],
+                         signal_code[8], kept[7:0], kept[8], best, ref_agreeing[signal]));
         expected[signal] = signal_code;
       end
       if (!(ref_freeze[1] | ref_force[1]) && (null_code !== MID || null_reset !== 1'b1))
@@ -468,6 +496,80 @@ module alacrity_logic_tb;
     wait_exchanges(2);
   endtask
 
+  // BOUNDARY SEQUENCE
+  // Amp 2's offset is moved while it carries the signal, so that each of its searches finds
+  // the next code of a sequence around a boundary: a dither between two codes, a one-LSB move
+  // that holds with freeze and then force across it, a two-LSB move, and a one-LSB move that
+  // one search against it restarts. Amp 1 stays at one code.
+  int boundary_searches = 0;
+
+  task automatic place(input int amp, input logic [7:0] code);
+    real low, high;
+    low = u_pair.offset_of(amp, {1'b0, code}) - u_pair.vos_mid[amp];
+    high = u_pair.offset_of(amp, {1'b0, code + 8'd1}) - u_pair.vos_mid[amp];
+    u_pair.vos_mid[amp] = threshold - (low + high) / 2.0;
+  endtask
+
+  // the next search of amp 2 finds the code; returns after the exchange that ends it
+  task automatic search_for(input logic [7:0] code);
+    if (sig2 !== 1'b1) @(posedge sig2);
+    #1;
+    place(2, code);
+    @(negedge sig2);
+    @(posedge sig2);
+    #2;
+    boundary_searches++;
+  endtask
+
+  task automatic expect_code(input logic [8:0] code, input string when);
+    if (code2 !== code)
+      miss($sformatf("boundary sequence, %s: amp 2 keeps %0d D8 %b, expected %0d D8 %b", when,
+                     code2[7:0], code2[8], code[7:0], code[8]));
+  endtask
+
+  task automatic boundary_sequence();
+    place(1, 8'd150);
+    place(2, 8'd100);
+    wait_null(2, 4);
+    #1700;
+    reset_pulse(2, 500.0);
+
+    // the first search from reset is kept at once, then a dither is not
+    search_for(8'd100);
+    expect_code(9'h164, "first search");
+    for (int i = 0; i < 6; i++) search_for(i % 2 ? 8'd100 : 8'd101);
+    expect_code(9'h164, "after a dither between 100 and 101");
+
+    // a true one-LSB move, held across freeze and then force, kept on its AGREE-th search
+    for (int i = 1; i < agree; i++) begin
+      search_for(8'd101);
+      if (i == agree / 3) begin
+        wait_position(5);
+        #1200 freeze = 1'b1;
+        repeat (2 * PHASE) @(posedge clk);
+        #1200 freeze = 1'b0;
+      end
+      if (i == 2 * agree / 3) begin
+        wait_position(11);
+        #1200 code_in = 8'd101;
+        force_en = 1'b1;
+        repeat (PHASE + 7) @(posedge clk);
+        #1200 force_en = 1'b0;
+      end
+    end
+    expect_code(9'h164, $sformatf("after %0d searches at 101", agree - 1));
+    search_for(8'd101);
+    expect_code(9'h165, $sformatf("after %0d searches at 101", agree));
+
+    // two LSB at once; one LSB back, broken by one search against it
+    search_for(8'd103);
+    expect_code(9'h167, "after a move of two LSB");
+    for (int i = 1; i < agree; i++) search_for(8'd102);
+    search_for(8'd103);
+    search_for(8'd102);
+    expect_code(9'h167, "after a run of 102 broken by 103");
+  endtask
+
   // freeze or force asserted at each clock of a phase, released at each clock of the phase grid
   task automatic pin_trials(input bit use_force);
     int release_position, clocks;
@@ -616,6 +718,7 @@ module alacrity_logic_tb;
     if (!$value$plusargs("params=%s", params)) $fatal(1, "no +params=FILE");
     u_pair.load_parameters(params);
     find_threshold();
+    agree = u_ctrl.AGREE;
 
     // trimmable offsets of both signs and sizes, near both ends and beyond them
     draws = '{'{0.85e-3, -1.42e-3}, '{0.0, 2.5e-6}, '{1.2e-6, 1.0e-6}, '{4.37e-3, -6.81e-3},
@@ -639,6 +742,7 @@ module alacrity_logic_tb;
 
         // search results over the offset draws, then freeze and force at every clock of a phase
         for (int i = 0; i < DRAWS; i++) run_draw(i + 1, draws[i][0], draws[i][1]);
+        boundary_sequence();
         pin_trials(1'b0);
         pin_trials(1'b1);
         half_clock_trials(FREEZE_PIN);
@@ -692,6 +796,7 @@ module alacrity_logic_tb;
 
     $display("%0d exchanges compared with the SAR reference over %0d draws", judged, DRAWS);
     $display("%0d exchanges compared with the code of their handover", handovers);
+    $display("%0d searches of amp 2 in the boundary sequence, AGREE = %0d", boundary_searches, agree);
     $display("half-clock trials: %0d freeze, %0d force, %0d rst_n", half_trials[FREEZE_PIN],
              half_trials[FORCE_PIN], half_trials[RESET_PIN]);
     $display("state checks judged: track %0d, connection %0d, handover code %0d, signal code %0d",
