@@ -12,7 +12,7 @@ module alacrity_ctrl #(
     // A search that moves an amp's code by one LSB is taken only when AGREE successive searches
     // of that amp found the same code; a move of two or more LSB is taken at once. 1 takes
     // every search. 24 holds a code at a boundary through the comparator's decision noise
-    // (doc/datasheet.md, "Last bit held"): at even odds a move comes once in 2^24 searches.
+    // (doc/datasheet.md, "Last bit held"): at even odds a run of 24 comes once in 2^25 searches.
     parameter int AGREE = 24
 ) (
     input  wire                    clk,

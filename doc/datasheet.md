@@ -113,6 +113,37 @@ whose input pair sits at OUT: at VCM + 0.9 V its tail source leaves saturation, 
 and mirror recharge at the edge dipped OUT by 200 to 270 mV (doc/failures.md, 36 and 37). What
 remains at the edge is the load current, which the incoming amp starts to carry only then.
 
+### Last bit held
+
+Near a code boundary the comparator's decision noise (12.4 uV rms at the nulled amp's input at
+fast_hot) decides the last trial, and a controller that kept every search would step the
+signal-role residual by one LSB between null phases at random. The controller therefore keeps,
+for each amp, the code of its last search and how many searches in a row found it. A result one
+LSB from the kept code is taken only when AGREE = 24 successive searches agree. A result two or
+more LSB away, and the first search after reset, is taken at once, so real drift is still
+followed. At even odds a run of 24 comes about once in 2.2 hours, and a true one-LSB move is
+taken 24 searches late (5.8 ms with one pair). The parameter AGREE = 1 keeps every search.
+
+| Amp 2 on a code boundary, model over 10^5 phases (12 s) | Rule (AGREE = 24) | Every search kept |
+|---|---|---|
+| Code moves, of 49998 searches | 0 | 25013 |
+| Signal-role residual, 0.1 to 10 Hz | 0 uVrms | 2.65 to 2.71 uVrms |
+
+These are from the model bench (`signoff sim signoff/alacrity.toml model --corner fast_hot
+--samples 2 --seed 1`, revision d732bc4), with the decision noise from the extracted op-amp's
+.noise density and each draw's trim table from its block runs. The row last_bit_dither holds
+the held figure to 1 uVrms at every corner (doc/failures.md, 61).
+
+### Several pairs on one controller
+
+The controller's parameter NPAIRS lets one sequencer and one SAR engine serve several macros.
+Each pair has its own CMP input, SIG, RST and TRACK outputs, code registers, freeze and force
+pins; code_in is shared. The pairs take null phases in turn, so each amp is nulled again every
+2 x NPAIRS phases (240 us x NPAIRS). A pair held by freeze or force gives up its turn at once,
+and a pair that waits keeps its nulled amp in follower reset on its last code. The cosim wrapper
+rtl/alacrity_cosim.sv takes the same parameter, and the Makefile builds it for one and for two
+pairs.
+
 ## Results
 
 Unless a line names another run, the figures come from the `.ci/run` of revision 17c3878 on a

@@ -716,3 +716,27 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   is the SAR's quantisation of another offset, and stays within the budget's 210 uV).
 - Fix: none needed for a limit; each row keeps at least 4 % of margin (running THD, 2.8 dB).
   The noise row, which now reads its worst code, is missed (failures 58).
+
+## 61. Last-bit dither at a code boundary, and a rule of two agreeing searches (controller)
+- Seen: in the model at fast_hot with the comparator's decision noise (12.4 uV rms), an amp
+  whose offset falls on the boundary between two codes kept the lower in about half of its
+  searches and the upper in the rest, so its signal-role residual stepped by one LSB between
+  null phases. Over 10^5 phases (model bench, sim of d732bc4 at fast_hot, both draws) the amp
+  moved its kept code in 25013 of 49998 searches and the signal-role residual held
+  2.65 to 2.71 uVrms from 0.1 to 10 Hz, against 1 uVrms for the new row last_bit_dither.
+- Cause: the last trial of the SAR is decided by noise when the offset sits within a noise
+  sigma of the threshold, and every search is kept. The code is then a random telegraph at
+  the search rate (4167 searches a second per amp), whose power spreads up to 2 kHz.
+- First attempt, on paper: keep a one-LSB move only when two successive searches agree. At even
+  odds that moves the code on a quarter of the searches instead of half, a slower telegraph
+  that puts more of the same total power below 10 Hz, so the content in the band grows. A
+  telegraph of one-LSB steps q (about 170 uV, seen at OUT half the time) that moves λ times a
+  second, with its corner below 0.1 Hz, holds about (q/2) sqrt(2 λ (1/0.1 Hz - 1/10 Hz)) / 2π
+  in the band: under 1 uVrms only for λ below about 3e-4 a second.
+- Fix: the controller keeps a one-LSB move only after AGREE = 24 successive searches of the amp
+  found the same code (rtl/alacrity_ctrl.sv). At even odds a run of 24 comes once in
+  2^25 searches, so the code moves about once in 2.2 hours (λ = 1.2e-4 a second), which the
+  estimate above puts at 0.67 uVrms in the long run. Moves of two LSB or more, and the first
+  search after reset, are kept at once, so drift beyond an LSB is still followed; a true
+  one-LSB move waits 24 searches of the amp (5.8 ms with one pair, 240 us x NPAIRS each). The
+  same 10^5-phase record gives 0 moves and 0 uVrms in the band.
