@@ -190,13 +190,21 @@ model-temperature: deps rtl layout
 	  test $$status -le 1 || exit $$status; \
 	  $(PYTHON) model/plots.py temperature $(RECORDS)/temperature doc/model_temperature.png || exit 1; exit $$status
 
-# The controller's self-checking bench and reset test, around the real-number model of the pair
-# (Icarus). It prints each miss and then "failures = N"; only a build or load error fails it.
-LOGIC_SOURCES := rtl/alacrity_ctrl.sv model/alacrity_pair.sv tests/logic/alacrity_logic_tb.sv
+# The controller's self-checking benches around the real-number model of the pair (Icarus): the
+# single pair with its reset test (single), and one controller serving four pairs (pairs). Each
+# prints its misses and then "failures = N", shown here as failures_single and failures_pairs,
+# and their sum is printed as failures. Only a build or load error fails the target.
+LOGIC_SOURCES := rtl/alacrity_ctrl.sv model/alacrity_pair.sv
+LOGIC_BENCHES := single=tests/logic/alacrity_logic_tb.sv pairs=tests/logic/alacrity_pairs_tb.sv
 logic:
 	@mkdir -p build/logic
-	iverilog -g2012 -Wall -o build/logic/logic.vvp $(LOGIC_SOURCES)
-	vvp -n build/logic/logic.vvp +params=tests/cases/logic_params.txt
+	@for entry in $(LOGIC_BENCHES); do \
+	  bench=$${entry%%=*}; \
+	  iverilog -g2012 -Wall -o build/logic/$$bench.vvp $(LOGIC_SOURCES) $${entry#*=} || exit 1; \
+	  vvp -n build/logic/$$bench.vvp +params=tests/cases/logic_params.txt > build/logic/$$bench.log 2>&1 \
+	    || { cat build/logic/$$bench.log; echo "logic bench $$bench did not run: build/logic/$$bench.log"; exit 1; }; \
+	done
+	@$(PYTHON) measure/bench_figures.py logic $(foreach entry,$(LOGIC_BENCHES),$(firstword $(subst =, ,$(entry)))=build/logic/$(firstword $(subst =, ,$(entry))).log)
 
 # The datasheet's plots (doc/*.png but the model's) from the outputs of the last `make test` in
 # build/signoff/alacrity, and the drawn blocks from build/layout (lsup1 is drawn as lsup).
