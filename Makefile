@@ -131,28 +131,40 @@ crossings: deps rtl layout
 # The controller through the kit's stock OpenROAD flow from a clean work folder each time (the
 # flow does not track its own settings), then the flow's KLayout deck on the routed GDS. The
 # deck runs without its density rules, which are judged on the assembled chip after its fill.
-# flow-bench prints the figures of the routed block; build/flow/*.log hold the tools' output.
+# The flow runs once for each pair count in FLOW_PAIRS, one after the other, each in its own
+# folder build/flow/pairsN, so that two runs never share one. flow-bench prints the figures of
+# the single-pair block under their own names, those of the others with the prefix pairsN_, and
+# each one's area against N single controllers; build/flow/pairsN/*.log hold the tools' output.
 FLOW_HOME ?= /opt/orfs/flow
 OPENROAD ?= openroad
 KLAYOUT ?= klayout
 FLOW_WORK := $(CURDIR)/build/flow
-FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/alacrity_ctrl/base
+FLOW_PAIRS := 1 4
+FLOW_RESULTS = $(FLOW_WORK)/pairs$*/results/ihp-sg13g2/alacrity_ctrl/base
 FLOW_DRC := $(FLOW_HOME)/platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc
-flow:
-	@rm -rf $(FLOW_WORK)
-	@mkdir -p $(FLOW_WORK)
-	@$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) \
-	  NUM_CORES=1 finish > $(FLOW_WORK)/flow.log 2>&1 \
-	  || { tail -n 40 $(FLOW_WORK)/flow.log; echo "flow failed: $(FLOW_WORK)/flow.log"; exit 1; }
-	@$(KLAYOUT) -zz -rd in_gds=$(FLOW_RESULTS)/6_final.gds -rd report_file=$(FLOW_WORK)/drc.lyrdb \
-	  -rd densityRules=false -r $(FLOW_DRC) > $(FLOW_WORK)/drc.log 2>&1 \
-	  || { tail -n 40 $(FLOW_WORK)/drc.log; echo "KLayout DRC failed: $(FLOW_WORK)/drc.log"; exit 1; }
+FLOW_RUNS := $(addprefix flow-pairs,$(FLOW_PAIRS))
+FLOW_REPORTS := $(addprefix flow-report-pairs,$(FLOW_PAIRS))
+.PHONY: $(FLOW_RUNS) $(FLOW_REPORTS)
 
-flow-bench: flow
-	@FLOW_WORK=$(FLOW_WORK) FLOW_HOME=$(FLOW_HOME) $(OPENROAD) -no_init -threads 1 -exit \
-	  flow/report.tcl > $(FLOW_WORK)/report.log 2>&1 \
-	  || { tail -n 40 $(FLOW_WORK)/report.log; echo "flow report failed: $(FLOW_WORK)/report.log"; exit 1; }
-	@cat $(FLOW_WORK)/figures.txt
+flow: $(FLOW_RUNS)
+
+$(FLOW_RUNS): flow-pairs%:
+	@rm -rf $(FLOW_WORK)/pairs$*
+	@mkdir -p $(FLOW_WORK)/pairs$*
+	@$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK)/pairs$* \
+	  NPAIRS=$* NUM_CORES=1 finish > $(FLOW_WORK)/pairs$*/flow.log 2>&1 \
+	  || { tail -n 40 $(FLOW_WORK)/pairs$*/flow.log; echo "flow failed: $(FLOW_WORK)/pairs$*/flow.log"; exit 1; }
+	@$(KLAYOUT) -zz -rd in_gds=$(FLOW_RESULTS)/6_final.gds -rd report_file=$(FLOW_WORK)/pairs$*/drc.lyrdb \
+	  -rd densityRules=false -r $(FLOW_DRC) > $(FLOW_WORK)/pairs$*/drc.log 2>&1 \
+	  || { tail -n 40 $(FLOW_WORK)/pairs$*/drc.log; echo "KLayout DRC failed: $(FLOW_WORK)/pairs$*/drc.log"; exit 1; }
+
+$(FLOW_REPORTS): flow-report-pairs%: flow-pairs%
+	@FLOW_WORK=$(FLOW_WORK)/pairs$* FLOW_HOME=$(FLOW_HOME) $(OPENROAD) -no_init -threads 1 -exit \
+	  flow/report.tcl > $(FLOW_WORK)/pairs$*/report.log 2>&1 \
+	  || { tail -n 40 $(FLOW_WORK)/pairs$*/report.log; echo "flow report failed: $(FLOW_WORK)/pairs$*/report.log"; exit 1; }
+
+flow-bench: $(FLOW_REPORTS)
+	@$(PYTHON) measure/bench_figures.py flow $(foreach pairs,$(FLOW_PAIRS),$(pairs)=$(FLOW_WORK)/pairs$(pairs)/figures.txt)
 
 # The model's long records outside CI: its parameters from block runs without mismatch
 # (model/records.toml), then 1000 offset draws at each corner, a -40 to 125 C ramp with one

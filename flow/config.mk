@@ -9,6 +9,11 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/alacrity_ctrl.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
+# PAIRS
+# The pairs that the one controller serves; the flow bench runs 1 and 4.
+NPAIRS ?= 1
+export VERILOG_TOP_PARAMS = NPAIRS $(NPAIRS)
+
 # CORNERS AND REPAIR MARGINS
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
@@ -27,9 +32,11 @@ export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # CLOCK TREE
-# Liberty's fanout limit of 8 binds the clock nets too.
+# Liberty's fanout limit of 8 binds the clock nets too. Sinks go in clusters of 8, and a buffer
+# every 50 um gives the tree enough levels that the single-pair controller's root drives 4
+# buffers; at 100 um it drove 16.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
 
 # FILL
 # Filler goes in after detailed routing, and a decap cell's Metal1 would meet the routes.
