@@ -221,10 +221,19 @@ it yet.
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Bench and reset test | Icarus, around the model | 0 failures | 0 | logic bench |
-| Worst slack | slow and fast, 5 % derate, timed at 20 ns | 0.127 ns (hold, fast); setup 7.69 ns | 0 ns | stock OpenROAD flow, flow bench |
-| Routing, antenna and DRC violations | | 0 | 0 | flow bench |
-| Standard cells, area | fill excluded | 352 cells, 5009.6 um2 | | flow bench (doc/flow.md) |
+| Benches and reset tests | Icarus, around the model: one pair, and one controller serving four | 0 failures (0 and 0) | 0 | logic bench |
+| Worst slack, one pair | slow and fast, 5 % derate, timed at 20 ns | 0.109 ns (hold, fast); setup 5.24 ns | 0 ns | stock OpenROAD flow, flow bench |
+| Worst slack, four pairs | the same | 0.116 ns (hold, fast); setup 3.98 ns | 0 ns | flow bench |
+| Routing, antenna and DRC violations | one pair, four pairs | 0, 0 | 0 | flow bench |
+| Standard cells, area, one pair (NPAIRS = 1) | fill excluded | 605 cells, 9391.3 um2 | | flow bench (doc/flow.md) |
+| Standard cells, area, four pairs (NPAIRS = 4) | fill excluded | 1944 cells, 30235.0 um2 | | flow bench |
+| Area of four pairs against four single controllers | 30235.0 / (4 x 9391.3) | 0.805 | | flow bench |
+
+The controller's figures are not from the `.ci/run` of 17c3878. They come from the RTL of
+73d36c3, which added the agreement rule and NPAIRS: the flow's figures from `signoff sim
+signoff/alacrity.toml flow --out build/sim-flow` at 6baecd0, and the benches' counts from
+`make logic` at 3639bab. One controller serving four pairs shares its sequencer and SAR engine,
+so it takes 0.805 of the area of four single controllers.
 
 ### Layout
 

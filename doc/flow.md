@@ -2,19 +2,27 @@
 
 We take the controller (module alacrity_ctrl, rtl/alacrity_ctrl.sv alone) through the stock
 OpenROAD-flow-scripts of the machine on ihp-sg13g2, to a routed and filled block, and read its
-timing and rule counts at the slow and fast corners. The figures feed the rows flow_slack and
-flow_violations through the sign-off's command bench `flow`.
+timing and rule counts at the slow and fast corners. We run it twice: for the single pair of
+the macro (NPAIRS = 1) and for one controller serving four pairs in turn (NPAIRS = 4), with the
+same clock, constraints and settings. The figures feed the rows flow_slack and flow_violations
+(one pair) and flow_pairs4_slack and flow_pairs4_violations (four pairs) through the sign-off's
+command bench `flow`.
 
 ## How it is run
 
-- `make flow` empties build/flow and runs the flow's own Makefile in $FLOW_HOME with
-  DESIGN_CONFIG=flow/config.mk, WORK_HOME=build/flow and NUM_CORES=1, up to `finish`. Yosys reads
-  the SystemVerilog with its built-in slang frontend. KLayout then runs the flow's deck
-  (sg13g2_minimal) on 6_final.gds.
-- `make flow-bench` runs flow/report.tcl in OpenROAD on 6_final.odb and the flow's 6_final.spef
-  and prints the figures. A report that is missing or can't be parsed stops it with an error.
+- `make flow` runs the flow once for each pair count, one after the other. Each run empties its
+  own folder, build/flow/pairs1 or build/flow/pairs4, and runs the flow's own Makefile in
+  $FLOW_HOME with DESIGN_CONFIG=flow/config.mk, WORK_HOME set to that folder, NPAIRS=1 or 4 and
+  NUM_CORES=1, up to `finish`. config.mk passes NPAIRS to the top module through
+  VERILOG_TOP_PARAMS. Yosys reads the SystemVerilog with its built-in slang frontend. KLayout
+  then runs the flow's deck (sg13g2_minimal) on 6_final.gds.
+- `make flow-bench` runs flow/report.tcl in OpenROAD on each run's 6_final.odb and 6_final.spef,
+  then measure/bench_figures.py prints the figures: those of the single pair under their own
+  names, those of four pairs with the prefix pairs4_, and pairs4_area_ratio, the four-pair
+  standard-cell area over four times the single-pair area. A report that is missing or can't be
+  parsed stops it with an error.
 - The flow is run from an empty folder every time, because its Makefile does not track
-  config.mk, the SDC or the Tcl hooks.
+  config.mk, the SDC or the Tcl hooks. The two runs never share a folder.
 
 ## Constraints
 
@@ -23,6 +31,8 @@ flow_violations through the sign-off's command bench `flow`.
 - cmp is sampled on the falling edge, and so are the handover flops (hand1, hand2), so the paths
   from those flops into the SAR and to the code and track outputs get half a period (10 ns).
   These are the worst setup paths.
+- With four pairs, freeze, force_en and cmp are 4-bit buses and the code outputs 36 bits each;
+  the SDC's port names take in every bit.
 - freeze, force_en and cmp enter through synchroniser flops, and code_in only reaches the code
   outputs through the force multiplexer. Each of them is bounded by set_max_delay of one period
   with -ignore_clock_latency, with no hold check.
@@ -39,14 +49,18 @@ flow_violations through the sign-off's command bench `flow`.
 |---|---|
 | CORNERS | slow (sg13g2_stdcell_slow_1p08V_125C), fast (sg13g2_stdcell_fast_1p32V_m40C) |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.1 ns |
-| Floorplan | CORE_UTILIZATION 40 %, square, die 141.8 um x 141.8 um (the platform's power ring takes 17.5 um a side) |
-| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8 (Liberty's fanout limit), 100 um |
+| Floorplan | CORE_UTILIZATION 40 %, square, die 178.9 um a side for one pair and 297.2 um for four (the platform's power ring takes 17.5 um a side) |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8 (Liberty's fanout limit), 50 um |
 | Routing tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (flow/tracks.tcl) |
 | Global routing layer adjustment | 0.3 (flow/fastroute.tcl) |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 |
 
 The flow places its filler after detailed routing, so we leave out the decap cells, whose Metal1
 inside the row the routes do not avoid. The metal density fill of the flow (USE_FILL) is off.
+
+With buffers every 100 um the single-pair tree put all 16 of its cluster buffers on the root
+buffer, over Liberty's fanout limit of 8 (doc/failures.md, 61). At 50 um the tree has one more
+level of buffers, and no clock buffer drives more than 5.
 
 No port budget follows the clock tree (the inputs are bounded without clock latency, and the
 outputs have ample slack), so we keep the flow's own timing repair after the tree.
@@ -66,31 +80,36 @@ OpenRCX extraction and are used at both corners.
 
 ## Results
 
-The controller with the handover (outputs track1 and track2), from `make flow-bench` in an empty
-build/flow at commit 1e5c6e1, whose RTL is that of 3d1192a. The figures are those of the routed
-block. `signoff sim signoff/alacrity.toml flow --out build/flow-sim` on the same commit printed
-the same figures.
+From `signoff sim signoff/alacrity.toml flow --out build/sim-flow` at commit 6baecd0, whose RTL
+is that of 73d36c3 (the agreement rule and NPAIRS). The figures are those of the routed blocks.
 
-| Figure | Value |
-|---|---|
-| Standard cells (fill excluded) | 352 |
-| Standard-cell area | 5009.6 um2 |
-| Setup slack, slow / fast | 7.690 ns / 8.962 ns |
-| Hold slack, slow / fast | 0.383 ns / 0.127 ns |
-| slack_ns (worst of the four) | 0.127 ns |
-| Routing DRC, antenna, slew, capacitance, fanout | 0, 0, 0, 0, 0 |
-| KLayout DRC (without density rules) | 0 |
-| violations | 0 |
-| CPU time of `make flow-bench` | 148 s (136.3 s user, 12.1 s system), one thread, 153 s wall |
-| CPU time of the signoff run of the bench | 165 s (148.1 s user, 16.6 s system), 160 s wall |
+| Figure | One pair | Four pairs |
+|---|---|---|
+| Standard cells (fill excluded) | 605 | 1944 |
+| Standard-cell area | 9391.3 um2 | 30235.0 um2 |
+| Area against four single controllers (pairs4_area_ratio) | | 0.805 |
+| Setup slack, slow / fast | 5.241 ns / 7.983 ns | 3.978 ns / 7.462 ns |
+| Hold slack, slow / fast | 0.340 ns / 0.109 ns | 0.356 ns / 0.116 ns |
+| Worst slack of the four | 0.109 ns | 0.116 ns |
+| Routing DRC, antenna, slew, capacitance, fanout | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 |
+| KLayout DRC (without density rules) | 0 | 0 |
+| violations | 0 | 0 |
+| CPU time of the flow's steps (from its logs) | 105 s | 315 s |
 
-Detailed routing took 80 s of CPU of it. The handover added 58 cells and 764 um2 to the
-294 cells and 4245.7 um2 of the controller before it (the `.ci/run` of d4ca571), and the die
-grew from 132.3 um to 141.8 um a side at the same utilisation.
+The whole bench took 499 s of CPU (469.9 s user, 28.7 s system) and 491 s of wall time, about
+140 s for one pair and 350 s for four. Detailed routing took 58 s of it for one pair and 229 s
+for four.
 
-The worst setup path now runs from the falling-edge cmp flop through the handover's code
-multiplexer (the final code {1, decided}) to the code outputs, at the slow corner. Before the
-handover it ended at the SAR registers, with 8.413 ns. The worst hold path is still the
-clock-within-step counter (sub) at the fast corner, just above the flow's hold margin of 0.1 ns.
-The handover flops' recovery from the reset synchroniser is timed over half a period, with
-9.05 ns of slack at the slow corner.
+Four pairs share the reset synchroniser, the sequencer, the step counter and the trial register,
+and the SAR's decision logic; each pair adds its own synchronisers, roles, resets, handover
+flops, registers and agreement counters. So four pairs take 0.805 of the area of four single
+controllers.
+
+The worst setup path runs, in both, from the falling-edge cmp flop through the handover's code
+multiplexer to a code output at the slow corner (with four pairs, through the selection of the
+pair's cmp as well). The worst hold path is the clock-within-step counter (sub) at the fast
+corner, just above the flow's hold margin of 0.1 ns.
+
+Before the agreement rule and NPAIRS, the controller with the handover had 352 cells and
+5009.6 um2, with a worst slack of 0.127 ns (`make flow-bench` at commit 1e5c6e1, RTL of
+3d1192a, buffers every 100 um).
