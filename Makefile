@@ -136,28 +136,40 @@ crossings: deps rtl layout
 # The controller through the kit's stock OpenROAD flow from a clean work folder each time (the
 # flow does not track its own settings), then the flow's KLayout deck on the routed GDS. The
 # deck runs without its density rules, which are judged on the assembled chip after its fill.
-# flow-bench prints the figures of the routed block; build/flow/*.log hold the tools' output.
+# The flow runs once for each pair count in FLOW_PAIRS, one after the other, each in its own
+# folder build/flow/pairsN, so that two runs never share one. flow-bench prints the figures of
+# the single-pair block under their own names, those of the others with the prefix pairsN_, and
+# each one's area against N single controllers; build/flow/pairsN/*.log hold the tools' output.
 FLOW_HOME ?= /opt/orfs/flow
 OPENROAD ?= openroad
 KLAYOUT ?= klayout
 FLOW_WORK := $(CURDIR)/build/flow
-FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/alacrity_ctrl/base
+FLOW_PAIRS := 1 4
+FLOW_RESULTS = $(FLOW_WORK)/pairs$*/results/ihp-sg13g2/alacrity_ctrl/base
 FLOW_DRC := $(FLOW_HOME)/platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc
-flow:
-	@rm -rf $(FLOW_WORK)
-	@mkdir -p $(FLOW_WORK)
-	@$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) \
-	  NUM_CORES=1 finish > $(FLOW_WORK)/flow.log 2>&1 \
-	  || { tail -n 40 $(FLOW_WORK)/flow.log; echo "flow failed: $(FLOW_WORK)/flow.log"; exit 1; }
-	@$(KLAYOUT) -zz -rd in_gds=$(FLOW_RESULTS)/6_final.gds -rd report_file=$(FLOW_WORK)/drc.lyrdb \
-	  -rd densityRules=false -r $(FLOW_DRC) > $(FLOW_WORK)/drc.log 2>&1 \
-	  || { tail -n 40 $(FLOW_WORK)/drc.log; echo "KLayout DRC failed: $(FLOW_WORK)/drc.log"; exit 1; }
+FLOW_RUNS := $(addprefix flow-pairs,$(FLOW_PAIRS))
+FLOW_REPORTS := $(addprefix flow-report-pairs,$(FLOW_PAIRS))
+.PHONY: $(FLOW_RUNS) $(FLOW_REPORTS)
 
-flow-bench: flow
-	@FLOW_WORK=$(FLOW_WORK) FLOW_HOME=$(FLOW_HOME) $(OPENROAD) -no_init -threads 1 -exit \
-	  flow/report.tcl > $(FLOW_WORK)/report.log 2>&1 \
-	  || { tail -n 40 $(FLOW_WORK)/report.log; echo "flow report failed: $(FLOW_WORK)/report.log"; exit 1; }
-	@cat $(FLOW_WORK)/figures.txt
+flow: $(FLOW_RUNS)
+
+$(FLOW_RUNS): flow-pairs%:
+	@rm -rf $(FLOW_WORK)/pairs$*
+	@mkdir -p $(FLOW_WORK)/pairs$*
+	@$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK)/pairs$* \
+	  NPAIRS=$* NUM_CORES=1 finish > $(FLOW_WORK)/pairs$*/flow.log 2>&1 \
+	  || { tail -n 40 $(FLOW_WORK)/pairs$*/flow.log; echo "flow failed: $(FLOW_WORK)/pairs$*/flow.log"; exit 1; }
+	@$(KLAYOUT) -zz -rd in_gds=$(FLOW_RESULTS)/6_final.gds -rd report_file=$(FLOW_WORK)/pairs$*/drc.lyrdb \
+	  -rd densityRules=false -r $(FLOW_DRC) > $(FLOW_WORK)/pairs$*/drc.log 2>&1 \
+	  || { tail -n 40 $(FLOW_WORK)/pairs$*/drc.log; echo "KLayout DRC failed: $(FLOW_WORK)/pairs$*/drc.log"; exit 1; }
+
+$(FLOW_REPORTS): flow-report-pairs%: flow-pairs%
+	@FLOW_WORK=$(FLOW_WORK)/pairs$* FLOW_HOME=$(FLOW_HOME) $(OPENROAD) -no_init -threads 1 -exit \
+	  flow/report.tcl > $(FLOW_WORK)/pairs$*/report.log 2>&1 \
+	  || { tail -n 40 $(FLOW_WORK)/pairs$*/report.log; echo "flow report failed: $(FLOW_WORK)/pairs$*/report.log"; exit 1; }
+
+flow-bench: $(FLOW_REPORTS)
+	@$(PYTHON) measure/bench_figures.py flow $(foreach pairs,$(FLOW_PAIRS),$(pairs)=$(FLOW_WORK)/pairs$(pairs)/figures.txt)
 
 # The model's long records outside CI: its parameters from block runs without mismatch
 # (model/records.toml), then 1000 offset draws at each corner, a -40 to 125 C ramp with one
@@ -195,13 +207,21 @@ model-temperature: deps rtl layout
 	  test $$status -le 1 || exit $$status; \
 	  $(PYTHON) model/plots.py temperature $(RECORDS)/temperature doc/model_temperature.png || exit 1; exit $$status
 
-# The controller's self-checking bench and reset test, around the real-number model of the pair
-# (Icarus). It prints each miss and then "failures = N"; only a build or load error fails it.
-LOGIC_SOURCES := rtl/alacrity_ctrl.sv model/alacrity_pair.sv tests/logic/alacrity_logic_tb.sv
+# The controller's self-checking benches around the real-number model of the pair (Icarus): the
+# single pair with its reset test (single), and one controller serving four pairs (pairs). Each
+# prints its misses and then "failures = N", shown here as failures_single and failures_pairs,
+# and their sum is printed as failures. Only a build or load error fails the target.
+LOGIC_SOURCES := rtl/alacrity_ctrl.sv model/alacrity_pair.sv
+LOGIC_BENCHES := single=tests/logic/alacrity_logic_tb.sv pairs=tests/logic/alacrity_pairs_tb.sv
 logic:
 	@mkdir -p build/logic
-	iverilog -g2012 -Wall -o build/logic/logic.vvp $(LOGIC_SOURCES)
-	vvp -n build/logic/logic.vvp +params=tests/cases/logic_params.txt
+	@for entry in $(LOGIC_BENCHES); do \
+	  bench=$${entry%%=*}; \
+	  iverilog -g2012 -Wall -o build/logic/$$bench.vvp $(LOGIC_SOURCES) $${entry#*=} || exit 1; \
+	  vvp -n build/logic/$$bench.vvp +params=tests/cases/logic_params.txt > build/logic/$$bench.log 2>&1 \
+	    || { cat build/logic/$$bench.log; echo "logic bench $$bench did not run: build/logic/$$bench.log"; exit 1; }; \
+	done
+	@$(PYTHON) measure/bench_figures.py logic $(foreach entry,$(LOGIC_BENCHES),$(firstword $(subst =, ,$(entry)))=build/logic/$(firstword $(subst =, ,$(entry))).log)
 
 # The datasheet's plots (doc/*.png but the model's) from the outputs of the last `make test` in
 # build/signoff/alacrity, and the drawn blocks from build/layout (lsup1 is drawn as lsup).
