@@ -744,7 +744,7 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
 ## 62. The clock tree's root over Liberty's fanout limit (flow, one pair)
 - Seen: with the agreement counters the single-pair controller grew to 605 cells, and the
   flow's clock tree, with a buffer every 100 um, hung all 16 of its cluster buffers on the root
-  buffer, against Liberty's fanout limit of 8 (flow bench at 6baecd0 before the fix).
+  buffer, against Liberty's fanout limit of 8 (flow bench on the RTL of 73d36c3 with CTS_BUF_DISTANCE = 100).
 - Cause: at 100 um the tree of a 179 um die has a single level above its clusters.
 - Fix: CTS_BUF_DISTANCE = 50 (flow/config.mk) gives the tree one more level of buffers, and no
   clock buffer drives more than 5, for one pair and for four.
