@@ -11,6 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := crossings/crossings.toml
 VVP := build/alacrity_cosim.vvp
 RTL := rtl/alacrity_ctrl.sv rtl/alacrity_cosim.sv
+RTL_PAIRS := rtl/alacrity_ctrl.sv rtl/alacrity_cosim2.sv
 DEPS := build/deps.stamp
 
 .PHONY: all deps rtl cal sim test unit signoff mc caloffset crossings clean gds layout flow flow-bench model-blocks model-mc model-temperature model-linearity logic datasheet
@@ -31,9 +32,9 @@ rtl: $(VVP) $(VVP_PAIRS)
 $(VVP): $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $(RTL)
-$(VVP_PAIRS): $(RTL)
+$(VVP_PAIRS): $(RTL_PAIRS)
 	@mkdir -p build
-	iverilog -g2012 -Wall -Palacrity_cosim.NPAIRS=2 -o $@ $(RTL)
+	iverilog -g2012 -Wall -o $@ $(RTL_PAIRS)
 
 # The main job: the whole circuit calibrating itself at the typical corner.
 cal: deps rtl layout

@@ -140,9 +140,10 @@ The controller's parameter NPAIRS lets one sequencer and one SAR engine serve se
 Each pair has its own CMP input, SIG, RST and TRACK outputs, code registers, freeze and force
 pins; code_in is shared. The pairs take null phases in turn, so each amp is nulled again every
 2 x NPAIRS phases (240 us x NPAIRS). A pair held by freeze or force gives up its turn at once,
-and a pair that waits keeps its nulled amp in follower reset on its last code. The cosim wrapper
-rtl/alacrity_cosim.sv takes the same parameter, and the Makefile builds it for one and for two
-pairs.
+and a pair that waits keeps its nulled amp in follower reset on its last code. For simulation in
+ngspice the controller is wrapped for d_cosim: rtl/alacrity_cosim.sv for one pair and
+rtl/alacrity_cosim2.sv for two, which gives each pair its own output port of 24 bits because
+the Icarus shim of d_cosim keeps at most 32 bits a port.
 
 ## Results
 

@@ -748,3 +748,14 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
 - Cause: at 100 um the tree of a 179 um die has a single level above its clusters.
 - Fix: CTS_BUF_DISTANCE = 50 (flow/config.mk) gives the tree one more level of buffers, and no
   clock buffer drives more than 5, for one pair and for four.
+
+## 63. The two-pair bench stalled at its first output (pairs, d_cosim)
+- Seen: the bench of two macros on one controller had not reached 12 us after 6 CPU-minutes,
+  and a deck of the controller and its bridges alone, with no transistor in it, did not reach
+  100 ns in 100 s. The one-pair decks run the same bridges in seconds.
+- Cause: the cosim wrapper for two pairs had one output port of 48 bits. The Icarus shim of
+  d_cosim (ivlng) keeps each port's value in 32 bits, so its loop over the changed bits of a
+  wider port never ends, and ngspice spins in the shim's step at the first output change
+  (gdb on the stalled run).
+- Fix: rtl/alacrity_cosim2.sv gives each pair its own output port of 24 bits, in the same
+  order of nodes, so the deck is unchanged. The controller-only deck then ran 12 us in 0.01 s.
