@@ -209,16 +209,20 @@ model-temperature: deps rtl layout
 	  $(PYTHON) model/plots.py temperature $(RECORDS)/temperature doc/model_temperature.png || exit 1; exit $$status
 
 # The controller's self-checking benches around the real-number model of the pair (Icarus): the
-# single pair with its reset test (single), and one controller serving four pairs (pairs). Each
-# prints its misses and then "failures = N", shown here as failures_single and failures_pairs,
+# single pair with its reset test (single), one controller serving four pairs (pairs), and the
+# controller with NPAIRS = 1 and AGREE = 1 in lockstep with the single-pair controller of
+# 91c71f7 under random inputs (lockstep; tests/logic/reference/make_reference.sh writes that
+# controller). Each prints its misses and then "failures = N", shown here as failures_BENCH,
 # and their sum is printed as failures. Only a build or load error fails the target.
 LOGIC_SOURCES := rtl/alacrity_ctrl.sv model/alacrity_pair.sv
-LOGIC_BENCHES := single=tests/logic/alacrity_logic_tb.sv pairs=tests/logic/alacrity_pairs_tb.sv
+LOGIC_BENCHES := single=tests/logic/alacrity_logic_tb.sv pairs=tests/logic/alacrity_pairs_tb.sv \
+  lockstep=tests/logic/alacrity_lockstep_tb.sv,tests/logic/reference/alacrity_ctrl_single.sv
 logic:
 	@mkdir -p build/logic
 	@for entry in $(LOGIC_BENCHES); do \
-	  bench=$${entry%%=*}; \
-	  iverilog -g2012 -Wall -o build/logic/$$bench.vvp $(LOGIC_SOURCES) $${entry#*=} || exit 1; \
+	  bench=$${entry%%=*}; sources=$$(echo $${entry#*=} | tr , ' '); \
+	  iverilog -g2012 -Wall -o build/logic/$$bench.vvp $(LOGIC_SOURCES) $$sources 2> build/logic/$$bench.build.log \
+	    || { cat build/logic/$$bench.build.log; exit 1; }; \
 	  vvp -n build/logic/$$bench.vvp +params=tests/cases/logic_params.txt > build/logic/$$bench.log 2>&1 \
 	    || { cat build/logic/$$bench.log; echo "logic bench $$bench did not run: build/logic/$$bench.log"; exit 1; }; \
 	done

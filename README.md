@@ -181,7 +181,7 @@ Other targets:
 | `make layout` | the drawings, Magic's extraction of each block and of the macro (layout/extract.toml) and the merged netlists that the benches simulate (build/extracted/CELL_reduced.spice) |
 | `make crossings` | each block's shortest bench at five crossings (doc/crossings.md) |
 | `make mc` | 20 mismatch draws of the trim and comparator benches and 4 of the cal bench at each corner (doc/mismatch.md) |
-| `make logic` | the controller's self-checking bench and reset test in Icarus (prints failures) |
+| `make logic` | the controller's self-checking benches in Icarus: one pair with its reset test, four pairs on one controller, and NPAIRS = 1 in lockstep with the controller before NPAIRS (prints failures) |
 | `make flow` | the controller through the stock OpenROAD flow into build/flow (doc/flow.md); `make flow-bench` adds the figures |
 | `make model-mc`, `make model-temperature`, `make model-linearity` | the model's long records: 1000 offset draws at each corner, a -40 to 125 C ramp, every trim code (doc/model.md) |
 | `make datasheet` | the datasheet's plots from the last `make test`, each block's layout plot, and the macro's layout and floor plan |
