@@ -102,8 +102,7 @@ C {code_shown.sym} -520 -560 0 0 {name=bridges only_toplevel=false value="
 * din = \{cmp, code_in[7:0], force, freeze, rst_n, clk\}: the first node is the highest bit
 A_in [cmp_d code_in7 code_in6 code_in5 code_in4 code_in3 code_in2 code_in1 code_in0 force freeze rst_n clk]
 + [dcmp dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dfrc dfrz drstn dclk] adc_vddd
-* dout = \{track2, track1, code2[8:0], code1[8:0], rst2, sig2, rst1, sig1\}; the model card
-* ctrl_cosim (d_cosim, Icarus) comes from the deck, which knows where the compiled controller is
+* dout = \{track2, track1, code2[8:0], code1[8:0], rst2, sig2, rst1, sig1\}
 A_ctrl [dcmp dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dfrc dfrz drstn dclk]
 + [dtrk2 dtrk1 dc2_8 dc2_7 dc2_6 dc2_5 dc2_4 dc2_3 dc2_2 dc2_1 dc2_0 dc1_8 dc1_7
 + dc1_6 dc1_5 dc1_4 dc1_3 dc1_2 dc1_1 dc1_0 drst2 dsig2 drst1 dsig1] ctrl_cosim
@@ -111,4 +110,8 @@ A_out [dsig1 drst1 dsig2 drst2 dtrk1 dtrk2 dc1_0 dc1_1 dc1_2 dc1_3 dc1_4 dc1_5 d
 + dc1_7 dc1_8 dc2_0 dc2_1 dc2_2 dc2_3 dc2_4 dc2_5 dc2_6 dc2_7 dc2_8]
 + [b_sig1 b_rst1 b_sig2 b_rst2 b_trk1 b_trk2 b_c1_0 b_c1_1 b_c1_2 b_c1_3 b_c1_4 b_c1_5 b_c1_6
 + b_c1_7 b_c1_8 b_c2_0 b_c2_1 b_c2_2 b_c2_3 b_c2_4 b_c2_5 b_c2_6 b_c2_7 b_c2_8] dac_vddd
+"}
+C {code_shown.sym} -520 -700 0 0 {name=COSIM only_toplevel=false format="tcleval( @value )" value="
+* the controller, compiled from rtl/ by the Makefile (make rtl)
+.model ctrl_cosim d_cosim simulation=\\"ivlng\\" sim_args=\\\\[\\"$::ALACRITY_ROOT/build/alacrity_cosim.vvp\\"\\\\]
 "}

@@ -183,9 +183,54 @@ C {lab_pin.sym} 760 130 3 0 {name=l140 sig_type=std_logic lab=inn}
 C {sg13g2_pr/rppd.sym} 760 220 0 0 {name=Rg w=1u l=38.5u model=rppd body=0 spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 190 1 0 {name=l141 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 760 250 3 0 {name=l142 sig_type=std_logic lab=vcm}
+C {vsource.sym} 1080 -260 0 0 {name=Vin value=10m savecurrent=false}
+C {lab_pin.sym} 1080 -290 1 0 {name=l147 sig_type=std_logic lab=vin_s}
+C {lab_pin.sym} 1080 -230 3 0 {name=l148 sig_type=std_logic lab=vcm}
 C {res.sym} 1200 -260 0 0 {name=Rs value=1k m=1}
-C {lab_pin.sym} 1200 -290 1 0 {name=l143 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1200 -290 1 0 {name=l143 sig_type=std_logic lab=vin_s}
 C {lab_pin.sym} 1200 -230 3 0 {name=l144 sig_type=std_logic lab=inp}
 C {capa.sym} 1320 -260 0 0 {name=Cl value=5p m=1}
 C {lab_pin.sym} 1320 -290 1 0 {name=l145 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1320 -230 3 0 {name=l146 sig_type=std_logic lab=vcm}
+C {code_shown.sym} -1300 -620 0 0 {name=MODELS only_toplevel=true format="tcleval( @value )" value="
+* typical: tt, 3.3 V, 27 C, no mismatch
+.param vdd=3.3 vddd=1.2
+.temp 27
+.lib $::SG13G2_MODELS/cornerMOShv.lib mos_tt
+.lib $::SG13G2_MODELS/cornerMOSlv.lib mos_tt
+.lib $::SG13G2_MODELS/cornerRES.lib res_typ
+.lib $::SG13G2_MODELS/cornerCAP.lib cap_typ
+.include $::PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* the macro and its blocks as schematics
+.include $::ALACRITY_ROOT/ip/alacrity.spice
+.include $::ALACRITY_ROOT/ip/opamp.spice
+.include $::ALACRITY_ROOT/ip/rdac.spice
+.include $::ALACRITY_ROOT/ip/ppswitch.spice
+.include $::ALACRITY_ROOT/ip/comparator.spice
+.include $::ALACRITY_ROOT/ip/lsup.spice
+.include $::ALACRITY_ROOT/ip/vdddet.spice
+.include $::ALACRITY_ROOT/ip/bias.spice
+"}
+C {code_shown.sym} -600 -620 0 0 {name=NGSPICE only_toplevel=true format="tcleval( @value )" value="
+* as benches/harness.inc: reltol 2e-4, and xtrtol keeps the truncation-error factor at 7,
+* which ngspice otherwise drops to 1 with d_cosim in the deck
+.options reltol=2e-4 method=gear
+.control
+pre_osdi $::PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+pre_osdi $::PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+pre_osdi $::PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+pre_osdi $::PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
+set num_threads=1
+set xtrtol=7
+set wr_vecnames
+set wr_singlescale
+save v(out) v(vcm) v(inp) v(sig1)
++ v(c1_0) v(c1_1) v(c1_2) v(c1_3) v(c1_4) v(c1_5) v(c1_6) v(c1_7) v(c1_8)
++ v(c2_0) v(c2_1) v(c2_2) v(c2_3) v(c2_4) v(c2_5) v(c2_6) v(c2_7) v(c2_8)
+tran 20n 270u 0 200n uic
+wrdata alacrity_tb_waves.txt v(out) v(vcm) v(inp) v(sig1)
++ v(c1_0) v(c1_1) v(c1_2) v(c1_3) v(c1_4) v(c1_5) v(c1_6) v(c1_7) v(c1_8)
++ v(c2_0) v(c2_1) v(c2_2) v(c2_3) v(c2_4) v(c2_5) v(c2_6) v(c2_7) v(c2_8)
+.endc
+"}
