@@ -1,5 +1,5 @@
 # alacrity-null: build and check targets. `make cal` is the main job (whole-circuit calibration
-# at typical); `make test` runs the unit tests and the sign-off.
+# at typical); `make test` runs the unit tests, the xschem view's check and the sign-off.
 PYTHON ?= python3
 # the kit and the kit's KLayout Python (it carries the klayout module), as .ci/run sets them
 PDK_ROOT ?= /opt/pdk
@@ -13,7 +13,7 @@ VVP := build/alacrity_cosim.vvp
 RTL := rtl/alacrity_ctrl.sv rtl/alacrity_cosim.sv
 DEPS := build/deps.stamp
 
-.PHONY: all deps rtl cal sim test unit signoff mc caloffset crossings clean gds layout flow flow-bench model-blocks model-mc model-temperature model-linearity logic datasheet
+.PHONY: all deps rtl cal sim test unit xschem signoff mc caloffset crossings clean gds layout flow flow-bench model-blocks model-mc model-temperature model-linearity logic datasheet
 
 all: rtl
 
@@ -74,6 +74,29 @@ layout: gds
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
+# The xschem view: the testbench netlisted by xschem with the project's rc (xschem/xschemrc),
+# one transient of it in ngspice from power-up past the second exchange, and its check
+# (measure/xschem_tb.py). The schematic holds the macro's own netlists, not their extraction.
+# xschem exits 0 when the rc or a tcleval block fails and leaves those lines out, so the netlist
+# must show the controller's model card and the macro's include. xschem runs with a HOME of its
+# own because some starts fail where HOME has no .xschem folder.
+XSCHEM ?= xschem
+NGSPICE ?= ngspice
+XSCHEM_OUT := build/xschem
+xschem: deps rtl
+	@rm -rf $(XSCHEM_OUT); mkdir -p $(XSCHEM_OUT)/home/.xschem
+	cd xschem && HOME=$(CURDIR)/$(XSCHEM_OUT)/home $(XSCHEM) -n -q -x -r -s --rcfile xschemrc \
+	  --tcl 'set undo_type memory' -o $(CURDIR)/$(XSCHEM_OUT) --netlist_filename alacrity_tb.spice \
+	  alacrity_tb.sch > $(CURDIR)/$(XSCHEM_OUT)/xschem.log 2>&1 \
+	  || { cat $(CURDIR)/$(XSCHEM_OUT)/xschem.log; echo "xschem failed"; exit 1; }
+	@! grep -iE "error|not found" $(XSCHEM_OUT)/xschem.log || { echo "xschem reported the above"; exit 1; }
+	@grep -qF 'sim_args=["$(CURDIR)/build/alacrity_cosim.vvp"]' $(XSCHEM_OUT)/alacrity_tb.spice \
+	  && grep -qF '.include $(CURDIR)/ip/alacrity.spice' $(XSCHEM_OUT)/alacrity_tb.spice \
+	  || { echo "$(XSCHEM_OUT)/alacrity_tb.spice lacks the controller's model card or the macro"; exit 1; }
+	cd $(XSCHEM_OUT) && OMP_NUM_THREADS=1 $(NGSPICE) -b alacrity_tb.spice > ngspice.log 2>&1 \
+	  || { tail -n 40 ngspice.log; echo "ngspice failed: $(XSCHEM_OUT)/ngspice.log"; exit 1; }
+	$(PYTHON) measure/xschem_tb.py $(XSCHEM_OUT)/alacrity_tb_waves.txt
+
 # Every configuration in signoff/; each runs even when one before it failed.
 signoff: deps rtl layout
 	@status=0; for config in $(CONFIGS); do \
@@ -81,8 +104,8 @@ signoff: deps rtl layout
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-# Unit tests, then the sign-off on each configuration in signoff/.
-test: deps rtl layout unit signoff
+# Unit tests, the xschem view's check, then the sign-off on each configuration in signoff/.
+test: deps rtl layout unit xschem signoff
 
 # Mismatch outside CI: 20 fixed-seed draws of the trim and comparator benches, 4 of the cal
 # bench, at each corner. Summaries in build/mc/*.log; doc/mismatch.md records them.
