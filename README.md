@@ -162,6 +162,7 @@ Tools this project needs, not installed by any package manager here:
   for the layout script (`$PYTHON_EXE`, by default /opt/eda/bin/python3).
 - OpenROAD, Yosys (with its built-in slang frontend), KLayout and OpenROAD-flow-scripts at
   `$FLOW_HOME` (by default /opt/orfs/flow) for the controller's flow.
+- xschem (3.4.7 here) for the xschem view, whose netlist runs in the ngspice above.
 
 The Python packages that the measurement code and its tests import are in requirements.txt;
 `make deps` installs them, and both commands below call it.
@@ -169,14 +170,15 @@ The Python packages that the measurement code and its tests import are in requir
 On a fresh machine, two commands:
 
     make cal     # the main job: the whole circuit calibrating itself at typical (about 4 min)
-    make test    # the tests: unit tests of the measurement code, then signoff run on each
-                 # configuration in signoff/
+    make test    # the tests: unit tests of the measurement code, the xschem testbench's
+                 # check, then signoff run on each configuration in signoff/
 
 Other targets:
 
 | Target | What it does |
 |---|---|
 | `make sim BENCH=trim` | one bench at typical while designing |
+| `make xschem` | the xschem testbench netlisted by xschem, simulated and checked (part of `make test`; see below) |
 | `make gds` | draws every block into build/layout/BLOCK.gds, then the macro (alacrity.gds) and its LEF (alacrity.lef) |
 | `make layout` | the drawings, Magic's extraction of each block and of the macro (layout/extract.toml) and the merged netlists that the benches simulate (build/extracted/CELL_reduced.spice) |
 | `make crossings` | each block's shortest bench at five crossings (doc/crossings.md) |
@@ -189,9 +191,51 @@ Other targets:
 
 `.ci/run` is what CI runs: it checks the tools, calls `make test`, and prints signoff/pending.
 
+## Using the macro in xschem
+
+The symbols are in xschem/. alacrity.sym is the macro with the datasheet's pins, in the order
+of the subcircuit line of ip/alacrity.spice, so an instance calls that subcircuit directly. A
+deck that holds it must include ip/alacrity.spice and its blocks' netlists (opamp, rdac,
+ppswitch, comparator, lsup, vdddet and bias in ip/), as the testbench does. alacrity_ctrl.sym
+is the controller, and its schematic alacrity_ctrl.sch places the d_cosim block of
+rtl/alacrity_ctrl.sv (build/alacrity_cosim.vvp, built by `make rtl`) between its adc and dac
+bridges, with the 500 Ohm output drivers and the kit buffer that loads CMP, as
+benches/harness.inc has them.
+
+xschem/xschemrc reads the kit's xschemrc and adds xschem/ to the library path. It also sets
+ALACRITY_ROOT, the project's root, from which the testbench and the controller's schematic
+take the paths of the netlists and of the compiled controller. It sets PDK to ihp-sg13g2 before
+it reads the kit's rc, because that rc picks its models by PDK. From xschem/, the testbench
+opens with `xschem --rcfile xschemrc alacrity_tb.sch` and netlists with
+
+    xschem -n -q -x -r -s --rcfile xschemrc -o ../build/xschem --netlist_filename alacrity_tb.spice alacrity_tb.sch
+
+The netlist runs as it is with `ngspice -b alacrity_tb.spice` in build/xschem. It loads the
+kit's OSDI models itself (pre_osdi) and writes build/xschem/alacrity_tb_waves.txt.
+
+The testbench (alacrity_tb.sch) holds the macro at gain 10 (Rf 9 units and Rg 1 unit of rppd,
+w = 1 um, l = 38.5 um, Rg returned to VCM), 10 mV above VCM at INP through 1 kOhm, 5 pF at OUT,
+the supplies, VCM, bias and clock from power-up as benches/harness.inc, and the controller. It
+runs at typical (tt, 3.3 V, 27 C) without mismatch, on the blocks' schematics rather than their
+extraction, from power-up to 270 us, past the second exchange at 247.5 us, so each amp has had
+its first null phase. `make xschem` netlists it, runs it and checks the record with
+measure/xschem_tb.py:
+- the two exchanges lie 24 clocks apart,
+- each amp's code is steady over its window in the signal role (amp 2 over the four clocks
+  before the second exchange, amp 1 over the three clocks from one clock after it), with D8
+  set, which every search sets and only the reset value lacks,
+- over each window, (V(OUT) - V(VCM)) / 10 differs from V(INP) - V(VCM) by at most 300 uV,
+  the residual offset allowed after calibration.
+
+In `make xschem` (schematic, typical, no mismatch) both amps took code 129 with D8 set, and the
+gain read 10.068 for each, an error of +68 uV at the input, within half of one trim step
+(about 170 uV). The make took 152 s of CPU time on one thread.
+
 ## Files
 
 - ip/ one block a file; rtl/ the controller and its d_cosim wrapper
+- xschem/ the macro's and the controller's symbols, the controller's schematic, the testbench
+  and the project's xschemrc
 - layout/ one script a drawn block (opamp, rdac, ppswitch, comparator, bias, vdddet, lsup) on
   the shared drawing primitives (draw.py), the macro's placement and wiring (alacrity.py) and
   its LEF writer (lef.py), their extraction configuration (extract.toml), the finger and
@@ -211,8 +255,8 @@ Other targets:
   bench against the transistors (agreement.py) and the long records (records.py, blocks.py,
   plots.py, records.toml)
 - flow/ the controller's flow settings, constraints and report script
-- measure/ Python measurement code (offset, THD by FFT, trim table, phase bookkeeping) and the
-  benches' post scripts; tests/ their tests and those of layout/reduce.py, tests/cases/ the
+- measure/ Python measurement code (offset, THD by FFT, trim table, phase bookkeeping), the
+  benches' post scripts and the xschem testbench's check (xschem_tb.py); tests/ their tests and those of layout/reduce.py, tests/cases/ the
   inputs they use, tests/logic/ the controller's bench, tests/faults/ the planted faults
 - signoff/ the locked limits' copies, the configurations alacrity.toml (kind models),
   opamp.toml, rdac.toml, ppswitch.toml, comparator.toml, bias.toml, vdddet.toml and lsup.toml

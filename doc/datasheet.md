@@ -72,6 +72,9 @@ role and reset lines between them are VDDD logic.
 | code_in[7:0] | digital | in | ladder code under force; static while force is high |
 | SIG1, RST1, SIG2, RST2, TRACK1, TRACK2, C1_0..C1_8, C2_0..C2_8 | digital | controller to macro | roles, follower resets, handovers and ladder codes, VDDD levels |
 
+The macro and its controller have an xschem view in xschem/, with a testbench at gain 10
+(README.md, "Using the macro in xschem").
+
 freeze and force are asynchronous and pass two flops. Releasing either restarts the null phase
 at step 0, and no exchange happens before a full search has ended.
 
