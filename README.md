@@ -229,7 +229,7 @@ measure/xschem_tb.py:
 
 In `make xschem` (schematic, typical, no mismatch) both amps took code 129 with D8 set, and the
 gain read 10.068 for each, an error of +68 uV at the input, within half of one trim step
-(about 170 uV). The make took 152 s of CPU time on one thread.
+(about 170 uV). The make took 140 s of CPU time, ngspice on one thread.
 
 ## Files
 
