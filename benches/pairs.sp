@@ -6,8 +6,10 @@
 * waits with amp 1 in reset. Each amp 2's residual offset in the signal role is read at its
 * OUT over the gain by measure/pairs_post.py: XA's from 200 to 245 us, XB's from 255 to 267.5 us.
 
-* as the whole-circuit decks (benches/harness.inc)
-.options reltol=2e-4
+* as the whole-circuit decks (benches/harness.inc), but with the KLU solver: in both draws at
+* typical it printed the default solver's codes and residuals to the last digit and took
+* 5.4 min a run against 7.1
+.options reltol=2e-4 klu
 
 * the macro twice; signoff supplies its leaf cells
 .include ip/alacrity.spice

@@ -148,6 +148,24 @@ ngspice the controller is wrapped for d_cosim: rtl/alacrity_cosim.sv for one pai
 rtl/alacrity_cosim2.sv for two, which gives each pair its own output port of 24 bits because
 the Icarus shim of d_cosim keeps at most 32 bits a port.
 
+| Controller port | Width | Shared or per pair |
+|---|---|---|
+| clk, rst_n | 1 | shared |
+| code_in | 8 | shared |
+| freeze, force_en, cmp | NPAIRS | one bit a pair |
+| sig1, rst1, sig2, rst2, track1, track2 | NPAIRS | one bit a pair |
+| code1, code2 | NPAIRS x 9 | 9 bits a pair, {D8, code[7:0]} |
+
+Each amp still carries the signal with the code of its own last search, and that code is at
+most NPAIRS phases old (120 us x NPAIRS) when the amp hands the signal back. The offset that
+drifts in that time is small: the largest drift of the model's temperature record is 2.2 uV/C
+(draw 10001, amp 1, `make model-temperature` of d1b5791), so even at 20 uV/C and a ramp of
+10 C/s a code 480 us old (NPAIRS = 4) is off by 96 nV. What grows with NPAIRS is the time
+that the last-bit rule waits before it takes a true one-LSB move, 24 searches of the amp, which
+is 5.8 ms x NPAIRS (23 ms with four pairs). Over that wait the same 20 uV/C at 10 C/s adds
+1.2 uV x NPAIRS (4.6 uV with four pairs) to the residual of at most half an LSB that the code
+would have without drift. Moves of two LSB or more are not delayed.
+
 ## Results
 
 Unless a line names another run, the figures come from the `.ci/run` of revision 17c3878 on a

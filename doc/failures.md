@@ -759,3 +759,12 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   (gdb on the stalled run).
 - Fix: rtl/alacrity_cosim2.sv gives each pair its own output port of 24 bits, in the same
   order of nodes, so the deck is unchanged. The controller-only deck then ran 12 us in 0.01 s.
+
+## 64. The two-pair bench over its 12 CPU-minutes (pairs)
+- Seen: after the fix of 63 each run of the bench took 7.1 min (two draws at typical, `signoff
+  sim signoff/alacrity.toml pairs --corner typical --samples 2 --seed 1`), 14.2 CPU-minutes
+  for the bench, over the 12 that we hold it to. Its residuals were 76.9 and 65.6 uV.
+- Cause: two extracted macros and their logic over 267.5 us, which the second pair's first
+  phase needs (its exchange is at 247.5 us). A row of samples needs two draws at least.
+- Fix: the deck takes ngspice's KLU solver instead of the default sparse one. The same two runs
+  took 5.4 min each and printed the same codes and residuals to the last digit.
