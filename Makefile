@@ -14,7 +14,7 @@ RTL := rtl/alacrity_ctrl.sv rtl/alacrity_cosim.sv
 RTL_PAIRS := rtl/alacrity_ctrl.sv rtl/alacrity_cosim2.sv
 DEPS := build/deps.stamp
 
-.PHONY: all deps rtl cal sim test unit xschem signoff mc caloffset crossings clean gds layout flow flow-bench model-blocks model-mc model-temperature model-linearity logic datasheet
+.PHONY: all deps rtl cal sim test unit xschem signoff mc caloffset crossings clean gds layout flow flow-bench model-blocks model-mc model-temperature model-sampled model-linearity logic datasheet
 
 all: rtl
 
@@ -198,6 +198,8 @@ flow-bench: $(FLOW_REPORTS)
 # The model's long records outside CI: its parameters from block runs without mismatch
 # (model/records.toml), then 1000 offset draws at each corner, a -40 to 125 C ramp with one
 # draw's calseek offsets at each temperature, and a fine sweep of one amp's offset over the trim.
+# The draws and the ramp run for one pair and again for four pairs on one controller, and
+# model-sampled checks their sampled comparator against its 10 ns loop on the first draws.
 # Tables and summaries in build/records/, plots in doc/; doc/model.md records them. A record
 # with a miss still writes its tables and plot, then fails.
 RECORDS := build/records
@@ -213,6 +215,9 @@ model-mc: model-blocks
 	  test $$status -le 1 || exit $$status; \
 	  $(PYTHON) model/plots.py mc $(RECORDS)/mc doc/model_mc.png || exit 1; exit $$status
 
+model-sampled: model-blocks
+	$(PYTHON) model/records.py sampled $(RECORDS)/blocks $(RECORDS)/sampled
+
 model-linearity: model-blocks
 	@$(PYTHON) model/records.py linearity $(RECORDS)/blocks $(RECORDS)/linearity; status=$$?; \
 	  test $$status -le 1 || exit $$status; \
@@ -223,7 +228,7 @@ model-temperature: deps rtl layout
 	$(SIGNOFF) sim model/records.toml model_blocks --corner typical --at temp=$(RECORD_TEMPS) -j 1 \
 	  --out $(RECORDS)/temperature-blocks > $(RECORDS)/temperature-blocks.log 2>&1 \
 	  || { cat $(RECORDS)/temperature-blocks.log; exit 1; }
-	$(SIGNOFF) sim model/records.toml calseek --corner typical --samples 2 --seed 1 --at temp=$(RECORD_TEMPS) -j 1 \
+	$(SIGNOFF) sim model/records.toml calseek --corner typical --samples 4 --seed 1 --at temp=$(RECORD_TEMPS) -j 1 \
 	  --out $(RECORDS)/temperature-calseek > $(RECORDS)/temperature-calseek.log 2>&1 \
 	  || { cat $(RECORDS)/temperature-calseek.log; exit 1; }
 	@$(PYTHON) model/records.py temperature $(RECORDS)/temperature-blocks $(RECORDS)/temperature-calseek \

@@ -58,7 +58,7 @@ def plot_temperature(folder, axes):
     axes[0].set_ylim(-330, 330)
     axes[0].set_ylabel("residual entering the signal role (uV)")
     axes[0].set_title("Residual over a -40 to 125 C ramp with decision noise, typical (model)", fontsize=9)
-    axes[0].legend(fontsize=6, ncol=3, loc="lower center")
+    axes[0].legend(fontsize=6, ncol=4, loc="upper center")
     axes[1].set_ylabel("final code")
     axes[1].yaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
     axes[1].set_xlabel("temperature (C)")

@@ -21,16 +21,28 @@ DRAWS = 1000
 SIGMA_AMP = 4e-3           # the plan's budget for one amp; the draws measured so far are smaller
 SIGMA_COMPARATOR = 0.69e-3  # largest measured sigma over the corners (doc/mismatch.md)
 
+# PAIRS ON ONE CONTROLLER
+PAIRS = 4             # pairs of the shared records
+RAMP_PAIRS = (2, 4)   # shared ramps, besides the single pair
+SAMPLED_DRAWS = 300   # draws of the single pair that the sampled comparator is checked on
+SAMPLED_SHARED = 100  # and of the four pairs
+MC_PAIRS_HEADER = ["corner", "pair", "worst_uv", "worst_pair", "worst_draw", "over_limit", "over_stretch",
+                   "quiet_worst_uv"]
+RAMP_PAIRS_HEADER = ["record", "pair", "sample", "worst_uv", "worst_pair", "worst_phase", "worst_temperature_c",
+                     "over_limit", "alone_worst_uv"]
+
 # TEMPERATURE RAMP
-RAMP_PHASES = 165  # 1 C a phase from -40 to 125 C
+RAMP_PHASES = 165  # 1 C a phase from -40 to 125 C, whatever the number of pairs
 
 # LINEARITY SWEEP
 SWEEP_STEP = 20e-6  # under a quarter of the smallest LSB (about 140 uV)
 SWEEP_MARGIN = 3e-3  # beyond each end of the range
 
-MID = re.compile(r"^draw (\d+) vos_mid amp 1 (\S+) uV amp 2 (\S+) uV$")
-EXCHANGE = re.compile(r"^draw (\d+) phase (\d+) amp (\d) code (\d+) d8 (\d) residual (\S+) uV$")
-TEMPERATURE = re.compile(r"^draw (\d+) phase (\d+) temperature (\S+) C$")
+NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+MID = re.compile(rf"^draw (\d+)(?: pair (\d+))? vos_mid amp 1 {NUMBER} uV amp 2 {NUMBER} uV$")
+EXCHANGE = re.compile(rf"^draw (\d+) phase (\d+)(?: pair (\d+))? amp ([12]) code (\d+) d8 ([01]) residual {NUMBER} uV$")
+TEMPERATURE = re.compile(rf"^draw (\d+) phase (\d+) temperature {NUMBER} C$")
+FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$")
 
 
 USAGE = """usage:
@@ -38,6 +50,7 @@ USAGE = """usage:
     records.py temperature BLOCKS SEEK OUT       a ramp over the temperatures of BLOCKS, with
                                                  the mid-code offsets of the calseek run SEEK
     records.py linearity BLOCKS OUT              a fine sweep of amp 2's offset at each corner
+    records.py sampled BLOCKS OUT                the sampled comparator against the 10 ns loop
 BLOCKS is the --out folder of `signoff sim model/records.toml model_blocks`."""
 
 
@@ -108,37 +121,110 @@ def write_parameters(path, source, replace):
 
 
 # MODEL
-def compile_model(folder):
-    vvp = os.path.join(folder, "model.vvp")
-    result = subprocess.run(["iverilog", "-g2012", "-o", vvp] + [os.path.join(ROOT, s) for s in SOURCES],
+def compile_model(folder, pairs=1, agree=None):
+    """The bench with the controller for `pairs` pairs; agree=None keeps the controller's rule."""
+    name = "model" + (f"_pairs{pairs}" if pairs > 1 else "") + (f"_agree{agree}" if agree is not None else "")
+    vvp = os.path.join(folder, name + ".vvp")
+    options = [f"-Palacrity_model_tb.NPAIRS={pairs}"] + ([f"-DAGREE={agree}"] if agree is not None else [])
+    result = subprocess.run(["iverilog", "-g2012", *options, "-o", vvp] + [os.path.join(ROOT, s) for s in SOURCES],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise RecordError(f"iverilog: {result.stderr.strip()}")
     return vvp
 
 
-def run_model(vvp, folder, parameters, phases, option):
-    """Run the model; {draw: {"mid": (vos1, vos2), "phases": {phase: record}}} in uV."""
-    command = ["vvp", "-n", vvp, f"+params={parameters}", f"+phases={phases}", f"+seed={SEED}", option]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "model.log"), "w") as handle:
-        handle.write(" ".join(command) + "\n" + result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise RecordError(f"the model stopped (see {folder}/model.log)")
+def parse_output(text, phases, pairs=1, ramp=False):
+    """{draw: {"mid": {pair: (vos1, vos2)}, "phases": {phase: record}}} in uV from the bench's
+    output. Each phase ends in the exchange of one pair, in turn from pair 1; a single pair's
+    lines name no pair. With ramp set every exchange carries its temperature."""
     draws = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         line = line.strip()
+        if not line or FINISH.match(line):
+            continue
         if match := MID.match(line):
-            draws[int(match.group(1))] = {"mid": (float(match.group(2)), float(match.group(3))), "phases": {}}
+            draw, pair = int(match.group(1)), int(match.group(2) or 1)
+            if (match.group(2) is None) != (pairs == 1) or not 1 <= pair <= pairs:
+                raise RecordError(f"an offset line that does not fit {pairs} pair(s): {line}")
+            record = draws.setdefault(draw, {"mid": {}, "phases": {}})
+            if pair in record["mid"] or record["phases"]:
+                raise RecordError(f"draw {draw}: pair {pair}'s offsets out of place")
+            record["mid"][pair] = (float(match.group(3)), float(match.group(4)))
         elif match := EXCHANGE.match(line):
-            draw, phase, amp, code, d8 = (int(match.group(k)) for k in range(1, 6))
-            draws[draw]["phases"][phase] = {"amp": amp, "code": code, "d8": d8, "residual": float(match.group(6))}
-        elif match := TEMPERATURE.match(line):
-            draws[int(match.group(1))]["phases"][int(match.group(2))]["temperature"] = float(match.group(3))
+            draw, phase, pair, amp, code, d8 = (int(match.group(k) or 1) for k in range(1, 7))
+            if (match.group(3) is None) != (pairs == 1):
+                raise RecordError(f"an exchange line that does not fit {pairs} pair(s): {line}")
+            if pair != (phase - 1) % pairs + 1:
+                raise RecordError(f"draw {draw} phase {phase}: pair {pair} out of turn")
+            if draw not in draws:
+                raise RecordError(f"draw {draw}: an exchange before its offsets")
+            if phase in draws[draw]["phases"]:
+                raise RecordError(f"draw {draw}: phase {phase} printed twice")
+            draws[draw]["phases"][phase] = {"pair": pair, "amp": amp, "code": code, "d8": d8,
+                                            "residual": float(match.group(7))}
+        elif (match := TEMPERATURE.match(line)) and ramp:
+            draw, phase = int(match.group(1)), int(match.group(2))
+            entry = draws.get(draw, {}).get("phases", {}).get(phase)
+            if entry is None or "temperature" in entry:
+                raise RecordError(f"draw {draw} phase {phase}: a temperature without its exchange")
+            entry["temperature"] = float(match.group(3))
+        else:
+            raise RecordError(f"an unread line of the model: {line}")
+    if not draws:
+        raise RecordError("the model printed no draw")
     for draw, record in draws.items():
+        if sorted(record["mid"]) != list(range(1, pairs + 1)):
+            raise RecordError(f"draw {draw}: offsets of pairs {sorted(record['mid'])} of {pairs}")
         if sorted(record["phases"]) != list(range(1, phases + 1)):
             raise RecordError(f"draw {draw}: the model printed phases {sorted(record['phases'])} of {phases}")
+        if ramp and any("temperature" not in entry for entry in record["phases"].values()):
+            raise RecordError(f"draw {draw}: an exchange without its temperature")
     return draws
+
+
+def worst_of(residuals):
+    """{pair: [(residual, where), ...]} to each pair's largest magnitude as (pair, residual,
+    where), in pair order, and the largest of them all."""
+    if not residuals or sorted(residuals) != list(range(1, len(residuals) + 1)):
+        raise RecordError(f"residuals of pairs {sorted(residuals)}")
+    each = []
+    for pair in sorted(residuals):
+        if not residuals[pair]:
+            raise RecordError(f"pair {pair}: no residual")
+        residual, where = max(residuals[pair], key=lambda item: abs(item[0]))
+        each.append((pair, residual, where))
+    return each, max(each, key=lambda item: abs(item[1]))
+
+
+def own_exchanges(record, pair):
+    """A pair's exchanges in a draw, in order."""
+    return [entry for _, entry in sorted(record["phases"].items()) if entry["pair"] == pair]
+
+
+def settled(record, pair):
+    """A pair's amp 1 after its own second null phase and amp 2 after its third, and the
+    larger residual magnitude of the two."""
+    exchanges = own_exchanges(record, pair)
+    if len(exchanges) < 3:
+        raise RecordError(f"pair {pair}: {len(exchanges)} null phases of its own, 3 needed")
+    amp1, amp2 = exchanges[1:3]
+    if amp1["amp"] != 1 or amp2["amp"] != 2:
+        raise RecordError(f"pair {pair}: the roles are not in the expected order")
+    return amp1, amp2, max(abs(amp1["residual"]), abs(amp2["residual"]))
+
+
+def run_model(vvp, folder, parameters, phases, option, pairs=1, sampled=True, log="model.log"):
+    """Run the model; the draws as parse_output gives them. sampled=False keeps the comparator's
+    10 ns loop."""
+    command = ["vvp", "-n", vvp, f"+params={parameters}", f"+phases={phases}", f"+seed={SEED}", option]
+    if sampled:
+        command.append("+sampled")
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, log), "w") as handle:
+        handle.write(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise RecordError(f"the model stopped (see {folder}/{log})")
+    return parse_output(result.stdout, phases, pairs, option.startswith("+temperatures="))
 
 
 def write_table(path, header, rows):
@@ -160,13 +246,10 @@ def record_mc(blocks, out):
     files = parameter_files(blocks)
     os.makedirs(out, exist_ok=True)
     vvp = compile_model(out)
+    shared_vvp = compile_model(out, PAIRS)
+    vos, comparator, shared_vos, shared_comparator = mc_draws()
 
-    # the same draws at every corner; the comparator's drawn offset adds to its nominal one
-    rng = numpy.random.default_rng(SEED)
-    vos = rng.normal(0.0, SIGMA_AMP, size=(DRAWS, 2))
-    comparator = rng.normal(0.0, SIGMA_COMPARATOR, size=DRAWS)
-
-    summary, missed = [], False
+    summary, pairs_table, missed = [], [], False
     for corner in CORNERS:
         if corner not in files:
             raise RecordError(f"no block run at {corner} under {blocks}")
@@ -174,9 +257,7 @@ def record_mc(blocks, out):
         os.makedirs(folder, exist_ok=True)
         values = read_parameters(files[corner])
         offsets = os.path.join(folder, "offsets.txt")
-        with open(offsets, "w") as handle:
-            for k in range(DRAWS):
-                handle.write(f"{vos[k, 0]:.9e} {vos[k, 1]:.9e} {values['cmp_offset'] + comparator[k]:.9e}\n")
+        write_offsets(offsets, values, vos[:, None, :], comparator[:, None], 1)
         draws = run_model(vvp, folder, files[corner], 3, f"+offsets={offsets}")
         if sorted(draws) != list(range(1, DRAWS + 1)):
             raise RecordError(f"{corner}: the model ran {len(draws)} of {DRAWS} draws")
@@ -229,9 +310,108 @@ def record_mc(blocks, out):
                            f"codes {row[4]} and {row[6]}, residuals {row[5]} and {row[7]} uV"
                            + (", beyond the trim range" if row[12] else ""))
 
+        lines, table, shared_missed = record_mc_shared(shared_vvp, folder, files[corner], values, shared_vos,
+                                                       shared_comparator, rows)
+        summary.extend(lines)
+        pairs_table.extend(table)
+        missed |= shared_missed
+
+    write_table(os.path.join(out, f"pairs{PAIRS}.csv"), MC_PAIRS_HEADER, pairs_table)
+
     head = (f"residual after the third null phase, larger of the two amps; {DRAWS} draws, seed {SEED}, "
-            f"sigma {SIGMA_AMP * 1e3:.2f} mV an amp, comparator sigma {SIGMA_COMPARATOR * 1e3:.2f} mV")
+            f"sigma {SIGMA_AMP * 1e3:.2f} mV an amp, comparator sigma {SIGMA_COMPARATOR * 1e3:.2f} mV; "
+            f"then {DRAWS} draws for each of {PAIRS} pairs on one controller")
     return head, summary, missed
+
+
+def mc_draws():
+    """The single pair's draws, and those of the shared record: its pair 1 takes the single
+    pair's draws and the others the next ones of the same generator. The comparator's drawn
+    offset adds to its nominal one."""
+    rng = numpy.random.default_rng(SEED)
+    vos = rng.normal(0.0, SIGMA_AMP, size=(DRAWS, 2))
+    comparator = rng.normal(0.0, SIGMA_COMPARATOR, size=DRAWS)
+    more_vos = rng.normal(0.0, SIGMA_AMP, size=(DRAWS, PAIRS - 1, 2))
+    more_comparator = rng.normal(0.0, SIGMA_COMPARATOR, size=(DRAWS, PAIRS - 1))
+    shared_vos = numpy.concatenate([vos[:, None, :], more_vos], axis=1)
+    shared_comparator = numpy.concatenate([comparator[:, None], more_comparator], axis=1)
+    return vos, comparator, shared_vos, shared_comparator
+
+
+def write_offsets(path, values, vos, comparator, pairs):
+    """The bench's +offsets file: a line a draw, "vos1 vos2 cmp_offset" of each pair in turn."""
+    with open(path, "w") as handle:
+        for k in range(len(vos)):
+            handle.write(" ".join(f"{vos[k, p, 0]:.9e} {vos[k, p, 1]:.9e} {values['cmp_offset'] + comparator[k, p]:.9e}"
+                                  for p in range(pairs)) + "\n")
+
+
+def record_mc_shared(vvp, corner_folder, parameters, values, vos, comparator, single_rows):
+    """The draws of PAIRS pairs through one controller, each pair three null phases of its own
+    (3 x PAIRS phases); summary lines and whether a pair missed the limit."""
+    corner = os.path.basename(corner_folder)
+    folder = os.path.join(corner_folder, f"pairs{PAIRS}")
+    quiet_folder = os.path.join(folder, "quiet")
+    os.makedirs(quiet_folder, exist_ok=True)
+    offsets = os.path.join(folder, "offsets.txt")
+    write_offsets(offsets, values, vos, comparator, PAIRS)
+    phases = 3 * PAIRS
+    draws = run_model(vvp, folder, parameters, phases, f"+offsets={offsets}", PAIRS)
+    quiet = os.path.join(quiet_folder, "parameters.txt")
+    write_parameters(quiet, parameters, {"decision_noise": 0.0})
+    still = run_model(vvp, quiet_folder, quiet, phases, f"+offsets={offsets}", PAIRS)
+    for run in (draws, still):
+        if sorted(run) != list(range(1, DRAWS + 1)):
+            raise RecordError(f"{corner}: the model of {PAIRS} pairs ran {len(run)} of {DRAWS} draws")
+
+    # each pair after its own third null phase
+    low, high = nulled_span(values)
+    rows, residual, quiet_residual = [], numpy.zeros((DRAWS, PAIRS)), numpy.zeros((DRAWS, PAIRS))
+    moved, differ = numpy.zeros(PAIRS, dtype=int), 0
+    for k in range(DRAWS):
+        for p in range(PAIRS):
+            amp1, amp2, residual[k, p] = settled(draws[k + 1], p + 1)
+            still1, still2, quiet_residual[k, p] = settled(still[k + 1], p + 1)
+            moved[p] += (amp1["code"] != still1["code"]) + (amp2["code"] != still2["code"])
+            if p == 0:
+                differ += (amp1["code"] != single_rows[k][4]) + (amp2["code"] != single_rows[k][6])
+            beyond = int(not (low <= vos[k, p, 0] <= high and low <= vos[k, p, 1] <= high))
+            rows.append([k + 1, p + 1, f"{vos[k, p, 0] * 1e6:.3f}", f"{vos[k, p, 1] * 1e6:.3f}",
+                         f"{(values['cmp_offset'] + comparator[k, p]) * 1e6:.3f}",
+                         amp1["code"], amp1["residual"], amp2["code"], amp2["residual"], f"{residual[k, p]:.3f}",
+                         still1["code"], still2["code"], f"{quiet_residual[k, p]:.3f}", beyond])
+    write_table(os.path.join(folder, "draws.csv"),
+                ["draw", "pair", "vos1_uv", "vos2_uv", "cmp_offset_uv", "code1", "residual1_uv", "code2",
+                 "residual2_uv", "residual_uv", "quiet_code1", "quiet_code2", "quiet_residual_uv",
+                 "beyond_range"], rows)
+
+    single = max(float(row[8]) for row in single_rows)
+    each, worst = worst_of({p + 1: [(residual[k, p], k + 1) for k in range(DRAWS)] for p in range(PAIRS)})
+    lines = [f"  {PAIRS} pairs on one controller, {phases} phases a draw (pair 1 on the draws above, "
+             f"the others on their own): worst residual of each pair, beside the single pair's {single:.1f} uV"]
+    table, missed = [], False
+    for pair, value, draw in each:
+        p = pair - 1
+        over_limit = int((residual[:, p] > LIMIT_UV).sum())
+        over_stretch = int((residual[:, p] > STRETCH_UV).sum())
+        missed |= over_limit > 0
+        table.append([corner, pair, f"{value:.3f}", pair, draw, over_limit, over_stretch, f"{quiet_residual[:, p].max():.3f}"])
+        lines.append(f"    pair {pair}: max {value:.1f} uV (draw {draw}), 99 % {numpy.percentile(residual[:, p], 99):.1f} uV, "
+                     f"median {numpy.median(residual[:, p]):.1f} uV; over {LIMIT_UV:.0f} uV: {over_limit}, "
+                     f"over {STRETCH_UV:.0f} uV: {over_stretch}; without the noise max {quiet_residual[:, p].max():.1f} uV, "
+                     f"{moved[p]} of {2 * DRAWS} codes moved by the noise")
+    table.append([corner, "all", f"{worst[1]:.3f}", worst[0], worst[2], int((residual > LIMIT_UV).sum()),
+                  int((residual > STRETCH_UV).sum()), f"{quiet_residual.max():.3f}"])
+    lines.append(f"    worst of the {PAIRS} pairs: {worst[1]:.1f} uV (pair {worst[0]}, draw {worst[2]}); "
+                 f"over {LIMIT_UV:.0f} uV: {int((residual > LIMIT_UV).sum())} of {PAIRS * DRAWS}")
+    lines.append(f"    pair 1's final codes against the single pair's on the same draws: {differ} of {2 * DRAWS} differ")
+    for row in rows:
+        if float(row[9]) > STRETCH_UV:
+            label = "miss" if float(row[9]) > LIMIT_UV else "stretch miss"
+            lines.append(f"    {label}: draw {row[0]} pair {row[1]}, vos1 {row[2]} uV, vos2 {row[3]} uV, comparator {row[4]} uV, "
+                         f"codes {row[5]} and {row[7]}, residuals {row[6]} and {row[8]} uV"
+                         + (", beyond the trim range" if row[13] else ""))
+    return lines, table, missed
 
 
 # RESIDUAL OVER A TEMPERATURE RAMP
@@ -261,12 +441,45 @@ def seek_offsets(seek):
     return found
 
 
+def ramp_listing(folder, temperatures, paths):
+    """The bench's +temperatures file: "degrees FILE ..." with each pair's parameter file."""
+    listing = os.path.join(folder, "temperatures.txt")
+    with open(listing, "w") as handle:
+        for k, degrees in enumerate(temperatures):
+            handle.write(f"{degrees} " + " ".join(path[k] for path in paths) + "\n")
+    return listing
+
+
+def ramp_rows(record, samples):
+    """[phase, temperature, pair, sample, amp, code, d8, residual] of each exchange of a ramp."""
+    return [[phase, entry["temperature"], entry["pair"], samples[entry["pair"] - 1], entry["amp"], entry["code"],
+             entry["d8"], entry["residual"]] for phase, entry in sorted(record["phases"].items())]
+
+
+def code_changes(rows, amp):
+    """An amp's codes over a ramp, its code changes and how many of them returned at the next exchange."""
+    codes = [row[5] for row in rows if row[4] == amp]
+    steps = sum(a != b for a, b in zip(codes, codes[1:]))
+    back = sum(a == c != b for a, b, c in zip(codes, codes[1:], codes[2:]))
+    return codes, steps, back
+
+
+def worst_text(rows):
+    worst = max(rows, key=lambda row: abs(row[7]))
+    rms = math.sqrt(sum(row[7] ** 2 for row in rows) / len(rows))
+    return (f"worst {worst[7]:+.1f} uV (amp {worst[4]}, code {worst[5]}, {worst[1]:+.1f} C), "
+            f"rms {rms:.1f} uV over {len(rows)} exchanges")
+
+
 def record_temperature(blocks, seek, out):
     files = {temperature_of(name): path for name, path in parameter_files(blocks).items()}
     temperatures = sorted(files)
     offsets = seek_offsets(seek)
+    samples = sorted(offsets)
+    if len(samples) < max(RAMP_PAIRS):
+        raise RecordError(f"{len(samples)} calseek draws under {seek}, the shared ramps need {max(RAMP_PAIRS)}")
     os.makedirs(out, exist_ok=True)
-    vvp = compile_model(out)
+    vvp = {(pairs, agree): compile_model(out, pairs, agree) for pairs in (1,) + RAMP_PAIRS for agree in (None, 1)}
 
     summary, missed = [], False
     summary.append("block figures against temperature (typical process and supply):")
@@ -276,47 +489,101 @@ def record_temperature(blocks, seek, out):
                        f"comparator {values['cmp_offset'] * 1e3:+.3f} mV and {values['cmp_delay'] * 1e9:.1f} ns, "
                        f"trim {values['trim'][0, 0] * 1e3:+.2f} to {values['trim'][1, 255] * 1e3:+.2f} mV, "
                        f"threshold {threshold(values) * 1e6:+.2f} uV, decision noise {values['decision_noise'] * 1e6:.2f} uV rms")
-    for sample in sorted(offsets):
+
+    # ONE PAIR
+    # Each draw alone, with the controller's rule for the last bit and with every search kept
+    # (AGREE = 1), which the shared ramps below are set against.
+    paths, alone = {}, {}
+    for sample in samples:
         if sorted(offsets[sample]) != temperatures:
             raise RecordError(f"sample {sample}: calseek temperatures {sorted(offsets[sample])} against blocks {temperatures}")
         folder = os.path.join(out, f"sample_{sample}")
-        os.makedirs(folder, exist_ok=True)
+        os.makedirs(os.path.join(folder, "agree1"), exist_ok=True)
 
         # each temperature's block parameters with this draw's mid-code offsets
-        points = []
+        paths[sample] = []
         for degrees in temperatures:
             vos1, vos2 = offsets[sample][degrees]
             path = os.path.join(folder, f"parameters_{degrees:+.0f}.txt")
             write_parameters(path, files[degrees], {"vos_mid1": vos1, "vos_mid2": vos2})
-            points.append(f"{degrees} {path}\n")
-        listing = os.path.join(folder, "temperatures.txt")
-        with open(listing, "w") as handle:
-            handle.writelines(points)
-        draws = run_model(vvp, folder, points[0].split()[1], RAMP_PHASES, f"+temperatures={listing}")
+            paths[sample].append(path)
+        listing = ramp_listing(folder, temperatures, [paths[sample]])
+        draws = run_model(vvp[1, None], folder, paths[sample][0], RAMP_PHASES, f"+temperatures={listing}")
+        free = run_model(vvp[1, 1], os.path.join(folder, "agree1"), paths[sample][0], RAMP_PHASES,
+                         f"+temperatures={listing}")
+        rows = ramp_rows(draws[1], [sample])
+        alone[sample] = (rows, ramp_rows(free[1], [sample]))
 
-        rows = [[phase, record["temperature"], record["amp"], record["code"], record["d8"], record["residual"]]
-                for phase, record in sorted(draws[1]["phases"].items())]
         write_table(os.path.join(folder, "exchanges.csv"),
-                    ["phase", "temperature_c", "amp", "code", "d8", "residual_uv"], rows)
-        worst = max(rows, key=lambda row: abs(row[5]))
-        misses = [row for row in rows if abs(row[5]) > LIMIT_UV]
+                    ["phase", "temperature_c", "amp", "code", "d8", "residual_uv"],
+                    [[row[0], row[1], row[4], row[5], row[6], row[7]] for row in rows])
+        worst = max(rows, key=lambda row: abs(row[7]))
+        misses = [row for row in rows if abs(row[7]) > LIMIT_UV]
         missed |= bool(misses)
         summary.append(f"sample {sample}: mid-code offsets "
                        + ", ".join(f"{d:+.0f} C {v[0] * 1e6:+.1f}/{v[1] * 1e6:+.1f} uV" for d, v in sorted(offsets[sample].items())))
         summary.append(f"  {len(rows)} exchanges from {rows[0][1]:+.1f} to {rows[-1][1]:+.1f} C, worst residual "
-                       f"{worst[5]:+.1f} uV (amp {worst[2]}, code {worst[3]}, {worst[1]:+.1f} C); "
+                       f"{worst[7]:+.1f} uV (amp {worst[4]}, code {worst[5]}, {worst[1]:+.1f} C); "
                        f"over {LIMIT_UV:.0f} uV: {len(misses)}")
         for amp in (1, 2):
-            codes = [row[3] for row in rows if row[2] == amp]
-            steps = sum(a != b for a, b in zip(codes, codes[1:]))
-            back = sum(a == c != b for a, b, c in zip(codes, codes[1:], codes[2:]))
+            codes, steps, back = code_changes(rows, amp)
             summary.append(f"  amp {amp}: codes {min(codes)} to {max(codes)}, {steps} changes between its "
                            f"{len(codes)} exchanges, {back} of them returning at the next one")
+        summary.append(f"  every search kept (AGREE = 1): {worst_text(alone[sample][1])}")
         for row in misses:
-            summary.append(f"  miss: phase {row[0]}, {row[1]:+.1f} C, amp {row[2]}, code {row[3]}, {row[5]:+.1f} uV")
+            summary.append(f"  miss: phase {row[0]}, {row[1]:+.1f} C, amp {row[4]}, code {row[5]}, {row[7]:+.1f} uV")
+
+    # PAIRS ON ONE CONTROLLER
+    # The first draws, pair k on the k-th, over the same phases: the ramp keeps its rate in
+    # degrees a second, and each amp is nulled every 2 x pairs phases.
+    table = []
+    for pairs in RAMP_PAIRS:
+        taken = samples[:pairs]
+        folder = os.path.join(out, f"pairs{pairs}")
+        os.makedirs(os.path.join(folder, "agree1"), exist_ok=True)
+        listing = ramp_listing(folder, temperatures, [paths[sample] for sample in taken])
+        shared = {}
+        for agree, where in ((None, folder), (1, os.path.join(folder, "agree1"))):
+            draws = run_model(vvp[pairs, agree], where, paths[taken[0]][0], RAMP_PHASES,
+                              f"+temperatures={listing}", pairs)
+            shared[agree] = ramp_rows(draws[1], taken)
+            write_table(os.path.join(where, "exchanges.csv"),
+                        ["phase", "temperature_c", "pair", "sample", "amp", "code", "d8", "residual_uv"], shared[agree])
+        interval = 2 * pairs * 24 * CLOCK
+        rate = (temperatures[-1] - temperatures[0]) / (RAMP_PHASES * 24 * CLOCK)
+        summary.append(f"{pairs} pairs on one controller, samples {', '.join(str(s) for s in taken)}: each amp nulled "
+                       f"every {2 * pairs} phases ({interval * 1e6:.0f} us, {interval * rate:.1f} C of the ramp)")
+        for agree, label in ((None, "controller's rule"), (1, "every search kept (AGREE = 1)")):
+            each, worst = worst_of({k + 1: [(row[7], row) for row in shared[agree] if row[2] == k + 1]
+                                    for k in range(pairs)})
+            for pair, value, row in each:
+                sample = taken[pair - 1]
+                rows = [entry for entry in shared[agree] if entry[2] == pair]
+                misses = [entry for entry in rows if abs(entry[7]) > LIMIT_UV]
+                if agree is None:
+                    missed |= bool(misses)
+                single = alone[sample][0 if agree is None else 1]
+                changes = ", ".join(f"amp {amp} {code_changes(rows, amp)[1]}" for amp in (1, 2))
+                summary.append(f"  pair {pair} (sample {sample}), {label}: {worst_text(rows)}; "
+                               f"code changes {changes}; over {LIMIT_UV:.0f} uV: {len(misses)}")
+                summary.append(f"    the same draw alone: {worst_text(single)}")
+                for entry in misses:
+                    summary.append(f"    miss: phase {entry[0]}, {entry[1]:+.1f} C, amp {entry[4]}, code {entry[5]}, "
+                                   f"{entry[7]:+.1f} uV")
+                table.append([f"ramp, {pairs} pairs, {label}", pair, sample, f"{value:.3f}", pair, row[0],
+                              f"{row[1]:.3f}", len(misses), f"{max(abs(entry[7]) for entry in single):.3f}"])
+            pair, value, row = worst
+            over = sum(abs(entry[7]) > LIMIT_UV for entry in shared[agree])
+            summary.append(f"  worst of the {pairs} pairs, {label}: {value:+.1f} uV (pair {pair}, amp {row[4]}, "
+                           f"code {row[5]}, phase {row[0]}, {row[1]:+.1f} C); over {LIMIT_UV:.0f} uV: {over}")
+            table.append([f"ramp, {pairs} pairs, {label}", "all", "", f"{value:.3f}", pair, row[0], f"{row[1]:.3f}",
+                          over, ""])
+
+    write_table(os.path.join(out, "pairs.csv"), RAMP_PAIRS_HEADER, table)
 
     head = (f"residual of the amp entering the signal role at each exchange, typical process and supply, "
-            f"{RAMP_PHASES} phases from {temperatures[0]:+.0f} to {temperatures[-1]:+.0f} C")
+            f"{RAMP_PHASES} phases from {temperatures[0]:+.0f} to {temperatures[-1]:+.0f} C, one pair and "
+            f"{' and '.join(str(p) for p in RAMP_PAIRS)} pairs on one controller")
     return head, summary, missed
 
 
@@ -345,7 +612,9 @@ def record_linearity(blocks, out):
         offsets = os.path.join(folder, "offsets.txt")
         with open(offsets, "w") as handle:
             handle.writelines(f"0 {v:.9e}\n" for v in sweep)
-        draws = run_model(vvp, folder, quiet, 1, f"+draws={offsets}")
+        # The comparator's 10 ns loop: the points sit on code boundaries, where the read of
+        # the sampled comparator, up to 10 ns later, can decide otherwise.
+        draws = run_model(vvp, folder, quiet, 1, f"+draws={offsets}", sampled=False)
         if sorted(draws) != list(range(1, len(sweep) + 1)):
             raise RecordError(f"{corner}: the model ran {len(draws)} of {len(sweep)} points")
         code = numpy.array([draws[k + 1]["phases"][1]["code"] for k in range(len(sweep))])
@@ -390,6 +659,48 @@ def record_linearity(blocks, out):
     return head, summary, missed
 
 
+# SAMPLED COMPARATOR
+def record_sampled(blocks, out):
+    """The first draws of the residual record with the comparator decided at each read only and
+    with its 10 ns loop: one pair at each corner, and the pairs on one controller at typical."""
+    files = parameter_files(blocks)
+    os.makedirs(out, exist_ok=True)
+    vos, comparator, shared_vos, shared_comparator = mc_draws()
+    runs = [(corner, 1, SAMPLED_DRAWS) for corner in CORNERS] + [("typical", PAIRS, SAMPLED_SHARED)]
+
+    summary, missed = [], False
+    for corner, pairs, count in runs:
+        if corner not in files:
+            raise RecordError(f"no block run at {corner} under {blocks}")
+        folder = os.path.join(out, corner if pairs == 1 else f"{corner}_pairs{pairs}")
+        os.makedirs(folder, exist_ok=True)
+        values = read_parameters(files[corner])
+        offsets = os.path.join(folder, "offsets.txt")
+        if pairs == 1:
+            write_offsets(offsets, values, vos[:count, None, :], comparator[:count, None], 1)
+        else:
+            write_offsets(offsets, values, shared_vos[:count], shared_comparator[:count], pairs)
+        vvp = compile_model(folder, pairs)
+        phases = 3 * pairs
+        quick = run_model(vvp, folder, files[corner], phases, f"+offsets={offsets}", pairs, log="sampled.log")
+        slow = run_model(vvp, folder, files[corner], phases, f"+offsets={offsets}", pairs, sampled=False, log="loop.log")
+        if sorted(quick) != list(range(1, count + 1)) or sorted(slow) != list(range(1, count + 1)):
+            raise RecordError(f"{corner}: the model ran {len(quick)} and {len(slow)} of {count} draws")
+        exchanges = codes = residuals = 0
+        for k in quick:
+            for phase, entry in quick[k]["phases"].items():
+                other = slow[k]["phases"][phase]
+                exchanges += 1
+                codes += (entry["code"], entry["d8"]) != (other["code"], other["d8"])
+                residuals += entry["residual"] != other["residual"]
+        missed |= codes > 0 or residuals > 0
+        summary.append(f"{corner}, {pairs} pair{'s' if pairs > 1 else ''}: {count} draws of {phases} phases with the "
+                       f"decision noise, {exchanges} exchanges; codes that differ: {codes}, residuals that differ: {residuals}")
+
+    head = "final codes and residuals with the sampled comparator against its 10 ns loop, the residual record's first draws"
+    return head, summary, missed
+
+
 def main(arguments):
     if len(arguments) < 1:
         raise RecordError(USAGE)
@@ -401,6 +712,8 @@ def main(arguments):
         head, summary, missed = record_temperature(arguments[1], arguments[2], arguments[3])
     elif kind == "linearity" and len(arguments) == 3:
         head, summary, missed = record_linearity(arguments[1], arguments[2])
+    elif kind == "sampled" and len(arguments) == 3:
+        head, summary, missed = record_sampled(arguments[1], arguments[2])
     else:
         raise RecordError(USAGE)
     text = "\n".join([f"{kind}: {head} (from the model)"] + summary + [f"verdict: {'MISS' if missed else 'met'}"]) + "\n"

@@ -185,7 +185,8 @@ Other targets:
 | `make mc` | 20 mismatch draws of the trim and comparator benches and 4 of the cal bench at each corner (doc/mismatch.md) |
 | `make logic` | the controller's self-checking benches in Icarus: one pair with its reset test, four pairs on one controller, and NPAIRS = 1 in lockstep with the controller before NPAIRS (prints failures) |
 | `make flow` | the controller through the stock OpenROAD flow into build/flow (doc/flow.md); `make flow-bench` adds the figures |
-| `make model-mc`, `make model-temperature`, `make model-linearity` | the model's long records: 1000 offset draws at each corner, a -40 to 125 C ramp, every trim code (doc/model.md) |
+| `make model-mc`, `make model-temperature`, `make model-linearity` | the model's long records: 1000 offset draws at each corner and a -40 to 125 C ramp, each for one pair and for four pairs on one controller, and every trim code (doc/model.md) |
+| `make model-sampled` | the model's sampled comparator against its 10 ns loop on the first draws of the 1000 (doc/model.md) |
 | `make datasheet` | the datasheet's plots from the last `make test`, each block's layout plot, and the macro's layout and floor plan |
 | `make caloffset` | the large-offset cal case: the first seed whose draw gives an initial offset over 3 mV (calseek bench), then the cal bench at that seed (doc/mismatch.md) |
 

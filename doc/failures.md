@@ -768,3 +768,20 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   phase needs (its exchange is at 247.5 us). A row of samples needs two draws at least.
 - Fix: the deck takes ngspice's KLU solver instead of the default sparse one. The same two runs
   took 5.4 min each and printed the same codes and residuals to the last digit.
+
+## 65. The model bench split every path at the letter r (model bench)
+- Seen: `make model-temperature` stopped before its first ramp with "garbled line 1" in the
+  ramp's temperatures file, whose lines hold a temperature and a parameter file's path.
+- Cause: the bench's line splitter, rewritten for NPAIRS pairs, tests for a carriage return
+  with the literal "\r". Icarus does not read that escape and takes it as the letter r, so a
+  path broke into several words. The offsets and draws files hold only numbers and were read
+  as before, so the 1000-draw record was not touched.
+- Fix: the carriage return is matched by its byte value, 13 (model/alacrity_model_tb.sv).
+
+## 66. The model's block runs without the kit buffer (model records)
+- Seen: `make model-blocks` failed at every corner, the comparator deck reporting an unknown
+  subcircuit sg13g2_buf_1.
+- Cause: the comparator deck loads its output with the kit's buffer, which signoff now
+  extracts as a cell of its own. The model bench of the sign-off names it, but
+  model/records.toml did not.
+- Fix: sg13g2_buf_1 is added to the cells of the model_blocks bench in model/records.toml.

@@ -65,12 +65,24 @@ transistor transient it is compared with carries no device noise.
 
 | Plusarg | File lines | Run |
 |---|---|---|
-| +params=FILE | `name value`, `trim code d8 offset`, `anchor amp code offset` | parameters of one corner (always needed) |
-| +phases=N | | null phases a draw (default 2) |
-| +seed=N | | seed of the decision noise (default 1) |
-| +draws=FILE | `vos1 vos2` (V) | one run a line |
-| +offsets=FILE | `vos1 vos2 cmp_offset` (V) | one run a line, with the comparator's offset drawn too |
-| +temperatures=FILE | `degrees FILE` | one run, temperature ramped from the first set to the last |
+| +params=FILE | `name value`, `trim code d8 offset`, `anchor amp code offset` | parameters of one corner for every pair (always needed) |
+| +phases=N | | null phases a draw (default 2), each the turn of one pair |
+| +seed=N | | seed of the decision noise (default 1), N + p - 1 for pair p |
+| +sampled | | the comparator decided at each read only |
+| +draws=FILE | `vos1 vos2` (V) for each pair in turn | one run a line |
+| +offsets=FILE | `vos1 vos2 cmp_offset` (V) for each pair in turn | one run a line, with the comparator's offset drawn too |
+| +temperatures=FILE | `degrees FILE`, one FILE for each pair | one run, temperature ramped from the first set to the last |
+
+The bench is compiled for NPAIRS pairs on one controller (`iverilog
+-Palacrity_model_tb.NPAIRS=N`, default 1), each pair with its own model instance, and
+`+define+AGREE=N` sets the controller's rule for the last bit. The pairs take their null phases
+in turn from pair 1, and with more than one pair every line names its pair after the draw or
+phase (`draw D phase K pair P amp A ...`). With +sampled the comparator's 10 ns loop stops and
+the bench calls its decision 1 ns before each falling clock edge, where the controller reads
+CMP. It sees SENSE as it was one comparator delay before, which the loop only reaches to within
+its 10 ns step, so a decision at a code boundary can differ. The long records of 1000 draws and
+of the ramp run with +sampled, and `make model-sampled` compares it with the loop
+(below). The linearity sweep keeps the loop.
 
 The parameter file names gain, ugb, cmp_offset, cmp_delay, swing_high, swing_low, vos_mid1 and
 vos_mid2; decision_noise, signal_shift1/2, signal_slope1/2 and the anchors may be left out,
@@ -210,6 +222,24 @@ The trim values are relative to code 128 with D8 = 0. A mid-code offset can be n
 fast_hot). These are the offsets that codes 255 and 0 with D8 = 1 null, widened by half an end
 LSB, and we call this the nulled span.
 
+## Sampled comparator
+
+`make model-sampled` runs the first draws of the 1000-draw record twice, with +sampled and with
+the comparator's 10 ns loop, with the decision noise and the same noise seeds, and compares
+every exchange's final code, D8 and residual.
+
+| Run | Draws | Phases a draw | Exchanges | Codes that differ | Residuals that differ |
+|---|---|---|---|---|---|
+| typical, one pair | 300 | 3 | 900 | 0 | 0 |
+| slow_cold, one pair | 300 | 3 | 900 | 0 | 0 |
+| fast_hot, one pair | 300 | 3 | 900 | 0 | 0 |
+| typical, four pairs | 100 | 12 | 1200 | 0 | 0 |
+
+From the model, the sampled comparator decides as the loop does on every one of the 3900
+exchanges (`make model-sampled` of dbeea45). With four pairs a draw of 12 phases took 2.5 s of
+CPU time with the loop and 0.03 s sampled (200 draws of the bench alone on
+tests/cases/logic_params.txt), so the long records run sampled.
+
 ## Residual over 1000 draws
 
 `make model-mc` runs 1000 draws at each corner, the same draws at each. Each amp's mid-code
@@ -225,26 +255,55 @@ Each draw runs with the corner's decision noise (seed 1) and once more without i
 
 | Corner | Decision noise | Max | 99.9 % | 99 % | Median | Over 300 uV | Over 150 uV | Codes moved by the noise |
 |---|---|---|---|---|---|---|---|---|
-| typical | 10.4 uV | 109.2 uV | 107.9 uV | 97.4 uV | 60.1 uV | 0 | 0 | 110 of 2000 |
-| slow_cold | 9.1 uV | 108.1 uV | 104.0 uV | 97.7 uV | 61.5 uV | 0 | 0 | 78 of 2000 |
-| fast_hot | 12.4 uV | 109.9 uV | 108.5 uV | 102.3 uV | 58.9 uV | 0 | 0 | 120 of 2000 |
-| typical, no noise | 0 | 92.8 uV | | | 60.0 uV | 0 | 0 | |
-| slow_cold, no noise | 0 | 94.3 uV | | | 61.5 uV | 0 | 0 | |
-| fast_hot, no noise | 0 | 87.2 uV | | | 58.7 uV | 0 | 0 | |
+| typical | 10.4 uV | 114.0 uV | 108.7 uV | 98.4 uV | 60.2 uV | 0 | 0 | 111 of 2000 |
+| slow_cold | 9.1 uV | 108.8 uV | 107.7 uV | 99.6 uV | 61.4 uV | 0 | 0 | 88 of 2000 |
+| fast_hot | 12.4 uV | 118.5 uV | 109.7 uV | 100.7 uV | 58.3 uV | 0 | 0 | 107 of 2000 |
+| typical, no noise | 0 | 89.2 uV | | | 60.2 uV | 0 | 0 | |
+| slow_cold, no noise | 0 | 92.3 uV | | | 61.4 uV | 0 | 0 | |
+| fast_hot, no noise | 0 | 89.2 uV | | | 58.3 uV | 0 | 0 | |
 
-These are from `make model-mc` of revision 4c952f8 (the model, with the parameters above);
-the record's own summary gives no 99.9 % and 99 % points for the runs without noise. From the
+These are from `make model-mc` of revision af0ddf2 (the model with the controller's rule for
+the last bit, AGREE = 24, and the sampled comparator), with the parameters of its own
+model-blocks run, whose block figures lie within 0.5 % of the Parameters table.
+The record's own summary gives no 99.9 % and 99 % points for the runs without noise. From the
 model, no draw misses the 300 uV limit or the 150 uV stretch at any corner, and no draw lies
 beyond the trim range. Without the noise the residual is the trim's quantisation and the
-comparator term: the largest, draw 63 at typical (amp 1 at +10.19 mV, code 70), is 92.8 uV.
+comparator term: the largest at slow_cold, draw 355 (amp 2 at +8.09 mV, code 83), is 92.3 uV.
 
 The noise moves the last decision of a search wherever the offset lies within about its sigma
-of a code boundary. It moved 4 to 6 % of the final codes, each by one, and the largest
-residual grows by 14 to 23 uV: at fast_hot, draw 926 ends amp 2 at code 121 with +109.9 uV
-where the noise-free run ends at 120 with 57.7 uV. With the earlier input pair (decision noise
-18.9 to 26.1 uV) the same record gave at most 144.3 uV and moved 9 to 12 % of the codes.
-Tables are in build/records/mc/CORNER/draws.csv (quiet_code1, quiet_code2 and
-quiet_residual_uv are the run without noise).
+of a code boundary. It moved 4 to 6 % of the final codes, each by one, and the largest residual
+grows by 16 to 29 uV: at fast_hot, draw 598 ends amp 1 at code 92 with +118.5 uV where the
+noise-free run ends at 91 with 56.3 uV. Amp 1 is searched once in the three phases and takes
+its code at once. Amp 2 is searched twice, and the rule keeps its first code when the second
+search lands one LSB away, so the noise of either of its searches can stand. The record of
+4c952f8, which kept every search and ran the comparator's 10 ns loop, gave at most 109.9 uV.
+With the earlier input pair (decision noise 18.9 to 26.1 uV) it gave at most 144.3 uV and
+moved 9 to 12 % of the codes. Tables are in build/records/mc/CORNER/draws.csv (quiet_code1,
+quiet_code2 and quiet_residual_uv are the run without noise).
+
+### Four pairs on one controller
+
+The same record runs the 1000 draws once more with the bench compiled for four pairs
+(NPAIRS = 4) on one controller, through 12 phases a draw, so that each pair has three null
+phases of its own. Pair 1 takes the draws above and pairs 2 to 4 the next draws of the same
+generator (seed 1), with the same sigmas. Each pair's noise has its own seed (1 to 4). A pair's
+residual is taken after its own third null phase, as for one pair, and judged against the
+same limits.
+
+| Corner | Pair 1 | Pair 2 | Pair 3 | Pair 4 | Worst of the four | Over 150 uV | Over 300 uV |
+|---|---|---|---|---|---|---|---|
+| typical | 114.0 uV | 106.6 uV | 118.1 uV | 124.3 uV | 124.3 uV (pair 4, draw 950) | 0 of 4000 | 0 of 4000 |
+| slow_cold | 108.8 uV | 120.7 uV | 109.9 uV | 111.4 uV | 120.7 uV (pair 2, draw 109) | 0 of 4000 | 0 of 4000 |
+| fast_hot | 118.5 uV | 113.2 uV | 114.5 uV | 106.5 uV | 118.5 uV (pair 1, draw 598) | 0 of 4000 | 0 of 4000 |
+| no noise, worst over the corners | 92.3 uV | 96.3 uV | 96.8 uV | 93.3 uV | 96.8 uV (pair 3, slow_cold) | | |
+
+These are from the same `make model-mc` of af0ddf2 (the model). Pair 1's final codes equal
+those of the single pair on every draw at every corner (0 of 2000 differ), so sharing the
+sequencer and the SAR engine changes nothing in a pair's own searches. The other pairs' worst
+residuals lie within the single pair's spread over other draws: the medians are 58.5 to
+62.6 uV and the 99 % points 96.3 to 103.0 uV. No pair misses the 300 uV limit or the
+stretch. The tables are build/records/mc/CORNER/pairs4/draws.csv, and build/records/mc/pairs4.csv
+holds each pair's worst and the worst of the four at each corner.
 
 ![Residual histogram per corner](model_mc.png)
 
@@ -253,41 +312,83 @@ quiet_residual_uv are the run without noise).
 `make model-temperature` runs the model_blocks bench at typical process and supply at -40, 0,
 27, 55, 85, 105 and 125 C (`signoff sim ... --at temp=...` works on a command bench). It then
 runs the reset-only calseek bench at the same temperatures with seed 1, whose samples 10001
-and 10002 are two fixed draws (`signoff sim --samples 2 --seed 1`; the sign-off's own draws,
+to 10004 are four fixed draws (`signoff sim --samples 4 --seed 1`; the sign-off's own draws,
 samples 1 and 2, are others). Each draw keeps its mismatch at every temperature. calseek gives
-each amp's offset at code 128 with D8 = 0 (amp 2's at SENSE, printed to 1 uV). At 27 C they are
-the draws of the model bench's runs at typical with the same seed. These figures are from
-`make model-temperature` of revision d1b5791, with the four drawn blocks extracted; the draws
-differ from those of earlier revisions, because the extracted netlists hold the devices in
-another order.
+each amp's offset at code 128 with D8 = 0 (amp 2's at SENSE, printed to 1 uV). At 27 C the
+first two are the draws of the model bench's runs at typical with the same seed. These figures
+are from `make model-temperature` of revision dbeea45, with the four drawn blocks extracted.
+The draws differ from those of d1b5791, because the macro's wiring since then holds the
+devices in another order.
 
-| Temp | A | UGB | Comparator offset | Delay | Decision noise | Trim, code 0 to 255 | Draw 10001, amps 1 and 2 | Draw 10002, amps 1 and 2 |
-|---|---|---|---|---|---|---|---|---|
-| -40 C | 32427 | 18.90 MHz | +0.005 mV | 155 ns | 8.8 uV | -23.64 to +18.84 mV | -177.5, +225.0 uV | -205.5, -9.0 uV |
-| 0 C | 33365 | 15.56 MHz | +0.012 mV | 164 ns | 9.8 uV | -23.83 to +19.11 mV | -262.2, +162.0 uV | -216.1, -28.0 uV |
-| 27 C | 33722 | 13.93 MHz | +0.018 mV | 170 ns | 10.4 uV | -23.96 to +19.30 mV | -320.7, +120.0 uV | -223.3, -39.0 uV |
-| 55 C | 33823 | 12.56 MHz | +0.027 mV | 178 ns | 11.1 uV | -24.12 to +19.53 mV | -382.5, +75.0 uV | -231.9, -52.0 uV |
-| 85 C | 33605 | 11.38 MHz | +0.040 mV | 188 ns | 11.8 uV | -24.32 to +19.80 mV | -450.2, +26.0 uV | -243.2, -66.0 uV |
-| 105 C | 33258 | 10.72 MHz | +0.053 mV | 194 ns | 12.2 uV | -24.48 to +20.01 mV | -496.9, -8.0 uV | -252.7, -76.0 uV |
-| 125 C | 32729 | 10.11 MHz | +0.070 mV | 201 ns | 12.7 uV | -24.66 to +20.22 mV | -546.1, -42.0 uV | -265.2, -88.0 uV |
+| Temp | A | UGB | Comparator offset | Delay | Decision noise | Trim, code 0 to 255 |
+|---|---|---|---|---|---|---|
+| -40 C | 32451 | 18.88 MHz | +0.005 mV | 155 ns | 8.8 uV | -23.65 to +18.85 mV |
+| 0 C | 33389 | 15.55 MHz | +0.012 mV | 164 ns | 9.8 uV | -23.84 to +19.11 mV |
+| 27 C | 33745 | 13.91 MHz | +0.018 mV | 170 ns | 10.4 uV | -23.97 to +19.31 mV |
+| 55 C | 33845 | 12.54 MHz | +0.027 mV | 178 ns | 11.1 uV | -24.13 to +19.54 mV |
+| 85 C | 33626 | 11.37 MHz | +0.040 mV | 188 ns | 11.8 uV | -24.33 to +19.81 mV |
+| 105 C | 33278 | 10.71 MHz | +0.053 mV | 194 ns | 12.2 uV | -24.49 to +20.01 mV |
+| 125 C | 32748 | 10.10 MHz | +0.070 mV | 201 ns | 12.7 uV | -24.67 to +20.23 mV |
+
+| Temp | Draw 10001, amps 1 and 2 | Draw 10002 | Draw 10003 | Draw 10004 |
+|---|---|---|---|---|
+| -40 C | +116.2, -172.0 uV | +765.0, -750.0 uV | -602.0, -562.0 uV | -605.7, -109.0 uV |
+| 0 C | +120.1, -184.0 uV | +739.1, -762.0 uV | -645.4, -589.0 uV | -608.8, -154.0 uV |
+| 27 C | +123.1, -192.0 uV | +721.0, -770.0 uV | -674.4, -608.0 uV | -609.9, -185.0 uV |
+| 55 C | +125.3, -201.0 uV | +701.8, -779.0 uV | -704.7, -628.0 uV | -611.5, -218.0 uV |
+| 85 C | +125.6, -211.0 uV | +680.0, -791.0 uV | -738.1, -651.0 uV | -614.8, -254.0 uV |
+| 105 C | +123.9, -219.0 uV | +664.3, -800.0 uV | -761.6, -668.0 uV | -618.6, -279.0 uV |
+| 125 C | +119.2, -229.0 uV | +646.1, -811.0 uV | -787.5, -687.0 uV | -625.2, -305.0 uV |
 
 The model loads the seven sets and ramps from -40 to 125 C over 165 phases, which is 1 C a
-phase, with the decision noise of each temperature (seed 1). Note that this is far faster than
-any real ramp (165 C in 20 ms). The model is quasi-static, however, and the only effect of the
-speed is the 1 C that passes during a phase.
+phase, with the decision noise of each temperature (seed 1) and the sampled comparator. Each
+ramp runs with the controller's rule for the last bit (AGREE = 24) and once more with every
+search kept (AGREE = 1). Note that this is far faster than any real ramp (165 C in 20 ms). The
+model is quasi-static, however, and the speed enters only through the degrees that pass
+between two searches of an amp.
 
-| Draw | Exchanges | Worst residual, from the model | Codes held | Code changes (back at the next exchange) | Over 300 uV |
-|---|---|---|---|---|---|
-| 10001 | 165, -39 to 125 C | +98.1 uV (amp 2, code 128, 93 C) | amp 1: 129 to 131; amp 2: 126 to 128 | amp 1: 6 (3); amp 2: 8 (5) | 0 |
-| 10002 | 165, -39 to 125 C | -98.4 uV (amp 2, code 127, -31 C) | amp 1: 129; amp 2: 127 to 128 | amp 1: 0; amp 2: 2 (1) | 0 |
+| Draw | Worst residual, rule | Codes held, rule (changes) | Worst residual, every search kept | Over 300 uV |
+|---|---|---|---|---|
+| 10001 | +73.6 uV (amp 2, code 129, -39 C) | amp 1: 127; amp 2: 129 (0) | -98.5 uV (amp 2, code 128, -9 C) | 0 |
+| 10002 | -132.1 uV (amp 1, code 123, 124 C) | amp 1: 123; amp 2: 132 (0) | +111.1 uV (amp 1, code 124, 54 C) | 0 |
+| 10003 | -142.5 uV (amp 1, code 131, 86 C) | amp 1: 131 to 132 (1); amp 2: 131 (0) | -101.9 uV (amp 1, code 131, 40 C) | 0 |
+| 10004 | -140.6 uV (amp 2, code 128, 61 C) | amp 1: 131 (0); amp 2: 128 to 129 (1) | -87.9 uV (amp 2, code 128, 15 C) | 0 |
 
-From the model, every exchange over the ramp stays within 99 uV, under the stretch as well.
-An amp drifts with its mid-code offset and with the trim table's span, which grows by 6 % from
--40 to 125 C, and its code steps by one where the residual passes half an LSB. Near such a
-boundary the decision noise makes the last bit dither: the code steps away and back at the next
-exchange (9 of the 16 changes). With the earlier input pair and its decision noise of 18 to
-27 uV, the same record reached 145.4 uV. Tables are in
-build/records/temperature/sample_*/exchanges.csv.
+From the model, every exchange of the four ramps of one pair stays within 142.5 uV, under the
+stretch as well. An amp drifts with its mid-code offset and with the trim table's span, which
+grows by 6 % from -40 to 125 C. With every search kept its code steps by one where the
+residual passes half an LSB, and the residual stays within 111.1 uV. The rule takes such a
+one-LSB step only after 24 agreeing searches of the amp, which the ramp passes in 48 C, so the
+residual runs on toward one LSB before the code follows: the worst of draws 10002 to 10004
+is 21 to 53 uV higher than with every search kept. Draw 10003's amp 1, for example, reaches
+-142.5 uV at code 131 and 86 C, and its next search moves it to 132 with +25.7 uV. The d1b5791 record, which kept every search and ran
+the comparator's loop, gave at most 98.4 uV on its two other draws. Tables are in
+build/records/temperature/sample_*/exchanges.csv and agree1/exchanges.csv beside them.
+
+### Pairs on one controller
+
+The same record ramps two and four pairs on one controller over the same 165 phases, pair k on
+draw 10000 + k, so the ramp keeps its rate in degrees a second. Each amp is then nulled every
+2 x NPAIRS phases: every 4 C of the ramp with two pairs and every 8 C with four.
+
+| Pairs | Rule | Pair 1 (10001) | Pair 2 (10002) | Pair 3 (10003) | Pair 4 (10004) | Worst of the pairs | Over 300 uV |
+|---|---|---|---|---|---|---|---|
+| 2 | AGREE = 24 | +73.6 uV | -132.1 uV | | | -132.1 uV (pair 2, 124 C) | 0 |
+| 2 | every search kept | -106.7 uV | -91.6 uV | | | -106.7 uV (pair 1, 21 C) | 0 |
+| 4 | AGREE = 24 | +73.6 uV | -124.9 uV | -174.1 uV | -216.7 uV | -216.7 uV (pair 4, amp 2, code 128, 124 C) | 0 |
+| 4 | every search kept | -92.4 uV | -106.2 uV | +94.4 uV | +81.8 uV | -106.2 uV (pair 2, 102 C) | 0 |
+| 1 | AGREE = 24 | +73.6 uV | -132.1 uV | -142.5 uV | -140.6 uV | | 0 |
+
+These are from the same `make model-temperature` of dbeea45 (the model). No exchange of any
+pair misses the 300 uV limit. With four pairs under the rule, pairs 3 and 4 pass the 150 uV
+stretch: each amp is searched about 20 times over the whole ramp, fewer than the 24 that a
+one-LSB move waits for, so no code moves at all, and the residual of pair 4's amp 2 reaches
+-216.7 uV at 124 C where alone it stepped to code 129 at 63 C. This is the ramp's speed, not a
+limit of the controller. The rule's delay is 24 searches, 23 ms with four pairs (24 x 960 us),
+and the ramp covers 190 C in that time. A real die, whose temperature moves a few degrees a
+second at most, drifts by under 0.1 C in it. With every search kept the four pairs stay
+within 106.2 uV, as one pair does. The tables are build/records/temperature/pairs{2,4}/exchanges.csv,
+and build/records/temperature/pairs.csv holds each pair's worst and the worst of the pairs.
 
 ![Residual and final codes over the ramp](model_temperature.png)
 
@@ -339,13 +440,15 @@ user time of the whole target, ngspice and the model included.
 
 | Target | Runs | CPU time |
 |---|---|---|
-| `make model-mc` | model-blocks (trimfast, openloop, comparator and noise at 3 corners), then 3 x 1000 draws of three phases, with and without the decision noise | 1310 s |
-| `make model-temperature` | 7 block runs, 14 calseek runs, 2 ramps of 165 phases | 341 s |
+| `make model-mc` | model-blocks (trimfast, openloop, comparator and noise at 3 corners), then at each corner 1000 draws of three phases for one pair and of 12 phases for four pairs, each with and without the decision noise | 248 s |
+| `make model-temperature` | 7 block runs, 28 calseek runs, 12 ramps of 165 phases (four draws alone, two and four pairs, each with both rules for the last bit) | 824 s |
+| `make model-sampled` | model-blocks, then 300 draws of one pair at each corner and 100 draws of four pairs at typical, sampled and with the loop | 610 s |
 | `make model-linearity` | model-blocks, then 7449 points of one phase | 554 s |
 
-These are the user times of the runs of 4c952f8 (model-mc) and d1b5791 (the other two), each
-beside a `.ci/run` on the same 8 cores.
+These are the user times of the runs of af0ddf2 (model-mc), dbeea45 (model-temperature and
+model-sampled) and d1b5791 (model-linearity). Those of dbeea45 ran beside the other workers of
+the same 8 cores. The records step of model-temperature, run alone (model/records.py), took 121 s.
 
-Summaries are in build/records/{mc,temperature,linearity}/summary.txt. A record with a miss
+Summaries are in build/records/{mc,temperature,sampled,linearity}/summary.txt. A record with a miss
 still writes its tables and plot, then exits with an error, so `make model-linearity` fails on
 the eleven points above. model/plots.py draws the three plots from the tables.
