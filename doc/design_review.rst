@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design (findings F1 to F10), again for the ladder's reference
 buffers (case C1), the first cut was reviewed with its netlists and runs (R1 to R8), and the
 built specification with its extracted core, model, controller and datasheet (S1 to S5), and
-the four drawn blocks with their handover and quieter pair (D1 to D4), and the drawn macro's
-top level (M1 to M6). The
+the four drawn blocks with their handover and quieter pair (D1 to D4), the controller's rule
+for the last bit and its several pairs (P1 to P5), and the drawn macro's top level (M1 to M6).
+The
 table keeps, for each finding, the failing case, its severity, the fix or the reason for none,
 and the run or test that covers it with its result now.
 
@@ -272,12 +273,65 @@ or only at some corners; low, a figure outside the rows.
      - tests/test_reduce.py, test_parallel_pieces_add_before_the_floor; the four drawn blocks'
        reduced netlists were unchanged by it.
    * - D4
-     - The SAR's last bit dithers between null phases near a code boundary (model: 89 searches
-       at 128 and 111 at 129 of 200), about 2.8 uVrms in 0.1 to 10 Hz from one amp.
+     - The SAR's last bit dithers between null phases near a code boundary (model at fast_hot:
+       the kept code moved in 25013 of 49998 searches), 2.65 to 2.71 uVrms in 0.1 to 10 Hz
+       from one amp, against the 1 uVrms of the row last_bit_dither.
      - medium
-     - Not mended in this revision: the controller's rule (a one-LSB change taken only when two
-       searches agree) is the controller's next change.
-     - none yet.
+     - The controller keeps a one-LSB move only after AGREE = 24 successive searches of the
+       amp found the same code; moves of two LSB or more and the first search after reset are
+       kept at once (rtl/alacrity_ctrl.sv). A first idea, two agreeing searches, was shown on
+       paper to move more of the same power into the band (doc/failures.md, 61).
+     - last_bit_dither, sim of d732bc4 at fast_hot over 10^5 phases: 0 moves and 0 uVrms with
+       the rule, 2.65 to 2.71 uVrms without; CI run of a9ce2e9: @DITHER@. Logic bench, boundary
+       sequence (dither, one-LSB move across freeze and force, two-LSB move, restart by one
+       search against it): passes; planted fault last_bit_count_kept caught by logic_bench.
+       make logic, lockstep bench: NPAIRS = 1 with AGREE = 1 against the controller of 91c71f7,
+       100000 clocks and 3811 exchanges, 0 failures (526 with AGREE = 2, as it should differ).
+   * - P1
+     - The two-pair bench stalled at its first output change: the cosim wrapper had one output
+       port of 48 bits, and ngspice's Icarus shim (ivlng) keeps 32 bits a port, so its loop
+       over the changed bits never ended.
+     - high
+     - rtl/alacrity_cosim2.sv gives each pair its own 24-bit output port, in the same order of
+       nodes; the single-pair wrapper is unchanged (doc/failures.md, 63).
+     - pairs bench, CI run of a9ce2e9: @PAIRS@.
+   * - P2
+     - The agreement counters and NPAIRS grew the single-pair controller from 352 cells and
+       5009.6 um2 to 605 cells and 9391.3 um2; with a clock buffer every 100 um the tree hung 16
+       cluster buffers on its root, over Liberty's fanout limit of 8.
+     - medium
+     - CTS_BUF_DISTANCE = 50 um gives the tree one more level; no clock buffer drives more than
+       5 (doc/failures.md, 62). The area is the cost of the rule: each amp keeps its last
+       search's 8-bit code and a 5-bit count of agreeing searches. Four pairs share the
+       sequencer and the SAR: 0.805 of the area of four single controllers.
+     - flow rows, sim of 6baecd0 (RTL of 73d36c3): worst slack 0.109 ns (one pair) and
+       0.116 ns (four), 0 fanout, slew, capacitance and DRC violations; CI run of a9ce2e9:
+       @FLOW@.
+   * - P3
+     - The rule delays a true one-LSB move by 24 searches of the amp, 5.8 ms x NPAIRS
+       (23 ms with four pairs), over which drift of 20 uV/C at 10 C/s adds 1.2 uV x NPAIRS.
+     - low
+     - Kept: the delay is the price of the dither's removal and is far under the drift rate of
+       a die; moves of two LSB or more are not delayed. The datasheet gives the wait and its
+       cost for NPAIRS.
+     - logic bench, boundary sequence: the move is kept on its 24th search and not before;
+       doc/datasheet.md, Several pairs.
+   * - P4
+     - On the model's -40 to 125 C ramp (8300 C a second) each amp of four pairs is searched
+       about 20 times, fewer than the 24 of the rule, so no code moves and the worst pair reaches
+       -216.7 uV, over the 150 uV stretch though within the 300 uV row.
+     - low
+     - None: it is the ramp's speed. 24 searches with four pairs take 23 ms, in which a die
+       drifts by under 0.1 C; with every search kept the same ramp stays within 106.2 uV.
+     - make model-temperature of dbeea45 (the model), doc/model.md, Pairs on one controller:
+       0 exchanges over 300 uV for one, two and four pairs.
+   * - P5
+     - The two-pair bench took 7.1 CPU-minutes a run, 14.2 for its two draws, over the 12
+       CPU-minutes that the bench is held to.
+     - low
+     - The deck takes ngspice's KLU solver (.options klu): 5.4 min a run, with the same codes
+       and residuals to the last digit (doc/failures.md, 64).
+     - pairs bench, sim at typical, 2 draws, seed 1; CI run of a9ce2e9: @PAIRSCPU@.
    * - M1
      - The macro's 3.3 V supply pin is named VDD, as the kit flow's 1.2 V core net, whose
        global connection rule joins them; its supply pins are 2 um Metal3 pins on the top edge,
@@ -294,7 +348,7 @@ or only at some corners; low, a figure outside the rows.
        and comparator.gds into one layout, as the flow's GDS merge does, put the comparator's
        devices into the macro's cells of the same name.
      - high
-     - Every cell under the macro's top takes the prefix alacrity_.
+     - Every cell under the macro's top takes the prefix ``alacrity_``.
      - tests/test_lef.py, test_drawn_macro_cells_carry_its_prefix; signoff/macro.toml DRC and
        LVS on the renamed drawing, CI run of 17c3878.
    * - M3

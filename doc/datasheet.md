@@ -367,6 +367,7 @@ caught.
 | rdac span resistor a digit short, schematic and layout, which moves the trim slope the model reads | trim_range_high |
 | release of freeze or force resumes the search instead of restarting it | logic_bench |
 | the handover starts without the hold term, so freeze or force can raise TRACK with no exchange | logic_bench |
+| the count of agreeing searches runs on through a search that found another code, so a one-LSB move is kept at once after AGREE searches | logic_bench |
 | amp 2's ladder takes its D8 from amp 1's shifter, in the netlist and the drawing, which no block run sees | model_residual_agreement |
 | an input-pair drain strip of the op-amp core on the wrong track | LVS (opamp configuration) |
 | a ladder unit of the rdac drawn to the wrong node | LVS (rdac configuration) |
