@@ -242,8 +242,11 @@ model-temperature: deps rtl layout
 # 91c71f7 under random inputs (lockstep; tests/logic/reference/make_reference.sh writes that
 # controller). Each prints its misses and then "failures = N", shown here as failures_BENCH,
 # and their sum is printed as failures. Only a build or load error fails the target.
-LOGIC_SOURCES := rtl/alacrity_ctrl.sv model/alacrity_pair.sv
-LOGIC_BENCHES := single=tests/logic/alacrity_logic_tb.sv pairs=tests/logic/alacrity_pairs_tb.sv \
+# The lockstep bench is built without the model: Icarus makes a module that nothing instantiates a
+# root of its own, and the model's 10 ns SENSE loop would run beside the bench for its 500 ms.
+LOGIC_SOURCES := rtl/alacrity_ctrl.sv
+LOGIC_BENCHES := single=tests/logic/alacrity_logic_tb.sv,model/alacrity_pair.sv \
+  pairs=tests/logic/alacrity_pairs_tb.sv,model/alacrity_pair.sv \
   lockstep=tests/logic/alacrity_lockstep_tb.sv,tests/logic/reference/alacrity_ctrl_single.sv
 logic:
 	@mkdir -p build/logic

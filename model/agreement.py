@@ -9,8 +9,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from measure import noise, offset, phases, trim, waves  # noqa: E402
-from model import dither  # noqa: E402
+from measure import offset, phases, trim, waves  # noqa: E402
 
 GAIN = 10.0
 CLOCK = 5e-6
@@ -299,28 +298,6 @@ def main():
     if matched:
         figures["residual_error_uv"] = abs(transistors["residual2_uv"] - model["residual2_uv"])
 
-    # LAST-BIT DITHER
-    # Amp 2 on the boundary between codes 128 and 129 of this draw's table, amp 1 inside code
-    # 128, the comparator's decision noise from the amp's .noise density: the signal-role
-    # residual over 10^5 phases with the controller's rule for the last bit and with every
-    # search kept.
-    run_deck("noise", os.path.join(folder, "noise"))
-    frequency, density = noise.read_density(os.path.join(folder, "noise", "noise_density.txt"))
-    window = 1.5 * CLOCK - comparator["delay_ns"] * 1e-9
-    decision_noise = noise.decision_noise(frequency, [e * 1e-9 for e in density], window)
-    gain = 10 ** (openloop["gain_db"] / 20)
-    boundary = dither.boundary_offsets(table, gain, openloop["ugb_mhz"] * 1e6, comparator["offset_mv"] * 1e-3,
-                                       comparator["delay_ns"] * 1e-9)
-    dither_parameters = os.path.join(folder, "dither_parameters.txt")
-    write_parameters(dither_parameters, "written by model/agreement.py: amp 2 on a code boundary", table,
-                     openloop, comparator, vdd, vos_mid=boundary, decision_noise=decision_noise)
-    held = dither.run_record(dither.compile_model(folder), folder, dither_parameters, "dither.log")
-    kept = dither.run_record(dither.compile_model(folder, agree=1), folder, dither_parameters, "dither_agree1.log")
-    figures["decision_noise_uv"] = decision_noise * 1e6
-    figures["dither_lf_uvrms"], figures["dither_moves"], searches = dither.summary(held)
-    figures["dither_lf_unheld_uvrms"], figures["dither_unheld_moves"], _ = dither.summary(kept)
-    figures["dither_searches"] = searches
-
     for bench, seconds in RUN_TIMES.items():
         figures[f"cpu_{bench}_s"] = seconds
     for name, value in figures.items():
@@ -334,6 +311,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, dither.DitherError, ValueError, OSError, KeyError) as error:
+    except (BenchError, ValueError, OSError, KeyError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

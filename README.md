@@ -253,8 +253,8 @@ gain read 10.068 for each, an error of +68 uV at the input, within half of one t
   modelforce and modelcal (the model bench's force sweep and transistor null phase) and noise
   (the input noise estimate)
 - model/ the real-number model of the pair (alacrity_pair.sv) and its testbench, the model
-  bench against the transistors (agreement.py) and the long records (records.py, blocks.py,
-  plots.py, records.toml)
+  bench against the transistors (agreement.py), the dither bench (dither_bench.py, dither.py)
+  and the long records (records.py, blocks.py, plots.py, records.toml)
 - flow/ the controller's flow settings, constraints and report script
 - measure/ Python measurement code (offset, THD by FFT, trim table, phase bookkeeping), the
   benches' post scripts and the xschem testbench's check (xschem_tb.py); tests/ their tests and those of layout/reduce.py, tests/cases/ the

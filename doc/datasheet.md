@@ -130,12 +130,14 @@ taken 24 searches late (5.8 ms with one pair). The parameter AGREE = 1 keeps eve
 | Amp 2 on a code boundary, model over 10^5 phases (12 s) | Rule (AGREE = 24) | Every search kept |
 |---|---|---|
 | Code moves, of 49998 searches | 0 | 25013 |
-| Signal-role residual, 0.1 to 10 Hz | 0 uVrms | 2.65 to 2.71 uVrms |
+| Signal-role residual, 0.1 to 10 Hz | 0 uVrms | 2.68 to 2.79 uVrms |
 
-These are from the model bench (`signoff sim signoff/alacrity.toml model --corner fast_hot
---samples 2 --seed 1`, revision d732bc4), with the decision noise from the extracted op-amp's
-.noise density and each draw's trim table from its block runs. The row last_bit_dither holds
-the held figure to 1 uVrms at every corner (doc/failures.md, 61).
+These are from the dither bench (model/dither_bench.py) in the `.ci/run` of @REV@, at typical,
+slow_cold and fast_hot, with the decision noise from the extracted op-amp's .noise density
+(9.09 to 12.39 uV rms) and the corner's trim table from its block runs, without mismatch: the
+bench places amp 2 on the boundary of the table that it reads, so a draw would move only the
+boundary. The row last_bit_dither holds the held figure to 1 uVrms at every corner
+(doc/failures.md, 61).
 
 ### Several pairs on one controller
 

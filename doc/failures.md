@@ -785,3 +785,28 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   extracts as a cell of its own. The model bench of the sign-off names it, but
   model/records.toml did not.
 - Fix: sg13g2_buf_1 is added to the cells of the model_blocks bench in model/records.toml.
+
+## 67. The lockstep bench took 11 minutes for 100000 clocks (logic bench)
+- Seen: in the `.ci/run` of 4f44f03 the lockstep bench of `make logic` ran 11.3 min, and again
+  in each of the three planted faults that the logic bench judges, about 45 CPU-minutes of the
+  run's budget for a bench of two small controllers.
+- Cause: every logic bench was built with the pair's model, which the lockstep bench does not
+  instantiate. Icarus made the model a root of its own, and its 10 ns loop over SENSE ran
+  beside the bench for all 500 ms of simulated time.
+- Fix: the lockstep bench is built without the model (Makefile, LOGIC_BENCHES). The same bench
+  takes 8.3 s and prints the same counts: 66376 output changes, 3811 exchanges, 0 failures.
+
+## 68. The dither records ran at every draw and again under a planted fault (model bench)
+- Seen: in the `.ci/run` of 4f44f03 each of the model bench's six runs (three corners, two
+  draws) spent about 4 of its 7 to 8 minutes on the two dither records of 10^5 phases, and the
+  planted fault amp2_d8_from_amp1, which the model bench catches, ran all six again one after
+  the other: about 48 CPU-minutes for one row. The whole run took 318.6 CPU-minutes against
+  the 145 that it is held to (with the lockstep bench of 67).
+- Cause: the records rode on the model bench because it already made their block runs. The
+  row needs only one record at each corner: the bench places amp 2 on the boundary of the trim
+  table that it reads, so a draw moves the boundary and not what the rule does at it; and a
+  fault that the model's agreement catches has no use for them.
+- Fix: a dither bench of its own (model/dither_bench.py) with the block runs that the records
+  need (trimfast, openloop, comparator, noise), once at each corner without mismatch. It takes
+  4.2 to 4.5 CPU-minutes a corner here, with the same figures at each corner as before: 0
+  moves with the rule, 25013 of 49998 searches without.
