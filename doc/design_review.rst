@@ -5,7 +5,7 @@ The plan was reviewed before design (findings F1 to F10), again for the ladder's
 buffers (case C1), the first cut was reviewed with its netlists and runs (R1 to R8), and the
 built specification with its extracted core, model, controller and datasheet (S1 to S5), and
 the four drawn blocks with their handover and quieter pair (D1 to D4), the controller's rule
-for the last bit and its several pairs (P1 to P5), and the drawn macro's top level (M1 to M6).
+for the last bit and its several pairs (P1 to P6), and the drawn macro's top level (M1 to M6).
 The
 table keeps, for each finding, the failing case, its severity, the fix or the reason for none,
 and the run or test that covers it with its result now.
@@ -282,7 +282,9 @@ or only at some corners; low, a figure outside the rows.
        kept at once (rtl/alacrity_ctrl.sv). A first idea, two agreeing searches, was shown on
        paper to move more of the same power into the band (doc/failures.md, 61).
      - last_bit_dither, sim of d732bc4 at fast_hot over 10^5 phases: 0 moves and 0 uVrms with
-       the rule, 2.65 to 2.71 uVrms without; CI run of a9ce2e9: @DITHER@. Logic bench, boundary
+       the rule, 2.65 to 2.71 uVrms without; CI run of 2fa3fec, dither bench at typical,
+       slow_cold and fast_hot: 0 moves and 0 uVrms with the rule, 25013 moves and 2.68 to
+       2.79 uVrms without. Logic bench, boundary
        sequence (dither, one-LSB move across freeze and force, two-LSB move, restart by one
        search against it): passes; planted fault last_bit_count_kept caught by logic_bench.
        make logic, lockstep bench: NPAIRS = 1 with AGREE = 1 against the controller of 91c71f7,
@@ -294,7 +296,8 @@ or only at some corners; low, a figure outside the rows.
      - high
      - rtl/alacrity_cosim2.sv gives each pair its own 24-bit output port, in the same order of
        nodes; the single-pair wrapper is unchanged (doc/failures.md, 63).
-     - pairs bench, CI run of a9ce2e9: @PAIRS@.
+     - pairs bench, CI run of 2fa3fec: both pairs end their first null phase with D8 = 1 in
+       both draws, residuals 39.8 and -53.5 uV (draw 1) and 13.2 and -42.7 uV (draw 2).
    * - P2
      - The agreement counters and NPAIRS grew the single-pair controller from 352 cells and
        5009.6 um2 to 605 cells and 9391.3 um2; with a clock buffer every 100 um the tree hung 16
@@ -305,8 +308,8 @@ or only at some corners; low, a figure outside the rows.
        search's 8-bit code and a 5-bit count of agreeing searches. Four pairs share the
        sequencer and the SAR: 0.805 of the area of four single controllers.
      - flow rows, sim of 6baecd0 (RTL of 73d36c3): worst slack 0.109 ns (one pair) and
-       0.116 ns (four), 0 fanout, slew, capacitance and DRC violations; CI run of a9ce2e9:
-       @FLOW@.
+       0.116 ns (four), 0 fanout, slew, capacitance and DRC violations; CI run of 2fa3fec:
+       the same slacks, 0 routing and DRC violations for one pair and for four.
    * - P3
      - The rule delays a true one-LSB move by 24 searches of the amp, 5.8 ms x NPAIRS
        (23 ms with four pairs), over which drift of 20 uV/C at 10 C/s adds 1.2 uV x NPAIRS.
@@ -331,7 +334,20 @@ or only at some corners; low, a figure outside the rows.
      - low
      - The deck takes ngspice's KLU solver (.options klu): 5.4 min a run, with the same codes
        and residuals to the last digit (doc/failures.md, 64).
-     - pairs bench, sim at typical, 2 draws, seed 1; CI run of a9ce2e9: @PAIRSCPU@.
+     - pairs bench, sim at typical, 2 draws, seed 1. CI run of 2fa3fec, on a slower machine
+       and eight runs at once: 8.7 and 7.2 min, 15.9 for the bench, over its 12; listed in
+       signoff/pending as run_time (doc/failures.md, 69).
+   * - P6
+     - The whole .ci/run of 4f44f03 took 318.6 CPU-minutes, over its 145: the lockstep logic
+       bench was built with the pair's model, whose 10 ns loop ran beside it for 11 min, four
+       times over with the planted faults; the dither records ran at all six model runs and
+       again under the planted fault amp2_d8_from_amp1.
+     - medium
+     - The lockstep bench is built without the model (8.3 s, the same counts); the records
+       have a bench of their own, once at each corner (doc/failures.md, 67 and 68). The rest
+       of the excess is the machine's speed (69).
+     - CI run of 2fa3fec: 244.2 CPU-minutes and 62.0 min on 8 cores, still over the 145;
+       listed in signoff/pending as run_time.
    * - M1
      - The macro's 3.3 V supply pin is named VDD, as the kit flow's 1.2 V core net, whose
        global connection rule joins them; its supply pins are 2 um Metal3 pins on the top edge,

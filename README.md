@@ -32,7 +32,7 @@ level. The target is a residual input offset of at most 300 uV after calibration
 ## Results
 
 The table is the one that `signoff run signoff/alacrity.toml` wrote in the `.ci/run` of
-revision 17c3878 on a clean clone with ../shared beside it, which the datasheet and the review
+revision 2fa3fec on a clean clone with ../shared beside it, which the datasheet and the review
 table cite. Every bench that holds the macro simulates its extraction: Magic's netlist of the
 whole drawn macro, every block and the wiring between them, with each transistor's fingers
 merged and coupling capacitors under 1 fF moved to ground (layout/reduce.py); a bench that holds
@@ -43,11 +43,11 @@ and 125 C" run every corner again at that supply and temperature. The extracted 
 its devices in another order than the schematic, so its two draws are other offsets than
 those of earlier runs. The model rows compare the real-number model, fed by block runs of the
 same draw, with a transistor null phase. Every row was met but the input noise at its worst
-code, which stands in signoff/pending. In that run the planted fault amp2_d8_from_amp1 did not
-apply (its context had moved), so the configuration ended SIGNOFF FAIL on its faults check; the
-patch was then redrawn for the macro's netlist and drawing alike. The `.ci/run` of 91c71f7 on a
-clean clone caught all five of this configuration's planted faults and ended SIGNOFF OPEN with
-only the listed noise row open (20.9 min on 8 cores, 85.1 CPU-minutes).
+code, which stands in signoff/pending. Each row that the `.ci/run` of 17c3878 also ran gave the same
+figure to the last digit, but the one-pair controller's slack after the flow (0.109 ns against
+0.127, from its larger netlist with the rule for the last bit); the last five rows are new. All
+six of this configuration's planted faults were caught, and it ended SIGNOFF OPEN with only the
+listed noise row open.
 
 In the same run the eight configurations of kind analog ended SIGNOFF PASS, each with zero DRC
 errors, an LVS match and its row on the block alone, extracted, at every corner: the op-amp
@@ -76,7 +76,7 @@ crossed between an rdac and its op-amp) were caught by LVS.
 | Supply power at typical, calibration running | at most 9 | 4.9119 | mW | typical | 4.9119 | 4.9119 | met |
 | Final trim codes, real-number model against transistors | at most 2 | 0 | LSB | typical sample 1 | 0 | 0 | met |
 | Controller bench and reset test: failures | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Controller after the stock flow: worst slack at slow and fast with 5% derate | at least 0 | 0.127 | ns | typical | 0.127 | 0.127 | met |
+| Controller after the stock flow: worst slack at slow and fast with 5% derate | at least 0 | 0.109 | ns | typical | 0.109 | 0.109 | met |
 | Controller after the stock flow: routing and DRC violations | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Worst phase margin of the rdac's reference buffers (VRN and VRP), real ladder and gate loads, codes 0, 128 and 255 | at least 55 | 63.19 | deg | fast_hot | 63.19 | 93.107 | met |
 | Closed-loop output resistance of VRP and VRN at 10 Hz, worst over codes 0, 128 and 255; the bound is R/500 for the smallest ladder unit R over the corners (45.4 k at fast_hot) | at most 90 | 18.828 | Ohm | fast_hot | 12.67 | 18.828 | met |
@@ -101,25 +101,40 @@ crossed between an rdac and its op-amp) were caught by LVS.
 | Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF, at 3.0 V and 125 C at every corner | at least 55 | 63.142 | deg | fast_hot temp=125 vdd=3.0 | 63.142 | 74.502 | met |
 | Input voltage noise of the op-amp in its signal role, 0.1 to 10 Hz, .noise on the extracted core with its rdac, worst of codes 0, 64, 128, 192 and 255 (the bench also prints each code and the density at mid-code) | at most 8 | 9.6518 | uV | fast_hot | 7.7736 | 9.6518 | missed |
 | Residual offset in the signal role of the nulled amp, model against transistors, when the model matched its final code (no figure otherwise) | at most 30 | 0.27594 | uV | slow_cold sample 1 | 0.0088701 | 0.27594 | met |
+| 0.1 to 10 Hz content of the signal-role residual from last-bit dither: model over 10^5 phases, amp 2 held on a code boundary of the corner's trim table, decision noise from the amp's .noise density (the bench also prints the figure without the rule for the last bit) | at most 1 | 0 | uV | typical | 0 | 0 | met |
+| Two macros on one controller (NPAIRS = 2): residual offset of each macro's amp 2 in the signal role after its first null phase, the larger of the two | at most 300 | 53.496 | uV | typical sample 1 | 42.653 | 53.496 | met |
+| Two macros on one controller (NPAIRS = 2): macros whose amp 2 carries a searched code (D8 = 1) after its first null phase | at least 2 | 2 |  | typical sample 1 | 2 | 2 | met |
+| Controller serving four pairs after the stock flow: worst slack at slow and fast with 5% derate | at least 0 | 0.116 | ns | typical | 0.116 | 0.116 | met |
+| Controller serving four pairs after the stock flow: routing and DRC violations | at most 0 | 0 |  | typical | 0 | 0 | met |
 
 Stretch rows missed (they gate nothing): the exchange dip's area (9.83 mV us against 5) and
 peak (80.0 mV against 50), and the running THD (-72.8 dBc against -80), all at fast_hot.
 
 signoff/pending lists one row of the specification's configuration that is missed, the input
 noise at its worst code (9.65 uVrms at fast_hot, code 0, against 8; doc/failures.md, 58), and
-three items that are not rows: a target of the plan missed at one crossing (the trim range's
+four items that are not rows: a target of the plan missed at one crossing (the trim range's
 high end at ss, 3.0 V, -40 C with bcs passives, +17.61 mV against +18; doc/crossings.md), the
 trim bench's gmin stepping (doc/failures.md, 25), and what the macro still lacks for a chip's
 power grid and timing (supply straps on the top metals, a supply name apart from the kit flow's
-core net, a Liberty view; doc/design_review.rst, M1). Each is printed by `.ci/run`.
+core net, a Liberty view; doc/design_review.rst, M1), and the run's CPU time on this machine,
+over the figure that it is held to (below). Each is printed by `.ci/run`.
 
-Run time in the `.ci/run` of 17c3878: 18.0 min on 8 cores and 99.2 CPU-minutes (user 5874 s
-and system 76 s of its process tree), within the 130 CPU-minutes that we hold it to (86.3 in
-the run of d1b5791 with four drawn blocks). A cal run took 191 to 245 s, an exchange run 214 to
-260 s, a thdrun run 262 to 332 s, a model run 77 to 103 s, power 106 s, thd 60 to 71 s and loop
-16 to 49 s: wall times of each run from its folder's file times, one thread each, eight at
-once on 8 cores. The longest, thdrun at 5.5 min, is within the 6 minutes that a whole-circuit
-run on the extracted macro is held to.
+Run time in the `.ci/run` of 2fa3fec: 62.0 min on 8 cores and 244.2 CPU-minutes (user 14532 s
+and system 121 s of its process tree), over the 145 CPU-minutes that we hold it to. The machine
+of that run is slower than the one of the earlier runs: two cal runs at typical, alone on it,
+took 6.4 CPU-minutes each, where the `.ci/run` of 17c3878 took 3.2 to
+4.1 min a cal run with eight runs at once; at that ratio the `.ci/run` of 91c71f7 (85.1
+CPU-minutes there) would take about 150 here. The run before it, of 4f44f03, took 318.6
+CPU-minutes: its lockstep logic bench ran the pair's model beside it for 11 minutes, four times
+over, and the dither records ran at every draw and again under a planted fault (doc/failures.md,
+67 and 68). Wall times of each run of 2fa3fec from its folder's file times, one thread each,
+eight at once: cal 6.1 to 7.8 min, exchange 5.7 to 6.6, thdrun 6.7 to 8.5, model 3.5 to 4.0,
+dither 4.0 to 4.8, pairs 8.7 and 7.2, power 2.4, thd 2.0 to 2.8, loop 0.4 to 1.1, the flow
+bench 19.5 (one pair, then four) and the logic bench 3.8. On this machine thdrun is over the 6
+minutes that a whole-circuit run on the extracted macro is held to, and the two-pair bench's
+15.9 minutes over its 12. On two cores of this machine the same run would take about 130
+minutes by estimate, over CI's limit of 120: the planted faults run one after another (22 min
+here) and the rest shares the two cores. These misses stand in signoff/pending as run_time.
 
 The technique is that of C.-G. Yu and R. L. Geiger, "An Automatic Offset Compensation Scheme
 with Ping-Pong Control for CMOS Operational Amplifiers", IEEE Journal of Solid-State Circuits,

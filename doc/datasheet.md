@@ -132,7 +132,7 @@ taken 24 searches late (5.8 ms with one pair). The parameter AGREE = 1 keeps eve
 | Code moves, of 49998 searches | 0 | 25013 |
 | Signal-role residual, 0.1 to 10 Hz | 0 uVrms | 2.68 to 2.79 uVrms |
 
-These are from the dither bench (model/dither_bench.py) in the `.ci/run` of @REV@, at typical,
+These are from the dither bench (model/dither_bench.py) in the `.ci/run` of 2fa3fec, at typical,
 slow_cold and fast_hot, with the decision noise from the extracted op-amp's .noise density
 (9.09 to 12.39 uV rms) and the corner's trim table from its block runs, without mismatch: the
 bench places amp 2 on the boundary of the table that it reads, so a draw would move only the
@@ -168,6 +168,11 @@ is 5.8 ms x NPAIRS (23 ms with four pairs). Over that wait the same 20 uV/C at 1
 1.2 uV x NPAIRS (4.6 uV with four pairs) to the residual of at most half an LSB that the code
 would have without drift. Moves of two LSB or more are not delayed.
 
+On transistors, two extracted macros on one controller (NPAIRS = 2, benches/pairs.sp at
+typical, two fixed draws) both end their first null phase on a searched code (D8 = 1), with
+residuals of 39.8 and -53.5 uV in draw 1 and 13.2 and -42.7 uV in draw 2, against the 300 uV of
+the row pairs_residual (`.ci/run` of 2fa3fec).
+
 From the model, four pairs on one controller keep the residual of one pair. Over 1000 draws
 at each corner, with a 4 mV sigma an amp and each pair's own decision noise, the worst of the
 four pairs is 124.3 uV at typical, 120.7 uV at slow_cold and 118.5 uV at fast_hot, none over
@@ -180,13 +185,14 @@ doc/model.md gives each pair's figures.
 
 ## Results
 
-Unless a line names another run, the figures come from the `.ci/run` of revision 17c3878 on a
+Unless a line names another run, the figures come from the `.ci/run` of revision 2fa3fec on a
 clean clone: `signoff run signoff/alacrity.toml`, every row met but the input noise at its
 worst code (listed in signoff/pending), and the eight configurations of kind analog, each
-SIGNOFF PASS. The worst is taken over typical, slow_cold and fast_hot, and over the sign-off's
-two fixed mismatch draws where a row has them. "Transistors" means the drawn macro as its
-extraction. Its device order differs from the schematic's, so the two draws are other offsets
-than those of the runs before it.
+SIGNOFF PASS. Each row that the `.ci/run` of 17c3878 also ran gave the same figure to the last
+digit, but the one-pair controller's slack. The worst is taken over typical, slow_cold and
+fast_hot, and over the sign-off's two fixed mismatch draws where a row has them. "Transistors"
+means the drawn macro as its extraction. Its device order differs from the schematic's, so the
+two draws are other offsets than those of the runs before it.
 
 ### Precision
 
@@ -291,13 +297,12 @@ it yet.
 | Worst slack, four pairs | the same | 0.116 ns (hold, fast); setup 3.98 ns | 0 ns | flow bench |
 | Routing, antenna and DRC violations | one pair, four pairs | 0, 0 | 0 | flow bench |
 | Standard cells, area, one pair (NPAIRS = 1) | fill excluded | 605 cells, 9391.3 um2 | | flow bench (doc/flow.md) |
-| Standard cells, area, four pairs (NPAIRS = 4) | fill excluded | 1944 cells, 30235.0 um2 | | flow bench |
-| Area of four pairs against four single controllers | 30235.0 / (4 x 9391.3) | 0.805 | | flow bench |
+| Standard cells, area, four pairs (NPAIRS = 4) | fill excluded | 1944 cells, 30235.2 um2 | | flow bench |
+| Area of four pairs against four single controllers | 30235.2 / (4 x 9391.3) | 0.805 | | flow bench |
 
-The controller's figures are not from the `.ci/run` of 17c3878. They come from the RTL of
-73d36c3, which added the agreement rule and NPAIRS: the flow's figures from `signoff sim
-signoff/alacrity.toml flow --out build/sim-flow` at 6baecd0, and the benches' counts from
-`make logic` at 3639bab. One controller serving four pairs shares its sequencer and SAR engine,
+The controller's figures are from the `.ci/run` of 2fa3fec: the flow bench (`make -s
+flow-bench`) and the logic bench (`make logic`), on the RTL of 73d36c3, which added the
+agreement rule and NPAIRS. One controller serving four pairs shares its sequencer and SAR engine,
 so it takes 0.805 of the area of four single controllers.
 
 ### Layout
@@ -359,9 +364,7 @@ them with cells of the same name.
 ### Planted faults
 
 Each is a patch in tests/faults/ that the sign-off applies to a copy. In the `.ci/run` of
-17c3878 seven of the eight were caught; amp2_d8_from_amp1 did not apply there, and was then
-redrawn for the macro's netlist and drawing alike. In the `.ci/run` of 91c71f7 all eight were
-caught.
+2fa3fec all nine were caught.
 
 | Fault | Caught by |
 |---|---|

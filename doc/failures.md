@@ -810,3 +810,18 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   need (trimfast, openloop, comparator, noise), once at each corner without mismatch. It takes
   4.2 to 4.5 CPU-minutes a corner here, with the same figures at each corner as before: 0
   moves with the rule, 25013 of 49998 searches without.
+
+## 69. The whole run over its CPU budget on a slower machine (all benches)
+- Seen: the `.ci/run` of 2fa3fec, with 67 and 68 mended, took 244.2 CPU-minutes and 62.0 min
+  on 8 cores, over the 145 CPU-minutes that it is held to. Its thdrun runs took 6.7 to 8.5 min,
+  over the 6 minutes of a whole-circuit run, and the two-pair bench 15.9 min, over its 12.
+- Cause: mostly the machine. Two cal runs at typical, alone on it, took 6.4 CPU-minutes
+  each; the `.ci/run` of 17c3878 took 3.2 to 4.1 min a cal run, eight at once.
+  The whole-circuit benches of the specification (cal, exchange, thdrun, thd, power, the model
+  bench's transistor runs) are two thirds of the run and cannot be left out.
+- Tried: ngspice's KLU solver in benches/harness.inc, which every whole-circuit deck includes.
+  Two cal runs at typical took 711 s of CPU against 768 s without it, a rough comparison (other
+  draws and another load), 7 %, too little to change the verdict for a change of solver in
+  every locked row's deck; not taken.
+- Open: listed in signoff/pending as run_time. A smaller cut would need fewer whole-circuit
+  runs, which the specification's rows fix.

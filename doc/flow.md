@@ -97,8 +97,10 @@ is that of 73d36c3 (the agreement rule and NPAIRS). The figures are those of the
 | CPU time of the flow's steps (from its logs) | 105 s | 315 s |
 
 The whole bench took 499 s of CPU (469.9 s user, 28.7 s system) and 491 s of wall time, about
-140 s for one pair and 350 s for four. Detailed routing took 58 s of it for one pair and 229 s
-for four.
+140 s for one pair and 350 s for four, in that run. Detailed routing took 58 s of it for one
+pair and 229 s for four. In the `.ci/run` of 2fa3fec the same bench printed the same slacks,
+counts and one-pair area, and 30235.2 um2 for four pairs; it took 19.5 min of wall time there,
+beside other runs on a slower machine.
 
 Four pairs share the reset synchroniser, the sequencer, the step counter and the trial register,
 and the SAR's decision logic; each pair adds its own synchronisers, roles, resets, handover
