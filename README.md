@@ -134,7 +134,10 @@ bench 19.5 (one pair, then four) and the logic bench 3.8. On this machine thdrun
 minutes that a whole-circuit run on the extracted macro is held to, and the two-pair bench's
 15.9 minutes over its 12. On two cores of this machine the same run would take about 130
 minutes by estimate, over CI's limit of 120: the planted faults run one after another (22 min
-here) and the rest shares the two cores. These misses stand in signoff/pending as run_time.
+here) and the rest shares the two cores. The `.ci/run` of be7c8c5, which changed only these
+documents and signoff/pending, wrote the same table and took 276.4 CPU-minutes and 67.5 min, so
+the figure moves by a tenth from run to run here. These misses stand in signoff/pending as
+run_time.
 
 The technique is that of C.-G. Yu and R. L. Geiger, "An Automatic Offset Compensation Scheme
 with Ping-Pong Control for CMOS Operational Amplifiers", IEEE Journal of Solid-State Circuits,
