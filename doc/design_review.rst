@@ -4,11 +4,10 @@ Design review
 The plan was reviewed before design (findings F1 to F10), again for the ladder's reference
 buffers (case C1), the first cut was reviewed with its netlists and runs (R1 to R8), and the
 built specification with its extracted core, model, controller and datasheet (S1 to S5), and
-the four drawn blocks with their handover and quieter pair (D1 to D4), the controller's rule
-for the last bit and its several pairs (P1 to P6), and the drawn macro's top level (M1 to M6).
-The
-table keeps, for each finding, the failing case, its severity, the fix or the reason for none,
-and the run or test that covers it with its result now.
+the four drawn blocks with their handover, quieter pair and substrate ties (D1 to D5), the
+controller's rule for the last bit and its several pairs (P1 to P6), and the drawn macro's top
+level (M1 to M6). The table keeps, for each finding, the failing case, its severity, the fix
+or the reason for none, and the run or test that covers it with its result now.
 
 Figures name their run. "CI run" is the `.ci/run` of d4ca571 and "CI run of 1c16075" and "CI
 run of d1b5791" and "CI run of 11a1e93" the ones of those revisions, each on a clean clone, whose
@@ -289,6 +288,20 @@ or only at some corners; low, a figure outside the rows.
        search against it): passes; planted fault last_bit_count_kept caught by logic_bench.
        make logic, lockstep bench: NPAIRS = 1 with AGREE = 1 against the controller of 91c71f7,
        100000 clocks and 3811 exchanges, 0 failures (526 with AGREE = 2, as it should differ).
+   * - D5
+     - In the op-amp's NMOS region, four rows inside one substrate ring 51 um tall, the middle
+       of the trim row and of the first mirror row lay 20 to 30 um from a tie, over the kit's
+       20 um for any part of N+ diffusion (LU.b): 12 parts in each op-amp, 24 in the macro.
+       The kit's deck as the sign-off runs it flags only a diffusion wholly out of reach, so
+       signoff/opamp.toml and signoff/macro.toml passed.
+     - high
+     - A substrate tap across the region between the trim and first mirror rows, joined to the
+       ring; layout/latchup.py reads LU.b part by part on every drawn cell and the macro
+       (doc/failures.md, 70).
+     - tests/test_latchup.py: 0 parts out of reach in each block and the macro (12 and 24
+       before the tap, at the places the rule named); signoff/opamp.toml and
+       signoff/macro.toml SIGNOFF PASS on the drawing with the tap (local runs; opamp
+       wiring 809 fF against 806).
    * - P1
      - The two-pair bench stalled at its first output change: the cosim wrapper had one output
        port of 48 bits, and ngspice's Icarus shim (ivlng) keeps 32 bits a port, so its loop

@@ -150,7 +150,11 @@ the trim device, HV devices on one 3.3 V supply, and a 1.2 V controller behind l
 Every analog block is on transistors and the controller is co-simulated. Every block is
 drawn, one KLayout script each (layout/opamp.py, rdac.py, ppswitch.py, comparator.py,
 bias.py, vdddet.py, and lsup.py for both level shifters), DRC and LVS clean, each with its own
-configuration of kind analog and one row on that block alone. The macro itself is a hard block:
+configuration of kind analog and one row on that block alone. Every part of their N+ diffusion
+outside an n-well lies within 20 um of a substrate tie, in each block and in the macro: the
+kit's rule LU.b read part by part by layout/latchup.py, which the unit tests run on every
+drawing (the kit's deck, as the sign-off runs it, flags only a diffusion that no part of comes
+within reach). The macro itself is a hard block:
 layout/alacrity.py places the seven blocks and the 24 shifters on a fixed plan and wires them
 with straight tracks, layout/lef.py writes its abstract (build/layout/alacrity.lef), and
 signoff/macro.toml checks its rules, its match, its LEF and one row on the extracted macro.
@@ -259,7 +263,8 @@ gain read 10.068 for each, an error of +68 uV at the input, within half of one t
   the shared drawing primitives (draw.py), the macro's placement and wiring (alacrity.py) and
   its LEF writer (lef.py), their extraction configuration (extract.toml), the finger and
   small-coupling merge of the extracted netlists (reduce.py), the op-amp's wire-resistance
-  estimate (wiring.py), the layout plot (plot.py) and the macro's floor plan (floorplan.py)
+  estimate (wiring.py), the substrate-tie reach check (latchup.py), the layout plot (plot.py)
+  and the macro's floor plan (floorplan.py)
 - benches/ plain ngspice decks: openloop, core (the drawn op-amp alone), loop, trim and
   trimfast, comparator, cal and calseek (its reset alone), exchange, thd and thdrun (the roles
   running), power, rdacloop and rdacop (the reference buffers' stability and headroom), lsup,
@@ -275,7 +280,7 @@ gain read 10.068 for each, an error of +68 uV at the input, within half of one t
   and the long records (records.py, blocks.py, plots.py, records.toml)
 - flow/ the controller's flow settings, constraints and report script
 - measure/ Python measurement code (offset, THD by FFT, trim table, phase bookkeeping), the
-  benches' post scripts and the xschem testbench's check (xschem_tb.py); tests/ their tests and those of layout/reduce.py, tests/cases/ the
+  benches' post scripts and the xschem testbench's check (xschem_tb.py); tests/ their tests and those of layout/reduce.py, lef.py and latchup.py, tests/cases/ the
   inputs they use, tests/logic/ the controller's bench, tests/faults/ the planted faults
 - signoff/ the locked limits' copies, the configurations alacrity.toml (kind models),
   opamp.toml, rdac.toml, ppswitch.toml, comparator.toml, bias.toml, vdddet.toml and lsup.toml

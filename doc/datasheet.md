@@ -308,13 +308,16 @@ so it takes 0.805 of the area of four single controllers.
 ### Layout
 
 Each block is drawn by one KLayout script in layout/ on the kit's PCells, DRC clean in the
-kit's KLayout deck (antennas and density aside) and matched by LVS; Magic extracts its
+kit's KLayout deck (antennas and density aside) and matched by LVS, with every part of its N+
+diffusion outside an n-well within 20 um of a substrate tie (LU.b, layout/latchup.py, which
+reads the rule part by part where the kit's deck flags only a diffusion wholly out of reach;
+the macro too); Magic extracts its
 capacitance, and layout/reduce.py merges the fingers of each transistor and moves coupling
 capacitors under 1 fF to ground at both ends, after summing the pieces between the same nets.
 
 | Block | Size | Extracted wiring | Matching |
 |---|---|---|---|
-| opamp | 143.5 x 137.4 um (19720 um2) | 806 fF | input pair in four common-centroid rows with dummies and n-well taps between them; mirror and trim devices interdigitated with dummies |
+| opamp | 143.5 x 137.4 um (19720 um2) | 809 fF | input pair in four common-centroid rows with dummies and n-well taps between them; mirror and trim devices interdigitated with dummies, a substrate tap across between the trim and mirror rows |
 | rdac | 245.8 x 478.6 um (117630 um2) | 5400 fF | ladder units in mirrored pairs about the MSB link, so that a linear gradient cancels at the 127/128 carry, with dummies at both ends; buffer pairs in common centroid |
 | ppswitch | 138.0 x 40.3 um (5568 um2) | 555 fF | output gate in 12 and 32 fingers with wide straps; CP and CN alike in size, feed and surroundings |
 | comparator | 107.8 x 61.1 um (6585 um2) | 208 fF | input pair in common centroid, mirror side by side, bias copies in one row, all with dummies; the VDDD stage apart on thin oxide |

@@ -825,3 +825,14 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   every locked row's deck; not taken.
 - Open: listed in signoff/pending as run_time. A smaller cut would need fewer whole-circuit
   runs, which the specification's rows fix.
+
+## 70. Parts of the op-amp's NMOS diffusion out of a substrate tie's reach (layout, LU.b)
+- Seen: the middle of the trim row and of the first mirror row lay 20 to 30 um from the VSS
+  ring around the op-amp's NMOS region (12 parts in each op-amp, 24 in the macro), over the
+  kit's 20 um (LU.b, "any portion of N+Activ"). The sign-off's DRC passed: the kit's deck
+  flags only an N+ diffusion that no part of comes within 20 um of a tie.
+- Cause: the region holds four rows inside one ring, 51 um tall, with no tie between the rows;
+  the input pair's n-well had taps between its rows for LU.a, the p-substrate none.
+- Fix: a substrate tap across the region between the trim and first mirror rows, joined to the
+  ring (layout/opamp.py), and layout/latchup.py, which reads LU.b part by part on every drawn
+  cell and the macro in the unit tests (tests/test_latchup.py): 0 parts out of reach in each.
