@@ -836,3 +836,19 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
 - Fix: a substrate tap across the region between the trim and first mirror rows, joined to the
   ring (layout/opamp.py), and layout/latchup.py, which reads LU.b part by part on every drawn
   cell and the macro in the unit tests (tests/test_latchup.py): 0 parts out of reach in each.
+
+## 71. No operating point for the loop bench at typical with 3.0 V and 125 C (loop)
+- Seen: with the op-amp's substrate tap of 70 (opamp wiring 809 fF against 806), the loop
+  bench at typical, 3.0 V and 125 C found no operating point in either role: Newton, dynamic
+  and true gmin stepping, source stepping and ngspice's transient fallback (100 ns steps for
+  10 us) all failed, the last with "timestep too small"; every other corner converged with the
+  same margins to the third decimal as before.
+- Cause: the bench's operating point is fragile (53), and the transient fallback's default
+  step is coarse for the macro's fast nodes.
+- Tried: the fallback with a supply ramp of 10 us (optran 0 0 0 10n 20u 10u) converged to
+  another point, IBIAS at 0.49 V against 1.28 V, with the margin at 63.3 deg against 69.2: not
+  taken.
+- Fix: the loop bench sets the fallback to 10 ns steps for 20 us, with Newton and both
+  steppings still tried first. Both roles converge there at 69.21 deg; 5 ns steps for 40 us
+  give the same figures to the fifth digit, so the point is settled. The other five corners
+  keep their figures.
