@@ -40,8 +40,9 @@ Cl    out vcm 5p
 
 .control
 * ngspice's last resort for an operating point, a transient from the first guess, in steps of
-* 10 ns for 20 us (its default, 100 ns for 10 us, gave up at typical with 3.0 V and 125 C on the
-* extracted macro; doc/failures.md, 71); Newton, gmin and source stepping still go first
+* 10 ns for 20 us (with its default, 100 ns for 10 us, it finds no point at typical with 3.0 V
+* and 125 C on the extracted macro; doc/failures.md, 71); Newton, gmin and source stepping still
+* go first
 optran 1 1 1 10n 20u 0
 * amp 1 in the signal role
 ac dec 40 10 1g

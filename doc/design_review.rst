@@ -281,7 +281,7 @@ or only at some corners; low, a figure outside the rows.
        kept at once (rtl/alacrity_ctrl.sv). A first idea, two agreeing searches, was shown on
        paper to move more of the same power into the band (doc/failures.md, 61).
      - last_bit_dither, sim of d732bc4 at fast_hot over 10^5 phases: 0 moves and 0 uVrms with
-       the rule, 2.65 to 2.71 uVrms without; CI run of 2fa3fec, dither bench at typical,
+       the rule, 2.65 to 2.71 uVrms without; CI run of 18e51be, dither bench at typical,
        slow_cold and fast_hot: 0 moves and 0 uVrms with the rule, 25013 moves and 2.68 to
        2.79 uVrms without. Logic bench, boundary
        sequence (dither, one-LSB move across freeze and force, two-LSB move, restart by one
@@ -299,9 +299,11 @@ or only at some corners; low, a figure outside the rows.
        ring; layout/latchup.py reads LU.b part by part on every drawn cell and the macro
        (doc/failures.md, 70).
      - tests/test_latchup.py: 0 parts out of reach in each block and the macro (12 and 24
-       before the tap, at the places the rule named); signoff/opamp.toml and
-       signoff/macro.toml SIGNOFF PASS on the drawing with the tap (local runs; opamp
-       wiring 809 fF against 806).
+       before the tap, at the places the rule named). CI run of 18e51be: signoff/opamp.toml
+       and signoff/macro.toml SIGNOFF PASS with the tap (opamp wiring 809 fF against 806),
+       and every row of signoff/alacrity.toml on the extracted macro as before but the
+       listed noise row; the loop bench needed a finer transient fallback for its operating
+       point at typical with 3.0 V and 125 C (doc/failures.md, 71).
    * - P1
      - The two-pair bench stalled at its first output change: the cosim wrapper had one output
        port of 48 bits, and ngspice's Icarus shim (ivlng) keeps 32 bits a port, so its loop
@@ -309,8 +311,8 @@ or only at some corners; low, a figure outside the rows.
      - high
      - rtl/alacrity_cosim2.sv gives each pair its own 24-bit output port, in the same order of
        nodes; the single-pair wrapper is unchanged (doc/failures.md, 63).
-     - pairs bench, CI run of 2fa3fec: both pairs end their first null phase with D8 = 1 in
-       both draws, residuals 39.8 and -53.5 uV (draw 1) and 13.2 and -42.7 uV (draw 2).
+     - pairs bench, CI run of 18e51be: both pairs end their first null phase with D8 = 1 in
+       both draws, residuals 30.1 and 6.6 uV (draw 1) and -40.0 and 24.0 uV (draw 2).
    * - P2
      - The agreement counters and NPAIRS grew the single-pair controller from 352 cells and
        5009.6 um2 to 605 cells and 9391.3 um2; with a clock buffer every 100 um the tree hung 16
@@ -321,7 +323,7 @@ or only at some corners; low, a figure outside the rows.
        search's 8-bit code and a 5-bit count of agreeing searches. Four pairs share the
        sequencer and the SAR: 0.805 of the area of four single controllers.
      - flow rows, sim of 6baecd0 (RTL of 73d36c3): worst slack 0.109 ns (one pair) and
-       0.116 ns (four), 0 fanout, slew, capacitance and DRC violations; CI run of 2fa3fec:
+       0.116 ns (four), 0 fanout, slew, capacitance and DRC violations; CI run of 18e51be:
        the same slacks, 0 routing and DRC violations for one pair and for four.
    * - P3
      - The rule delays a true one-LSB move by 24 searches of the amp, 5.8 ms x NPAIRS
@@ -347,9 +349,10 @@ or only at some corners; low, a figure outside the rows.
      - low
      - The deck takes ngspice's KLU solver (.options klu): 5.4 min a run, with the same codes
        and residuals to the last digit (doc/failures.md, 64).
-     - pairs bench, sim at typical, 2 draws, seed 1. CI run of 2fa3fec, on a slower machine
-       and eight runs at once: 8.7 and 7.2 min, 15.9 for the bench, over its 12; listed in
-       signoff/pending as run_time (doc/failures.md, 69).
+     - pairs bench, sim at typical, 2 draws, seed 1. CI run of 18e51be, eight runs at once:
+       5.1 and 4.4 min, 9.5 for the bench. CI run of 2fa3fec, on a machine about half as fast:
+       8.7 and 7.2 min, 15.9 for the bench, over its 12; listed in signoff/pending as
+       run_time (doc/failures.md, 69).
    * - P6
      - The whole .ci/run of 4f44f03 took 318.6 CPU-minutes, over its 145: the lockstep logic
        bench was built with the pair's model, whose 10 ns loop ran beside it for 11 min, four
@@ -359,8 +362,9 @@ or only at some corners; low, a figure outside the rows.
      - The lockstep bench is built without the model (8.3 s, the same counts); the records
        have a bench of their own, once at each corner (doc/failures.md, 67 and 68). The rest
        of the excess is the machine's speed (69).
-     - CI run of 2fa3fec: 244.2 CPU-minutes and 62.0 min on 8 cores, still over the 145;
-       listed in signoff/pending as run_time.
+     - CI run of 18e51be: 122.3 CPU-minutes and 32.0 min on 8 cores, within the 145. CI run
+       of 2fa3fec, on a machine about half as fast: 244.2 CPU-minutes and 62.0 min, over the
+       145; listed in signoff/pending as run_time.
    * - M1
      - The macro's 3.3 V supply pin is named VDD, as the kit flow's 1.2 V core net, whose
        global connection rule joins them; its supply pins are 2 um Metal3 pins on the top edge,

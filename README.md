@@ -32,7 +32,7 @@ level. The target is a residual input offset of at most 300 uV after calibration
 ## Results
 
 The table is the one that `signoff run signoff/alacrity.toml` wrote in the `.ci/run` of
-revision 2fa3fec on a clean clone with ../shared beside it, which the datasheet and the review
+revision 18e51be on a clean clone with ../shared beside it, which the datasheet and the review
 table cite. Every bench that holds the macro simulates its extraction: Magic's netlist of the
 whole drawn macro, every block and the wiring between them, with each transistor's fingers
 merged and coupling capacitors under 1 fF moved to ground (layout/reduce.py); a bench that holds
@@ -40,14 +40,15 @@ one block simulates that block's extraction, and the kit's buffer that loads CMP
 layout, extracted. Worst is over typical, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V,
 125 C), and over two fixed mismatch draws where the row has samples = 2; rows marked "at 3.0 V
 and 125 C" run every corner again at that supply and temperature. The extracted macro holds
-its devices in another order than the schematic, so its two draws are other offsets than
-those of earlier runs. The model rows compare the real-number model, fed by block runs of the
-same draw, with a transistor null phase. Every row was met but the input noise at its worst
-code, which stands in signoff/pending. Each row that the `.ci/run` of 17c3878 also ran gave the same
-figure to the last digit, but the one-pair controller's slack after the flow (0.109 ns against
-0.127, from its larger netlist with the rule for the last bit); the last five rows are new. All
-six of this configuration's planted faults were caught, and it ended SIGNOFF OPEN with only the
-listed noise row open.
+its devices in another order than the schematic, and the op-amp's substrate tap
+(doc/design_review.rst, D5) changed that order again, so its two draws are other offsets than
+those of earlier runs: against the `.ci/run` of 2fa3fec the offsets and the rows after a
+calibration moved with the draws, and the rows without a draw moved within a few units of their
+fourth digit, but the running THD at slow_cold (-81.59 against -81.48 dBc). The model rows
+compare the real-number model, fed by block runs of the same draw, with a transistor null
+phase. Every row was met but the input noise at its worst code, which stands in
+signoff/pending. All six of this configuration's planted faults were caught, and it ended
+SIGNOFF OPEN with only the listed noise row open.
 
 In the same run the eight configurations of kind analog ended SIGNOFF PASS, each with zero DRC
 errors, an LVS match and its row on the block alone, extracted, at every corner: the op-amp
@@ -61,19 +62,19 @@ crossed between an rdac and its op-amp) were caught by LVS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: residual offset after the third null phase | at most 300 | 55.109 | uV | typical sample 1 | 53.015 | 55.109 | met |
-| Residual offset, larger of the two amplifiers, after the third null phase | at most 300 | 90.915 | uV | fast_hot sample 2 | 46.781 | 90.915 | met |
-| Residual offset, stretch | at most 150 | 90.915 | uV | fast_hot sample 2 | 46.781 | 90.915 | met (stretch) |
+| Main function at typical: residual offset after the third null phase | at most 300 | 82.384 | uV | typical sample 2 | 73.581 | 82.384 | met |
+| Residual offset, larger of the two amplifiers, after the third null phase | at most 300 | 82.384 | uV | typical sample 2 | 5.6655 | 82.384 | met |
+| Residual offset, stretch | at most 150 | 82.384 | uV | typical sample 2 | 5.6655 | 82.384 | met (stretch) |
 | Trim range, most negative input offset the trim produces (codes 0 and 255) | at most -15 | -23.726 | mV | fast_hot | -25.093 | -23.726 | met |
 | Trim range, most positive input offset the trim produces (codes 0 and 255) | at least 15 | 19.101 | mV | fast_hot | 19.101 | 19.563 | met |
 | Open-loop gain into 5 pF, no resistive load | at least 74 | 90.007 | dB | slow_cold | 90.007 | 90.564 | met |
-| Unity-gain bandwidth into 5 pF | at least 8 | 10.77 | MHz | fast_hot | 10.77 | 19.474 | met |
-| Phase margin into 5 pF | at least 55 | 72.508 | deg | fast_hot | 72.508 | 84.936 | met |
-| Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF | at least 55 | 64.161 | deg | fast_hot | 64.161 | 72.97 | met |
+| Unity-gain bandwidth into 5 pF | at least 8 | 10.768 | MHz | fast_hot | 10.768 | 19.468 | met |
+| Phase margin into 5 pF | at least 55 | 72.51 | deg | fast_hot | 72.51 | 84.947 | met |
+| Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF | at least 55 | 64.164 | deg | fast_hot | 64.164 | 72.981 | met |
 | THD, gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | at most -70 | -89.651 | dBc | fast_hot | -94.939 | -89.651 | met |
 | THD, stretch | at most -80 | -89.651 | dBc | fast_hot | -94.939 | -89.651 | met (stretch) |
-| Output step at role exchange, gain 10, DC input, 5 us after the exchange | at most 8 | 0.84258 | mV | typical sample 1 | 0.092509 | 0.84258 | met |
-| Supply power at typical, calibration running | at most 9 | 4.9119 | mW | typical | 4.9119 | 4.9119 | met |
+| Output step at role exchange, gain 10, DC input, 5 us after the exchange | at most 8 | 0.82956 | mV | fast_hot sample 2 | 0.092258 | 0.82956 | met |
+| Supply power at typical, calibration running | at most 9 | 4.9121 | mW | typical | 4.9121 | 4.9121 | met |
 | Final trim codes, real-number model against transistors | at most 2 | 0 | LSB | typical sample 1 | 0 | 0 | met |
 | Controller bench and reset test: failures | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Controller after the stock flow: worst slack at slow and fast with 5% derate | at least 0 | 0.109 | ns | typical | 0.109 | 0.109 | met |
@@ -89,26 +90,26 @@ crossed between an rdac and its op-amp) were caught by LVS.
 | VDDD first: ladder rails (VRP, VRN, VCB, VC) within 1 LSB of their final value after VDD arrives, before the first SAR decision | at most 27.5 | 2.049 | us | fast_hot | 1.585 | 2.049 | met |
 | VDD first: shifter outputs at their reset state while VDDD is absent and after it arrives, error from their rails | at most 50 | 0.00087352 | mV | fast_hot | 2.9706e-06 | 0.00087352 | met |
 | VDDD first: shifter outputs at their reset state after VDD arrives, error from their rails | at most 50 | 0.00087305 | mV | fast_hot | 2.4485e-06 | 0.00087305 | met |
-| Dip at the role exchange: largest area of OUT against its value 5 us after the edge, from the edge to 5 us, gain 10, OUT at VCM + 0.9 V and VCM - 0.9 V into 10 kOhm and 5 pF, both exchanges after calibration | at most 40 | 9.8341 | mV us | fast_hot sample 1 | 2.2806 | 9.8341 | met |
-| Dip area at the role exchange, stretch | at most 5 | 9.8341 | mV us | fast_hot sample 1 | 2.2806 | 9.8341 | missed (stretch) |
-| Dip at the role exchange: largest deviation of OUT from its value 5 us after the edge, within 5 us of the edge, same conditions | at most 300 | 80.01 | mV | fast_hot sample 1 | 50.84 | 80.01 | met |
-| Dip peak at the role exchange, stretch | at most 50 | 80.01 | mV | fast_hot sample 1 | 50.84 | 80.01 | missed (stretch) |
-| THD with the roles running: gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, two exchanges in the window, the first on the positive peak | at most -70 | -72.797 | dBc | fast_hot | -81.475 | -72.797 | met |
-| THD with the roles running, stretch | at most -80 | -72.797 | dBc | fast_hot | -81.475 | -72.797 | missed (stretch) |
+| Dip at the role exchange: largest area of OUT against its value 5 us after the edge, from the edge to 5 us, gain 10, OUT at VCM + 0.9 V and VCM - 0.9 V into 10 kOhm and 5 pF, both exchanges after calibration | at most 40 | 9.63 | mV us | fast_hot sample 2 | 2.2249 | 9.63 | met |
+| Dip area at the role exchange, stretch | at most 5 | 9.63 | mV us | fast_hot sample 2 | 2.2249 | 9.63 | missed (stretch) |
+| Dip at the role exchange: largest deviation of OUT from its value 5 us after the edge, within 5 us of the edge, same conditions | at most 300 | 79.054 | mV | fast_hot sample 2 | 51.984 | 79.054 | met |
+| Dip peak at the role exchange, stretch | at most 50 | 79.054 | mV | fast_hot sample 2 | 51.984 | 79.054 | missed (stretch) |
+| THD with the roles running: gain 10 with kit resistors, 2 Vpp at 10 kHz into 10 kOhm, two exchanges in the window, the first on the positive peak | at most -70 | -72.798 | dBc | fast_hot | -81.585 | -72.798 | met |
+| THD with the roles running, stretch | at most -80 | -72.798 | dBc | fast_hot | -81.585 | -72.798 | missed (stretch) |
 | Open-loop gain into 5 pF, no resistive load, at 3.0 V and 125 C at every corner | at least 74 | 89.588 | dB | fast_hot temp=125 vdd=3.0 | 89.588 | 90.086 | met |
-| Unity-gain bandwidth into 5 pF, at 3.0 V and 125 C at every corner | at least 8 | 9.5559 | MHz | slow_cold temp=125 vdd=3.0 | 9.5559 | 10.692 | met |
-| Phase margin into 5 pF, at 3.0 V and 125 C at every corner | at least 55 | 72.391 | deg | fast_hot temp=125 vdd=3.0 | 72.391 | 84.162 | met |
-| Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF, at 3.0 V and 125 C at every corner | at least 55 | 63.142 | deg | fast_hot temp=125 vdd=3.0 | 63.142 | 74.502 | met |
+| Unity-gain bandwidth into 5 pF, at 3.0 V and 125 C at every corner | at least 8 | 9.5542 | MHz | slow_cold temp=125 vdd=3.0 | 9.5542 | 10.691 | met |
+| Phase margin into 5 pF, at 3.0 V and 125 C at every corner | at least 55 | 72.393 | deg | fast_hot temp=125 vdd=3.0 | 72.393 | 84.162 | met |
+| Phase margin of each amplifier in its signal role, unity feedback through the switches, 5 pF, at 3.0 V and 125 C at every corner | at least 55 | 63.145 | deg | fast_hot temp=125 vdd=3.0 | 63.145 | 74.504 | met |
 | Input voltage noise of the op-amp in its signal role, 0.1 to 10 Hz, .noise on the extracted core with its rdac, worst of codes 0, 64, 128, 192 and 255 (the bench also prints each code and the density at mid-code) | at most 8 | 9.6518 | uV | fast_hot | 7.7736 | 9.6518 | missed |
-| Residual offset in the signal role of the nulled amp, model against transistors, when the model matched its final code (no figure otherwise) | at most 30 | 0.27594 | uV | slow_cold sample 1 | 0.0088701 | 0.27594 | met |
+| Residual offset in the signal role of the nulled amp, model against transistors, when the model matched its final code (no figure otherwise) | at most 30 | 0.42867 | uV | slow_cold sample 2 | 0.16209 | 0.42867 | met |
 | 0.1 to 10 Hz content of the signal-role residual from last-bit dither: model over 10^5 phases, amp 2 held on a code boundary of the corner's trim table, decision noise from the amp's .noise density (the bench also prints the figure without the rule for the last bit) | at most 1 | 0 | uV | typical | 0 | 0 | met |
-| Two macros on one controller (NPAIRS = 2): residual offset of each macro's amp 2 in the signal role after its first null phase, the larger of the two | at most 300 | 53.496 | uV | typical sample 1 | 42.653 | 53.496 | met |
+| Two macros on one controller (NPAIRS = 2): residual offset of each macro's amp 2 in the signal role after its first null phase, the larger of the two | at most 300 | 40.028 | uV | typical sample 2 | 30.133 | 40.028 | met |
 | Two macros on one controller (NPAIRS = 2): macros whose amp 2 carries a searched code (D8 = 1) after its first null phase | at least 2 | 2 |  | typical sample 1 | 2 | 2 | met |
 | Controller serving four pairs after the stock flow: worst slack at slow and fast with 5% derate | at least 0 | 0.116 | ns | typical | 0.116 | 0.116 | met |
 | Controller serving four pairs after the stock flow: routing and DRC violations | at most 0 | 0 |  | typical | 0 | 0 | met |
 
-Stretch rows missed (they gate nothing): the exchange dip's area (9.83 mV us against 5) and
-peak (80.0 mV against 50), and the running THD (-72.8 dBc against -80), all at fast_hot.
+Stretch rows missed (they gate nothing): the exchange dip's area (9.63 mV us against 5) and
+peak (79.1 mV against 50), and the running THD (-72.8 dBc against -80), all at fast_hot.
 
 signoff/pending lists one row of the specification's configuration that is missed, the input
 noise at its worst code (9.65 uVrms at fast_hot, code 0, against 8; doc/failures.md, 58), and
@@ -116,28 +117,24 @@ four items that are not rows: a target of the plan missed at one crossing (the t
 high end at ss, 3.0 V, -40 C with bcs passives, +17.61 mV against +18; doc/crossings.md), the
 trim bench's gmin stepping (doc/failures.md, 25), and what the macro still lacks for a chip's
 power grid and timing (supply straps on the top metals, a supply name apart from the kit flow's
-core net, a Liberty view; doc/design_review.rst, M1), and the run's CPU time on this machine,
-over the figure that it is held to (below). Each is printed by `.ci/run`.
+core net, a Liberty view; doc/design_review.rst, M1), and the run's CPU time, over the figure
+that it is held to on the slower of the machines it ran on (below). Each is printed by `.ci/run`.
 
-Run time in the `.ci/run` of 2fa3fec: 62.0 min on 8 cores and 244.2 CPU-minutes (user 14532 s
-and system 121 s of its process tree), over the 145 CPU-minutes that we hold it to. The machine
-of that run is slower than the one of the earlier runs: two cal runs at typical, alone on it,
-took 6.4 CPU-minutes each, where the `.ci/run` of 17c3878 took 3.2 to
-4.1 min a cal run with eight runs at once; at that ratio the `.ci/run` of 91c71f7 (85.1
-CPU-minutes there) would take about 150 here. The run before it, of 4f44f03, took 318.6
-CPU-minutes: its lockstep logic bench ran the pair's model beside it for 11 minutes, four times
-over, and the dither records ran at every draw and again under a planted fault (doc/failures.md,
-67 and 68). Wall times of each run of 2fa3fec from its folder's file times, one thread each,
-eight at once: cal 6.1 to 7.8 min, exchange 5.7 to 6.6, thdrun 6.7 to 8.5, model 3.5 to 4.0,
-dither 4.0 to 4.8, pairs 8.7 and 7.2, power 2.4, thd 2.0 to 2.8, loop 0.4 to 1.1, the flow
-bench 19.5 (one pair, then four) and the logic bench 3.8. On this machine thdrun is over the 6
-minutes that a whole-circuit run on the extracted macro is held to, and the two-pair bench's
-15.9 minutes over its 12. On two cores of this machine the same run would take about 130
-minutes by estimate, over CI's limit of 120: the planted faults run one after another (22 min
-here) and the rest shares the two cores. The `.ci/run` of be7c8c5, which changed only these
-documents and signoff/pending, wrote the same table and took 276.4 CPU-minutes and 67.5 min, so
-the figure moves by a tenth from run to run here. These misses stand in signoff/pending as
-run_time.
+Run time in the `.ci/run` of 18e51be: 32.0 min on 8 cores and 122.3 CPU-minutes (user 7246 s
+and system 89 s of its process tree), within the 145 CPU-minutes that we hold it to. Wall times
+of each run from its folder's file times, one thread each, eight at once: cal 2.8 to 3.5 min,
+exchange 2.6 to 3.1, thdrun 3.6 to 4.4, model 1.7 to 1.8, dither 1.9 to 2.0, pairs 5.1 and
+4.4, power 1.3, thd 0.8 to 1.1, loop 0.3 to 1.2, the flow bench 9.8 (one pair, then four) and
+the logic bench 1.7; thdrun is within the 6 minutes that a whole-circuit run on the extracted
+macro is held to, and the two-pair bench's 9.5 minutes within its 12. On two cores of that
+machine the run would take about 67 minutes by estimate (the planted faults one after another,
+12.3 min, and the rest sharing the two cores), within CI's 120. The `.ci/run`s of 2fa3fec and
+be7c8c5, with the same benches on a machine of the same kind, took 244.2 and 276.4
+CPU-minutes (62.0 and 67.5 min on 8 cores), thdrun 6.7 to 8.5 min and the two-pair bench
+15.9: a cal run took 6.4 CPU-minutes there, alone, and 2.8 to 3.5 min here with eight at once,
+so the figure follows the machine's speed by a factor of two, and on the slower machine two
+cores would need about 130 minutes. The budget is not held on such a machine, and stands in
+signoff/pending as run_time.
 
 The technique is that of C.-G. Yu and R. L. Geiger, "An Automatic Offset Compensation Scheme
 with Ping-Pong Control for CMOS Operational Amplifiers", IEEE Journal of Solid-State Circuits,

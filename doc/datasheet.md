@@ -132,7 +132,7 @@ taken 24 searches late (5.8 ms with one pair). The parameter AGREE = 1 keeps eve
 | Code moves, of 49998 searches | 0 | 25013 |
 | Signal-role residual, 0.1 to 10 Hz | 0 uVrms | 2.68 to 2.79 uVrms |
 
-These are from the dither bench (model/dither_bench.py) in the `.ci/run` of 2fa3fec, at typical,
+These are from the dither bench (model/dither_bench.py) in the `.ci/run` of 18e51be, at typical,
 slow_cold and fast_hot, with the decision noise from the extracted op-amp's .noise density
 (9.09 to 12.39 uV rms) and the corner's trim table from its block runs, without mismatch: the
 bench places amp 2 on the boundary of the table that it reads, so a draw would move only the
@@ -170,8 +170,8 @@ would have without drift. Moves of two LSB or more are not delayed.
 
 On transistors, two extracted macros on one controller (NPAIRS = 2, benches/pairs.sp at
 typical, two fixed draws) both end their first null phase on a searched code (D8 = 1), with
-residuals of 39.8 and -53.5 uV in draw 1 and 13.2 and -42.7 uV in draw 2, against the 300 uV of
-the row pairs_residual (`.ci/run` of 2fa3fec).
+residuals of 30.1 and 6.6 uV in draw 1 and -40.0 and 24.0 uV in draw 2, against the 300 uV of
+the row pairs_residual (`.ci/run` of 18e51be).
 
 From the model, four pairs on one controller keep the residual of one pair. Over 1000 draws
 at each corner, with a 4 mV sigma an amp and each pair's own decision noise, the worst of the
@@ -185,28 +185,30 @@ doc/model.md gives each pair's figures.
 
 ## Results
 
-Unless a line names another run, the figures come from the `.ci/run` of revision 2fa3fec on a
+Unless a line names another run, the figures come from the `.ci/run` of revision 18e51be on a
 clean clone: `signoff run signoff/alacrity.toml`, every row met but the input noise at its
 worst code (listed in signoff/pending), and the eight configurations of kind analog, each
-SIGNOFF PASS. Each row that the `.ci/run` of 17c3878 also ran gave the same figure to the last
-digit, but the one-pair controller's slack. The worst is taken over typical, slow_cold and
-fast_hot, and over the sign-off's two fixed mismatch draws where a row has them. "Transistors"
-means the drawn macro as its extraction. Its device order differs from the schematic's, so the
-two draws are other offsets than those of the runs before it.
+SIGNOFF PASS. The worst is taken over typical, slow_cold and fast_hot, and over the sign-off's
+two fixed mismatch draws where a row has them. "Transistors" means the drawn macro as its
+extraction. Its device order differs from the schematic's, and the op-amp's substrate tap
+(doc/design_review.rst, D5) changed it again, so the two draws are other offsets than those of
+the `.ci/run` of 2fa3fec: the untrimmed and residual offsets and the figures after a
+calibration moved with them. The rows without a draw gave the figures of that run within a few
+units of their fourth digit, but the running THD at slow_cold (-81.59 against -81.48 dBc).
 
 ### Precision
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Residual input offset after calibration | third null phase, 2 draws, 3 corners | 46.8 to 90.9 uV in magnitude | 300 uV (stretch 150) | transistors, cal bench |
-| Untrimmed input offset | the same draws, code 128 | -0.95 to +0.20 mV | | transistors, cal bench |
+| Residual input offset after calibration | third null phase, 2 draws, 3 corners | 5.7 to 82.4 uV in magnitude | 300 uV (stretch 150) | transistors, cal bench |
+| Untrimmed input offset | the same draws, code 128 | -0.86 to +1.00 mV | | transistors, cal bench |
 | Residual input offset, 1000 draws | 4 mV sigma per amp, each corner, with the decision noise of the noise bench | at most 118.5 uV (92.3 uV without the noise), none over 150 uV | 300 uV | model, `make model-mc` of af0ddf2 (doc/model.md) |
 | Input noise, 0.1 to 10 Hz | signal role, worst of codes 0, 64, 128, 192, 255 (always code 0) | 7.77 to 9.65 uVrms, missed at typical and fast_hot; 5.84 to 7.77 uVrms at code 128 | 8 uVrms | an estimate from .noise, extracted core and rdac, noise bench |
 | Trim range | codes 0 and 255 | -25.09 to -23.73 mV, +19.10 to +19.56 mV | beyond -15 and +15 mV | transistors, trim bench |
 | Trim step | D8 = 0 | average 167.7 to 174.8 uV, steepest 208.2 to 225.0 uV, DNL at most 0.032 LSB | | transistors, trim bench |
 | Half-LSB bit D8 | step over the local LSB | 0.484 to 0.521 | | transistors, trim bench |
 | Model against transistors | final code of a transistor null phase, same draw, parameters from block runs only | 0 LSB | 2 LSB | model and transistors, model bench |
-| Model against transistors, residual | the same phase, in the signal role | 0.009 to 0.276 uV apart | 30 uV | model and transistors, model bench |
+| Model against transistors, residual | the same phase, in the signal role | 0.162 to 0.429 uV apart | 30 uV | model and transistors, model bench |
 | Comparator delay | 10 mV overdrive, the comparator alone | 161 to 198 ns | 1 us | extracted comparator, comparator configuration |
 
 Over a -40 to 125 C ramp of 165 phases with four fixed draws, the model's residual stays
@@ -225,7 +227,7 @@ What is left of an amp's input offset in its signal role, per amp, worst corner:
 | Trim quantisation after the D8 centring | half the local LSB, at most 112.5 uV (steepest LSB 225.0 uV; 236.8 uV at the ff, 125 C, wcs crossing) | trim bench; doc/crossings.md |
 | Comparator offset over the gain at the read | 0.69 mV sigma over G of 492 to 887, under 5 uV | model parameters (doc/model.md) |
 | Decision noise, the input noise in the 68 kHz decision bandwidth | 9.1 to 12.4 uV rms: moves the last bit near a code boundary, up to +29 uV on the worst draw | model, `make model-mc` of af0ddf2 |
-| Null role against signal role | a shift of -2.08 to +0.23 uV and a slope of -0.24 to -0.52 % of the offset, from the model bench's force sweeps | model bench |
+| Null role against signal role | a shift of -2.07 to +0.27 uV and a slope of -0.24 to -0.52 % of the offset, from the model bench's force sweeps | model bench |
 | Low-frequency noise, 0.1 to 10 Hz | 7.77 uVrms at mid-code (about 50 uV peak to peak) and 9.65 uVrms at code 0, on top of the held code, which no code can null | noise bench |
 
 A 2 mV/V bridge at 3.3 V gives 6.6 mV full scale; the low-frequency noise is about 0.8 % of it
@@ -238,11 +240,11 @@ peak, at typical).
 |---|---|---|---|---|
 | Open-loop gain | 5 pF, no resistive load | 90.01 to 90.56 dB; 89.59 to 90.09 dB at 3.0 V and 125 C | 74 dB | extracted core, openloop bench |
 | Open-loop gain of the core alone | 5 pF, VC and VCB from the bench | 89.66 to 89.78 dB | 74 dB | extracted core, opamp configuration |
-| Unity-gain bandwidth | 5 pF | 10.77 to 19.47 MHz; 9.56 to 10.69 MHz at 3.0 V and 125 C | 8 MHz | extracted core, openloop bench |
+| Unity-gain bandwidth | 5 pF | 10.77 to 19.47 MHz; 9.55 to 10.69 MHz at 3.0 V and 125 C | 8 MHz | extracted core, openloop bench |
 | Phase margin | 5 pF | 72.5 to 84.9 deg; 72.4 to 84.2 deg at 3.0 V and 125 C | 55 deg | extracted core, openloop bench |
 | Phase margin in the signal role | unity feedback through the switches, 5 pF, each amp | 64.2 to 73.0 deg; 63.1 to 74.5 deg at 3.0 V and 125 C | 55 deg | transistors, loop bench |
 | THD | gain 10, 2 Vpp at 10 kHz into 10 kOhm, roles frozen | -94.9 to -89.7 dBc | -70 dBc (stretch -80) | transistors, thd bench |
-| THD, roles running | the same, two exchanges in the window, the first on the positive peak | -81.5 to -72.8 dBc | -70 dBc (stretch -80) | transistors, thdrun bench |
+| THD, roles running | the same, two exchanges in the window, the first on the positive peak | -81.6 to -72.8 dBc | -70 dBc (stretch -80) | transistors, thdrun bench |
 | Input voltage noise density | 10 Hz, 1 kHz, 100 kHz, typical | 850 nV, 73.0 nV, 26.9 nV per sqrt(Hz) | | an estimate from .noise, extracted core, noise bench |
 | Input voltage noise density at 10 Hz | fast_hot | 993 nV per sqrt(Hz) | | the same |
 
@@ -250,11 +252,11 @@ peak, at typical).
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Output step 5 us after an exchange | gain 10, DC input, after calibration | 0.09 to 0.84 mV | 8 mV | transistors, exchange bench |
-| Output dip, OUT at VCM + 0.9 V into 10 kOhm | peak and area against the 5 us value | -44.7 to -55.0 mV, -1.61 to -4.83 mV us | 300 mV, 40 mV us (stretch 50 mV, 5 mV us) | transistors, exchange bench |
-| Output dip, OUT at VCM - 0.9 V into 10 kOhm | peak and area | +50.8 to +80.0 mV, +2.28 to +9.83 mV us | the same | transistors, exchange bench |
-| Output dip, OUT at VCM | peak and area | 14.2 to 27.5 mV, 0.21 to 1.07 mV us | | transistors, cal bench |
-| Overlap of the output gates | at each exchange | 0.59 to 1.09 ns | 100 ns | transistors, exchange bench |
+| Output step 5 us after an exchange | gain 10, DC input, after calibration | 0.09 to 0.83 mV | 8 mV | transistors, exchange bench |
+| Output dip, OUT at VCM + 0.9 V into 10 kOhm | peak and area against the 5 us value | -45.0 to -53.5 mV, -1.56 to -4.47 mV us | 300 mV, 40 mV us (stretch 50 mV, 5 mV us) | transistors, exchange bench |
+| Output dip, OUT at VCM - 0.9 V into 10 kOhm | peak and area | +52.0 to +79.1 mV, +2.22 to +9.63 mV us | the same | transistors, exchange bench |
+| Output dip, OUT at VCM | peak and area | 14.3 to 28.0 mV, 0.19 to 1.50 mV us | | transistors, cal bench |
+| Overlap of the output gates | at each exchange | 0.69 to 1.10 ns | 100 ns | transistors, exchange bench |
 | Output gate resistance | the slice alone, OUT from VCM - 1 V to VCM + 1 V | 47.7 to 77.1 Ohm | 100 Ohm | extracted slice, ppswitch configuration |
 
 With the handover the dip is the load current (99 uA at 0.9 V into 10 kOhm and the 100 kOhm
@@ -266,9 +268,10 @@ made the dip at VCM - 0.9 V larger than with the schematic slice (8.37 mV us at 
 the dip with OUT 0.5 V above VCM was -402 to -614 mV and -52 to -78 mV us (the `.ci/run` of
 d4ca571).
 
-Between exchanges the nulled amp's search also reaches OUT. In the cal records of the same run
-(every corner and draw, transistors, OUT at VCM, gain 10), each release of the nulled amp's
-follower reset, every 15 us, moves OUT by up to 5.7 to 7.3 mV for about 0.1 to 0.4 us.
+Between exchanges the nulled amp's search also reaches OUT. In the cal records of the `.ci/run`
+of 2fa3fec, before the op-amp's substrate tap (every corner and draw, transistors, OUT at VCM,
+gain 10), each release of the nulled amp's follower reset, every 15 us, moves OUT by up to
+5.7 to 7.3 mV for about 0.1 to 0.4 us.
 Averaged over 1 us, OUT stays within -0.84 to +0.62 mV of each phase's median. With the four
 leaf blocks drawn and the wiring between them estimated (the `.ci/run` of f6fc84f, typical,
 first draw) the same kicks were 1.1 to 5.4 mV and the 1 us averages -0.56 to +0.16 mV: the
@@ -300,7 +303,7 @@ it yet.
 | Standard cells, area, four pairs (NPAIRS = 4) | fill excluded | 1944 cells, 30235.2 um2 | | flow bench |
 | Area of four pairs against four single controllers | 30235.2 / (4 x 9391.3) | 0.805 | | flow bench |
 
-The controller's figures are from the `.ci/run` of 2fa3fec: the flow bench (`make -s
+The controller's figures are from the `.ci/run` of 18e51be: the flow bench (`make -s
 flow-bench`) and the logic bench (`make logic`), on the RTL of 73d36c3, which added the
 agreement rule and NPAIRS. One controller serving four pairs shares its sequencer and SAR engine,
 so it takes 0.805 of the area of four single controllers.
@@ -367,7 +370,7 @@ them with cells of the same name.
 ### Planted faults
 
 Each is a patch in tests/faults/ that the sign-off applies to a copy. In the `.ci/run` of
-2fa3fec all nine were caught.
+18e51be all nine were caught.
 
 | Fault | Caught by |
 |---|---|
