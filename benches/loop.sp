@@ -39,10 +39,9 @@ Vinj  inn out dc 0 ac 1
 Cl    out vcm 5p
 
 .control
-* ngspice's last resort for an operating point, a transient from the first guess, in steps of
-* 10 ns for 20 us (with its default, 100 ns for 10 us, it finds no point at typical with 3.0 V
-* and 125 C on the extracted macro; doc/failures.md, 71); Newton, gmin and source stepping still
-* go first
+* Transient fallback for the operating point in 10 ns steps for 20 us, after Newton and both
+* steppings. With its default of 100 ns for 10 us it finds no point at typical, 3.0 V and 125 C
+* (doc/failures.md, 71).
 optran 1 1 1 10n 20u 0
 * amp 1 in the signal role
 ac dec 40 10 1g

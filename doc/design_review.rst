@@ -351,8 +351,7 @@ or only at some corners; low, a figure outside the rows.
        and residuals to the last digit (doc/failures.md, 64).
      - pairs bench, sim at typical, 2 draws, seed 1. CI run of 18e51be, eight runs at once:
        5.1 and 4.4 min, 9.5 for the bench. CI run of 2fa3fec, on a machine about half as fast:
-       8.7 and 7.2 min, 15.9 for the bench, over its 12; listed in signoff/pending as
-       run_time (doc/failures.md, 69).
+       8.7 and 7.2 min, 15.9 for the bench, over its 12 (doc/failures.md, 69).
    * - P6
      - The whole .ci/run of 4f44f03 took 318.6 CPU-minutes, over its 145: the lockstep logic
        bench was built with the pair's model, whose 10 ns loop ran beside it for 11 min, four
@@ -362,9 +361,9 @@ or only at some corners; low, a figure outside the rows.
      - The lockstep bench is built without the model (8.3 s, the same counts); the records
        have a bench of their own, once at each corner (doc/failures.md, 67 and 68). The rest
        of the excess is the machine's speed (69).
-     - CI run of 18e51be: 122.3 CPU-minutes and 32.0 min on 8 cores, within the 145. CI run
-       of 2fa3fec, on a machine about half as fast: 244.2 CPU-minutes and 62.0 min, over the
-       145; listed in signoff/pending as run_time.
+     - CI runs of 18e51be and d2c1fb6: 122.3 and 123.7 CPU-minutes (32.0 and 31.2 min on 8
+       cores), within the 145. CI run of 2fa3fec, on a machine about half as fast: 244.2
+       CPU-minutes and 62.0 min, over the 145.
    * - M1
      - The macro's 3.3 V supply pin is named VDD, as the kit flow's 1.2 V core net, whose
        global connection rule joins them; its supply pins are 2 um Metal3 pins on the top edge,

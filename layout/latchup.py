@@ -1,25 +1,14 @@
-"""Substrate ties of the drawn cells: every part of N+ Activ outside NWell within 20 um of a
-substrate tie (the kit's rule LU.b, "Max. space from any portion of N+Activ inside PWell to an
-pSD-PWell tie").
-
-The kit's KLayout deck, which the sign-off runs, flags only an N+ diffusion that no part of comes
-within 20 um of a tie, so a long row of devices reaching a tie at one end passes there. This check
-reads the rule part by part: what is left of each N+ diffusion outside the grown ties fails.
-It takes the kit's layers and derivations (pwell, nactiv, ptap) and grows the ties as the kit's
-deck does, 40 octagonal steps of 0.5 um.
-
-    python layout/latchup.py CELL.gds [CELL.gds ...]
-
-Prints one line a cell and each part out of reach by its centre in the cell's um; exits 1 when a
-part is out of reach and 2 when a file is missing or holds no Activ.
-"""
 import sys
 
 import klayout.db as db
 
-LIMIT_UM = 20.0   # LU.b
-STEP_UM = 0.5     # the kit's deck grows the ties in steps of this
-OCTAGON = 1       # Region.sized mode: octagonal corners
+# REACH OF THE SUBSTRATE TIES (LU.b)
+# The kit's deck flags only an N+ diffusion that no part of comes within reach of a tie, so a long
+# row reaching a tie at one end passes there. Here what is left of each diffusion outside the
+# grown ties fails. Ties grow as in the kit's deck.
+LIMIT_UM = 20.0
+STEP_UM = 0.5     # growth step of the kit's deck
+OCTAGON = 1       # Region.sized mode
 
 ACTIV, NSD_BLOCK, PSD, NWELL, PWELL_BLOCK = (1, 0), (7, 21), (14, 0), (31, 0), (46, 21)
 
@@ -59,7 +48,8 @@ def check(path):
 
 def main(paths):
     if not paths:
-        print("usage: latchup.py CELL.gds [CELL.gds ...]", file=sys.stderr)
+        print("usage: latchup.py CELL.gds [CELL.gds ...]  (exit 1: a part out of reach, "
+              "2: a file missing or without Activ)", file=sys.stderr)
         return 2
     failed = False
     for path in paths:

@@ -103,8 +103,8 @@ tracks_across(trim_tracks, y, track_x0, track_x1, 0.3)
 tracks_across([(n, g - y) for n, g in trim_gate.items()], y, track_x0, track_x1)
 trim_y = y
 
-# substrate tap across, joined to the ring: the ring alone leaves the middle of the trim and first
-# mirror rows over 20 um from a tie (LU.b)
+# Substrate tap across the region, joined to the ring. The ring alone leaves the middle of the
+# trim and first mirror rows over 20 um from a tie (LU.b).
 y = trim_gate["VC"] + 1.5
 tap("VSS", track_x0 - 1.6, y - 1.0, track_x1 + 1.6, y - 0.2, ptap=True)
 y += 1.0

@@ -823,12 +823,15 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   Two cal runs at typical took 711 s of CPU against 768 s without it, a rough comparison (other
   draws and another load), 7 %, too little to change the verdict for a change of solver in
   every locked row's deck; not taken.
-- Open: listed in signoff/pending as run_time. A smaller cut would need fewer whole-circuit
-  runs, which the specification's rows fix.
+- Now: the `.ci/run`s of 18e51be and d2c1fb6, on a machine about twice as fast, took 122.3 and
+  123.7 CPU-minutes, within the 145, and the row left signoff/pending. On the slower machine the
+  run would still be over. A smaller cut would need fewer whole-circuit runs, which the
+  specification's rows fix.
 
 ## 70. Parts of the op-amp's NMOS diffusion out of a substrate tie's reach (layout, LU.b)
 - Seen: the middle of the trim row and of the first mirror row lay 20 to 30 um from the VSS
-  ring around the op-amp's NMOS region (12 parts in each op-amp, 24 in the macro), over the
+  ring around the op-amp's NMOS region (12 parts in each op-amp, 24 in the macro, by
+  layout/latchup.py on the drawing of 4b48ef2), over the
   kit's 20 um (LU.b, "any portion of N+Activ"). The sign-off's DRC passed: the kit's deck
   flags only an N+ diffusion that no part of comes within 20 um of a tie.
 - Cause: the region holds four rows inside one ring, 51 um tall, with no tie between the rows;
@@ -838,10 +841,10 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   cell and the macro in the unit tests (tests/test_latchup.py): 0 parts out of reach in each.
 
 ## 71. No operating point for the loop bench at typical with 3.0 V and 125 C (loop)
-- Seen: with the op-amp's substrate tap of 70 (opamp wiring 809 fF against 806), the loop
-  bench at typical, 3.0 V and 125 C found no operating point in either role: Newton, dynamic
-  and true gmin stepping, source stepping and ngspice's transient fallback (100 ns steps for
-  10 us) all failed, the last with "timestep too small"; every other corner converged with the
+- Seen: in the CI run of c8125b7, with the op-amp's substrate tap of 70 (opamp wiring 809 fF
+  against 806), the loop bench at typical, 3.0 V and 125 C found no operating point in either
+  role: Newton, dynamic and true gmin stepping, source stepping and ngspice's transient
+  fallback (100 ns steps for 10 us) all failed, the last with "timestep too small"; every other corner converged with the
   same margins to the third decimal as before.
 - Cause: the bench's operating point is fragile (53), and the transient fallback's default
   step is coarse for the macro's fast nodes.
@@ -849,6 +852,6 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
   another point, IBIAS at 0.49 V against 1.28 V, with the margin at 63.3 deg against 69.2: not
   taken.
 - Fix: the loop bench sets the fallback to 10 ns steps for 20 us, with Newton and both
-  steppings still tried first. Both roles converge there at 69.21 deg; 5 ns steps for 40 us
-  give the same figures to the fifth digit, so the point is settled. The other five corners
-  keep their figures.
+  steppings still tried first. Both roles converge there at 69.21 deg (sim of c8125b7 on the
+  extracted macro); 5 ns steps for 40 us give the same figures to the fifth digit, so the point
+  is settled. The other five corners keep their figures (CI run of 18e51be).
