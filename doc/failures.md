@@ -830,10 +830,10 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
 
 ## 70. Parts of the op-amp's NMOS diffusion out of a substrate tie's reach (layout, LU.b)
 - Seen: the middle of the trim row and of the first mirror row lay 20 to 30 um from the VSS
-  ring around the op-amp's NMOS region (12 parts in each op-amp, 24 in the macro, by
-  layout/latchup.py on the drawing of 4b48ef2), over the
-  kit's 20 um (LU.b, "any portion of N+Activ"). The sign-off's DRC passed: the kit's deck
-  flags only an N+ diffusion that no part of comes within 20 um of a tie.
+  ring around the op-amp's NMOS region, over the kit's 20 um (LU.b, "any portion of
+  N+Activ"): 12 parts in each op-amp and 24 in the macro, by layout/latchup.py on the drawing
+  of 4b48ef2. The sign-off's DRC passed, because the kit's deck flags only an N+ diffusion
+  that no part of comes within 20 um of a tie.
 - Cause: the region holds four rows inside one ring, 51 um tall, with no tie between the rows;
   the input pair's n-well had taps between its rows for LU.a, the p-substrate none.
 - Fix: a substrate tap across the region between the trim and first mirror rows, joined to the
@@ -844,8 +844,8 @@ Each entry: what failed, where it showed, the cause, the fix, and the figure aft
 - Seen: in the CI run of c8125b7, with the op-amp's substrate tap of 70 (opamp wiring 809 fF
   against 806), the loop bench at typical, 3.0 V and 125 C found no operating point in either
   role: Newton, dynamic and true gmin stepping, source stepping and ngspice's transient
-  fallback (100 ns steps for 10 us) all failed, the last with "timestep too small"; every other corner converged with the
-  same margins to the third decimal as before.
+  fallback (100 ns steps for 10 us) all failed, the last with "timestep too small". Every
+  other corner converged with the same margins to the third decimal as before.
 - Cause: the bench's operating point is fragile (53), and the transient fallback's default
   step is coarse for the macro's fast nodes.
 - Tried: the fallback with a supply ramp of 10 us (optran 0 0 0 10n 20u 10u) converged to
